@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # source_digest.cmake
-# SHA-256 of the engine and measurement sources
+# SHA-256 of the sources that shape a measurement record
 # ---------------------------------------------------------------------------
 # Run as: cmake -DSOURCE_DIR=<repository> -DOUTPUT=<header> -P source_digest.cmake
 
@@ -15,11 +15,15 @@ file(GLOB_RECURSE sources LIST_DIRECTORIES false RELATIVE ${SOURCE_DIR}
   ${SOURCE_DIR}/src/engine/*.h
   ${SOURCE_DIR}/src/engine/*.cpp
   ${SOURCE_DIR}/src/measure/*.h
-  ${SOURCE_DIR}/src/measure/*.cpp)
+  ${SOURCE_DIR}/src/measure/*.cpp
+  ${SOURCE_DIR}/src/liberty/*.h
+  ${SOURCE_DIR}/src/liberty/*.cpp
+  ${SOURCE_DIR}/src/audit/states.h
+  ${SOURCE_DIR}/src/audit/states.cpp)
 list(SORT sources COMPARE STRING)
 list(LENGTH sources count)
 if(count EQUAL 0)
-  message(FATAL_ERROR "source_digest.cmake: no sources under ${SOURCE_DIR}/src/engine or src/measure")
+  message(FATAL_ERROR "source_digest.cmake: no sources under ${SOURCE_DIR}/src")
 endif()
 
 # Path and content digest of every file

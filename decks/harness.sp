@@ -2,24 +2,33 @@
 * harness.sp
 * Pin capacitance harness for one cell at one corner
 * ---------------------------------------------------------------------------
-* Each input pin has its own driver (the kit's inv_1), a 0 V sense source and
-* a hold path. The measured pin's hold resistor is opened and its driver input
+* Each input pin, and each three-state output, has its own driver (the kit's
+* inv_1), a 0 V sense source and a hold path. The measured pin's hold resistor is opened and its driver input
 * ramps; every side pin is held by its ideal source through the closed hold
 * resistor, so the state is set by alter alone and the models load once.
 *
 * Placeholders in braces are filled by the engine. The .param values below are
 * read by the engine too, and every setting here takes part in the deck hash.
 
-.param tact_edge_start = 50p
-.param tact_ramp       = 50p
-.param tact_stop       = 1.5n
-.param tact_step       = 1p
-.param tact_max_step   = 1p
-.param tact_hold_on    = 1
-.param tact_hold_off   = 1T
+.param tact_edge_start  = 50p
+.param tact_ramp        = 50p
+.param tact_stop        = 1.5n
+.param tact_step        = 1p
+.param tact_max_step    = 1p
+.param tact_hold_on     = 1
+.param tact_hold_off    = 1T
+.param tact_release     = 25p
+
+* A driver counts as off while an output held at either rail draws at most
+* this. Off drivers of ebufn_4 drew under 2.4 nA and fighting ones over
+* 147 uA at every corner of both kits.
+.param tact_off_current = 1u
 
 .options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
 .temp {temperature}
+
+* Preset switch of a three-state output, closed above 0.75 V and open below 0.25 V
+.model tact_switch sw vt=0.5 vh=0.25 ron=1 roff=1T
 
 {models}
 {netlists}

@@ -6,26 +6,22 @@
 
 #include <algorithm>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
-#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
-#include "audit/check.h"
 #include "audit/delay_shift.h"
 #include "audit/histogram.h"
-#include "audit/findings.h"
 #include "audit/search.h"
 #include "audit/states.h"
+#include "engine/cache.h"
 #include "engine/netlist.h"
 #include "engine/reference.h"
-#include "engine/worker.h"
 #include "liberty/lef.h"
-#include "liberty/reader.h"
-#include "liberty/writer.h"
 #include "measure/choice.h"
 
 namespace tact {
@@ -42,20 +38,43 @@ void write_file(const fs::path& path, const std::string& text)
     out << text;
 }
 
-// Measured values of one cell, before the check
-struct CellResult {
-    std::string name;
-    bool ok = false;
-    std::vector<Finding> findings;
-    PatchCell patch;
-};
-
 PinState state_from_text(const LibertyCell& cell, const std::string& pin, const std::string& text)
 {
     for (const auto& state : enumerate_states(cell, pin))
         if (state.text() == text) return state;
     throw std::runtime_error(fmt::format("{} {}: no state '{}'", cell.name, pin, text));
 }
+
+bool listed(const std::vector<PendingRow>& pending, const std::string& key)
+{
+    return std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) { return row.key == key; });
+}
+
+// One kit corner as the steps below share it
+struct Context {
+    const AuditPaths& paths;
+    const Kit& kit;
+    const KitCorner& corner;
+    const LibertyLibrary& shipped;
+    std::map<std::string, Subckt> netlists;
+    std::string harness_deck;
+    HarnessTiming timing;
+    std::string run_root;
+    int workers = 1;
+    std::function<void(const std::string&)> fail;
+
+    HarnessSetup setup_of(const std::string& cell) const
+    {
+        HarnessSetup setup;
+        setup.kit = &kit;
+        setup.corner = &corner;
+        setup.shipped = &shipped;
+        setup.cell = cell;
+        setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
+        setup.template_path = harness_deck;
+        return setup;
+    }
+};
 
 }  // namespace
 
@@ -74,198 +93,262 @@ std::string left_out_key(const Kit& kit, const std::string& cell, const std::str
     return fmt::format("{}:liberty:{}/{}/present", kit.name, cell, corner);
 }
 
-// ---------------------------------------------------------------------------
-// Audit
-// ---------------------------------------------------------------------------
-void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
-                      const std::vector<std::string>& only_cells, int workers,
-                      const std::vector<PendingRow>& pending, AuditTotals& totals)
+std::string miller_key(const Kit& kit, const std::string& cell, const std::string& corner, const std::string& pin,
+                       Edge edge)
 {
-    std::cerr << fmt::format("== {} {}\n", kit.name, corner.name);
-    auto fail = [&](const std::string& message) {
-        std::cerr << "error: " << message << "\n";
-        ++totals.failures;
-    };
+    return fmt::format("tact:miller:{}/{}/{}/{}/{}", kit.name, cell, corner, pin, edge_name(edge));
+}
 
-    // cells and shipped library
-    std::vector<std::string> cells;
-    std::map<std::string, std::string> counterparts;
-    for (const auto& cell : kit.cells) {
-        if (!only_cells.empty() && std::find(only_cells.begin(), only_cells.end(), cell.name) == only_cells.end())
-            continue;
-        cells.push_back(cell.name);
-        counterparts[cell.name] = cell.counterpart;
-    }
+// ---------------------------------------------------------------------------
+// Cells and measurement plan
+// ---------------------------------------------------------------------------
+std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells)
+{
+    for (const auto& name : only_cells)
+        if (std::none_of(kit.cells.begin(), kit.cells.end(), [&](const KitCell& cell) { return cell.name == name; }))
+            throw std::runtime_error(fmt::format("cell {} is not audited in kit {} ({})", name, kit.name,
+                                                 kit.source_file));
+
+    std::vector<KitCell> cells;
+    for (const auto& cell : kit.cells)
+        if (only_cells.empty() || std::find(only_cells.begin(), only_cells.end(), cell.name) != only_cells.end())
+            cells.push_back(cell);
     if (cells.empty()) throw std::runtime_error(fmt::format("no cell of kit {} was selected", kit.name));
-    std::set<std::string> wanted(cells.begin(), cells.end());
-    wanted.insert(kit.driver_cell);
-    const LibertyLibrary shipped = read_liberty(corner.liberty, wanted);
+    return cells;
+}
 
-    const std::vector<std::string> netlist_cells(wanted.begin(), wanted.end());
-    const auto netlists = prepare_netlists(kit, netlist_cells, (paths.build / "netlist").string(), paths.root.string());
-    const std::string run_root = (paths.build / "run").string();
+std::vector<Measurement> plan_measurements(const LibertyCell& cell)
+{
+    std::vector<Measurement> plan;
+    for (const auto& pin : measured_pins(cell))
+        for (const auto& state : enumerate_states(cell, pin))
+            for (Edge edge : {Edge::Rise, Edge::Fall}) plan.push_back({pin, edge, state});
+    return plan;
+}
 
-    const std::string harness_deck = fs::absolute(paths.harness_deck()).string();
-    const HarnessTiming timing = read_harness_timing(read_text_file(harness_deck), harness_deck);
+// ---------------------------------------------------------------------------
+// Analysis of one cell
+// ---------------------------------------------------------------------------
+CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const KitCell& kit_cell, double ramp,
+                        const std::vector<Record>& records)
+{
+    const LibertyCell& cell = shipped.cell(kit_cell.name);
+    for (const auto& [pin, attribute] : kit_cell.shipped)
+        if (!cell.pin(pin))
+            throw std::runtime_error(fmt::format("{}: shipped names pin {} of {}, which has no such pin",
+                                                 kit.source_file, pin, cell.name));
 
-    auto setup_of = [&](const std::string& cell) {
-        HarnessSetup setup;
-        setup.kit = &kit;
-        setup.corner = &corner;
-        setup.shipped = &shipped;
-        setup.cell = cell;
-        setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
-        setup.template_path = harness_deck;
-        return setup;
-    };
+    CellResult result;
+    result.name = cell.name;
+    PatchCell& patch = result.patch;
+    patch.name = cell.name;
+    patch.ff = cell.ff;
+    const auto measured = measured_pins(cell);
+    const double unit = shipped.capacitive_load_unit_farads;
 
-    // -----------------------------------------------------------------------
-    // Measurement
-    // -----------------------------------------------------------------------
-    const std::string version = probe_ngspice_version(run_root);
+    for (const auto& pin : cell.pins) {
+        PatchPin out;
+        out.name = pin.name;
+        out.direction = pin.direction;
+        if (pin.direction == "output") {
+            out.function = pin.function;
+            out.three_state = pin.three_state;
+        }
+        if (std::find(measured.begin(), measured.end(), pin.name) == measured.end()) {
+            patch.pins.push_back(out);
+            continue;
+        }
+
+        std::map<Edge, PinEdgeValue> values;
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            std::vector<Record> edge_records;
+            for (const auto& record : records)
+                if (record.pin == pin.name && record.edge == edge) edge_records.push_back(record);
+            const PinEdgeValue value = choose_value(edge_records);
+            for (const auto& miss : value.holding_misses) result.miller_misses.push_back({pin.name, edge, miss});
+
+            auto named = kit_cell.shipped.find(pin.name);
+            const std::string attribute = edge_attribute(edge, named == kit_cell.shipped.end() ? "" : named->second);
+            Finding finding = make_finding(value, shipped, kit_cell.counterpart, attribute);
+
+            // driver input edge is opposite to the pin edge, because the driver inverts
+            const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
+            const double transition = ramp_transition(ramp, shipped.thresholds, driver_edge);
+            const DelayShift shift = delay_shift(shipped, kit.driver_cell, kit.driver_output, kit.driver_input, edge,
+                                                 transition, finding.c_delay, finding.shipped);
+            finding.delay_shift = shift.shift;
+            finding.shift_extrapolated = shift.extrapolated;
+            result.findings.push_back(finding);
+            values.emplace(edge, value);
+        }
+        out.rise_capacitance = values.at(Edge::Rise).c_delay / unit;
+        out.fall_capacitance = values.at(Edge::Fall).c_delay / unit;
+        out.capacitance = pin_capacitance(values.at(Edge::Rise), values.at(Edge::Fall)) / unit;
+        patch.pins.push_back(out);
+    }
+    result.ok = true;
+    return result;
+}
+
+std::vector<std::string> judge_holding_misses(const Kit& kit, const std::string& corner,
+                                              const std::vector<CellResult>& results,
+                                              const std::vector<PendingRow>& pending)
+{
+    std::vector<std::string> problems;
+    std::set<std::string> keys;
+    for (const auto& result : results) {
+        if (!result.ok) continue;
+        for (const auto& miss : result.miller_misses) {
+            const std::string key = miller_key(kit, result.name, corner, miss.pin, miss.edge);
+            keys.insert(key);
+            if (listed(pending, key)) continue;
+            problems.push_back(fmt::format("{} {} {} {}: holding state '{}' failed ({}), so the Miller part is not "
+                                           "defined, and the edge is not listed as {} with its bump of {:.1f} % of vdd",
+                                           kit.name, result.name, miss.pin, edge_name(miss.edge), miss.miss.state,
+                                           miss.miss.message, key, 100 * miss.miss.bump));
+        }
+    }
+
+    // rows of measured cells at this corner that no longer fail
+    for (const auto& result : results) {
+        if (!result.ok) continue;
+        const std::string prefix = fmt::format("tact:miller:{}/{}/{}/", kit.name, result.name, corner);
+        for (const auto& row : pending)
+            if (row.key.rfind(prefix, 0) == 0 && !keys.count(row.key))
+                problems.push_back(fmt::format("{} holds no failed holding state, so the row {} must be removed",
+                                               row.key.substr(prefix.size()), row.key));
+    }
+    return problems;
+}
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// Measurement
+// ---------------------------------------------------------------------------
+std::vector<CellResult> measure_cells(const Context& context, const std::vector<KitCell>& cells,
+                                      AuditTotals& totals)
+{
+    const Kit& kit = context.kit;
+    const std::string version = probe_ngspice_version(context.run_root);
     std::vector<Task> tasks;
     for (const auto& cell : cells) {
         Job job;
-        job.setup = setup_of(cell);
-        job.label = fmt::format("{} {} {}", kit.name, corner.name, cell);
-        job.cache_folder = fs::absolute(paths.cache()).string();
+        job.setup = context.setup_of(cell.name);
+        job.label = fmt::format("{} {} {}", kit.name, context.corner.name, cell.name);
+        job.measurements = plan_measurements(context.shipped.cell(cell.name));
+        job.cache_folder = fs::absolute(context.paths.cache()).string();
         job.ngspice_version = version;
         job.file_digests = circuit_file_digests(job.setup);
-        const size_t size = planned_measurements(job).size();
-        tasks.push_back({job.label, size, [job](const std::string& folder) { return measure_job(job, folder); }});
+        tasks.push_back({job.label, job.measurements.size(),
+                         [job](const std::string& folder) { return measure_job(job, folder); }});
     }
-    const auto measured = run_tasks(tasks, workers, run_root);
+    const auto measured = run_tasks(tasks, context.workers, context.run_root);
 
     std::vector<CellResult> results;
     for (size_t k = 0; k < cells.size(); ++k) {
-        CellResult cell_result;
-        cell_result.name = cells[k];
         const JobResult job = job_result(measured[k]);
         totals.model_loads += job.model_loads;
         totals.transients += job.transients;
+        totals.operating_points += job.operating_points;
         totals.cache_hits += job.cache_hits;
+        CellResult result;
+        result.name = cells[k].name;
         if (!job.ok) {
-            fail(fmt::format("{}: {}", measured[k].label, job.error));
-            results.push_back(cell_result);
+            context.fail(fmt::format("{}: {}", measured[k].label, job.error));
+            results.push_back(result);
             continue;
         }
-        write_file(paths.records(kit.name, corner.name) / (cells[k] + ".json"), nlohmann::json(job.records).dump(1));
-
+        write_file(context.paths.records(kit.name, context.corner.name) / (cells[k].name + ".json"),
+                   nlohmann::json(job.records).dump(1));
         try {
-            const LibertyCell& cell = shipped.cell(cells[k]);
-            PatchCell& patch = cell_result.patch;
-            patch.name = cells[k];
-            patch.area = lef_area(kit.lef, cells[k]);
-            patch.ff = cell.ff;
-            for (const auto& pin : cell.pins) {
-                PatchPin out;
-                out.name = pin.name;
-                out.direction = pin.direction;
-                if (pin.direction == "output") {
-                    out.function = pin.function;
-                    out.three_state = pin.three_state;
-                    patch.pins.push_back(out);
-                    continue;
-                }
-                std::map<Edge, PinEdgeValue> values;
-                for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                    std::vector<Record> records;
-                    for (const auto& record : job.records)
-                        if (record.pin == pin.name && record.edge == edge) records.push_back(record);
-                    values.emplace(edge, choose_value(records));
-                    Finding finding = make_finding(values.at(edge), shipped, counterparts[cells[k]]);
-
-                    // driver input edge is opposite to the pin edge, because the driver inverts
-                    const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
-                    const double transition = ramp_transition(timing.ramp, shipped.thresholds, driver_edge);
-                    const DelayShift shift = delay_shift(shipped, kit.driver_cell, kit.driver_output, kit.driver_input,
-                                                         edge, transition, finding.c_delay, finding.shipped);
-                    finding.delay_shift = shift.shift;
-                    finding.shift_extrapolated = shift.extrapolated;
-                    cell_result.findings.push_back(finding);
-                }
-                const double unit = shipped.capacitive_load_unit_farads;
-                out.rise_capacitance = values.at(Edge::Rise).c_delay / unit;
-                out.fall_capacitance = values.at(Edge::Fall).c_delay / unit;
-                out.capacitance = pin_capacitance(values.at(Edge::Rise), values.at(Edge::Fall)) / unit;
-                patch.pins.push_back(out);
-            }
-            cell_result.ok = true;
+            result = analyse_cell(kit, context.shipped, cells[k], context.timing.ramp, job.records);
+            result.patch.area = lef_area(kit.lef, cells[k].name);
         } catch (const std::exception& error) {
-            fail(fmt::format("{}: {}", measured[k].label, error.what()));
+            context.fail(fmt::format("{}: {}", measured[k].label, error.what()));
+            result = CellResult{};
+            result.name = cells[k].name;
         }
-        results.push_back(cell_result);
+        results.push_back(result);
     }
+    return results;
+}
 
-    // candidate library of every measured cell
-    PatchHeader header;
-    header.library_name = fmt::format("tact_{}_{}", kit.name, corner.name);
-    header.generator_command = fmt::format("tact audit --kit {} --corner {}", kit.name, corner.name);
-    header.shipped = &shipped;
-    header.corner = corner.name;
-    std::vector<PatchCell> candidates;
+// ---------------------------------------------------------------------------
+// Independent check, from the candidate library as written
+// ---------------------------------------------------------------------------
+struct CheckOutcome {
+    std::vector<CheckPoint> checked;
+    std::set<std::string> failed;
+};
+
+CheckOutcome check_candidates(const Context& context, const std::vector<CellResult>& results,
+                              const std::string& candidate_path, AuditTotals& totals)
+{
+    const Kit& kit = context.kit;
+    const std::string& corner = context.corner.name;
+    std::set<std::string> names;
     for (const auto& result : results)
-        if (result.ok) candidates.push_back(result.patch);
-    if (candidates.empty()) throw std::runtime_error(fmt::format("{} {}: no cell was measured", kit.name, corner.name));
-    const fs::path candidate_path = paths.candidate(kit.name, corner.name);
-    write_patch_liberty(candidate_path.string(), header, candidates);
+        if (result.ok) names.insert(result.name);
+    const LibertyLibrary written = read_liberty(candidate_path, names);
 
-    // -----------------------------------------------------------------------
-    // Independent check, from the candidate library as written
-    // -----------------------------------------------------------------------
-    std::set<std::string> candidate_names;
-    for (const auto& cell : candidates) candidate_names.insert(cell.name);
-    const LibertyLibrary written = read_liberty(candidate_path.string(), candidate_names);
-
+    // harness reruns without the cache, in the state of each written value
+    CheckOutcome outcome;
     std::vector<CheckPoint> points;
-    std::vector<Task> rerun_tasks;
-    std::vector<std::string> rerun_cells;
+    std::vector<Task> tasks;
+    std::vector<std::string> task_cells;
     for (const auto& result : results) {
         if (!result.ok) continue;
         Job job;
-        job.setup = setup_of(result.name);
-        job.label = fmt::format("{} {} {} check", kit.name, corner.name, result.name);
+        job.setup = context.setup_of(result.name);
+        job.label = fmt::format("{} {} {} check", kit.name, corner, result.name);
         for (const auto& finding : result.findings) {
             CheckPoint point;
             point.kit = kit.name;
-            point.corner = corner.name;
+            point.corner = corner;
             point.cell = result.name;
             point.pin = finding.pin;
             point.state = finding.state;
             point.edge = finding.edge;
             point.written = edge_capacitance(written, result.name, finding.pin, finding.edge);
             points.push_back(point);
-            job.measurements.push_back(
-                {finding.pin, finding.edge, state_from_text(shipped.cell(result.name), finding.pin, finding.state)});
+            job.measurements.push_back({finding.pin, finding.edge,
+                                        state_from_text(context.shipped.cell(result.name), finding.pin,
+                                                        finding.state)});
         }
-        rerun_cells.push_back(result.name);
-        rerun_tasks.push_back({job.label, job.measurements.size(),
-                               [job](const std::string& folder) { return measure_job(job, folder); }});
+        task_cells.push_back(result.name);
+        tasks.push_back({job.label, job.measurements.size(),
+                         [job](const std::string& folder) { return measure_job(job, folder); }});
     }
-    const auto reruns = run_tasks(rerun_tasks, workers, run_root);
+    const auto reruns = run_tasks(tasks, context.workers, context.run_root);
 
-    std::set<std::string> check_failed;
+    auto point_of = [&](const std::string& cell, const std::string& pin, Edge edge) {
+        auto found = std::find_if(points.begin(), points.end(), [&](const CheckPoint& p) {
+            return p.cell == cell && p.pin == pin && p.edge == edge;
+        });
+        if (found == points.end())
+            throw std::runtime_error(fmt::format("{} {} {}: no check point", cell, pin, edge_name(edge)));
+        return found;
+    };
+
     for (size_t k = 0; k < reruns.size(); ++k) {
         const JobResult job = job_result(reruns[k]);
         totals.check_model_loads += job.model_loads;
         totals.check_transients += job.transients;
         if (!job.ok) {
-            fail(fmt::format("{}: {}", reruns[k].label, job.error));
-            check_failed.insert(rerun_cells[k]);
+            context.fail(fmt::format("{}: {}", reruns[k].label, job.error));
+            outcome.failed.insert(task_cells[k]);
             continue;
         }
         for (const auto& record : job.records) {
-            auto point = std::find_if(points.begin(), points.end(), [&](const CheckPoint& p) {
-                return p.cell == record.cell && p.pin == record.pin && p.edge == record.edge;
-            });
-            if (point == points.end()) throw std::runtime_error(reruns[k].label + ": a rerun record has no check point");
+            auto point = point_of(record.cell, record.pin, record.edge);
             try {
                 check_direction(record);
                 if (!record.verified) throw std::runtime_error("state not verified: " + record.verify_message);
                 point->driver_delay = record.driver_delay;
             } catch (const std::exception& error) {
-                fail(fmt::format("{}: {}", reruns[k].label, error.what()));
-                check_failed.insert(rerun_cells[k]);
+                context.fail(fmt::format("{}: {}", reruns[k].label, error.what()));
+                outcome.failed.insert(task_cells[k]);
             }
         }
     }
@@ -273,11 +356,12 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     // reference searches in one circuit for the whole kit corner
     std::vector<CheckPoint> targets;
     for (const auto& point : points)
-        if (!check_failed.count(point.cell)) targets.push_back(point);
-    const HarnessSetup reference_setup = setup_of(cells.front());
-    const std::string reference_deck = fs::absolute(paths.reference_deck()).string();
+        if (!outcome.failed.count(point.cell)) targets.push_back(point);
+    const HarnessSetup reference_setup = context.setup_of(*names.begin());
+    const std::string reference_deck = fs::absolute(context.paths.reference_deck()).string();
+    const HarnessTiming timing = context.timing;
     Task reference_task;
-    reference_task.label = fmt::format("{} {} reference", kit.name, corner.name);
+    reference_task.label = fmt::format("{} {} reference", kit.name, corner);
     reference_task.work = [&, targets](const std::string& folder) {
         const Reference reference(reference_setup, reference_deck, timing);
         Session& session = Session::instance();
@@ -301,44 +385,49 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
         return nlohmann::json{{"points", out}, {"model_loads", session.model_loads()},
                               {"transients", session.transients()}};
     };
-    const auto reference_result = run_tasks({reference_task}, 1, run_root).front();
+    const auto reference_result = run_tasks({reference_task}, 1, context.run_root).front();
     if (!reference_result.ok) throw std::runtime_error(reference_result.label + ": " + reference_result.error);
     totals.check_model_loads += reference_result.output.at("model_loads").get<int>();
     totals.check_transients += reference_result.output.at("transients").get<int>();
 
-    std::vector<CheckPoint> checked;
     for (const auto& entry : reference_result.output.at("points")) {
-        auto point = std::find_if(points.begin(), points.end(), [&](const CheckPoint& p) {
-            return p.cell == entry.at("cell") && p.pin == entry.at("pin") && edge_name(p.edge) == entry.at("edge");
-        });
-        if (point == points.end()) throw std::runtime_error(reference_result.label + ": a result has no check point");
+        auto point = point_of(entry.at("cell"), entry.at("pin"), parse_edge(entry.at("edge")));
         if (entry.contains("error")) {
-            fail(fmt::format("{} {} {} {}: reference search: {}", kit.name, point->cell, point->pin,
-                             edge_name(point->edge), entry.at("error").get<std::string>()));
-            check_failed.insert(point->cell);
+            context.fail(fmt::format("{} {} {} {}: reference search: {}", kit.name, point->cell, point->pin,
+                                     edge_name(point->edge), entry.at("error").get<std::string>()));
+            outcome.failed.insert(point->cell);
             continue;
         }
         point->reference = entry.at("capacitance").get<double>();
         point->reference_delay = entry.at("delay").get<double>();
         point->runs = entry.at("runs").get<int>();
         point->agrees = check_agrees(point->written, point->reference);
-        checked.push_back(*point);
+        outcome.checked.push_back(*point);
     }
+    return outcome;
+}
 
-    // -----------------------------------------------------------------------
-    // Pending rows leave cells out of the delivered library
-    // -----------------------------------------------------------------------
-    std::vector<PatchCell> delivered;
+// ---------------------------------------------------------------------------
+// Pending rows leave cells out of the delivered library
+// ---------------------------------------------------------------------------
+struct Delivery {
+    std::vector<PatchCell> cells;
     std::vector<Finding> findings;
-    std::vector<CheckPoint> delivered_points;
+    std::vector<CheckPoint> points;
+};
+
+Delivery deliver(const Context& context, const std::vector<CellResult>& results, const CheckOutcome& outcome,
+                 const std::vector<PendingRow>& pending)
+{
+    const Kit& kit = context.kit;
+    Delivery delivery;
     for (const auto& result : results) {
-        if (!result.ok || check_failed.count(result.name)) continue;
-        const std::string key = left_out_key(kit, result.name, corner.name);
-        const bool listed = std::any_of(pending.begin(), pending.end(), [&](const PendingRow& r) { return r.key == key; });
+        if (!result.ok || outcome.failed.count(result.name)) continue;
+        const std::string key = left_out_key(kit, result.name, context.corner.name);
 
         std::vector<CheckPoint> cell_points;
         std::string misses;
-        for (const auto& point : checked) {
+        for (const auto& point : outcome.checked) {
             if (point.cell != result.name) continue;
             cell_points.push_back(point);
             if (!point.agrees)
@@ -346,18 +435,19 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
                                       edge_name(point.edge), 100 * point.difference() / point.reference);
         }
 
-        switch (judge_cell(cell_points, listed)) {
+        switch (judge_cell(cell_points, listed(pending, key))) {
         case CellVerdict::UnlistedMiss:
             for (const auto& point : cell_points)
                 if (!point.agrees)
-                    fail(fmt::format("{} {} {} {} misses the independent check: written {:.3f} fF, reference "
-                                     "{:.3f} fF ({:+.1f} %), and the cell is not listed as {}",
-                                     kit.name, result.name, point.pin, edge_name(point.edge), point.written * 1e15,
-                                     point.reference * 1e15, 100 * point.difference() / point.reference, key));
+                    context.fail(fmt::format("{} {} {} {} misses the independent check: written {:.3f} fF, "
+                                             "reference {:.3f} fF ({:+.1f} %), and the cell is not listed as {}",
+                                             kit.name, result.name, point.pin, edge_name(point.edge),
+                                             point.written * 1e15, point.reference * 1e15,
+                                             100 * point.difference() / point.reference, key));
             continue;
         case CellVerdict::ListedPass:
-            fail(fmt::format("{} {} passes the independent check, so the row {} must be removed", kit.name,
-                             result.name, key));
+            context.fail(fmt::format("{} {} passes the independent check, so the row {} must be removed", kit.name,
+                                     result.name, key));
             continue;
         case CellVerdict::LeftOut:
             std::cerr << fmt::format("note: {} left out as listed ({})\n", result.name, misses);
@@ -365,47 +455,105 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
         case CellVerdict::Written:
             break;
         }
-        delivered.push_back(result.patch);
-        findings.insert(findings.end(), result.findings.begin(), result.findings.end());
-        for (const auto& point : checked)
-            if (point.cell == result.name) delivered_points.push_back(point);
+        delivery.cells.push_back(result.patch);
+        delivery.findings.insert(delivery.findings.end(), result.findings.begin(), result.findings.end());
+        delivery.points.insert(delivery.points.end(), cell_points.begin(), cell_points.end());
     }
-    if (findings.empty()) throw std::runtime_error(fmt::format("{} {}: no pin edge is written", kit.name, corner.name));
+    if (delivery.findings.empty())
+        throw std::runtime_error(fmt::format("{} {}: no pin edge is written", kit.name, context.corner.name));
+    return delivery;
+}
 
-    // -----------------------------------------------------------------------
-    // Outputs
-    // -----------------------------------------------------------------------
-    const fs::path report = paths.report(kit.name, corner.name);
-    const Medians medians = kit_medians(findings);
-    std::ostringstream text, csv, check_text;
-    text << fmt::format("Generated by: tact audit --kit {} --corner {}\n", kit.name, corner.name);
-    text << fmt::format("TACT findings, {} ({}) at {}\n\n", kit.library, kit.name, corner.name);
-    write_findings_text(text, findings, medians);
-    write_findings_csv(csv, findings);
+// ---------------------------------------------------------------------------
+// Outputs
+// ---------------------------------------------------------------------------
+void write_outputs(const Context& context, const Delivery& delivery, const std::vector<CheckPoint>& checked,
+                   const PatchHeader& header)
+{
+    const Kit& kit = context.kit;
+    const std::string& corner = context.corner.name;
+    const fs::path report = context.paths.report(kit.name, corner);
+    const std::string generator = fmt::format("Generated by: tact audit --kit {} --corner {}\n", kit.name, corner);
+
+    const Medians medians = kit_medians(delivery.findings);
+    std::ostringstream text, csv;
+    text << generator << fmt::format("TACT findings, {} ({}) at {}\n\n", kit.library, kit.name, corner);
+    write_findings_text(text, delivery.findings, medians);
+    write_findings_csv(csv, delivery.findings);
     write_file(report / "findings.txt", text.str());
     write_file(report / "findings.csv", csv.str());
-    write_file(report / "findings.json", nlohmann::json(findings).dump(1));
+    write_file(report / "findings.json", nlohmann::json(delivery.findings).dump(1));
     std::cout << text.str() << "\n";
 
     std::vector<double> errors;
-    for (const auto& finding : findings) errors.push_back(finding.error);
+    for (const auto& finding : delivery.findings) errors.push_back(finding.error);
     const auto bins = error_histogram(errors);
     std::ostringstream histogram_text, histogram_csv;
     write_histogram_text(histogram_text, bins,
-                         fmt::format("Error of written pin edges, {} at {}, 2.5 % bins", kit.library, corner.name));
+                         fmt::format("Error of written pin edges, {} at {}, 2.5 % bins", kit.library, corner));
     write_histogram_csv(histogram_csv, bins);
     write_file(report / "histogram.txt", histogram_text.str());
     write_file(report / "histogram.csv", histogram_csv.str());
     std::cout << histogram_text.str() << "\n";
 
-    check_text << fmt::format("Generated by: tact audit --kit {} --corner {}\n", kit.name, corner.name);
-    check_text << fmt::format("TACT independent check, {} ({}) at {}\n\n", kit.library, kit.name, corner.name);
+    std::ostringstream check_text;
+    check_text << generator << fmt::format("TACT independent check, {} ({}) at {}\n\n", kit.library, kit.name, corner);
     write_check_text(check_text, checked);
     write_file(report / "check.txt", check_text.str());
-    write_file(report / "check.json", nlohmann::json(delivered_points).dump(1));
+    write_file(report / "check.json", nlohmann::json(delivery.points).dump(1));
     std::cout << check_text.str() << "\n";
 
-    write_patch_liberty(paths.library(kit.name, corner.name).string(), header, delivered);
+    write_patch_liberty(context.paths.library(kit.name, corner).string(), header, delivery.cells);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Audit
+// ---------------------------------------------------------------------------
+void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
+                      const std::vector<std::string>& only_cells, int workers,
+                      const std::vector<PendingRow>& pending, AuditTotals& totals)
+{
+    std::cerr << fmt::format("== {} {}\n", kit.name, corner.name);
+
+    // kit description, shipped Liberty and netlists
+    const std::vector<KitCell> cells = select_cells(kit, only_cells);
+    std::set<std::string> wanted = {kit.driver_cell};
+    for (const auto& cell : cells) wanted.insert(cell.name);
+    const LibertyLibrary shipped = read_liberty(corner.liberty, wanted);
+    const std::string harness_deck = fs::absolute(paths.harness_deck()).string();
+
+    Context context{paths, kit, corner, shipped, {}, harness_deck, {}, (paths.build / "run").string(), workers, {}};
+    context.netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
+                                        (paths.build / "netlist").string(), paths.root.string());
+    context.timing = read_harness_timing(read_text_file(harness_deck), harness_deck);
+    context.fail = [&](const std::string& message) {
+        std::cerr << "error: " << message << "\n";
+        ++totals.failures;
+    };
+
+    // measurement and analysis
+    const std::vector<CellResult> results = measure_cells(context, cells, totals);
+    for (const auto& problem : judge_holding_misses(kit, corner.name, results, pending)) context.fail(problem);
+
+    // candidate library of every measured cell
+    PatchHeader header;
+    header.library_name = fmt::format("tact_{}_{}", kit.name, corner.name);
+    header.generator_command = fmt::format("tact audit --kit {} --corner {}", kit.name, corner.name);
+    header.shipped = &shipped;
+    header.corner = corner.name;
+    std::vector<PatchCell> candidates;
+    for (const auto& result : results)
+        if (result.ok) candidates.push_back(result.patch);
+    if (candidates.empty()) throw std::runtime_error(fmt::format("{} {}: no cell was measured", kit.name, corner.name));
+    const fs::path candidate_path = paths.candidate(kit.name, corner.name);
+    write_patch_liberty(candidate_path.string(), header, candidates);
+
+    // check, delivery and outputs
+    const CheckOutcome outcome = check_candidates(context, results, candidate_path.string(), totals);
+    const Delivery delivery = deliver(context, results, outcome, pending);
+    write_outputs(context, delivery, outcome.checked, header);
 }
 
 }  // namespace tact

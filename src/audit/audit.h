@@ -5,11 +5,18 @@
 #pragma once
 
 #include <filesystem>
+#include <set>
 #include <string>
 #include <vector>
 
+#include "audit/check.h"
+#include "audit/findings.h"
 #include "audit/pending.h"
 #include "engine/kit.h"
+#include "engine/worker.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "measure/record.h"
 
 namespace tact {
 
@@ -37,6 +44,7 @@ struct AuditPaths {
 struct AuditTotals {
     int model_loads = 0;
     int transients  = 0;
+    int operating_points = 0;
     int cache_hits  = 0;
     int check_model_loads = 0;
     int check_transients  = 0;
@@ -50,7 +58,49 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
                       const std::vector<std::string>& only_cells, int workers,
                       const std::vector<PendingRow>& pending, AuditTotals& totals);
 
+// ---------------------------------------------------------------------------
+// Steps of the audit
+// ---------------------------------------------------------------------------
+// Cells of the kit description, or the named ones; an unknown name is an error
+std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells);
+
+// Every state of every measured pin, both edges
+std::vector<Measurement> plan_measurements(const LibertyCell& cell);
+
+// A pin edge whose Miller part a failed holding state leaves not defined
+struct MillerMiss {
+    std::string pin;
+    Edge        edge = Edge::Rise;
+    HoldingMiss miss;
+};
+
+// Values of one measured cell, before the check
+struct CellResult {
+    std::string name;
+    bool ok = false;
+    std::vector<Finding> findings;
+    std::vector<MillerMiss> miller_misses;
+    PatchCell patch;
+};
+
+// Chooses the written value of every pin edge, compares it with the shipped
+// attribute, and fills the patch cell (area left at zero). ramp is the
+// harness driver's input ramp in seconds.
+CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const KitCell& cell, double ramp,
+                        const std::vector<Record>& records);
+
 // pending key that leaves a cell out of one corner's library
 std::string left_out_key(const Kit& kit, const std::string& cell, const std::string& corner);
+
+// pending key of a pin edge whose Miller part a failed holding state voids
+std::string miller_key(const Kit& kit, const std::string& cell, const std::string& corner, const std::string& pin,
+                       Edge edge);
+
+// Every holding miss must stand on the pending list, and every miller row
+// of a measured cell of this corner must still hold a miss. Returns the
+// problems, one message each.
+std::vector<std::string> judge_holding_misses(const Kit& kit, const std::string& corner,
+                                              const std::vector<CellResult>& results,
+                                              const std::vector<PendingRow>& pending);
 
 }  // namespace tact

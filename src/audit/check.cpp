@@ -10,6 +10,8 @@
 
 #include <fmt/format.h>
 
+#include "audit/text_table.h"
+
 namespace tact {
 
 // ---------------------------------------------------------------------------
@@ -91,14 +93,21 @@ CellVerdict judge_cell(const std::vector<CheckPoint>& points_of_cell, bool liste
 
 void write_check_text(std::ostream& out, const std::vector<CheckPoint>& points)
 {
-    out << fmt::format("{:<26} {:<5} {:<5} {:<14} {:>8} {:>9} {:>8} {:>7} {:>9} {:>4}  {}\n", "cell", "pin", "edge",
-                       "state", "written", "reference", "diff", "diff", "delay_ps", "runs", "result");
+    using Align = TextTable::Align;
+    TextTable table;
+    for (const char* header : {"cell", "pin", "edge", "state"}) table.column(header, Align::Left);
+    for (const char* header : {"written_fF", "reference_fF", "diff_fF", "diff_%", "delay_ps", "runs"})
+        table.column(header, Align::Right);
+    table.column("result", Align::Left);
     for (const auto& p : points)
-        out << fmt::format("{:<26} {:<5} {:<5} {:<14} {:>8.3f} {:>9.3f} {:>8.3f} {:>6.2f}% {:>9.2f} {:>4}  {}\n", p.cell,
-                           p.pin, edge_name(p.edge), p.state.empty() ? "-" : p.state, p.written * 1e15,
-                           p.reference * 1e15, p.difference() * 1e15, 100 * p.difference() / p.reference,
-                           p.driver_delay * 1e12, p.runs, p.agrees ? "agrees" : "OUTSIDE");
-    out << "\nCapacitances in fF. A point agrees within 5 % of the reference capacitor or 0.1 fF.\n";
+        table.row({p.cell, p.pin, edge_name(p.edge), p.state.empty() ? "-" : p.state,
+                   fmt::format("{:.3f}", p.written * 1e15), fmt::format("{:.3f}", p.reference * 1e15),
+                   fmt::format("{:+.3f}", p.difference() * 1e15),
+                   fmt::format("{:+.2f}", 100 * p.difference() / p.reference), fmt::format("{:.2f}", p.driver_delay * 1e12),
+                   std::to_string(p.runs), p.agrees ? "agrees" : "OUTSIDE"});
+    table.write(out);
+    out << "\ndiff is the written value less the reference capacitor. A point agrees within 5 % of the\n"
+           "reference capacitor or 0.1 fF.\n";
 }
 
 }  // namespace tact

@@ -10,6 +10,8 @@
 
 #include <fmt/format.h>
 
+#include "audit/text_table.h"
+
 namespace tact {
 
 namespace {
@@ -28,10 +30,13 @@ void to_json(nlohmann::json& out, const Finding& finding)
 {
     out = {{"kit", finding.kit},         {"corner", finding.corner},   {"cell", finding.cell},
            {"pin", finding.pin},         {"edge", edge_name(finding.edge)},
+           {"shipped_attribute", finding.shipped_attribute},
            {"state", finding.state},     {"counterpart", finding.counterpart},
            {"shipped", finding.shipped}, {"c_delay", finding.c_delay}, {"c_slew", finding.c_slew},
            {"error", finding.error},     {"from_sensitizing", finding.from_sensitizing},
            {"delay_shift", finding.delay_shift}, {"shift_extrapolated", finding.shift_extrapolated}};
+    out["miller_note"] = finding.miller_note;
+    out["note"] = finding.note;
     out["miller_delay"] = finding.miller_delay ? nlohmann::json(*finding.miller_delay) : nlohmann::json();
     out["miller_slew"] = finding.miller_slew ? nlohmann::json(*finding.miller_slew) : nlohmann::json();
 }
@@ -61,6 +66,9 @@ void from_json(const nlohmann::json& in, Finding& finding)
     finding.edge = parse_edge(text("edge"));
     finding.state = text("state");
     finding.counterpart = text("counterpart");
+    finding.shipped_attribute = text("shipped_attribute");
+    finding.miller_note = text("miller_note");
+    finding.note = text("note");
     finding.shipped = value("shipped");
     finding.c_delay = value("c_delay");
     finding.c_slew = value("c_slew");
@@ -79,21 +87,38 @@ void from_json(const nlohmann::json& in, Finding& finding)
 // ---------------------------------------------------------------------------
 // Comparison
 // ---------------------------------------------------------------------------
-double edge_capacitance(const LibertyLibrary& library, const std::string& cell, const std::string& pin, Edge edge)
+std::string edge_attribute(Edge edge, const std::string& named)
+{
+    if (!named.empty()) return named;
+    return edge == Edge::Rise ? "rise_capacitance" : "fall_capacitance";
+}
+
+double pin_attribute(const LibertyLibrary& library, const std::string& cell, const std::string& pin,
+                     const std::string& attribute)
 {
     const LibertyPin* found = library.cell(cell).pin(pin);
     if (!found) throw std::runtime_error(fmt::format("{}: {} has no pin {}", library.path, cell, pin));
-    const auto& value = edge == Edge::Rise ? found->rise_capacitance : found->fall_capacitance;
-    if (!value)
-        throw std::runtime_error(fmt::format("{}:{}: {} pin {} has no {}_capacitance", library.path, found->line,
-                                             cell, pin, edge_name(edge)));
-    if (!(*value > 0))
-        throw std::runtime_error(fmt::format("{}:{}: {} pin {} has a {}_capacitance that is not positive",
-                                             library.path, found->line, cell, pin, edge_name(edge)));
-    return *value * library.capacitive_load_unit_farads;
+    const std::optional<double>* value = nullptr;
+    if (attribute == "capacitance") value = &found->capacitance;
+    if (attribute == "rise_capacitance") value = &found->rise_capacitance;
+    if (attribute == "fall_capacitance") value = &found->fall_capacitance;
+    if (!value) throw std::runtime_error(fmt::format("'{}' is not a pin capacitance attribute", attribute));
+    if (!*value)
+        throw std::runtime_error(fmt::format("{}:{}: {} pin {} has no {}, and the kit description names no other "
+                                             "attribute for it", library.path, found->line, cell, pin, attribute));
+    if (!(**value > 0))
+        throw std::runtime_error(fmt::format("{}:{}: {} pin {} has a {} that is not positive", library.path,
+                                             found->line, cell, pin, attribute));
+    return **value * library.capacitive_load_unit_farads;
 }
 
-Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, const std::string& counterpart)
+double edge_capacitance(const LibertyLibrary& library, const std::string& cell, const std::string& pin, Edge edge)
+{
+    return pin_attribute(library, cell, pin, edge_attribute(edge));
+}
+
+Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, const std::string& counterpart,
+                     const std::string& attribute)
 {
     Finding finding;
     finding.kit = value.kit;
@@ -103,13 +128,16 @@ Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, c
     finding.edge = value.edge;
     finding.state = value.state;
     finding.counterpart = counterpart;
-    finding.shipped = edge_capacitance(shipped, value.cell, value.pin, value.edge);
+    finding.shipped_attribute = attribute;
+    finding.shipped = pin_attribute(shipped, value.cell, value.pin, attribute);
     finding.c_delay = value.c_delay;
     finding.c_slew = value.c_slew;
     finding.error = (value.c_delay - finding.shipped) / finding.shipped;
     finding.miller_delay = value.miller_delay;
     finding.miller_slew = value.miller_slew;
     finding.from_sensitizing = value.from_sensitizing;
+    finding.miller_note = value.miller_note;
+    finding.note = value.note;
     return finding;
 }
 
@@ -148,20 +176,40 @@ Medians kit_medians(const std::vector<Finding>& findings)
 // ---------------------------------------------------------------------------
 void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians)
 {
-    out << fmt::format("{:<10} {:<26} {:<5} {:<5} {:<14} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>9}  {}\n", "kit",
-                       "cell", "pin", "edge", "state", "shipped", "C_delay", "C_slew", "error", "Miller_d",
-                       "Miller_s", "shift_ps", "counterpart");
-    for (const auto& f : findings)
-        out << fmt::format("{:<10} {:<26} {:<5} {:<5} {:<14} {:>8.3f} {:>8.3f} {:>8.3f} {:>7.1f}% {:>8} {:>8} {:>8.2f}{} "
-                           " {}\n",
-                           f.kit, f.cell, f.pin, edge_name(f.edge), f.state.empty() ? "-" : f.state,
-                           f.shipped * 1e15, f.c_delay * 1e15, f.c_slew * 1e15, 100 * f.error,
-                           femto(f.miller_delay), femto(f.miller_slew), f.delay_shift * 1e12,
-                           f.shift_extrapolated ? "*" : " ", f.counterpart.empty() ? "-" : f.counterpart);
-    out << "\nCapacitances in fF. Miller_d and Miller_s are the Miller parts in the delay and slew windows.\n"
-           "n/d marks a part that is not defined (no holding state, or no sensitizing state). shift_ps is the\n"
-           "driver's fanout-of-one delay with C_delay less that with the shipped value, from the driver's\n"
-           "shipped cell_rise or cell_fall table; * marks a value extrapolated beyond the table.\n\n";
+    using Align = TextTable::Align;
+    TextTable table;
+    for (const char* header : {"kit", "cell", "pin", "edge", "state"}) table.column(header, Align::Left);
+    table.column("shipped_fF", Align::Right);
+    table.column("attribute", Align::Left);
+    for (const char* header : {"C_delay_fF", "C_slew_fF", "error_%", "Miller_d_fF", "Miller_s_fF", "shift_ps"})
+        table.column(header, Align::Right);
+    table.column("counterpart", Align::Left);
+    table.column("note", Align::Left);
+
+    bool negative = false;
+    for (const auto& f : findings) {
+        negative = negative || (f.miller_delay && *f.miller_delay < 0) || (f.miller_slew && *f.miller_slew < 0);
+        std::string note = f.note;
+        if (!f.miller_note.empty()) note += (note.empty() ? "" : "; ") + ("Miller n/d: " + f.miller_note);
+        table.row({f.kit, f.cell, f.pin, edge_name(f.edge), f.state.empty() ? "-" : f.state,
+                   fmt::format("{:.3f}", f.shipped * 1e15), f.shipped_attribute,
+                   fmt::format("{:.3f}", f.c_delay * 1e15), fmt::format("{:.3f}", f.c_slew * 1e15),
+                   fmt::format("{:+.1f}", 100 * f.error), femto(f.miller_delay), femto(f.miller_slew),
+                   fmt::format("{:.2f}{}", f.delay_shift * 1e12, f.shift_extrapolated ? "*" : ""),
+                   f.counterpart.empty() ? "-" : f.counterpart, note.empty() ? "-" : note});
+    }
+    table.write(out);
+
+    out << "\nattribute names the shipped Liberty attribute that the edge is compared with. Miller_d_fF and\n"
+           "Miller_s_fF are the Miller parts in the delay and slew windows. n/d marks a part that is not\n"
+           "defined, and the note gives the reason. shift_ps is the driver's fanout-of-one delay with C_delay\n"
+           "less that with the shipped value, from the driver's shipped cell_rise or cell_fall table; * marks\n"
+           "a value extrapolated beyond the table.\n";
+    if (negative)
+        out << "A negative Miller part means that a holding state drew more charge than the written\n"
+               "sensitizing state, for example through an internal node that switches only when the output\n"
+               "is held. The written value is still the largest C_delay over the sensitizing states.\n";
+    out << "\n";
     out << fmt::format("Kit median absolute error  {:6.2f} %  over {} pin edges\n", 100 * medians.overall,
                        medians.count);
     out << fmt::format("  rising edges             {:6.2f} %  over {}\n", 100 * medians.rise, medians.rise_count);
@@ -170,16 +218,23 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
 
 void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
 {
-    out << "kit,corner,cell,pin,edge,state,counterpart,shipped_ff,c_delay_ff,c_slew_ff,error_pct,"
-           "miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated\n";
+    out << "kit,corner,cell,pin,edge,state,counterpart,shipped_attribute,shipped_ff,c_delay_ff,c_slew_ff,error_pct,"
+           "miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated,miller_note,note\n";
+    auto field = [](const std::string& text) {
+        if (text.find_first_of(",\"\n") == std::string::npos) return text;
+        std::string quoted = "\"";
+        for (char c : text) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
+        return quoted + "\"";
+    };
     auto optional = [](const std::optional<double>& value) {
         return value ? fmt::format("{:.5f}", *value * 1e15) : std::string();
     };
     for (const auto& f : findings)
-        out << fmt::format("{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{},{},{:.4f},{}\n", f.kit, f.corner, f.cell,
-                           f.pin, edge_name(f.edge), f.state, f.counterpart, f.shipped * 1e15, f.c_delay * 1e15,
-                           f.c_slew * 1e15, 100 * f.error, optional(f.miller_delay), optional(f.miller_slew),
-                           f.delay_shift * 1e12, f.shift_extrapolated ? 1 : 0);
+        out << fmt::format("{},{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{},{},{:.4f},{},{},{}\n", f.kit, f.corner,
+                           f.cell, f.pin, edge_name(f.edge), f.state, f.counterpart, f.shipped_attribute,
+                           f.shipped * 1e15, f.c_delay * 1e15, f.c_slew * 1e15, 100 * f.error,
+                           optional(f.miller_delay), optional(f.miller_slew), f.delay_shift * 1e12,
+                           f.shift_extrapolated ? 1 : 0, field(f.miller_note), field(f.note));
 }
 
 }  // namespace tact

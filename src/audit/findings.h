@@ -19,6 +19,7 @@ namespace tact {
 struct Finding {
     std::string kit, corner, cell, pin, state, counterpart;
     Edge edge = Edge::Rise;
+    std::string shipped_attribute;       // rise_capacitance, fall_capacitance or capacitance
     double shipped = 0;                  // farads
     double c_delay = 0, c_slew = 0;      // farads
     double error = 0;                    // (C_delay - shipped) / shipped
@@ -27,16 +28,26 @@ struct Finding {
     bool from_sensitizing = true;
     double delay_shift = 0;              // seconds, fanout-of-one through the driver's shipped table
     bool shift_extrapolated = false;
+    std::string miller_note;             // why a Miller part is not defined
+    std::string note;                    // three-state outputs of the written state
 };
 
 void to_json(nlohmann::json& out, const Finding& finding);
 void from_json(const nlohmann::json& in, Finding& finding);
 
-// rise_capacitance or fall_capacitance of a pin, in farads, from the shipped
-// or from a written library
+// The attribute that an edge is compared with: the kit description's name
+// for the pin, else rise_capacitance or fall_capacitance
+std::string edge_attribute(Edge edge, const std::string& named = "");
+
+// A capacitance attribute of a pin, in farads, from the shipped or from a
+// written library. A missing attribute is an error, and none is put in its
+// place.
+double pin_attribute(const LibertyLibrary& library, const std::string& cell, const std::string& pin,
+                     const std::string& attribute);
 double edge_capacitance(const LibertyLibrary& library, const std::string& cell, const std::string& pin, Edge edge);
 
-Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, const std::string& counterpart);
+Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, const std::string& counterpart,
+                     const std::string& attribute);
 
 struct Medians {
     double overall = 0, rise = 0, fall = 0;   // median absolute error, fraction

@@ -5,6 +5,8 @@
 #include "audit/states.h"
 
 #include <algorithm>
+#include <map>
+#include <optional>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -13,51 +15,65 @@
 
 namespace tact {
 
-std::string PinState::text() const
+namespace {
+
+struct OutputFunctions {
+    BoolExpr function;
+    std::optional<BoolExpr> three_state;
+};
+
+BoolExpr parse_attribute(const LibertyCell& cell, const LibertyPin& pin, const char* attribute,
+                         const std::string& text)
 {
-    std::string out;
-    for (const auto& [pin, level] : sides) {
-        if (!out.empty()) out += ' ';
-        out += fmt::format("{}={}", pin, level ? 1 : 0);
+    try {
+        return parse_function(text);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(fmt::format("{} output {} {}: {}", cell.name, pin.name, attribute, error.what()));
     }
-    return out;
 }
 
-std::vector<std::string> input_pins(const LibertyCell& cell)
+// A function may name only inputs of the cell, so that every level is set
+void check_variables(const LibertyCell& cell, const LibertyPin& pin, const BoolExpr& expr,
+                     const std::vector<std::string>& inputs)
 {
-    std::vector<std::string> pins;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "input") pins.push_back(pin.name);
-    return pins;
+    for (const auto& name : expr.variables())
+        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+            throw std::runtime_error(fmt::format("{} output {}: '{}' names {}, which is not an input of the cell",
+                                                 cell.name, pin.name, expr.text(), name));
 }
 
-std::vector<std::string> output_pins(const LibertyCell& cell)
+}  // namespace
+
+std::vector<std::string> measured_pins(const LibertyCell& cell)
 {
-    std::vector<std::string> pins;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output") pins.push_back(pin.name);
+    std::vector<std::string> pins = cell.inputs();
+    for (const auto& name : cell.three_state_outputs()) pins.push_back(name);
     return pins;
 }
 
 std::vector<PinState> enumerate_states(const LibertyCell& cell, const std::string& pin)
 {
-    const auto inputs = input_pins(cell);
-    if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
-        throw std::runtime_error(fmt::format("{}: {} is not an input pin", cell.name, pin));
+    const auto inputs = cell.inputs();
+    const auto three_state = cell.three_state_outputs();
+    const bool measured_output = std::find(three_state.begin(), three_state.end(), pin) != three_state.end();
+    if (!measured_output && std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+        throw std::runtime_error(fmt::format("{}: {} is neither an input nor a three-state output", cell.name, pin));
     if (cell.ff.present)
         throw std::runtime_error(fmt::format("{}: sequential cells are not enumerated yet", cell.name));
 
     // output functions
-    std::map<std::string, BoolExpr> functions;
+    std::map<std::string, OutputFunctions> functions;
     for (const auto& output : cell.pins) {
         if (output.direction != "output") continue;
         if (output.function.empty())
             throw std::runtime_error(fmt::format("{}: output {} has no function", cell.name, output.name));
-        try {
-            functions.emplace(output.name, parse_function(output.function));
-        } catch (const std::exception& error) {
-            throw std::runtime_error(fmt::format("{} output {}: {}", cell.name, output.name, error.what()));
+        OutputFunctions parsed{parse_attribute(cell, output, "function", output.function), std::nullopt};
+        check_variables(cell, output, parsed.function, inputs);
+        if (!output.three_state.empty()) {
+            parsed.three_state = parse_attribute(cell, output, "three_state", output.three_state);
+            check_variables(cell, output, *parsed.three_state, inputs);
         }
+        functions.emplace(output.name, std::move(parsed));
     }
     if (functions.empty()) throw std::runtime_error(cell.name + ": no output with a function");
 
@@ -75,20 +91,24 @@ std::vector<PinState> enumerate_states(const LibertyCell& cell, const std::strin
             values[sides[k]] = (row >> k) & 1u;
         }
 
-        bool any_switch = false;
-        for (const auto& [name, expr] : functions) {
+        for (const auto& [name, parsed] : functions) {
             OutputLevels levels;
-            values[pin] = false;
-            levels.with_pin_low = expr.eval(values);
-            values[pin] = true;
-            levels.with_pin_high = expr.eval(values);
-            any_switch = any_switch || levels.switches();
+            for (bool high : {false, true}) {
+                if (!measured_output) values[pin] = high;
+                const bool level = parsed.function.eval(values);
+                const bool off = parsed.three_state && parsed.three_state->eval(values);
+                (high ? levels.with_pin_high : levels.with_pin_low) = level;
+                (high ? levels.off_with_pin_high : levels.off_with_pin_low) = off;
+            }
             state.outputs[name] = levels;
         }
-        state.sensitizing = any_switch;
-        state.holding = !any_switch;
+
+        // the measured output must be off, or its own driver fights the harness
+        if (measured_output && !state.outputs.at(pin).off_with_pin_low) continue;
         states.push_back(state);
     }
+    if (states.empty())
+        throw std::runtime_error(fmt::format("{}: no state turns the driver of {} off", cell.name, pin));
     return states;
 }
 

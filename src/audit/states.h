@@ -4,34 +4,21 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include <map>
 #include <string>
 #include <vector>
 
 #include "liberty/reader.h"
+#include "measure/state.h"
 
 namespace tact {
 
-struct OutputLevels {
-    bool with_pin_low  = false;
-    bool with_pin_high = false;
-    bool switches() const { return with_pin_low != with_pin_high; }
-};
-
-struct PinState {
-    std::map<std::string, bool> sides;
-    std::map<std::string, OutputLevels> outputs;
-    bool sensitizing = false;
-    bool holding     = false;
-
-    std::string text() const;
-};
-
-std::vector<std::string> input_pins(const LibertyCell& cell);
-std::vector<std::string> output_pins(const LibertyCell& cell);
-
-// Every assignment of the side inputs, classed as sensitizing (the pin's edge
-// switches an output) or holding (every output is forced constant).
+// Every assignment of the side inputs of an input pin, with each output's
+// level and driver state at both pin levels. A three-state output is
+// measured as an input, so its states are the assignments of every input
+// that turn its driver off; a state with the driver on is left out.
 std::vector<PinState> enumerate_states(const LibertyCell& cell, const std::string& pin);
+
+// Inputs and three-state outputs, in Liberty order
+std::vector<std::string> measured_pins(const LibertyCell& cell);
 
 }  // namespace tact

@@ -19,7 +19,6 @@
 #include "audit/check.h"
 #include "audit/findings.h"
 #include "audit/pending.h"
-#include "audit/states.h"
 #include "engine/kit.h"
 #include "engine/netlist.h"
 #include "engine/worker.h"
@@ -163,10 +162,11 @@ int main(int argc, char** argv)
             const KitCorner& chosen = corner.empty() ? kit.corners.front() : kit.corner(corner);
             audit_kit_corner(paths, kit, chosen, cells, workers, pending_rows, totals);
         }
-        std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} cached records; "
-                                 "independent check {} model loads, {} transients; {} failures\n",
-                                 totals.model_loads, totals.transients, totals.cache_hits, totals.check_model_loads,
-                                 totals.check_transients, totals.failures);
+        std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} driver-off operating "
+                                 "points, {} cached records; independent check {} model loads, {} transients; "
+                                 "{} failures\n",
+                                 totals.model_loads, totals.transients, totals.operating_points, totals.cache_hits,
+                                 totals.check_model_loads, totals.check_transients, totals.failures);
         return totals.failures ? 1 : 0;
     } catch (const std::exception& error) {
         std::cerr << "tact: error: " << error.what() << "\n";

@@ -267,13 +267,15 @@ std::string cache_key(const CacheInputs& inputs)
 {
     if (inputs.deck.empty()) throw CacheError("cache key without a deck");
     if (inputs.commands.empty()) throw CacheError("cache key without measurement commands");
+    if (inputs.state.empty()) throw CacheError("cache key without a state");
     if (inputs.file_digests.empty()) throw CacheError("cache key without model and netlist digests");
     if (inputs.ngspice_version.empty()) throw CacheError("cache key without an ngspice version");
     if (inputs.source_digest.empty()) throw CacheError("cache key without a source digest");
 
-    std::string message = "tact-cache-1";
+    std::string message = "tact-cache-2";
     add_part(message, inputs.deck);
     add_list(message, inputs.commands);
+    add_part(message, inputs.state);
     add_list(message, inputs.file_digests);
     add_part(message, inputs.ngspice_version);
     add_part(message, inputs.source_digest);

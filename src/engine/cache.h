@@ -30,7 +30,8 @@ std::string file_digest(const std::string& path);
 // so the same PDK under another root gives the same value.
 std::string model_tree_digest(const std::string& top_file);
 
-// Digest of src/engine and src/measure, generated at build time
+// Digest of src/engine, src/measure, src/liberty and the state enumeration
+// in src/audit, generated at build time
 const char* measurement_source_digest();
 
 // ---------------------------------------------------------------------------
@@ -39,6 +40,7 @@ const char* measurement_source_digest();
 struct CacheInputs {
     std::string deck;
     std::vector<std::string> commands;
+    std::string state;
     std::vector<std::string> file_digests;
     std::string ngspice_version;
     std::string source_digest;

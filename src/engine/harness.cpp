@@ -55,6 +55,7 @@ std::string number(double value) { return spice_value(value); }
 // ---------------------------------------------------------------------------
 std::string node_of(const std::string& pin) { return "pin_" + lower(pin); }
 std::string sense_of(const std::string& pin) { return "vsense_" + lower(pin); }
+std::string hold_of(const std::string& pin) { return "vhold_" + lower(pin); }
 
 double parse_spice_number(const std::string& text)
 {
@@ -122,6 +123,10 @@ HarnessTiming read_harness_timing(const std::string& template_text, const std::s
     timing.max_step   = take("tact_max_step");
     timing.hold_on    = take("tact_hold_on");
     timing.hold_off   = take("tact_hold_off");
+    timing.release    = take("tact_release");
+    timing.off_current = take("tact_off_current");
+    if (timing.release >= timing.edge_start)
+        throw std::runtime_error(path + ": tact_release must come before tact_edge_start");
     if (timing.stop <= timing.edge_start + timing.ramp)
         throw std::runtime_error(path + ": tact_stop ends before the driver edge");
     return timing;
@@ -135,8 +140,9 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
     const Kit& kit = *setup_.kit;
     const LibertyCell& cell = setup_.shipped->cell(setup_.cell);
     vdd_ = setup_.corner->vdd;
-    inputs_ = tact::input_pins(cell);
-    outputs_ = tact::output_pins(cell);
+    inputs_ = cell.inputs();
+    outputs_ = cell.outputs();
+    three_state_ = cell.three_state_outputs();
     if (inputs_.empty()) throw std::runtime_error(setup_.cell + ": no input pin");
 
     // driver must invert
@@ -184,8 +190,7 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
 
     // three-state outputs are measured as inputs, with the driver off
     measured_ = inputs_;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output" && !pin.three_state.empty()) measured_.push_back(pin.name);
+    measured_.insert(measured_.end(), three_state_.begin(), three_state_.end());
 
     std::string drivers;
     for (const auto& pin : measured_) {
@@ -198,6 +203,15 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
         drivers += fmt::format("rdrive_{0} sense_{0} {1} {2}\n", name, node_of(pin), number(timing_.hold_off));
         drivers += fmt::format("vhold_{0} hold_{0} 0 pwl(0 0 1 0)\n", name);
         drivers += fmt::format("rhold_{0} hold_{0} {1} {2}\n", name, node_of(pin), number(timing_.hold_off));
+    }
+
+    // A three-state output whose driver is off before the edge is preset to a
+    // rail through a switch that opens at tact_release, because a resistor
+    // cannot let go of the node during the transient.
+    for (const auto& pin : three_state_) {
+        const std::string name = lower(pin);
+        drivers += fmt::format("vpreset_{0} preset_{0} 0 pwl(0 0 1 0)\n", name);
+        drivers += fmt::format("spreset_{0} hold_{0} {1} preset_{0} 0 tact_switch\n", name, node_of(pin));
     }
 
     std::map<std::string, std::string> dut_signals;
@@ -221,6 +235,7 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
     for (const auto& pin : outputs_)
         if (std::find(measured_.begin(), measured_.end(), pin) == measured_.end())
             saves += fmt::format(" v({})", node_of(pin));
+    for (const auto& pin : three_state_) saves += fmt::format(" i({})", hold_of(pin));
 
     std::string filled = text;
     filled = fill_placeholder(filled, "temperature", number(setup_.corner->temperature));
@@ -242,6 +257,17 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
 // ---------------------------------------------------------------------------
 // Measurement commands
 // ---------------------------------------------------------------------------
+namespace {
+
+const std::string operating_point = "op";
+
+// Bands as shares of vdd: where an output must start, and where a held
+// output or a completed pin edge must end
+constexpr double start_band = 0.1;
+constexpr double end_band   = 0.02;
+
+}  // namespace
+
 std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, const PinState& state) const
 {
     if (std::find(measured_.begin(), measured_.end(), pin) == measured_.end())
@@ -284,7 +310,64 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
         constant("vdrive_" + name, vdd_ - volts);
     }
 
+    // preset of a three-state output that is off before the edge
+    for (const auto& output : three_state_) {
+        const std::string name = lower(output);
+        auto levels = state.outputs.find(output);
+        if (levels == state.outputs.end())
+            throw std::runtime_error(fmt::format("{} {}: state '{}' gives no levels for {}", setup_.cell, pin,
+                                                 state.text(), output));
+        const OutputRole role = output_role(levels->second, edge);
+        if (output == pin || (role != OutputRole::Enables && role != OutputRole::Off)) {
+            constant("vpreset_" + name, 0);
+            continue;
+        }
+
+        // an enabled output starts at the rail it leaves, so that it must cross
+        const bool before = high_before(edge);
+        const bool high = role == OutputRole::Enables ? !levels->second.level(!before) : levels->second.level(before);
+        constant("vhold_" + name, high ? vdd_ : 0.0);
+        out.push_back(fmt::format("alter @vpreset_{}[pwl] = [ 0 1 {} 1 {} 0 ]", name, number(timing_.release),
+                                  number(timing_.release + timing_.step)));
+    }
+
     for (const auto& output : outputs_) resistor("rload_" + lower(output), output != pin);
+    return out;
+}
+
+std::vector<std::string> Harness::script(const std::string& pin, Edge edge, const PinState& state) const
+{
+    const std::vector<std::string> transient = commands(pin, edge, state);
+    std::vector<std::string> out;
+
+    // driver-off currents: each output held at each rail, at every pin level
+    // at which three_state turns its driver off
+    for (const auto& output : three_state_) {
+        const OutputLevels& levels = state.outputs.at(output);
+        for (bool pin_high : {false, true}) {
+            if (!levels.off(pin_high)) continue;
+            if (output == pin && pin_high != high_before(edge)) continue;
+            for (bool rail_high : {false, true}) {
+                out.insert(out.end(), transient.begin(), transient.end());
+                const std::string name = lower(output);
+                if (output != pin) {
+                    const double driver_in = pin_high ? 0.0 : vdd_;
+                    out.push_back(fmt::format("alter @vdrive_{}[pwl] = [ 0 {} 1 {} ]", lower(pin),
+                                              number(driver_in), number(driver_in)));
+                }
+                const double rail = rail_high ? vdd_ : 0.0;
+                out.push_back(fmt::format("alter rdrive_{} = {}", name, number(timing_.hold_off)));
+                out.push_back(fmt::format("alter rhold_{} = {}", name, number(timing_.hold_on)));
+                out.push_back(fmt::format("alter @vhold_{}[pwl] = [ 0 {} 1 {} ]", name, number(rail), number(rail)));
+                out.push_back(fmt::format("alter @vpreset_{}[pwl] = [ 0 0 1 0 ]", name));
+                out.push_back(fmt::format("* off {} {} {}", output, pin_high ? 1 : 0, rail_high ? 1 : 0));
+                out.push_back(operating_point);
+            }
+        }
+    }
+
+    out.insert(out.end(), transient.begin(), transient.end());
+    out.push_back(Session::transient_command(timing_.step, timing_.stop, timing_.max_step));
     return out;
 }
 
@@ -296,15 +379,42 @@ void Harness::load(Session& session) const
 
 Record Harness::measure(Session& session, const std::string& pin, Edge edge, const PinState& state) const
 {
-    for (const auto& command : commands(pin, edge, state)) session.command(command);
-    const Transient run = session.transient(timing_.step, timing_.stop, timing_.max_step);
-    return evaluate(run, pin, edge, state);
+    std::vector<OffCurrent> currents;
+    OffCurrent next;
+    for (const auto& line : script(pin, edge, state)) {
+        if (line.rfind("* off ", 0) == 0) {
+            std::istringstream words(line.substr(6));
+            int pin_high = 0, rail_high = 0;
+            words >> next.output >> pin_high >> rail_high;
+            next.pin_high = pin_high == 1;
+            next.rail = rail_high == 1 ? vdd_ : 0.0;
+            continue;
+        }
+        if (line == operating_point) {
+            const auto values = session.operating_point();
+            const std::string vector = lower(hold_of(next.output)) + "#branch";
+            auto found = values.find(vector);
+            if (found == values.end())
+                throw SimulatorError(fmt::format("{} {}: operating point has no {}", setup_.cell, pin, vector));
+
+            // ngspice gives a source's current from its positive node through it, so into the output is minus that
+            next.current = -found->second;
+            currents.push_back(next);
+            continue;
+        }
+        if (line.rfind("tran ", 0) == 0)
+            return evaluate(session.transient(timing_.step, timing_.stop, timing_.max_step), currents, pin, edge,
+                            state);
+        session.command(line);
+    }
+    throw std::runtime_error(fmt::format("{} {}: measurement script has no transient", setup_.cell, pin));
 }
 
 // ---------------------------------------------------------------------------
 // Evaluation
 // ---------------------------------------------------------------------------
-Record Harness::evaluate(const Transient& run, const std::string& pin, Edge edge, const PinState& state) const
+Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& currents, const std::string& pin,
+                         Edge edge, const PinState& state) const
 {
     const Thresholds& thresholds = setup_.shipped->thresholds;
     const std::string where = fmt::format("{} {} {} {} {} state '{}'", setup_.kit->name,
@@ -317,8 +427,28 @@ Record Harness::evaluate(const Transient& run, const std::string& pin, Edge edge
     record.pin = pin;
     record.state = state.text();
     record.edge = edge;
-    record.sensitizing = state.sensitizing;
-    record.holding = state.holding;
+    record.state_class = state_class(state, edge);
+
+    // driver-off currents
+    std::vector<std::string> faults;
+    std::map<std::string, OutputCheck> checks;
+    for (const auto& [name, levels] : state.outputs) {
+        OutputCheck& check = checks[name];
+        check.pin = name;
+        check.role = output_role(levels, edge);
+        const bool off_somewhere = check.role == OutputRole::Off || check.role == OutputRole::TurnsOff
+                                || check.role == OutputRole::Enables;
+        bool checked_off = false;
+        for (const auto& item : currents) {
+            if (item.output != name) continue;
+            checked_off = true;
+            check.off_current = std::max(check.off_current, std::fabs(item.current));
+            if (std::fabs(item.current) > timing_.off_current)
+                faults.push_back(fmt::format("{} draws {:.3g} uA held at {:.3g} V with {} {}, so its driver is on",
+                                             name, 1e6 * item.current, item.rail, pin, item.pin_high ? 1 : 0));
+        }
+        if (off_somewhere && !checked_off) faults.push_back(fmt::format("{} has no driver-off check", name));
+    }
 
     try {
         const Samples voltage = run.samples(node_of(pin));
@@ -327,7 +457,7 @@ Record Harness::evaluate(const Transient& run, const std::string& pin, Edge edge
 
         // edge must be complete at the end of the run
         const double target = edge == Edge::Rise ? vdd_ : 0.0;
-        if (std::fabs(voltage.value.back() - target) > 0.02 * vdd_)
+        if (std::fabs(voltage.value.back() - target) > end_band * vdd_)
             throw std::runtime_error(fmt::format("pin ends at {:.4g} V, not at its rail, by {:.4g} s",
                                                  voltage.value.back(), timing_.stop));
 
@@ -338,26 +468,38 @@ Record Harness::evaluate(const Transient& run, const std::string& pin, Edge edge
         const double t_out = crossing(voltage, thresholds.output(edge) / 100 * vdd_, edge, timing_.edge_start);
         record.driver_delay = t_out - t_in;
     } catch (const std::exception& error) {
-        throw std::runtime_error(where + ": " + error.what());
+        // a driver that is on can stop the edge itself, so its current is named first
+        std::string reason;
+        for (const auto& fault : faults) reason += fault + "; ";
+        if (!reason.empty()) reason += "and the pin edge could not be measured: ";
+        throw std::runtime_error(where + ": " + reason + error.what());
     }
 
     // output verification
-    std::vector<std::string> faults;
+    const bool before = high_before(edge);
     for (const auto& [name, levels] : state.outputs) {
-        const Samples out = run.samples(node_of(name));
-        const bool start_high = edge == Edge::Rise ? levels.with_pin_low : levels.with_pin_high;
-        const double start_rail = start_high ? vdd_ : 0.0;
+        OutputCheck check = checks.at(name);
 
-        OutputCheck check;
-        check.pin = name;
-        const double at_start = value_at(out, timing_.edge_start);
-        if (std::fabs(at_start - start_rail) > 0.1 * vdd_)
-            faults.push_back(fmt::format("{} starts at {:.3g} V, not at {:.3g} V", name, at_start, start_rail));
+        // a measured output has no waveform of its own to judge
+        if (name == pin) {
+            record.outputs.push_back(check);
+            continue;
+        }
+
+        const Samples out = run.samples(node_of(name));
+        const bool start_high = check.role == OutputRole::Enables ? !levels.level(!before) : levels.level(before);
+        const double start_rail = start_high ? vdd_ : 0.0;
         for (size_t k = 0; k < out.time.size(); ++k)
             if (out.time[k] >= timing_.edge_start)
                 check.max_deviation = std::max(check.max_deviation, std::fabs(out.value[k] - start_rail) / vdd_);
+        check.end_offset = (out.value.back() - start_rail) / vdd_;
 
-        if (levels.switches()) {
+        const double at_start = value_at(out, timing_.edge_start);
+        const bool level_known = check.role != OutputRole::Off;
+        if (level_known && std::fabs(at_start - start_rail) > start_band * vdd_)
+            faults.push_back(fmt::format("{} starts at {:.3g} V, not at {:.3g} V", name, at_start, start_rail));
+
+        if (check.role == OutputRole::Switches || check.role == OutputRole::Enables) {
             const Edge out_edge = start_high ? Edge::Fall : Edge::Rise;
             try {
                 check.t_cross = crossing(out, thresholds.output(out_edge) / 100 * vdd_, out_edge, timing_.edge_start);
@@ -365,9 +507,22 @@ Record Harness::evaluate(const Transient& run, const std::string& pin, Edge edge
             } catch (const std::exception&) {
                 faults.push_back(fmt::format("{} does not cross its {} threshold", name, edge_name(out_edge)));
             }
-        } else if (check.max_deviation > 0.1) {
-            faults.push_back(fmt::format("{} moves {:.0f} % of the supply in a holding state", name,
-                                         100 * check.max_deviation));
+        } else if (check.role == OutputRole::Holds) {
+            // Feedthrough from the pin bumps a held output by about a tenth of
+            // the supply before the cell pulls it back, so only a crossing of the
+            // input threshold or a late end fails it.
+            const Edge away = start_high ? Edge::Fall : Edge::Rise;
+            const double threshold = thresholds.input(away) / 100 * vdd_;
+            for (size_t k = 0; k < out.value.size(); ++k)
+                if (start_high ? out.value[k] <= threshold : out.value[k] >= threshold) {
+                    faults.push_back(fmt::format("{} crosses the input threshold of {:.3g} V at {:.4g} s in a "
+                                                 "holding state (bump {:.1f} % of vdd)", name, threshold,
+                                                 out.time[k], 100 * check.max_deviation));
+                    break;
+                }
+            if (std::fabs(check.end_offset) > end_band)
+                faults.push_back(fmt::format("{} ends {:.1f} % of vdd from its rail in a holding state", name,
+                                             100 * std::fabs(check.end_offset)));
         }
         record.outputs.push_back(check);
     }

@@ -8,24 +8,36 @@
 #include <string>
 #include <vector>
 
-#include "audit/states.h"
 #include "engine/kit.h"
 #include "engine/netlist.h"
 #include "engine/session.h"
 #include "liberty/reader.h"
 #include "measure/record.h"
+#include "measure/state.h"
 
 namespace tact {
 
-// Transient settings read from the deck template's .param lines
+// Settings read from the deck template's .param lines. release is when a
+// preset three-state output is let go; off_current is the largest current
+// into an output held at a rail that still counts as its driver being off.
 struct HarnessTiming {
-    double edge_start = 0;
-    double ramp       = 0;
-    double stop       = 0;
-    double step       = 0;
-    double max_step   = 0;
-    double hold_on    = 0;
-    double hold_off   = 0;
+    double edge_start  = 0;
+    double ramp        = 0;
+    double stop        = 0;
+    double step        = 0;
+    double max_step    = 0;
+    double hold_on     = 0;
+    double hold_off    = 0;
+    double release     = 0;
+    double off_current = 0;
+};
+
+// Current into a three-state output held at one rail, from an operating point
+struct OffCurrent {
+    std::string output;
+    bool        pin_high = false;
+    double      rail     = 0;
+    double      current  = 0;
 };
 
 // SPICE number with an engineering suffix (1p, 1.5n, 1T, 1m, 2meg)
@@ -59,15 +71,22 @@ public:
     const std::vector<std::string>& output_pins() const { return outputs_; }
     const std::vector<std::string>& measured_pins() const { return measured_; }
 
-    // alter commands that set up one measurement
+    // alter commands that set up the transient of one measurement
     std::vector<std::string> commands(const std::string& pin, Edge edge, const PinState& state) const;
+
+    // Every command of one measurement in order: the driver-off operating
+    // points ("op"), then the transient ("tran ..."). The cache key is taken
+    // over this script, and measure() runs exactly it.
+    std::vector<std::string> script(const std::string& pin, Edge edge, const PinState& state) const;
 
     // load into the session once, then measure any pin, edge and state
     void load(Session& session) const;
     Record measure(Session& session, const std::string& pin, Edge edge, const PinState& state) const;
 
-    // Evaluate one streamed transient into a record (no simulator involved)
-    Record evaluate(const Transient& run, const std::string& pin, Edge edge, const PinState& state) const;
+    // Evaluate one streamed transient and the driver-off currents into a
+    // record (no simulator involved)
+    Record evaluate(const Transient& run, const std::vector<OffCurrent>& currents, const std::string& pin,
+                    Edge edge, const PinState& state) const;
 
 private:
     HarnessSetup setup_;
@@ -76,11 +95,12 @@ private:
     std::vector<std::string> inputs_;
     std::vector<std::string> outputs_;
     std::vector<std::string> measured_;
-    std::map<std::string, std::string> functions_;
+    std::vector<std::string> three_state_;
     double vdd_ = 0;
 };
 
 std::string node_of(const std::string& pin);
 std::string sense_of(const std::string& pin);
+std::string hold_of(const std::string& pin);
 
 }  // namespace tact

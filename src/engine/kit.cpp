@@ -250,7 +250,7 @@ void read_cells(const Reader& reader, const toml::table& root, Kit& kit)
     for (std::size_t index = 0; index < cells.size(); ++index) {
         const std::string prefix = "cell[" + std::to_string(index) + "].";
         const toml::table& entry = reader.table(cells[index], "cell[" + std::to_string(index) + "]");
-        reader.only(entry, prefix, {"name", "counterpart", "no_counterpart", "ties"});
+        reader.only(entry, prefix, {"name", "counterpart", "no_counterpart", "ties", "shipped"});
 
         KitCell cell;
         const toml::node& name = reader.require(entry, prefix, "name");
@@ -274,6 +274,17 @@ void read_cells(const Reader& reader, const toml::table& root, Kit& kit)
                 if (!value || (value->get() != 0 && value->get() != 1))
                     reader.fail(&level, "key '" + key + "' must be 0 or 1");
                 cell.ties[std::string(pin.str())] = value->get() == 1;
+            }
+        }
+
+        if (const toml::node* shipped = entry.get("shipped")) {
+            for (auto&& [pin, attribute] : reader.table(*shipped, prefix + "shipped")) {
+                const std::string key = prefix + "shipped." + std::string(pin.str());
+                const std::string name = reader.text(attribute, key);
+                if (name != "capacitance" && name != "rise_capacitance" && name != "fall_capacitance")
+                    reader.fail(&attribute, "key '" + key + "' must be \"capacitance\", \"rise_capacitance\" or "
+                                            "\"fall_capacitance\", not \"" + name + "\"");
+                cell.shipped[std::string(pin.str())] = name;
             }
         }
 

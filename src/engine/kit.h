@@ -22,9 +22,12 @@ struct KitCorner {
     std::string liberty;
 };
 
+// shipped names, per pin where it differs from the edge's own attribute,
+// the shipped Liberty attribute that both edges are compared with
 struct KitCell {
     std::string name, counterpart, no_counterpart;
     std::map<std::string, bool> ties;
+    std::map<std::string, std::string> shipped;
 };
 
 struct Kit {

@@ -100,13 +100,17 @@ void Session::start(const std::string& run_folder)
     if (started_) throw SimulatorError("ngspice was started twice in one process");
     if (chdir(run_folder.c_str()) != 0) throw SimulatorError("cannot enter run folder " + run_folder);
     setenv("HOME", run_folder.c_str(), 1);
-    setenv("OMP_NUM_THREADS", "1", 1);
 
     if (ngSpice_Init(send_char, send_status, controlled_exit, send_data, send_init,
                      background_running, this) != 0)
         throw SimulatorError("ngSpice_Init failed");
     started_ = true;
     check_errors("ngspice start", 0);
+
+    // ngspice sizes its OpenMP team from its own num_threads variable (2 unless
+    // set) at every circuit setup and ignores OMP_NUM_THREADS. Set it before any
+    // circuit is loaded, because the parallel work is done by worker processes.
+    command("set num_threads=1");
 }
 
 void Session::on_output(const std::string& line)
@@ -199,6 +203,24 @@ Transient Session::transient(double step, double stop, double max_step)
         if (entry.second.size() != stream_.time.size())
             throw SimulatorError("streamed vector " + entry.first + " has a length unlike time");
     return stream_;
+}
+
+std::map<std::string, double> Session::operating_point()
+{
+    stream_ = Transient{};
+    stream_names_.clear();
+    command("op");
+    ++operating_points_;
+    command("destroy all");
+
+    std::map<std::string, double> values;
+    for (const auto& [name, points] : stream_.vectors) {
+        if (points.size() != 1)
+            throw SimulatorError(fmt::format("operating point streamed {} values of {}", points.size(), name));
+        values[name] = points.front();
+    }
+    if (values.empty()) throw SimulatorError("operating point streamed no vector");
+    return values;
 }
 
 std::string Session::transient_command(double step, double stop, double max_step)

@@ -39,11 +39,15 @@ public:
     void command(const std::string& text);
     void load_circuit(const std::vector<std::string>& lines);
     Transient transient(double step, double stop, double max_step);
+
+    // DC operating point, every saved vector by its lower-case name
+    std::map<std::string, double> operating_point();
     static std::string transient_command(double step, double stop, double max_step);
     std::string version();
 
     int model_loads() const { return model_loads_; }
     int transients() const { return transients_; }
+    int operating_points() const { return operating_points_; }
     const std::vector<std::string>& log() const { return log_; }
 
     // callbacks
@@ -59,6 +63,7 @@ private:
     bool started_ = false;
     int model_loads_ = 0;
     int transients_ = 0;
+    int operating_points_ = 0;
     std::vector<std::string> log_;
     std::vector<std::string> errors_;
     std::vector<std::string> stream_names_;

@@ -17,7 +17,6 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include "audit/states.h"
 #include "engine/cache.h"
 
 namespace tact {
@@ -126,17 +125,6 @@ std::vector<TaskResult> run_tasks(const std::vector<Task>& tasks, int workers, c
 // ---------------------------------------------------------------------------
 // Measurement job
 // ---------------------------------------------------------------------------
-std::vector<Measurement> planned_measurements(const Job& job)
-{
-    if (!job.measurements.empty()) return job.measurements;
-    std::vector<Measurement> plan;
-    const LibertyCell& cell = job.setup.shipped->cell(job.setup.cell);
-    for (const auto& pin : input_pins(cell))
-        for (const auto& state : enumerate_states(cell, pin))
-            for (Edge edge : {Edge::Rise, Edge::Fall}) plan.push_back({pin, edge, state});
-    return plan;
-}
-
 std::string probe_ngspice_version(const std::string& run_root)
 {
     Task task;
@@ -153,10 +141,23 @@ std::string probe_ngspice_version(const std::string& run_root)
 
 std::vector<std::string> circuit_file_digests(const HarnessSetup& setup)
 {
-    std::vector<std::string> digests = {model_tree_digest(setup.kit->models)};
+    std::vector<std::string> digests = {file_digest(setup.shipped->path), model_tree_digest(setup.kit->models)};
     for (const auto& library : setup.kit->osdi) digests.push_back(file_digest(library));
     for (const auto& [name, subckt] : setup.netlists) digests.push_back(file_digest(subckt.path));
     return digests;
+}
+
+std::string measurement_key(const Job& job, const Harness& harness, const std::string& deck,
+                            const Measurement& measurement)
+{
+    CacheInputs inputs;
+    inputs.deck = deck;
+    inputs.commands = harness.script(measurement.pin, measurement.edge, measurement.state);
+    inputs.state = state_json(measurement.state, measurement.edge).dump();
+    inputs.file_digests = job.file_digests;
+    inputs.ngspice_version = job.ngspice_version;
+    inputs.source_digest = measurement_source_digest();
+    return cache_key(inputs);
 }
 
 nlohmann::json measure_job(const Job& job, const std::string& run_folder)
@@ -168,23 +169,16 @@ nlohmann::json measure_job(const Job& job, const std::string& run_folder)
     write_text(fs::path(run_folder) / "harness.sp", deck);
 
     // cached records first, so that a warm job starts no simulator
-    const auto plan = planned_measurements(job);
+    const auto& plan = job.measurements;
+    if (plan.empty()) throw std::runtime_error(job.label + ": no measurement planned");
     std::vector<std::optional<Record>> records(plan.size());
     std::vector<std::string> keys(plan.size());
     std::optional<Cache> cache;
     int hits = 0;
     if (!job.cache_folder.empty()) {
         cache.emplace(job.cache_folder);
-        const HarnessTiming& timing = harness.timing();
         for (size_t k = 0; k < plan.size(); ++k) {
-            CacheInputs inputs;
-            inputs.deck = deck;
-            inputs.commands = harness.commands(plan[k].pin, plan[k].edge, plan[k].state);
-            inputs.commands.push_back(Session::transient_command(timing.step, timing.stop, timing.max_step));
-            inputs.file_digests = job.file_digests;
-            inputs.ngspice_version = job.ngspice_version;
-            inputs.source_digest = measurement_source_digest();
-            keys[k] = cache_key(inputs);
+            keys[k] = measurement_key(job, harness, deck, plan[k]);
             records[k] = cache->find(keys[k]);
             if (records[k]) ++hits;
         }
@@ -211,6 +205,7 @@ nlohmann::json measure_job(const Job& job, const std::string& run_folder)
     return {{"records", out},
             {"model_loads", session.model_loads()},
             {"transients", session.transients()},
+            {"operating_points", session.operating_points()},
             {"cache_hits", hits},
             {"seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()},
             {"ngspice", version}};
@@ -227,6 +222,7 @@ JobResult job_result(const TaskResult& task)
         result.records = task.output.at("records").get<std::vector<Record>>();
         result.model_loads = task.output.at("model_loads").get<int>();
         result.transients = task.output.at("transients").get<int>();
+        result.operating_points = task.output.at("operating_points").get<int>();
         result.cache_hits = task.output.at("cache_hits").get<int>();
         result.seconds = task.output.at("seconds").get<double>();
         result.ngspice_version = task.output.at("ngspice").get<std::string>();

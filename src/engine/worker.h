@@ -47,20 +47,26 @@ struct Measurement {
 
 struct Job {
     HarnessSetup setup;
-    std::vector<Measurement> measurements;   // empty: every state of every input pin, both edges
+    std::vector<Measurement> measurements;
     std::string label;
 
     // cache, left empty for runs that must simulate (the independent check)
     std::string cache_folder;
     std::string ngspice_version;
-    std::vector<std::string> file_digests;   // models, netlists and OSDI files
+    std::vector<std::string> file_digests;   // shipped Liberty, models, netlists and OSDI files
 };
 
 // ngspice version string, read in a short-lived worker process
 std::string probe_ngspice_version(const std::string& run_root);
 
-// digests of every file that a job's circuit reads
+// digests of every file that shapes a job's records: the shipped Liberty
+// (thresholds and functions) and every file that the circuit reads
 std::vector<std::string> circuit_file_digests(const HarnessSetup& setup);
+
+// cache key of one measurement: the deck, its script, the state with its
+// expected outputs and class, the file digests, ngspice and the sources
+std::string measurement_key(const Job& job, const Harness& harness, const std::string& deck,
+                            const Measurement& measurement);
 
 struct JobResult {
     bool ok = false;
@@ -68,13 +74,11 @@ struct JobResult {
     std::vector<Record> records;
     int model_loads = 0;
     int transients  = 0;
+    int operating_points = 0;
     int cache_hits  = 0;
     double seconds  = 0;
     std::string ngspice_version;
 };
-
-// every measurement of a job (all states of every input pin when none are named)
-std::vector<Measurement> planned_measurements(const Job& job);
 
 nlohmann::json measure_job(const Job& job, const std::string& run_folder);
 JobResult job_result(const TaskResult& task);

@@ -848,6 +848,30 @@ const LibertyPin* LibertyCell::pin(const std::string& pin_name) const
     return nullptr;
 }
 
+std::vector<std::string> LibertyCell::inputs() const
+{
+    std::vector<std::string> names;
+    for (const LibertyPin& candidate : pins)
+        if (candidate.direction == "input") names.push_back(candidate.name);
+    return names;
+}
+
+std::vector<std::string> LibertyCell::outputs() const
+{
+    std::vector<std::string> names;
+    for (const LibertyPin& candidate : pins)
+        if (candidate.direction == "output") names.push_back(candidate.name);
+    return names;
+}
+
+std::vector<std::string> LibertyCell::three_state_outputs() const
+{
+    std::vector<std::string> names;
+    for (const LibertyPin& candidate : pins)
+        if (candidate.direction == "output" && !candidate.three_state.empty()) names.push_back(candidate.name);
+    return names;
+}
+
 const LibertyCell& LibertyLibrary::cell(const std::string& cell_name) const
 {
     const auto found = cells.find(cell_name);

@@ -54,6 +54,11 @@ struct LibertyCell {
     int line = 0;
 
     const LibertyPin* pin(const std::string& pin_name) const;
+
+    // pin names in Liberty order
+    std::vector<std::string> inputs() const;
+    std::vector<std::string> outputs() const;
+    std::vector<std::string> three_state_outputs() const;
 };
 
 struct LibertyLibrary {

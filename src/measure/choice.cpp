@@ -33,6 +33,37 @@ bool larger(const Record& candidate, const Record& best)
     return candidate.state < best.state;
 }
 
+HoldingMiss holding_miss(const Record& record)
+{
+    HoldingMiss miss;
+    miss.state   = record.state;
+    miss.message = record.verify_message;
+    for (const OutputCheck& output : record.outputs)
+        if (output.max_deviation >= miss.bump) {
+            miss.output = output.pin;
+            miss.bump   = output.max_deviation;
+        }
+    return miss;
+}
+
+std::string output_note(const Record& record)
+{
+    std::string note;
+    for (const OutputCheck& output : record.outputs) {
+        std::string part;
+        if (output.role == OutputRole::TurnsOff)
+            part = fmt::format("{} turned off, ends {:+.1f} % of vdd from its rail", output.pin,
+                               100 * output.end_offset);
+        else if (output.role == OutputRole::Off)
+            part = fmt::format("{} off", output.pin);
+        else if (output.role == OutputRole::Enables)
+            part = fmt::format("{} enabled", output.pin);
+        if (part.empty()) continue;
+        note += (note.empty() ? "" : "; ") + part;
+    }
+    return note;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -57,28 +88,38 @@ PinEdgeValue choose_value(const std::vector<Record>& records)
     }
 
     // every state usable
+    std::vector<const Record*> holding;
+    std::vector<HoldingMiss> misses;
     for (const Record& record : records) {
-        if (!record.verified)
-            throw ChoiceError(fmt::format("{}: state failed verification ({}), so no value is "
-                                          "written", describe(record), record.verify_message));
         check_direction(record);
-        if (record.sensitizing && record.holding)
-            throw ChoiceError(fmt::format("{}: state is marked both sensitizing and holding",
-                                          describe(record)));
         if (!positive(record.windows.c_delay) || !positive(record.windows.c_slew))
             throw ChoiceError(fmt::format("{}: C_delay {} F and C_slew {} F must both be positive",
                                           describe(record), record.windows.c_delay,
                                           record.windows.c_slew));
+        if (record.state_class == StateClass::Holding && !record.verified) {
+            misses.push_back(holding_miss(record));
+            continue;
+        }
+        if (!record.verified)
+            throw ChoiceError(fmt::format("{}: {} state failed verification ({}), so no value is "
+                                          "written", describe(record), class_name(record.state_class),
+                                          record.verify_message));
+        if (record.state_class == StateClass::Holding) holding.push_back(&record);
     }
 
     // written state
-    const bool any_sensitizing = std::any_of(records.begin(), records.end(),
-                                             [](const Record& r) { return r.sensitizing; });
+    const bool any_sensitizing = std::any_of(records.begin(), records.end(), [](const Record& r) {
+        return r.state_class == StateClass::Sensitizing;
+    });
     const Record* written = nullptr;
     for (const Record& record : records) {
-        if (any_sensitizing && !record.sensitizing) continue;
+        if (any_sensitizing && record.state_class != StateClass::Sensitizing) continue;
+        if (!any_sensitizing && record.state_class == StateClass::Holding && !record.verified) continue;
         if (!written || larger(record, *written)) written = &record;
     }
+    if (!written)
+        throw ChoiceError(fmt::format("{}: no state passed its verification, so no value is written",
+                                      describe(first)));
 
     PinEdgeValue value;
     value.kit              = first.kit;
@@ -90,20 +131,31 @@ PinEdgeValue choose_value(const std::vector<Record>& records)
     value.c_delay          = written->windows.c_delay;
     value.c_slew           = written->windows.c_slew;
     value.from_sensitizing = any_sensitizing;
+    value.holding_misses   = misses;
+    value.note             = output_note(*written);
 
     // Miller part
-    if (!any_sensitizing) return value;
-    std::optional<double> least_delay;
-    std::optional<double> least_slew;
-    for (const Record& record : records) {
-        if (!record.holding) continue;
-        least_delay = std::min(least_delay.value_or(record.windows.c_delay), record.windows.c_delay);
-        least_slew  = std::min(least_slew.value_or(record.windows.c_slew), record.windows.c_slew);
+    if (!any_sensitizing) {
+        value.miller_note = "no sensitizing state";
+        return value;
     }
-    if (least_delay) {
-        value.miller_delay = value.c_delay - *least_delay;
-        value.miller_slew  = value.c_slew - *least_slew;
+    if (!misses.empty()) {
+        value.miller_note = fmt::format("holding state '{}' failed ({} bump {:.1f} % of vdd)", misses.front().state,
+                                        misses.front().output, 100 * misses.front().bump);
+        return value;
     }
+    if (holding.empty()) {
+        value.miller_note = "no holding state";
+        return value;
+    }
+    double least_delay = holding.front()->windows.c_delay;
+    double least_slew  = holding.front()->windows.c_slew;
+    for (const Record* record : holding) {
+        least_delay = std::min(least_delay, record->windows.c_delay);
+        least_slew  = std::min(least_slew, record->windows.c_slew);
+    }
+    value.miller_delay = value.c_delay - least_delay;
+    value.miller_slew  = value.c_slew - least_slew;
     return value;
 }
 

@@ -68,6 +68,25 @@ public:
         return parse_edge(value);
     }
 
+    StateClass state_class(const char* key) const
+    {
+        const std::string value = text(key);
+        try {
+            return parse_class(value);
+        } catch (const std::exception&) {
+            throw mistyped(key, "sensitizing, holding, turns_off or driver_off");
+        }
+    }
+
+    OutputRole role(const char* key) const
+    {
+        const std::string value = text(key);
+        for (OutputRole role : {OutputRole::Switches, OutputRole::Holds, OutputRole::Enables,
+                                OutputRole::TurnsOff, OutputRole::Off})
+            if (value == role_name(role)) return role;
+        throw mistyped(key, "switches, holds, enables, turns_off or off");
+    }
+
     const json& array(const char* key) const
     {
         const json& value = find(key);
@@ -126,6 +145,9 @@ OutputCheck read_output(const json& object, const std::string& path)
     output.crossed       = fields.flag("crossed");
     output.t_cross       = fields.number("t_cross");
     output.max_deviation = fields.number("max_deviation");
+    output.end_offset    = fields.number("end_offset");
+    output.off_current   = fields.number("off_current");
+    output.role          = fields.role("role");
     return output;
 }
 
@@ -182,6 +204,9 @@ void to_json(json& document, const OutputCheck& output)
         {"crossed",       output.crossed},
         {"t_cross",       output.t_cross},
         {"max_deviation", output.max_deviation},
+        {"end_offset",    output.end_offset},
+        {"off_current",   output.off_current},
+        {"role",          role_name(output.role)},
     };
 }
 
@@ -199,8 +224,7 @@ void to_json(json& document, const Record& record)
         {"pin",            record.pin},
         {"state",          record.state},
         {"edge",           edge_name(record.edge)},
-        {"sensitizing",    record.sensitizing},
-        {"holding",        record.holding},
+        {"class",          class_name(record.state_class)},
         {"windows",        record.windows},
         {"driver_delay",   record.driver_delay},
         {"outputs",        record.outputs},
@@ -219,8 +243,7 @@ void from_json(const json& document, Record& record)
     r.pin            = fields.text("pin");
     r.state          = fields.text("state");
     r.edge           = fields.edge("edge");
-    r.sensitizing    = fields.flag("sensitizing");
-    r.holding        = fields.flag("holding");
+    r.state_class    = fields.state_class("class");
     r.windows        = read_windows(fields.object("windows"), "windows");
     r.driver_delay   = fields.number("driver_delay");
     r.verified       = fields.flag("verified");

@@ -10,17 +10,23 @@
 #include <nlohmann/json.hpp>
 
 #include "measure/edge.h"
+#include "measure/state.h"
 #include "measure/waveform.h"
 
 namespace tact {
 
-// max_deviation is the largest distance from the starting rail, as a share
-// of vdd
+// max_deviation is the largest distance from the starting rail and
+// end_offset the signed distance of the last point from it, as shares of
+// vdd. off_current is the largest current into the output held at either
+// rail while its driver should be off, zero where no such check is made.
 struct OutputCheck {
     std::string pin;
+    OutputRole  role          = OutputRole::Holds;
     bool        crossed       = false;
     double      t_cross       = 0;
     double      max_deviation = 0;
+    double      end_offset    = 0;
+    double      off_current   = 0;
 };
 
 // state is the side-input text ("B=0", "A2=1 B1=0"), empty for a pin
@@ -33,8 +39,7 @@ struct Record {
     std::string pin;
     std::string state;
     Edge        edge         = Edge::Rise;
-    bool        sensitizing  = false;
-    bool        holding      = false;
+    StateClass  state_class  = StateClass::Sensitizing;
     Windows     windows;
     double      driver_delay = 0;
     std::vector<OutputCheck> outputs;

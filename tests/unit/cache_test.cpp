@@ -80,8 +80,7 @@ Record sample_record()
     r.pin            = "B";
     r.state          = "A=1";
     r.edge           = Edge::Fall;
-    r.sensitizing    = true;
-    r.holding        = false;
+    r.state_class    = StateClass::Sensitizing;
     r.driver_delay   = 31.5e-12;
     r.verified       = true;
     r.verify_message = "Y crossed 50 % at 171.4 ps";
@@ -98,7 +97,14 @@ Record sample_record()
     r.windows.c_slew      = 4.65e-15;
     r.windows.direction   = -1;
 
-    r.outputs.push_back({"Y", true, 171.4e-12, 1.0});
+    OutputCheck output;
+    output.pin           = "Y";
+    output.role          = OutputRole::Switches;
+    output.crossed       = true;
+    output.t_cross       = 171.4e-12;
+    output.max_deviation = 1.0;
+    output.end_offset    = -1.0;
+    r.outputs.push_back(output);
     return r;
 }
 
@@ -108,6 +114,7 @@ CacheInputs sample_inputs()
     inputs.deck            = "* harness\n.temp 25\nXdut a b y vdd vss sg13g2_nand2_1\n.end";
     inputs.commands        = {"alter vside_a dc = 1.2", "alter @vdrive[pwl] = [ 0 0 100p 0 130p 1.2 ]",
                               "tran 1p 2n 0 1p"};
+    inputs.state           = R"({"class":"sensitizing","edge":"fall","sides":{"A":true}})";
     inputs.file_digests    = {sha256_hex("model tree"), sha256_hex("cell netlist"), sha256_hex("driver netlist")};
     inputs.ngspice_version = "ngspice-44";
     inputs.source_digest   = sha256_hex("sources");
@@ -258,6 +265,10 @@ TEST(Key, EveryPartChangesKey)
     command.commands[0] = "alter vside_a dc = 0";
     EXPECT_NE(cache_key(command), key);
 
+    CacheInputs state = sample_inputs();
+    state.state = R"({"class":"holding","edge":"fall","sides":{"A":true}})";
+    EXPECT_NE(cache_key(state), key);
+
     CacheInputs version = sample_inputs();
     version.ngspice_version = "ngspice-45";
     EXPECT_NE(cache_key(version), key);
@@ -319,6 +330,10 @@ TEST(Key, MissingPartFails)
     CacheInputs files = sample_inputs();
     files.file_digests.clear();
     expect_cache_error([&] { cache_key(files); }, "digests");
+
+    CacheInputs state = sample_inputs();
+    state.state.clear();
+    expect_cache_error([&] { cache_key(state); }, "state");
 }
 
 // ---------------------------------------------------------------------------

@@ -167,11 +167,43 @@ TEST(CheckText, FiguresInFemtofaradAndPicosecond)
     EXPECT_EQ(state, "-");
     EXPECT_EQ(written, "3.300");
     EXPECT_EQ(reference, "3.000");
-    EXPECT_EQ(difference, "0.300");
-    EXPECT_EQ(percent, "10.00%");
+    EXPECT_EQ(difference, "+0.300");
+    EXPECT_EQ(percent, "+10.00");
     EXPECT_EQ(delay, "17.25");
     EXPECT_EQ(runs, "6");
     EXPECT_EQ(result, "OUTSIDE");
+
+    // every header names its unit once
+    EXPECT_NE(header.find("written_fF"), std::string::npos) << header;
+    EXPECT_NE(header.find("diff_fF"), std::string::npos) << header;
+    EXPECT_NE(header.find("diff_%"), std::string::npos) << header;
+    EXPECT_NE(header.find("delay_ps"), std::string::npos) << header;
+}
+
+TEST(CheckText, LongStateKeepsColumnsUnderTheirHeaders)
+{
+    // a221oi_1 states are 19 characters long
+    CheckPoint point = point_of("sky130_fd_sc_hd__a221oi_1", 2.0 * fF, 2.02 * fF, Edge::Rise);
+    point.state = "A2=1 B1=0 B2=0 C1=0";
+    CheckPoint other = point_of("sky130_fd_sc_hd__inv_1", 1.9 * fF, 1.91 * fF, Edge::Fall);
+    for (const auto& order : {std::vector<CheckPoint>{point, other}, std::vector<CheckPoint>{other, point}}) {
+        std::ostringstream out;
+        write_check_text(out, order);
+        std::istringstream lines(out.str());
+        std::string header, first, second;
+        std::getline(lines, header);
+        std::getline(lines, first);
+        std::getline(lines, second);
+
+        // right-aligned figures end where their header ends
+        const size_t end = header.find("written_fF") + std::string("written_fF").size();
+        for (const std::string& row : {first, second}) {
+            SCOPED_TRACE(row);
+            ASSERT_GE(row.size(), end);
+            EXPECT_EQ(row[end - 1], '0');
+            EXPECT_EQ(row.substr(end - 5, 5).find('.'), 1u);
+        }
+    }
 }
 
 // ---------------------------------------------------------------------------

@@ -25,7 +25,7 @@ void expect_error(Call&& call, const std::string& part)
     }
 }
 
-enum class Role { Sensitizing, Holding, Neither };
+using Role = StateClass;
 
 Record state_record(const std::string& state, Role role, double c_delay, double c_slew,
                     Edge edge = Edge::Rise)
@@ -37,8 +37,7 @@ Record state_record(const std::string& state, Role role, double c_delay, double 
     r.pin         = "A1";
     r.state       = state;
     r.edge        = edge;
-    r.sensitizing = role == Role::Sensitizing;
-    r.holding     = role == Role::Holding;
+    r.state_class = role;
     r.verified    = true;
     r.windows.c_delay   = c_delay;
     r.windows.c_slew    = c_slew;
@@ -112,18 +111,49 @@ TEST(Choice, MillerUsesSmallestHoldingStateInBothOrders)
 TEST(Choice, EdgeWithoutSensitizingStateTakesLargestOfAllAndNoMiller)
 {
     const std::vector<Record> records = {
-        state_record("CLK=0", Role::Holding, 1.20 * fF, 1.30 * fF, Edge::Fall),
-        state_record("CLK=1", Role::Neither, 1.45 * fF, 1.25 * fF, Edge::Fall),
+        state_record("A=0", Role::TurnsOff, 1.20 * fF, 1.30 * fF, Edge::Fall),
+        state_record("A=1", Role::TurnsOff, 1.45 * fF, 1.25 * fF, Edge::Fall),
     };
     for (const auto& order : {records, reversed(records)}) {
         PinEdgeValue value = choose_value(order);
-        EXPECT_EQ(value.state, "CLK=1");
+        EXPECT_EQ(value.state, "A=1");
         EXPECT_DOUBLE_EQ(value.c_delay, 1.45 * fF);
         EXPECT_DOUBLE_EQ(value.c_slew, 1.25 * fF);
         EXPECT_FALSE(value.from_sensitizing);
         EXPECT_FALSE(value.miller_delay);
         EXPECT_FALSE(value.miller_slew);
+        EXPECT_EQ(value.miller_note, "no sensitizing state");
         EXPECT_EQ(value.edge, Edge::Fall);
+    }
+}
+
+TEST(Choice, DriverOffStatesAllCountWithoutSensitizingState)
+{
+    const std::vector<Record> records = {
+        state_record("A=0 TE_B=1", Role::DriverOff, 5.10 * fF, 5.30 * fF),
+        state_record("A=1 TE_B=1", Role::DriverOff, 5.25 * fF, 5.20 * fF),
+    };
+    for (const auto& order : {records, reversed(records)}) {
+        PinEdgeValue value = choose_value(order);
+        EXPECT_EQ(value.state, "A=1 TE_B=1");
+        EXPECT_DOUBLE_EQ(value.c_delay, 5.25 * fF);
+        EXPECT_FALSE(value.from_sensitizing);
+        EXPECT_FALSE(value.miller_delay);
+    }
+}
+
+TEST(Choice, DriverOffStateIsNotWrittenBesideSensitizingState)
+{
+    const std::vector<Record> records = {
+        state_record("TE_B=0", Role::Sensitizing, 4.40 * fF, 4.60 * fF),
+        state_record("TE_B=1", Role::DriverOff, 4.90 * fF, 5.00 * fF),
+    };
+    for (const auto& order : {records, reversed(records)}) {
+        PinEdgeValue value = choose_value(order);
+        EXPECT_EQ(value.state, "TE_B=0");
+        EXPECT_DOUBLE_EQ(value.c_delay, 4.40 * fF);
+        EXPECT_FALSE(value.miller_delay);
+        EXPECT_EQ(value.miller_note, "no holding state");
     }
 }
 
@@ -137,22 +167,75 @@ TEST(Choice, PinWithoutHoldingStateHasNoMiller)
     EXPECT_TRUE(value.from_sensitizing);
     EXPECT_FALSE(value.miller_delay);
     EXPECT_FALSE(value.miller_slew);
+    EXPECT_EQ(value.miller_note, "no holding state");
+}
+
+TEST(Choice, FailedHoldingStateVoidsMillerAndKeepsValue)
+{
+    std::vector<Record> records = {
+        state_record("A1=0 S=1", Role::Sensitizing, 2.30 * fF, 2.50 * fF, Edge::Fall),
+        state_record("A1=1 S=1", Role::Holding, 1.60 * fF, 1.90 * fF, Edge::Fall),
+        state_record("A1=0 S=0", Role::Holding, 1.70 * fF, 1.80 * fF, Edge::Fall),
+    };
+    records[1].verified = false;
+    records[1].verify_message = "Y crosses the input threshold";
+    OutputCheck output;
+    output.pin = "Y";
+    output.max_deviation = 0.523;
+    records[1].outputs.push_back(output);
+    for (const auto& order : {records, reversed(records)}) {
+        PinEdgeValue value = choose_value(order);
+        EXPECT_EQ(value.state, "A1=0 S=1");
+        EXPECT_DOUBLE_EQ(value.c_delay, 2.30 * fF);
+        EXPECT_FALSE(value.miller_delay);
+        EXPECT_FALSE(value.miller_slew);
+        EXPECT_EQ(value.miller_note, "holding state 'A1=1 S=1' failed (Y bump 52.3 % of vdd)");
+        ASSERT_EQ(value.holding_misses.size(), 1u);
+        EXPECT_EQ(value.holding_misses[0].state, "A1=1 S=1");
+        EXPECT_EQ(value.holding_misses[0].output, "Y");
+        EXPECT_DOUBLE_EQ(value.holding_misses[0].bump, 0.523);
+    }
+}
+
+TEST(Choice, TurnedOffOutputIsNoted)
+{
+    std::vector<Record> records = {state_record("A=1", Role::TurnsOff, 6.2 * fF, 6.5 * fF)};
+    OutputCheck output;
+    output.pin = "Z";
+    output.role = OutputRole::TurnsOff;
+    output.end_offset = 0.088;
+    records[0].outputs.push_back(output);
+    EXPECT_EQ(choose_value(records).note, "Z turned off, ends +8.8 % of vdd from its rail");
 }
 
 // ---------------------------------------------------------------------------
 // Refused input
 // ---------------------------------------------------------------------------
-TEST(Choice, UnverifiedRecordFails)
+TEST(Choice, UnverifiedSensitizingRecordFails)
 {
     std::vector<Record> records = {
         state_record("A2=1 B1=0", Role::Sensitizing, 2.30 * fF, 2.50 * fF),
         state_record("A2=0 B1=1", Role::Holding, 1.60 * fF, 1.90 * fF),
     };
-    records[1].verified = false;
-    records[1].verify_message = "Y moved 14 % from its rail";
+    records[0].verified = false;
+    records[0].verify_message = "Y does not cross its fall threshold";
     expect_error<ChoiceError>([&] { choose_value(records); },
-                              "pin A1, edge rise, state 'A2=0 B1=1': state failed verification "
-                              "(Y moved 14 % from its rail)");
+                              "pin A1, edge rise, state 'A2=1 B1=0': sensitizing state failed verification "
+                              "(Y does not cross its fall threshold)");
+}
+
+TEST(Choice, UnverifiedDriverOffOrTurnOffRecordFails)
+{
+    for (Role role : {Role::DriverOff, Role::TurnsOff}) {
+        std::vector<Record> records = {
+            state_record("A=0 TE_B=1", role, 5.10 * fF, 5.30 * fF),
+            state_record("A=1 TE_B=1", role, 5.25 * fF, 5.20 * fF),
+        };
+        records[0].verified = false;
+        records[0].verify_message = "Z draws 240 uA held at 0 V, so its driver is on";
+        expect_error<ChoiceError>([&] { choose_value(records); },
+                                  std::string(class_name(role)) + " state failed verification");
+    }
 }
 
 TEST(Choice, WrongDirectionRecordFails)

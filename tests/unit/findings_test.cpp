@@ -161,7 +161,9 @@ TEST(MakeFinding, ErrorIsMeasuredMinusShippedOverShipped)
     const LibertyLibrary ff = read_liberty(cases_dir + "/findings_ff.lib");
 
     // rise: (3.0 - 2.5) / 2.5
-    const Finding rise = make_finding(written(Edge::Rise, 3.0 * fF), ff, "sky130_fd_sc_hd__nor2_8");
+    const Finding rise = make_finding(written(Edge::Rise, 3.0 * fF), ff, "sky130_fd_sc_hd__nor2_8",
+                                      edge_attribute(Edge::Rise));
+    EXPECT_EQ(rise.shipped_attribute, "rise_capacitance");
     EXPECT_NEAR(rise.shipped, 2.5 * fF, 1e-9 * fF);
     EXPECT_NEAR(rise.error, 0.20, 1e-12);
     EXPECT_EQ(rise.counterpart, "sky130_fd_sc_hd__nor2_8");
@@ -169,7 +171,8 @@ TEST(MakeFinding, ErrorIsMeasuredMinusShippedOverShipped)
     EXPECT_DOUBLE_EQ(rise.c_slew, 3.3 * fF);
 
     // fall: (1.5 - 2.0) / 2.0
-    const Finding fall = make_finding(written(Edge::Fall, 1.5 * fF), ff, "");
+    const Finding fall = make_finding(written(Edge::Fall, 1.5 * fF), ff, "", edge_attribute(Edge::Fall));
+    EXPECT_EQ(fall.shipped_attribute, "fall_capacitance");
     EXPECT_NEAR(fall.shipped, 2.0 * fF, 1e-9 * fF);
     EXPECT_NEAR(fall.error, -0.25, 1e-12);
     EXPECT_FALSE(fall.miller_delay.has_value());
@@ -177,11 +180,36 @@ TEST(MakeFinding, ErrorIsMeasuredMinusShippedOverShipped)
 
 TEST(MakeFinding, UnwrittenShippedValueFails)
 {
+    // B ships capacitance alone, and nothing names it for B
     const LibertyLibrary ff = read_liberty(cases_dir + "/findings_ff.lib");
-    PinEdgeValue value = written(Edge::Fall, 1.5 * fF);
-    value.pin = "B";
-    const std::string message = error_of([&] { make_finding(value, ff, ""); });
-    EXPECT_TRUE(contains(message, "fall_capacitance")) << message;
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        PinEdgeValue value = written(edge, 1.5 * fF);
+        value.pin = "B";
+        const std::string message = error_of([&] { make_finding(value, ff, "", edge_attribute(edge)); });
+        EXPECT_TRUE(contains(message, std::string(edge_name(edge)) + "_capacitance")) << message;
+        EXPECT_TRUE(contains(message, "findings_ff.lib:")) << message;
+    }
+}
+
+TEST(MakeFinding, PinNamedToCapacitanceComparesBothEdgesWithIt)
+{
+    // B ships capacitance 3.0 fF only: rise (3.3 - 3.0) / 3.0, fall (2.4 - 3.0) / 3.0
+    const LibertyLibrary ff = read_liberty(cases_dir + "/findings_ff.lib");
+    PinEdgeValue rise = written(Edge::Rise, 3.3 * fF);
+    PinEdgeValue fall = written(Edge::Fall, 2.4 * fF);
+    rise.pin = fall.pin = "B";
+    const Finding up = make_finding(rise, ff, "", edge_attribute(Edge::Rise, "capacitance"));
+    const Finding down = make_finding(fall, ff, "", edge_attribute(Edge::Fall, "capacitance"));
+    EXPECT_EQ(up.shipped_attribute, "capacitance");
+    EXPECT_EQ(down.shipped_attribute, "capacitance");
+    EXPECT_NEAR(up.shipped, 3.0 * fF, 1e-9 * fF);
+    EXPECT_NEAR(down.shipped, 3.0 * fF, 1e-9 * fF);
+    EXPECT_NEAR(up.error, 0.10, 1e-12);
+    EXPECT_NEAR(down.error, -0.20, 1e-12);
+
+    // A ships all three, so naming capacitance takes 2.25 fF in place of 2.5
+    PinEdgeValue a = written(Edge::Rise, 3.0 * fF);
+    EXPECT_NEAR(make_finding(a, ff, "", "capacitance").shipped, 2.25 * fF, 1e-9 * fF);
 }
 
 // ---------------------------------------------------------------------------
@@ -204,6 +232,9 @@ Finding full_finding()
     f.miller_delay     = 0.625 * fF;
     f.miller_slew      = 0.875 * fF;
     f.from_sensitizing = true;
+    f.shipped_attribute = "fall_capacitance";
+    f.miller_note      = "";
+    f.note             = "Z off";
     return f;
 }
 
@@ -223,6 +254,9 @@ void expect_same(const Finding& a, const Finding& b)
     EXPECT_EQ(a.miller_delay, b.miller_delay);
     EXPECT_EQ(a.miller_slew, b.miller_slew);
     EXPECT_EQ(a.from_sensitizing, b.from_sensitizing);
+    EXPECT_EQ(a.shipped_attribute, b.shipped_attribute);
+    EXPECT_EQ(a.miller_note, b.miller_note);
+    EXPECT_EQ(a.note, b.note);
 }
 
 TEST(FindingJson, RoundTripWithMillerParts)
@@ -240,6 +274,7 @@ TEST(FindingJson, RoundTripWithoutMillerParts)
     original.miller_delay.reset();
     original.miller_slew.reset();
     original.from_sensitizing = false;
+    original.miller_note = "no sensitizing state";
     original.edge = Edge::Rise;
     const nlohmann::json document = original;
     EXPECT_TRUE(document.at("miller_delay").is_null());
@@ -251,7 +286,8 @@ TEST(FindingJson, RoundTripWithoutMillerParts)
 
 TEST(FindingJson, MissingFieldFails)
 {
-    for (const std::string key : {"c_delay", "pin", "miller_slew", "from_sensitizing"}) {
+    for (const std::string key : {"c_delay", "pin", "miller_slew", "from_sensitizing", "shipped_attribute",
+                                  "miller_note", "note"}) {
         SCOPED_TRACE(key);
         nlohmann::json document = full_finding();
         document.erase(key);

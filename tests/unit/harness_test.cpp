@@ -22,7 +22,9 @@
 
 #include <gtest/gtest.h>
 
+#include "audit/states.h"
 #include "child_process.h"
+#include "engine/text.h"
 
 namespace tact {
 namespace {
@@ -110,6 +112,15 @@ PinState state_of(std::map<std::string, bool> sides)
     return state;
 }
 
+// enumerated state of a test cell, by its text
+PinState state_named(const std::string& cell, const std::string& pin, const std::string& text)
+{
+    for (const auto& state : enumerate_states(bench().library.cell(cell), pin))
+        if (state.text() == text) return state;
+    ADD_FAILURE() << cell << " " << pin << " has no state '" << text << "'";
+    return {};
+}
+
 // ---------------------------------------------------------------------------
 // Linear capacitor recovery
 // ---------------------------------------------------------------------------
@@ -144,12 +155,12 @@ TEST(HarnessLinear, RecoversInputAndOutputCapacitors)
     const Harness harness = make_harness("tact_linear_cap");
     ASSERT_EQ(harness.measured_pins(), (std::vector<std::string>{"A", "Z"}));
 
-    // Z is measured with A at the level that makes three_state true
+    // three_state of Z is always true, so A sees Z off and Z is measured with A held
     const std::vector<LinearCase> cases = {
-        {"A", Edge::Rise, PinState{}},
-        {"A", Edge::Fall, PinState{}},
-        {"Z", Edge::Rise, state_of({{"A", true}})},
-        {"Z", Edge::Fall, state_of({{"A", true}})},
+        {"A", Edge::Rise, state_named("tact_linear_cap", "A", "")},
+        {"A", Edge::Fall, state_named("tact_linear_cap", "A", "")},
+        {"Z", Edge::Rise, state_named("tact_linear_cap", "Z", "A=1")},
+        {"Z", Edge::Fall, state_named("tact_linear_cap", "Z", "A=1")},
     };
 
     const fs::path run_folder = fs::temp_directory_path() / fmt::format("tact_harness_run_{}", ::getpid());
@@ -314,7 +325,8 @@ Corners falling_output(double low) { return {{0, vdd}, {80 * ps, vdd}, {130 * ps
 Corners rising_output() { return {{0, 0}, {80 * ps, 0}, {130 * ps, vdd}, {stop, vdd}}; }
 Corners bump(double first, double second)
 {
-    return {{0, 0}, {100 * ps, first * vdd}, {200 * ps, 0}, {300 * ps, second * vdd}, {400 * ps, 0}, {stop, 0}};
+    return {{0, 0}, {60 * ps, 0}, {100 * ps, first * vdd}, {200 * ps, 0}, {300 * ps, second * vdd}, {400 * ps, 0},
+            {stop, 0}};
 }
 
 class HarnessEvaluate : public ::testing::Test {
@@ -333,13 +345,13 @@ TEST_F(HarnessEvaluate, CapacitanceAndDriverDelayMatchHandValues)
         Synthetic shape;
         shape.capacitance = 2 * fF;
         shape.output = edge == Edge::Rise ? falling_output(0) : rising_output();
-        const Record record = harness->evaluate(synthetic(edge, shape), "A", edge, state);
+        const Record record = harness->evaluate(synthetic(edge, shape), {}, "A", edge, state);
         EXPECT_NEAR(record.windows.c_delay, 2 * fF, 1e-3 * fF);
         EXPECT_NEAR(record.windows.c_slew, 2 * fF, 1e-3 * fF);
         EXPECT_NEAR(record.driver_delay, 17.5 * ps, 1e-3 * ps);
         EXPECT_EQ(record.windows.direction, edge == Edge::Rise ? 1 : -1);
         EXPECT_EQ(record.state, "B=0");
-        EXPECT_TRUE(record.sensitizing);
+        EXPECT_EQ(record.state_class, StateClass::Sensitizing);
         EXPECT_TRUE(record.verified) << record.verify_message;
     }
 }
@@ -348,7 +360,7 @@ TEST_F(HarnessEvaluate, SensitizingOutputCrossingIsVerified)
 {
     Synthetic shape;
     shape.output = falling_output(0);
-    const Record record = harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, nor_state(false));
+    const Record record = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false));
     EXPECT_TRUE(record.verified) << record.verify_message;
     ASSERT_EQ(record.outputs.size(), 1u);
     EXPECT_EQ(record.outputs[0].pin, "Y");
@@ -363,7 +375,7 @@ TEST_F(HarnessEvaluate, SensitizingOutputShortOfThresholdIsNotVerified)
     // stops at 41 %, above the 40 % fall threshold but past the 60 % rise one
     Synthetic shape;
     shape.output = falling_output(0.41);
-    const Record record = harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, nor_state(false));
+    const Record record = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false));
     EXPECT_FALSE(record.verified);
     EXPECT_TRUE(contains(record.verify_message, "Y")) << record.verify_message;
     EXPECT_TRUE(contains(record.verify_message, "does not cross")) << record.verify_message;
@@ -372,36 +384,60 @@ TEST_F(HarnessEvaluate, SensitizingOutputShortOfThresholdIsNotVerified)
 
     // just past it, the same output is verified
     shape.output = falling_output(0.39);
-    const Record past = harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, nor_state(false));
+    const Record past = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false));
     EXPECT_TRUE(past.verified) << past.verify_message;
 }
 
-TEST_F(HarnessEvaluate, HoldingOutputWithinTenPercentIsVerified)
+TEST_F(HarnessEvaluate, HoldingOutputBumpBelowThresholdIsVerified)
 {
+    // B=1 holds Y low; a bump to 44 % stays under the 45 % rising input threshold
     const PinState state = nor_state(true);
-    ASSERT_TRUE(state.holding);
-    Synthetic shape;
-    shape.output = bump(0.09, 0.0);
-    const Record record = harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, state);
-    EXPECT_TRUE(record.verified) << record.verify_message;
-    ASSERT_EQ(record.outputs.size(), 1u);
-    EXPECT_NEAR(record.outputs[0].max_deviation, 0.09, 1e-9);
-    EXPECT_FALSE(record.outputs[0].crossed);
-}
-
-TEST_F(HarnessEvaluate, HoldingOutputPastTenPercentIsNotVerifiedInBothOrders)
-{
-    const PinState state = nor_state(true);
-    for (const auto& output : {bump(0.11, 0.05), bump(0.05, 0.11)}) {
+    ASSERT_EQ(state_class(state, Edge::Rise), StateClass::Holding);
+    for (const auto& output : {bump(0.44, 0.20), bump(0.20, 0.44)}) {
         Synthetic shape;
         shape.output = output;
-        const Record record = harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, state);
+        const Record record = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
+        EXPECT_TRUE(record.verified) << record.verify_message;
+        ASSERT_EQ(record.outputs.size(), 1u);
+        EXPECT_NEAR(record.outputs[0].max_deviation, 0.44, 1e-9);
+        EXPECT_EQ(record.outputs[0].role, OutputRole::Holds);
+        EXPECT_FALSE(record.outputs[0].crossed);
+    }
+}
+
+TEST_F(HarnessEvaluate, HoldingOutputPastThresholdIsNotVerifiedInBothOrders)
+{
+    // 46 % crosses the 45 % rising input threshold, first or second
+    const PinState state = nor_state(true);
+    for (const auto& output : {bump(0.46, 0.05), bump(0.05, 0.46)}) {
+        Synthetic shape;
+        shape.output = output;
+        const Record record = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
         EXPECT_FALSE(record.verified);
-        EXPECT_TRUE(contains(record.verify_message, "Y")) << record.verify_message;
+        EXPECT_TRUE(contains(record.verify_message, "Y crosses the input threshold")) << record.verify_message;
         EXPECT_TRUE(contains(record.verify_message, "holding")) << record.verify_message;
         ASSERT_EQ(record.outputs.size(), 1u);
-        EXPECT_NEAR(record.outputs[0].max_deviation, 0.11, 1e-9);
+        EXPECT_NEAR(record.outputs[0].max_deviation, 0.46, 1e-9);
     }
+}
+
+TEST_F(HarnessEvaluate, HoldingOutputMustEndWithinTwoPercentOfItsRail)
+{
+    // Y held low ends at 1.9 % or 2.1 % of vdd
+    const PinState state = nor_state(true);
+    const auto late = [](double end) {
+        return Corners{{0, 0}, {60 * ps, 0}, {100 * ps, 0.3 * vdd}, {200 * ps, end * vdd}, {stop, end * vdd}};
+    };
+    Synthetic shape;
+    shape.output = late(0.019);
+    const Record inside = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
+    EXPECT_TRUE(inside.verified) << inside.verify_message;
+    EXPECT_NEAR(inside.outputs[0].end_offset, 0.019, 1e-9);
+
+    shape.output = late(0.021);
+    const Record outside = harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
+    EXPECT_FALSE(outside.verified);
+    EXPECT_TRUE(contains(outside.verify_message, "Y ends 2.1 % of vdd from its rail")) << outside.verify_message;
 }
 
 TEST_F(HarnessEvaluate, OutputAtWrongRailIsNotVerified)
@@ -409,12 +445,12 @@ TEST_F(HarnessEvaluate, OutputAtWrongRailIsNotVerified)
     // a falling A edge must start with Y low; this Y starts high and falls
     Synthetic shape;
     shape.output = falling_output(0);
-    const Record record = harness->evaluate(synthetic(Edge::Fall, shape), "A", Edge::Fall, nor_state(false));
+    const Record record = harness->evaluate(synthetic(Edge::Fall, shape), {}, "A", Edge::Fall, nor_state(false));
     EXPECT_FALSE(record.verified);
     EXPECT_TRUE(contains(record.verify_message, "Y starts at")) << record.verify_message;
 
     shape.output = rising_output();
-    const Record right = harness->evaluate(synthetic(Edge::Fall, shape), "A", Edge::Fall, nor_state(false));
+    const Record right = harness->evaluate(synthetic(Edge::Fall, shape), {}, "A", Edge::Fall, nor_state(false));
     EXPECT_TRUE(right.verified) << right.verify_message;
 }
 
@@ -425,16 +461,16 @@ TEST_F(HarnessEvaluate, PinShortOfItsRailIsAnError)
 
     // 1.5 % short passes, 2.5 % short fails
     shape.pin_final = 0.985;
-    EXPECT_NO_THROW(harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, nor_state(false)));
+    EXPECT_NO_THROW(harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false)));
 
     shape.pin_final = 0.975;
     const std::string message = error_of(
-        [&] { harness->evaluate(synthetic(Edge::Rise, shape), "A", Edge::Rise, nor_state(false)); });
+        [&] { harness->evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false)); });
     EXPECT_TRUE(contains(message, "not at its rail")) << message;
     EXPECT_TRUE(contains(message, "tact_nor2 A rise")) << message;
 
     const std::string falling = error_of(
-        [&] { harness->evaluate(synthetic(Edge::Fall, shape), "A", Edge::Fall, nor_state(false)); });
+        [&] { harness->evaluate(synthetic(Edge::Fall, shape), {}, "A", Edge::Fall, nor_state(false)); });
     EXPECT_TRUE(contains(falling, "not at its rail")) << falling;
 }
 
@@ -447,7 +483,7 @@ TEST_F(HarnessEvaluate, MissingVectorIsAnError)
         SCOPED_TRACE(name);
         Transient run = synthetic(Edge::Rise, shape);
         run.vectors.erase(name);
-        const std::string message = error_of([&] { harness->evaluate(run, "A", Edge::Rise, state); });
+        const std::string message = error_of([&] { harness->evaluate(run, {}, "A", Edge::Rise, state); });
         EXPECT_TRUE(contains(message, "'" + name + "'")) << message;
     }
 }
@@ -458,8 +494,170 @@ TEST_F(HarnessEvaluate, GarbledVectorIsAnError)
     shape.output = falling_output(0);
     Transient run = synthetic(Edge::Rise, shape);
     run.vectors["vsense_a#branch"][700] = std::nan("");
-    const std::string message = error_of([&] { harness->evaluate(run, "A", Edge::Rise, nor_state(false)); });
+    const std::string message = error_of([&] { harness->evaluate(run, {}, "A", Edge::Rise, nor_state(false)); });
     EXPECT_TRUE(contains(message, "not finite")) << message;
+}
+
+
+// ---------------------------------------------------------------------------
+// Held high output and three-state outputs
+// ---------------------------------------------------------------------------
+// Moves the vectors of pin A to those of `pin`, and Y to `output`
+Transient renamed(Transient run, const std::string& pin, const std::string& output)
+{
+    auto move = [&](const std::string& from, const std::string& to) {
+        auto found = run.vectors.find(from);
+        if (found == run.vectors.end() || from == to) return;
+        run.vectors[to] = found->second;
+        run.vectors.erase(from);
+    };
+    move("pin_a", node_of(pin));
+    move("vsense_a#branch", sense_of(pin) + "#branch");
+    move("drive_in_a", "drive_in_" + lower(pin));
+    move("pin_y", output);
+    return run;
+}
+
+TEST(HarnessHeld, HighOutputIsJudgedAtTheFallingInputThreshold)
+{
+    // B=0 holds Y of a NAND high; Y may dip to 56 % but not to 54 % against the 55 % fall threshold
+    const Harness nand = make_harness("tact_nand2");
+    const PinState state = state_named("tact_nand2", "A", "B=0");
+    ASSERT_EQ(state_class(state, Edge::Rise), StateClass::Holding);
+    const auto dip = [](double low) {
+        return Corners{{0, vdd}, {60 * ps, vdd}, {100 * ps, low * vdd}, {200 * ps, vdd}, {stop, vdd}};
+    };
+    Synthetic shape;
+    shape.output = dip(0.56);
+    const Record inside = nand.evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
+    EXPECT_TRUE(inside.verified) << inside.verify_message;
+    EXPECT_NEAR(inside.outputs[0].max_deviation, 0.44, 1e-9);
+
+    shape.output = dip(0.54);
+    const Record past = nand.evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, state);
+    EXPECT_FALSE(past.verified);
+    EXPECT_TRUE(contains(past.verify_message, "Y crosses the input threshold of 0.66 V")) << past.verify_message;
+}
+
+std::vector<OffCurrent> off_currents(const std::vector<bool>& pin_levels, double current)
+{
+    std::vector<OffCurrent> out;
+    for (bool pin_high : pin_levels)
+        for (double rail : {0.0, vdd}) out.push_back({"Z", pin_high, rail, rail > 0 ? current : -current});
+    return out;
+}
+
+class ThreeState : public ::testing::Test {
+protected:
+    void SetUp() override { harness = std::make_unique<Harness>(make_harness("tact_ebufn")); }
+    std::unique_ptr<Harness> harness;
+};
+
+TEST_F(ThreeState, InputWithDriverOnIsSensitizing)
+{
+    // Z follows A with TE_B low
+    const PinState state = state_named("tact_ebufn", "A", "TE_B=0");
+    ASSERT_EQ(state_class(state, Edge::Rise), StateClass::Sensitizing);
+    Synthetic shape;
+    shape.output = rising_output();
+    const Record record = harness->evaluate(renamed(synthetic(Edge::Rise, shape), "A", "pin_z"), {}, "A",
+                                            Edge::Rise, state);
+    EXPECT_TRUE(record.verified) << record.verify_message;
+    EXPECT_EQ(record.outputs.at(0).role, OutputRole::Switches);
+    EXPECT_TRUE(record.outputs.at(0).crossed);
+}
+
+TEST_F(ThreeState, InputWithDriverOffIsVerifiedByTheOffCurrent)
+{
+    // Z preset low floats while A rises; 1 pA at each rail and A level passes
+    const PinState state = state_named("tact_ebufn", "A", "TE_B=1");
+    ASSERT_EQ(state_class(state, Edge::Rise), StateClass::DriverOff);
+    Synthetic shape;
+    shape.output = {{0, 0}, {60 * ps, 0}, {120 * ps, 0.45 * vdd}, {stop, 0.45 * vdd}};
+    const Transient run = renamed(synthetic(Edge::Rise, shape), "A", "pin_z");
+
+    const Record off = harness->evaluate(run, off_currents({false, true}, 1e-12), "A", Edge::Rise, state);
+    EXPECT_TRUE(off.verified) << off.verify_message;
+    EXPECT_EQ(off.outputs.at(0).role, OutputRole::Off);
+    EXPECT_DOUBLE_EQ(off.outputs.at(0).off_current, 1e-12);
+    EXPECT_EQ(off.state_class, StateClass::DriverOff);
+
+    // a driver left on draws 240 uA at one rail
+    auto on = off_currents({false, true}, 1e-12);
+    on[3].current = 240e-6;
+    const Record left_on = harness->evaluate(run, on, "A", Edge::Rise, state);
+    EXPECT_FALSE(left_on.verified);
+    EXPECT_TRUE(contains(left_on.verify_message, "so its driver is on")) << left_on.verify_message;
+
+    // just past and just short of the 1 uA limit
+    auto limit = off_currents({false, true}, 1e-12);
+    limit[0].current = -1.01e-6;
+    EXPECT_FALSE(harness->evaluate(run, limit, "A", Edge::Rise, state).verified);
+    limit[0].current = -0.99e-6;
+    EXPECT_TRUE(harness->evaluate(run, limit, "A", Edge::Rise, state).verified);
+
+    // no operating point at all cannot pass
+    const Record unchecked = harness->evaluate(run, {}, "A", Edge::Rise, state);
+    EXPECT_FALSE(unchecked.verified);
+    EXPECT_TRUE(contains(unchecked.verify_message, "Z has no driver-off check")) << unchecked.verify_message;
+}
+
+TEST_F(ThreeState, TurnOffEdgeReportsTheOffsetPastTheRail)
+{
+    // TE_B rises with A=1: Z leaves vdd driven and floats to 8.8 % above it, then the driver is off
+    const PinState state = state_named("tact_ebufn", "TE_B", "A=1");
+    ASSERT_EQ(state_class(state, Edge::Rise), StateClass::TurnsOff);
+    ASSERT_EQ(state_class(state, Edge::Fall), StateClass::Sensitizing);
+    Synthetic shape;
+    shape.output = {{0, vdd}, {60 * ps, vdd}, {150 * ps, 1.088 * vdd}, {stop, 1.088 * vdd}};
+    const Transient run = renamed(synthetic(Edge::Rise, shape), "TE_B", "pin_z");
+    const Record record = harness->evaluate(run, off_currents({true}, 2e-9), "TE_B", Edge::Rise, state);
+    EXPECT_TRUE(record.verified) << record.verify_message;
+    EXPECT_EQ(record.outputs.at(0).role, OutputRole::TurnsOff);
+    EXPECT_NEAR(record.outputs.at(0).end_offset, 0.088, 1e-9);
+
+    // Z low before the edge is not the state under test
+    shape.output = {{0, 0}, {stop, 0}};
+    const Record wrong = harness->evaluate(renamed(synthetic(Edge::Rise, shape), "TE_B", "pin_z"),
+                                           off_currents({true}, 2e-9), "TE_B", Edge::Rise, state);
+    EXPECT_FALSE(wrong.verified);
+    EXPECT_TRUE(contains(wrong.verify_message, "Z starts at 0 V, not at 1.2 V")) << wrong.verify_message;
+}
+
+TEST_F(ThreeState, EnableEdgeMustDriveTheOutputAcross)
+{
+    // TE_B falls with A=1: Z preset low must rise through 60 %
+    const PinState state = state_named("tact_ebufn", "TE_B", "A=1");
+    Synthetic shape;
+    shape.output = rising_output();
+    const Record record = harness->evaluate(renamed(synthetic(Edge::Fall, shape), "TE_B", "pin_z"),
+                                            off_currents({true}, 2e-9), "TE_B", Edge::Fall, state);
+    EXPECT_TRUE(record.verified) << record.verify_message;
+    EXPECT_EQ(record.outputs.at(0).role, OutputRole::Enables);
+    EXPECT_TRUE(record.outputs.at(0).crossed);
+
+    shape.output = {{0, 0}, {stop, 0}};
+    const Record stuck = harness->evaluate(renamed(synthetic(Edge::Fall, shape), "TE_B", "pin_z"),
+                                           off_currents({true}, 2e-9), "TE_B", Edge::Fall, state);
+    EXPECT_FALSE(stuck.verified);
+    EXPECT_TRUE(contains(stuck.verify_message, "Z does not cross its rise threshold")) << stuck.verify_message;
+}
+
+TEST_F(ThreeState, MeasuredOutputNeedsItsDriverOff)
+{
+    // Z itself measured with A=1 TE_B=1
+    const PinState state = state_named("tact_ebufn", "Z", "A=1 TE_B=1");
+    Synthetic shape;
+    const Transient run = renamed(synthetic(Edge::Fall, shape), "Z", "pin_y");
+    const Record off = harness->evaluate(run, off_currents({true}, 5e-10), "Z", Edge::Fall, state);
+    EXPECT_TRUE(off.verified) << off.verify_message;
+    EXPECT_EQ(off.state_class, StateClass::DriverOff);
+
+    auto on = off_currents({true}, 5e-10);
+    on[0].current = -243e-6;
+    const Record left_on = harness->evaluate(run, on, "Z", Edge::Fall, state);
+    EXPECT_FALSE(left_on.verified);
+    EXPECT_TRUE(contains(left_on.verify_message, "Z draws -243 uA held at 0 V")) << left_on.verify_message;
 }
 
 // ---------------------------------------------------------------------------
@@ -513,7 +711,7 @@ TEST(HarnessCommands, MeasuredOutputHasItsLoadOpened)
 {
     const Harness harness = make_harness("tact_linear_cap");
 
-    const auto output = harness.commands("Z", Edge::Rise, state_of({{"A", true}}));
+    const auto output = harness.commands("Z", Edge::Rise, state_named("tact_linear_cap", "Z", "A=1"));
     EXPECT_TRUE(has(output, "alter rload_z = 1e+12"));
     EXPECT_TRUE(has(output, "alter rdrive_z = 1"));
     EXPECT_TRUE(has(output, "alter rhold_z = 1e+12"));
@@ -521,7 +719,7 @@ TEST(HarnessCommands, MeasuredOutputHasItsLoadOpened)
     EXPECT_TRUE(has(output, "alter @vhold_a[pwl] = [ 0 1.2 1 1.2 ]"));
 
     // Z left floating on its load while A is measured
-    const auto input = harness.commands("A", Edge::Rise, PinState{});
+    const auto input = harness.commands("A", Edge::Rise, state_named("tact_linear_cap", "A", ""));
     EXPECT_TRUE(has(input, "alter rload_z = 1"));
     EXPECT_TRUE(has(input, "alter rdrive_z = 1e+12"));
     EXPECT_TRUE(has(input, "alter rhold_z = 1e+12"));
@@ -536,6 +734,68 @@ TEST(HarnessCommands, MissingSideLevelIsAnError)
     const Harness linear = make_harness("tact_linear_cap");
     const std::string output = error_of([&] { linear.commands("Z", Edge::Fall, PinState{}); });
     EXPECT_TRUE(contains(output, "no level for A")) << output;
+}
+
+TEST(HarnessCommands, ThreeStateOutputIsPresetOnlyWhileItsDriverIsOff)
+{
+    const Harness harness = make_harness("tact_ebufn");
+    const std::string released = "alter @vpreset_z[pwl] = [ 0 1 2.5e-11 1 2.6e-11 0 ]";
+
+    // A falls with the driver off: Z held at A's level before the edge
+    const auto off = harness.commands("A", Edge::Fall, state_named("tact_ebufn", "A", "TE_B=1"));
+    EXPECT_TRUE(has(off, released));
+    EXPECT_TRUE(has(off, "alter @vhold_z[pwl] = [ 0 1.2 1 1.2 ]"));
+    EXPECT_TRUE(has(off, "alter rhold_z = 1e+12"));
+
+    // TE_B falls with A=1: Z starts low, so that it must cross
+    const auto enable = harness.commands("TE_B", Edge::Fall, state_named("tact_ebufn", "TE_B", "A=1"));
+    EXPECT_TRUE(has(enable, released));
+    EXPECT_TRUE(has(enable, "alter @vhold_z[pwl] = [ 0 0 1 0 ]"));
+
+    // driver on before the edge, and Z measured itself: no preset
+    const auto turn_off = harness.commands("TE_B", Edge::Rise, state_named("tact_ebufn", "TE_B", "A=1"));
+    EXPECT_TRUE(has(turn_off, "alter @vpreset_z[pwl] = [ 0 0 1 0 ]"));
+    const auto measured = harness.commands("Z", Edge::Rise, state_named("tact_ebufn", "Z", "A=0 TE_B=1"));
+    EXPECT_TRUE(has(measured, "alter @vpreset_z[pwl] = [ 0 0 1 0 ]"));
+}
+
+TEST(HarnessScript, DriverOffPointsAtEveryPinLevelWithTheDriverOff)
+{
+    const Harness harness = make_harness("tact_ebufn");
+    auto points = [](const std::vector<std::string>& script) {
+        std::vector<std::string> out;
+        for (const auto& line : script)
+            if (line.rfind("* off ", 0) == 0) out.push_back(line.substr(6));
+        EXPECT_EQ(std::count(script.begin(), script.end(), "op"), static_cast<long>(out.size()));
+        EXPECT_EQ(script.back().rfind("tran ", 0), 0u) << script.back();
+        return out;
+    };
+    using Lines = std::vector<std::string>;
+
+    // A with TE_B=1: off at both A levels, each at both rails
+    EXPECT_EQ(points(harness.script("A", Edge::Rise, state_named("tact_ebufn", "A", "TE_B=1"))),
+              (Lines{"Z 0 0", "Z 0 1", "Z 1 0", "Z 1 1"}));
+
+    // TE_B rising turns the driver off after the edge, falling turns it on
+    const PinState high = state_named("tact_ebufn", "TE_B", "A=1");
+    EXPECT_EQ(points(harness.script("TE_B", Edge::Rise, high)), (Lines{"Z 1 0", "Z 1 1"}));
+    EXPECT_EQ(points(harness.script("TE_B", Edge::Fall, high)), (Lines{"Z 1 0", "Z 1 1"}));
+
+    // Z measured: held at each rail once; A with the driver on: none
+    EXPECT_EQ(points(harness.script("Z", Edge::Fall, state_named("tact_ebufn", "Z", "A=0 TE_B=1"))),
+              (Lines{"Z 1 0", "Z 1 1"}));
+    EXPECT_TRUE(points(harness.script("A", Edge::Rise, state_named("tact_ebufn", "A", "TE_B=0"))).empty());
+
+    // the point holds Z by its ideal source and opens its driver
+    const auto script = harness.script("TE_B", Edge::Rise, high);
+    const auto first = std::find(script.begin(), script.end(), "op");
+    ASSERT_NE(first, script.end());
+    const std::vector<std::string> before(script.begin(), first);
+    EXPECT_TRUE(has(before, "alter rhold_z = 1"));
+    EXPECT_TRUE(has(before, "alter @vhold_z[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_TRUE(has(before, "alter rdrive_z = 1e+12"));
+    EXPECT_EQ(before[before.size() - 2], "alter @vpreset_z[pwl] = [ 0 0 1 0 ]");
+    EXPECT_TRUE(has(before, "alter @vdrive_te_b[pwl] = [ 0 0 1 0 ]"));
 }
 
 TEST(HarnessCommands, UnmeasuredPinIsAnError)
@@ -611,6 +871,16 @@ TEST_F(HarnessTimingText, ShippedTemplateParses)
     EXPECT_DOUBLE_EQ(timing.max_step, 1 * ps);
     EXPECT_DOUBLE_EQ(timing.hold_on, 1);
     EXPECT_DOUBLE_EQ(timing.hold_off, 1e12);
+    EXPECT_DOUBLE_EQ(timing.release, 25 * ps);
+    EXPECT_DOUBLE_EQ(timing.off_current, 1e-6);
+}
+
+TEST_F(HarnessTimingText, ReleaseAfterEdgeStartFails)
+{
+    const std::string message = error_of(
+        [&] { read_harness_timing(replaced("tact_release", ".param tact_release = 50p"), "mutated.sp"); });
+    EXPECT_TRUE(contains(message, "tact_release")) << message;
+    EXPECT_NO_THROW(read_harness_timing(replaced("tact_release", ".param tact_release = 49p"), "mutated.sp"));
 }
 
 TEST_F(HarnessTimingText, MissingParamFails)

@@ -33,8 +33,7 @@ Record sample_record()
     r.pin            = "A";
     r.state          = "B=0";
     r.edge           = Edge::Fall;
-    r.sensitizing    = true;
-    r.holding        = false;
+    r.state_class    = StateClass::TurnsOff;
     r.driver_delay   = 23.5e-12;
     r.verified       = true;
     r.verify_message = "Y crossed 50 % at 161.2 ps";
@@ -51,8 +50,22 @@ Record sample_record()
     r.windows.c_slew      = 16.23e-15;
     r.windows.direction   = -1;
 
-    r.outputs.push_back({"Y", true, 161.2e-12, 1.0});
-    r.outputs.push_back({"Z", false, 0, 0.031});
+    OutputCheck switched;
+    switched.pin           = "Y";
+    switched.role          = OutputRole::Switches;
+    switched.crossed       = true;
+    switched.t_cross       = 161.2e-12;
+    switched.max_deviation = 1.0;
+    switched.end_offset    = -0.99;
+    r.outputs.push_back(switched);
+
+    OutputCheck turned_off;
+    turned_off.pin           = "Z";
+    turned_off.role          = OutputRole::TurnsOff;
+    turned_off.max_deviation = 0.031;
+    turned_off.end_offset    = 0.088;
+    turned_off.off_current   = 2.3e-9;
+    r.outputs.push_back(turned_off);
     return r;
 }
 
@@ -101,8 +114,7 @@ TEST(RecordJson, RoundTripKeepsEveryField)
     EXPECT_EQ(back.pin, r.pin);
     EXPECT_EQ(back.state, r.state);
     EXPECT_EQ(back.edge, Edge::Fall);
-    EXPECT_EQ(back.sensitizing, r.sensitizing);
-    EXPECT_EQ(back.holding, r.holding);
+    EXPECT_EQ(back.state_class, StateClass::TurnsOff);
     EXPECT_EQ(back.driver_delay, r.driver_delay);
     EXPECT_EQ(back.verified, r.verified);
     EXPECT_EQ(back.verify_message, r.verify_message);

@@ -33,6 +33,17 @@ std::string error_of(const LibertyCell& cell, const std::string& pin)
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
+// classes of a cell without three-state outputs are the same for both edges
+bool sensitizing(const PinState& state)
+{
+    EXPECT_EQ(state_class(state, Edge::Rise), state_class(state, Edge::Fall)) << state.text();
+    return state_class(state, Edge::Rise) == StateClass::Sensitizing;
+}
+
+bool holding(const PinState& state) { return state_class(state, Edge::Rise) == StateClass::Holding; }
+
+bool switches(const OutputLevels& levels) { return levels.with_pin_low != levels.with_pin_high; }
+
 const PinState& find_state(const std::vector<PinState>& states, const std::string& text)
 {
     for (const auto& state : states)
@@ -51,15 +62,15 @@ TEST(States, NorInputHasOneSensitizingAndOneHoldingState)
     ASSERT_EQ(states.size(), 2u);
 
     const PinState& low = find_state(states, "B=0");
-    EXPECT_TRUE(low.sensitizing);
-    EXPECT_FALSE(low.holding);
+    EXPECT_TRUE(sensitizing(low));
+    EXPECT_FALSE(holding(low));
     ASSERT_EQ(low.outputs.count("Y"), 1u);
     EXPECT_TRUE(low.outputs.at("Y").with_pin_low);
     EXPECT_FALSE(low.outputs.at("Y").with_pin_high);
 
     const PinState& high = find_state(states, "B=1");
-    EXPECT_FALSE(high.sensitizing);
-    EXPECT_TRUE(high.holding);
+    EXPECT_FALSE(sensitizing(high));
+    EXPECT_TRUE(holding(high));
     ASSERT_EQ(high.outputs.count("Y"), 1u);
     EXPECT_FALSE(high.outputs.at("Y").with_pin_low);
     EXPECT_FALSE(high.outputs.at("Y").with_pin_high);
@@ -79,14 +90,14 @@ TEST(States, HalfAdderInputSwitchesSumInEveryState)
     ASSERT_EQ(states.size(), 2u);
     for (const auto& state : states) {
         SCOPED_TRACE(state.text());
-        EXPECT_TRUE(state.sensitizing);
-        EXPECT_FALSE(state.holding);
-        EXPECT_TRUE(state.outputs.at("S").switches());
+        EXPECT_TRUE(sensitizing(state));
+        EXPECT_FALSE(holding(state));
+        EXPECT_TRUE(switches(state.outputs.at("S")));
     }
 
     // carry switches only with B high
-    EXPECT_FALSE(find_state(states, "B=0").outputs.at("CO").switches());
-    EXPECT_TRUE(find_state(states, "B=1").outputs.at("CO").switches());
+    EXPECT_FALSE(switches(find_state(states, "B=0").outputs.at("CO")));
+    EXPECT_TRUE(switches(find_state(states, "B=1").outputs.at("CO")));
     EXPECT_TRUE(find_state(states, "B=1").outputs.at("S").with_pin_low);
     EXPECT_FALSE(find_state(states, "B=1").outputs.at("S").with_pin_high);
 }
@@ -97,12 +108,12 @@ TEST(States, IgnoredInputGetsOnlyHoldingStates)
     ASSERT_EQ(states.size(), 2u);
     for (const auto& state : states) {
         SCOPED_TRACE(state.text());
-        EXPECT_FALSE(state.sensitizing);
-        EXPECT_TRUE(state.holding);
+        EXPECT_FALSE(sensitizing(state));
+        EXPECT_TRUE(holding(state));
     }
 
     // the pin the output follows is sensitizing in every state
-    for (const auto& state : enumerate_states(library().cell("tact_ignores_b"), "A")) EXPECT_TRUE(state.sensitizing);
+    for (const auto& state : enumerate_states(library().cell("tact_ignores_b"), "A")) EXPECT_TRUE(sensitizing(state));
 }
 
 TEST(States, ThreeInputCellHasEveryAssignment)
@@ -110,16 +121,16 @@ TEST(States, ThreeInputCellHasEveryAssignment)
     // Y = (A&B)|C, so A switches Y only with B=1 and C=0
     const auto states = enumerate_states(library().cell("tact_ao21"), "A");
     ASSERT_EQ(states.size(), 4u);
-    int sensitizing = 0;
+    int count = 0;
     for (const auto& state : states) {
-        EXPECT_NE(state.sensitizing, state.holding) << state.text();
-        sensitizing += state.sensitizing;
+        EXPECT_NE(sensitizing(state), holding(state)) << state.text();
+        count += sensitizing(state);
     }
-    EXPECT_EQ(sensitizing, 1);
-    EXPECT_TRUE(find_state(states, "B=1 C=0").sensitizing);
-    EXPECT_TRUE(find_state(states, "B=0 C=0").holding);
-    EXPECT_TRUE(find_state(states, "B=1 C=1").holding);
-    EXPECT_TRUE(find_state(states, "B=0 C=1").holding);
+    EXPECT_EQ(count, 1);
+    EXPECT_TRUE(sensitizing(find_state(states, "B=1 C=0")));
+    EXPECT_TRUE(holding(find_state(states, "B=0 C=0")));
+    EXPECT_TRUE(holding(find_state(states, "B=1 C=1")));
+    EXPECT_TRUE(holding(find_state(states, "B=0 C=1")));
 }
 
 // ---------------------------------------------------------------------------
@@ -129,13 +140,13 @@ TEST(States, OutputPinFails)
 {
     const std::string message = error_of(library().cell("tact_nor2"), "Y");
     EXPECT_TRUE(contains(message, "tact_nor2")) << message;
-    EXPECT_TRUE(contains(message, "not an input")) << message;
+    EXPECT_TRUE(contains(message, "neither an input nor a three-state output")) << message;
 }
 
 TEST(States, UnknownPinFails)
 {
     const std::string message = error_of(library().cell("tact_nor2"), "C");
-    EXPECT_TRUE(contains(message, "not an input")) << message;
+    EXPECT_TRUE(contains(message, "neither an input")) << message;
 }
 
 TEST(States, OutputWithoutFunctionFails)

@@ -271,6 +271,25 @@ TEST(Charge, WindowEdgesInterpolatedInsideAnInterval)
     EXPECT_DOUBLE_EQ(crossing(pin, 0.9, Edge::Rise, 0), 2.25);
 }
 
+TEST(Charge, VaryingCurrentOnUnequalSteps)
+{
+    // Window 4..62 ps, with i(4 ps) = 8 uA and i(62 ps) = 10 - 12 / 30 x 10 = 6 uA.
+    // Trapezoids in uA x ps:
+    //   4..10     (8 + 20) / 2 x 6    =   84
+    //   10..25    (20 + 50) / 2 x 15  =  525
+    //   25..30    (50 + 40) / 2 x 5   =  225
+    //   30..50    (40 + 10) / 2 x 20  =  500
+    //   50..62    (10 + 6) / 2 x 12   =   96
+    // The sum is 1430 uA x ps, or 1.43 fC. A left-rectangle rule gives 1518,
+    // a right-rectangle rule 1342, and partial intervals taken at the mean
+    // current of their whole interval give 1370.
+    const double ps = 1e-12;
+    const double uA = 1e-6;
+    const Samples current{{0,  10 * ps, 25 * ps, 30 * ps, 50 * ps, 80 * ps},
+                          {0,  20 * uA, 50 * uA, 40 * uA, 10 * uA, 0}};
+    EXPECT_NEAR(charge(current, 4 * ps, 62 * ps), 1.43e-15, 1e-4 * 1.43e-15);
+}
+
 // ---------------------------------------------------------------------------
 // Garbled input
 // ---------------------------------------------------------------------------

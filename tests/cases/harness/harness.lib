@@ -58,7 +58,7 @@ library (tact_harness) {
     pin (Z) {
       direction : "output";
       function : "A";
-      three_state : "A";
+      three_state : "1";
       capacitance : 0.003;
     }
   }
@@ -77,6 +77,41 @@ library (tact_harness) {
     pin (Y) {
       direction : "output";
       function : "!(A|B)";
+    }
+  }
+
+  cell (tact_nand2) {
+    area : 2;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A&B)";
+    }
+  }
+
+  /* Three-state buffer, off while TE_B is high */
+  cell (tact_ebufn) {
+    area : 4;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (TE_B) {
+      direction : "input";
+      capacitance : 0.004;
+    }
+    pin (Z) {
+      direction : "output";
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.005;
     }
   }
 }
