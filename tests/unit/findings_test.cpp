@@ -11,6 +11,8 @@
 #include <string>
 #include <vector>
 
+#include <sstream>
+
 #include <gtest/gtest.h>
 
 namespace tact {
@@ -305,6 +307,68 @@ TEST(FindingJson, GarbledFieldFails)
     document = full_finding();
     document["edge"] = "up";
     EXPECT_THROW(document.get<Finding>(), std::runtime_error);
+}
+
+// ---------------------------------------------------------------------------
+// Text report
+// ---------------------------------------------------------------------------
+TEST(FindingsText, LongStateKeepsEveryFigureUnderItsHeader)
+{
+    // a221oi_1 states are 19 characters long
+    Finding long_state = full_finding();
+    long_state.cell = "sky130_fd_sc_hd__a221oi_1";
+    long_state.state = "A2=1 B1=0 B2=0 C1=0";
+    const Finding short_state = full_finding();
+    for (const auto& order : {std::vector<Finding>{long_state, short_state},
+                              std::vector<Finding>{short_state, long_state}}) {
+        std::ostringstream out;
+        write_findings_text(out, order, Medians{});
+        std::istringstream lines(out.str());
+        std::string header, first, second;
+        std::getline(lines, header);
+        std::getline(lines, first);
+        std::getline(lines, second);
+
+        // C_delay_fF is right-aligned, so its figure ends where the header ends
+        const size_t end = header.find("C_delay_fF") + std::string("C_delay_fF").size();
+        for (const std::string& row : {first, second}) {
+            SCOPED_TRACE(row);
+            ASSERT_GE(row.size(), end);
+            EXPECT_EQ(row.substr(end - 5, 5), "4.750");
+            EXPECT_EQ(row[end], ' ');
+        }
+    }
+}
+
+TEST(FindingsText, AttributeAndNotesArePrinted)
+{
+    Finding z = full_finding();
+    z.pin = "Z";
+    z.shipped_attribute = "capacitance";
+    z.miller_delay.reset();
+    z.miller_slew.reset();
+    z.miller_note = "no sensitizing state";
+    z.note = "Z off";
+    std::ostringstream out;
+    write_findings_text(out, {z}, Medians{});
+    EXPECT_TRUE(contains(out.str(), " capacitance ")) << out.str();
+    EXPECT_TRUE(contains(out.str(), "Z off; Miller n/d: no sensitizing state")) << out.str();
+}
+
+TEST(FindingsText, NegativeMillerPartIsExplained)
+{
+    const std::string sentence = "A negative Miller part means that a holding state drew more charge";
+    Finding positive = full_finding();
+    std::ostringstream plain;
+    write_findings_text(plain, {positive}, Medians{});
+    EXPECT_FALSE(contains(plain.str(), sentence)) << plain.str();
+
+    Finding negative = full_finding();
+    negative.miller_delay = -0.125 * fF;
+    std::ostringstream explained;
+    write_findings_text(explained, {positive, negative}, Medians{});
+    EXPECT_TRUE(contains(explained.str(), sentence)) << explained.str();
+    EXPECT_TRUE(contains(explained.str(), "-0.125")) << explained.str();
 }
 
 }  // namespace

@@ -153,6 +153,19 @@ TEST(Kit, MissingCounterpartFails) { expect_kit_error("no_counterpart.toml", {"n
 
 TEST(Kit, MissingFileFails) { expect_kit_error("missing_file.toml", {"'lef'", "nokit.lef", ":9:"}); }
 
+TEST(Kit, ShippedAttributeIsReadPerPin)
+{
+    const Kit kit = load_kit(cases_dir + "/shipped.toml");
+    ASSERT_EQ(kit.cells.size(), 2u);
+    EXPECT_TRUE(kit.cells[0].shipped.empty());
+    EXPECT_EQ(kit.cells[1].shipped, (std::map<std::string, std::string>{{"Z", "capacitance"}}));
+}
+
+TEST(Kit, ShippedAttributeThatIsNoPinCapacitanceFails)
+{
+    expect_kit_error("bad_shipped.toml", {"cell[1].shipped.Z", "max_capacitance", ":39:"});
+}
+
 TEST(Kit, MissingKitFileFails) { expect_kit_error("absent.toml", {"not found"}); }
 
 TEST(Kit, UnsetPdkRootFails)
