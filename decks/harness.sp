@@ -20,8 +20,8 @@
 .param tact_release     = 25p
 
 * A driver counts as off while an output held at either rail draws at most
-* this. Off drivers of ebufn_4 drew under 2.4 nA and fighting ones over
-* 147 uA at every corner of both kits.
+* this. In operating points of ebufn_4 at every corner of both kits, off
+* drivers drew under 2.4 nA and fighting ones over 147 uA.
 .param tact_off_current = 1u
 
 .options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17

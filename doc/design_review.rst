@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-8 are the first eight findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -30,7 +30,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The load inv_1 on ebufn_4 Z sat past the sense source, so Z read about 41 % high.
      - High
      - An output that is itself the measured pin carries no load. Each load hangs on a switch resistor that the harness opens when that output is measured (``decks/harness.sp``, ``Harness::commands``).
-     - ``harness_test.cpp``: linear capacitors in place of the cell, recovered within 0.1 fF on input A and on three-state output Z. The ebufn_4 audit is not built yet.
+     - ``harness_test.cpp``: linear capacitors in place of the cell, recovered within 0.1 fF on input A and on three-state output Z. ``kit_cell_test.cpp`` measures Z of both kits' ebufn_4 with the driver off. The ebufn_4 audit is not built yet.
    * - DR-3
      - With rise and fall swapped in the record writer, each record keeps its own charge and driver delay, so a check from records passes.
      - High
@@ -76,3 +76,43 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - ``tact corners`` fails unless each locked corner has its lib and is named by every spec row, or has its pending row with a ``tool:`` reason.
      - ``pending_test.cpp`` corner cases, and ``tact corners`` for both kits in CI.
+   * - R3-1
+     - The state enumeration read ``function`` only, so ebufn_4 A with the driver off was classed sensitizing and TE_B holding, and the cell got no value. The TE_B edge that turns the driver off leaves Z floating 7 to 9 % of the supply past its rail.
+     - High
+     - ``three_state`` is evaluated at both pin levels. Each output takes a role per edge (switches, holds, enables, turns off, off), and a state is sensitizing, holding, turn-off or driver-off. A driver that should be off is verified by operating points with the output held by an ideal source at each rail, at every pin level at which ``three_state`` is true, and must draw at most 1 µA (``tact_off_current`` in ``decks/harness.sp``). An output off before the edge is preset to a rail through a switch that opens at 25 ps. The turn-off edge is verified by the level before it and the off current after it, and its end offset is reported in the findings note.
+     - ``kit_cell_test.cpp``: both kits' ebufn_4 at their typical corners, A with the driver on and off, both TE_B edges, Z with the driver off, a driver left on for A (fails its verification) and for Z (the job fails naming the current). Off drivers drew 18 pA to 0.17 nA there. ``ThreeState`` tests of ``harness_test.cpp``, on a case just past and just short of 1 µA. ``HarnessScript`` and ``states_test.cpp``.
+   * - R3-2
+     - The cache key left out the Liberty file, the state and the classification sources, so a reclassed state returned its old record.
+     - High
+     - The key holds the shipped Liberty file's digest, the state with its side levels, expected outputs, roles and class, every command of the measurement including the driver-off points, and a digest of ``src/engine``, ``src/measure``, ``src/liberty`` and the state enumeration.
+     - ``MeasurementKey`` tests of ``cache_key_test.cpp``: a changed threshold attribute, a changed function string and a changed class each give another key.
+   * - R3-3
+     - A 10 % band on a held output dropped sky130 mux2i_2 at ff_n40C_1v95, whose feedthrough bump is 10.5 to 10.7 % of the supply.
+     - High
+     - A held output must stay on its own side of the Liberty input threshold for the whole run and end within 2 % of its rail; its peak bump is recorded. A failed holding state leaves only that edge's Miller part not defined, with the reason in the findings, and TACT fails unless the edge stands in ``signoff/pending`` as ``tact:miller:KIT/CELL/CORNER/PIN/EDGE`` with its bump (and fails on such a row with nothing under it).
+     - ``Mux2iFast.FallingDataInputsKeepTheirWrittenValues`` (kit_cell_test.cpp) on the extracted netlist at ff_n40C_1v95. ``HarnessEvaluate`` and ``HarnessHeld`` tests just short of and just past the threshold for a low and a high output, and the end band. ``Choice.FailedHoldingStateVoidsMillerAndKeepsValue``, ``HoldingMisses`` tests of ``audit_test.cpp``.
+   * - R3-4
+     - sky130 ebufn_4 Z ships ``capacitance`` only, so its findings stopped on the missing ``rise_capacitance``.
+     - High
+     - A kit cell may name per pin the shipped attribute that both edges are compared with (``shipped = { Z = "capacitance" }``), and the findings print the attribute beside the shipped value. An attribute that is neither named nor present stays an error. The sky130 kit description gets the entry with the ebufn_4 audit.
+     - ``MakeFinding.PinNamedToCapacitanceComparesBothEdgesWithIt``, ``MakeFinding.UnwrittenShippedValueFails``, ``AnalyseCell`` tests of ``audit_test.cpp``, ``Kit.ShippedAttribute*`` tests.
+   * - R3-5
+     - The state column overflowed on a221oi_1, two columns were headed ``diff``, an unknown ``--cell`` was not named, and a negative Miller part was not explained.
+     - Low
+     - Report columns are sized to their content and their headers carry units (``diff_fF``, ``diff_%``). The unknown cell is named with the kit file. The findings footer explains a negative Miller part whenever one is printed.
+     - ``FindingsText`` and ``CheckText`` tests on a 19-character state in both orders, ``SelectCells.UnknownCellIsNamed``.
+   * - R3-6
+     - The engine included ``audit/states.h``, and ``audit_kit_corner`` was one function of about 330 lines.
+     - Low
+     - The state type and its classes moved to ``src/measure/state.h``, the pin lists to the Liberty cell, and the measurement plan to the audit. The audit runs as steps: ``select_cells``, ``plan_measurements``, measurement, ``analyse_cell``, ``judge_holding_misses``, the independent check, delivery and the writers.
+     - Build (no ``audit/`` include under ``src/engine``). ``audit_test.cpp`` tests each step that runs without a simulator.
+   * - R3-7
+     - ngspice ran two OpenMP threads per transient, whatever ``OMP_NUM_THREADS`` said, so pinned runs fought for the cores.
+     - High
+     - ``Session::start`` issues ``set num_threads=1`` before any circuit is loaded, which is the one place where every worker, unit test and fault run starts ngspice.
+     - ``Session.TransientRunsOnOneThread`` counts the process's threads after a PSP transient (2 without the fix, 1 with it). ``taskset -c 5-7 ctest -j 3`` time in the closing note.
+   * - R3-8
+     - In a random draw of ten faults (seed 4471) a rectangle rule in ``charge`` and an inverted output-pin branch of the audit were caught only narrowly or only by the whole audit.
+     - Medium
+     - A charge test on a current that changes between unequal steps, and a unit test of the cell analysis step.
+     - ``Charge.VaryingCurrentOnUnequalSteps`` (a left-rectangle rule gives 1.518 fC against 1.430 fC), ``AnalyseCell.InputsGetValuesAndTheOutputKeepsItsFunction``. A new draw with seed 9203 is reported in the closing note as a score.

@@ -355,6 +355,22 @@ TEST(FindingsText, AttributeAndNotesArePrinted)
     EXPECT_TRUE(contains(out.str(), "Z off; Miller n/d: no sensitizing state")) << out.str();
 }
 
+TEST(FindingsCsv, NoteWithCommaIsQuoted)
+{
+    Finding z = full_finding();
+    z.note = "Z turned off, ends +8.8 % of vdd from its rail";
+    z.miller_note = "holding state 'A=1' failed (Y bump 52.3 % of vdd)";
+    std::ostringstream out;
+    write_findings_csv(out, {z});
+    std::istringstream lines(out.str());
+    std::string header, row;
+    std::getline(lines, header);
+    std::getline(lines, row);
+    EXPECT_EQ(std::count(header.begin(), header.end(), ','), 17);
+    EXPECT_TRUE(contains(row, ",\"Z turned off, ends +8.8 % of vdd from its rail\"")) << row;
+    EXPECT_TRUE(contains(row, ",fall_capacitance,")) << row;
+}
+
 TEST(FindingsText, NegativeMillerPartIsExplained)
 {
     const std::string sentence = "A negative Miller part means that a holding state drew more charge";

@@ -40,7 +40,7 @@ Table 3. Outputs
 
 | Output | Path | Committed sample |
 |---|---|---|
-| Findings per pin edge, with delay shift and the kit median overall and per edge | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
+| Findings per pin edge, with the shipped attribute, delay shift, notes and the kit median overall and per edge | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
 | Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
 | Patch Liberty | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
@@ -65,11 +65,26 @@ Table 4. Gate figures
 
 ## 4 Method
 
-The measured pin is driven by the kit's inv_1 through a 0 V sense source from a 50 ps rail-to-rail ramp. Every output drives one inv_1, except an output that is itself the measured pin. The side inputs are held by ideal sources at the state under test. One harness circuit (`decks/harness.sp`) is loaded per cell and corner, and each measurement changes the sources with `alter` and reruns the transient.
+The measured pin is driven by the kit's inv_1 through a 0 V sense source from a 50 ps rail-to-rail ramp. Every output drives one inv_1, except an output that is itself the measured pin. The side inputs are held by ideal sources at the state under test. One harness circuit (`decks/harness.sp`) is loaded per cell and corner, and each measurement changes the sources with `alter` and reruns the transient. Every ngspice run has one thread, because the session sets ngspice's own `num_threads` to 1 before any circuit is loaded (ngspice ignores `OMP_NUM_THREADS`).
 
 C_delay is the charge from the start of the driver edge to the pin's crossing of the input threshold, divided by the voltage step to that threshold. It is the value written to Liberty and judged by the gates. C_slew, the charge between the slew thresholds divided by the voltage between them, is reported beside it. The thresholds are read from each corner's shipped Liberty header.
 
-The side states are enumerated from the Liberty function and verified in the waveform. rise_capacitance and fall_capacitance are the largest C_delay over the sensitizing states of the edge, capacitance is their mean, and the Miller part is the written value less the smallest C_delay over the holding states.
+The side states are enumerated from the Liberty `function` and `three_state` of every output. For each pin edge an output switches, holds, is enabled, turns off or stays off, and the state is classed from its outputs as in Table 5. A three-state output is measured as an input in the states that turn its driver off.
+
+Table 5. State classes
+
+| Class | Outputs | Verified by |
+|---|---|---|
+| Sensitizing | One switches or is enabled | The output crossing its output threshold after the edge start, from the rail it leaves |
+| Holding | Every one held at one level | Each held output staying on its own side of the input threshold for the whole run and ending within 2 % of its rail; the peak bump is recorded |
+| Turn-off | One turns off | The output's level at the edge start, and the driver-off current after the edge; the offset at the end is reported |
+| Driver-off | One stays off | The driver-off current |
+
+The driver-off current is read from operating points in which the output is held by its ideal source at each rail, at every pin level at which `three_state` is true. A driver draws at most 1 µA to count as off (`tact_off_current` in the deck). The limit was set from plain ngspice operating points of ebufn_4 with Z held at each rail, at both levels of A and every corner of both kits (sky130 extracted by `magic/extract.tcl`), which gave under 2.4 nA with the driver off and over 147 µA with it on. An output that is off before the edge is preset to a rail through a switch that opens at 25 ps, the rail it leaves where the edge enables it.
+
+rise_capacitance and fall_capacitance are the largest C_delay over the sensitizing states of the edge, or over every state where the edge has none, and capacitance is their mean. The Miller part is the written value less the smallest C_delay over the holding states. A negative Miller part means that a holding state drew more charge than the written state. A failed sensitizing, turn-off or driver-off state stops the pin, and no value is written. A failed holding state leaves only the Miller part of its edge not defined, and TACT fails unless the edge stands in `signoff/pending` as `tact:miller:KIT/CELL/CORNER/PIN/EDGE` with its measured bump.
+
+Each pin edge is compared with the shipped `rise_capacitance` or `fall_capacitance`, unless the kit description names another attribute for the pin (`shipped = { Z = "capacitance" }` in a `[[cell]]`), because some pins ship `capacitance` alone. A missing attribute is an error, and the findings print the attribute beside the shipped value.
 
 The fanout-of-one delay shift of a pin edge is the driver inv_1's delay with C_delay less its delay with the shipped value, both read from the driver's shipped `cell_rise` (rising pin edge) or `cell_fall` table at the driver's input transition of 30 ps, by bilinear interpolation. A value beyond the table is marked.
 
@@ -81,17 +96,17 @@ A cell that misses is left out of the delivered library only while `signoff/pend
 
 ### 4.2 Cache
 
-Each measurement record is cached in `build/cache/` under the SHA-256 of the loaded deck, the commands of the measurement, the contents of the model files (with every file that they include), the netlists and the OSDI files, the ngspice version and a digest of the sources in `src/engine/` and `src/measure/`, taken at build time. A job whose records are all cached starts no simulator. The independent check never reads the cache.
+Each measurement record is cached in `build/cache/` under the SHA-256 of the loaded deck, every command of the measurement with its driver-off operating points, the state with its side levels, expected outputs and class, the contents of the shipped Liberty file, the model files (with every file that they include), the netlists and the OSDI files, the ngspice version and a digest of the sources in `src/engine/`, `src/measure/`, `src/liberty/` and the state enumeration, taken at build time. A job whose records are all cached starts no simulator. The independent check never reads the cache.
 
 ## 5 Model Loads
 
-ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads and the transients of the measurement and of the check.
+ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients and the driver-off operating points of the measurement, and the model loads and transients of the check.
 
 ## 6 Results at the Typical Corners
 
-The figures of Table 5 come from `make audit` on this repository (ngspice 45, 8 cores). The full per-pin tables are the committed findings under `reports/`.
+The figures of Table 6 come from `make audit` on this repository (ngspice 45, 8 cores). The full per-pin tables are the committed findings under `reports/`.
 
-Table 5. Kit medians at the typical corners
+Table 6. Kit medians at the typical corners
 
 | Kit | Corner | Pin edges | Median | Rising | Falling | Limit |
 |---|---|---|---|---|---|---|
@@ -100,9 +115,9 @@ Table 5. Kit medians at the typical corners
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures only nor2_8 at the typical corner. The faults are listed in Table 6.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures only nor2_8 at the typical corner. The faults are listed in Table 7.
 
-Table 6. Planted faults
+Table 7. Planted faults
 
 | Fault | Change | Caught by | Pin |
 |---|---|---|---|
