@@ -10,6 +10,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 #include "audit/states.h"
 
 namespace tact {
@@ -24,19 +26,6 @@ const LibertyLibrary& library()
 {
     static const LibertyLibrary instance = read_liberty(library_path);
     return instance;
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
 }
 
 Kit test_kit()
@@ -122,8 +111,10 @@ TEST(PlanMeasurements, EveryStateOfEveryMeasuredPinOnBothEdges)
     for (const std::string pin : {"A", "TE_B", "Z"})
         EXPECT_EQ(std::count_if(plan.begin(), plan.end(), [&](const Measurement& m) { return m.pin == pin; }), 4)
             << pin;
-    for (const auto& measurement : plan)
-        if (measurement.pin == "Z") EXPECT_TRUE(measurement.state.sides.at("TE_B")) << measurement.state.text();
+    for (const auto& measurement : plan) {
+        if (measurement.pin != "Z") continue;
+        EXPECT_TRUE(measurement.state.sides.at("TE_B")) << measurement.state.text();
+    }
 
     EXPECT_EQ(plan_measurements(library().cell("audit_nor2")).size(), 8u);
 }

@@ -13,6 +13,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
@@ -20,8 +22,6 @@ constexpr double fF = 1e-15;
 constexpr double ps = 1e-12;
 
 const std::string cases_dir = std::string(TACT_CASES_DIR) + "/check";
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 CheckPoint point_of(const std::string& cell, double written, double reference, Edge edge = Edge::Rise)
 {

@@ -14,6 +14,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
@@ -22,19 +24,6 @@ const double nan = std::numeric_limits<double>::quiet_NaN();
 const double inf = std::numeric_limits<double>::infinity();
 const double ps = 1e-12;
 const double fF = 1e-15;
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // Nine different values, not bilinear over the whole table
 LibertyTable grid_3x3()

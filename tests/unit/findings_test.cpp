@@ -15,24 +15,13 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
 const std::string cases_dir = std::string(TACT_CASES_DIR) + "/harness";
 const double fF = 1e-15;
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 std::vector<double> reversed(std::vector<double> values)
 {

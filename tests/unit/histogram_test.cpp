@@ -14,24 +14,13 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
 const double nan = std::numeric_limits<double>::quiet_NaN();
 const double inf = std::numeric_limits<double>::infinity();
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // The single occupied bin of one error
 HistogramBin only_bin(double error, double bin_pct = 2.5)

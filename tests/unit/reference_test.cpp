@@ -22,6 +22,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 #include "audit/search.h"
 #include "child_process.h"
 
@@ -39,19 +41,6 @@ const std::string typical       = "typ_1p20V_25C";
 constexpr double fF  = 1e-15;
 constexpr double ps  = 1e-12;
 constexpr double vdd = 1.2;
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
 
 // ---------------------------------------------------------------------------
 // Shared kit, libraries and driver netlist

@@ -11,14 +11,14 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
 constexpr double aF = 1e-18;
 constexpr double fF = 1e-15;
 constexpr double ps = 1e-12;
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // Delay model that counts its own evaluations
 struct Counted {

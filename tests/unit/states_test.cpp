@@ -9,6 +9,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
@@ -30,8 +32,6 @@ std::string error_of(const LibertyCell& cell, const std::string& pin)
     ADD_FAILURE() << cell.name << " " << pin << " enumerated without error";
     return "";
 }
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // classes of a cell without three-state outputs are the same for both edges
 bool sensitizing(const PinState& state)
