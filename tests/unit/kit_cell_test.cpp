@@ -139,7 +139,9 @@ TEST_P(Ebufn, EveryPinWithTheDriverOnAndOffAndADriverLeftOn)
                     param.cell.c_str(), record.pin.c_str(), edge_name(record.edge), record.state.c_str(),
                     class_name(record.state_class), record.windows.c_delay / fF, z.off_current,
                     100 * z.end_offset);
-        if (z.role == OutputRole::Switches || z.role == OutputRole::Enables) EXPECT_TRUE(z.crossed);
+        if (z.role == OutputRole::Switches || z.role == OutputRole::Enables) {
+            EXPECT_TRUE(z.crossed);
+        }
         if (z.role != OutputRole::Switches && z.role != OutputRole::Holds) {
             EXPECT_GT(z.off_current, 0);
             EXPECT_LT(z.off_current, 1e-6);
