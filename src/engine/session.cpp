@@ -55,6 +55,8 @@ int send_init(pvecinfoall info, int, void* user)
 
 int background_running(NG_BOOL, int, void*) { return 0; }
 
+}  // namespace
+
 bool is_error_line(const std::string& line)
 {
     const std::string text = lower(line);
@@ -69,8 +71,6 @@ bool is_error_line(const std::string& line)
     }
     return text.rfind("stdout error", 0) == 0;
 }
-
-}  // namespace
 
 // ---------------------------------------------------------------------------
 // Transient

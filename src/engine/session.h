@@ -26,6 +26,10 @@ struct Transient {
     Samples samples(const std::string& vector) const;
 };
 
+// A line of ngspice output (with its "stdout " or "stderr " prefix) that
+// reports a failure
+bool is_error_line(const std::string& line);
+
 // libngspice keeps one global state per process, so a process holds exactly
 // one Session, and workers are separate processes.
 class Session {

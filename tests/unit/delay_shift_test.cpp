@@ -510,7 +510,7 @@ class ShippedDriverTable : public ::testing::TestWithParam<ShippedDriver> {};
 TEST_P(ShippedDriverTable, FanoutOfOneDelayIsPlausible)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     const ShippedDriver& driver = GetParam();
     const LibertyLibrary library = read_liberty(std::string(root) + "/" + driver.file, {driver.cell});
@@ -533,7 +533,7 @@ TEST_P(ShippedDriverTable, FanoutOfOneDelayIsPlausible)
 TEST_P(ShippedDriverTable, HeaderSetsSlewDerateToOne)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     const std::string path = std::string(root) + "/" + GetParam().file;
     std::ifstream in(path);

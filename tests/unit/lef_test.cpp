@@ -56,6 +56,14 @@ TEST(Lef, AbsentMacroNamesFile)
     EXPECT_NE(message.find("nokit_inv"), std::string::npos) << message;
 }
 
+TEST(Lef, SiteWithoutNameAtTheEndFails)
+{
+    const std::string message = error_of(case_path("unnamed_site.lef"));
+    EXPECT_NE(message.find("unnamed_site.lef"), std::string::npos) << message;
+    EXPECT_NE(message.find("SITE has no name"), std::string::npos) << message;
+    EXPECT_NE(message.find("unnamed_site.lef:9:"), std::string::npos) << message;
+}
+
 TEST(Lef, MacroWithoutSizeFails)
 {
     const std::string message = error_of(case_path("no_size.lef"));
@@ -83,7 +91,7 @@ TEST(Lef, MissingFileFails)
 TEST(Lef, KitLefs)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     const std::string sky130 = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
     const std::string sg13g2 = std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";

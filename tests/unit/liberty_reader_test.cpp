@@ -388,7 +388,7 @@ class ShippedLibrary : public ::testing::TestWithParam<ShippedCorner> {};
 TEST_P(ShippedLibrary, ReadsEveryCell)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     const ShippedCorner& c = GetParam();
     const LibertyLibrary lib = read_liberty(std::string(root) + "/" + c.file);
@@ -445,7 +445,7 @@ INSTANTIATE_TEST_SUITE_P(
 TEST(ShippedLibrary, CounterpartsMatchByFunction)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     const LibertyLibrary sky130 = read_liberty(
         std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",

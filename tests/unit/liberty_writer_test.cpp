@@ -383,7 +383,7 @@ TEST_F(PatchWriter, OpenStaReadsWithoutWarning)
 TEST(PatchWriterKits, OpenStaReadsKitHeaders)
 {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
 
     struct Kit {
         const char* name;

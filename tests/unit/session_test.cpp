@@ -92,5 +92,18 @@ TEST(Session, TransientRunsOnOneThread)
     EXPECT_EQ(threads, 1);
 }
 
+TEST(Session, ErrorLinesAreToldFromWarnings)
+{
+    for (const std::string line : {"stderr Error: no such vector vhold_q#branch", "stderr Error on line 12",
+                                   "stderr Warning: timestep too small", "stderr simulation aborted",
+                                   "stderr unknown subckt: xdut", "stdout Error: circuit not parsed"})
+        EXPECT_TRUE(is_error_line(line)) << line;
+
+    // model notes and gmin stepping reach stderr without failing the run
+    for (const std::string line : {"stderr Warning: Eta0 is negative", "stderr Note: Starting gmin stepping",
+                                   "stdout Transient analysis completed"})
+        EXPECT_FALSE(is_error_line(line)) << line;
+}
+
 }  // namespace
 }  // namespace tact

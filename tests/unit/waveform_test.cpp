@@ -157,6 +157,11 @@ TEST(Windows, EdgeJustShortOfHalfSupplyFails)
     Windows w = measure_windows(ramp.pin, ramp.current, test_start, Edge::Rise,
                                 test_thresholds(), test_vdd);
     EXPECT_EQ(w.direction, 1);
+
+    // exactly half is not under half
+    ramp.pin.value.back() = 0.5 * test_vdd;
+    ASSERT_EQ(ramp.pin.value.back() - value_at(ramp.pin, test_start), 0.5 * test_vdd);
+    EXPECT_NO_THROW(measure_windows(ramp.pin, ramp.current, test_start, Edge::Rise, test_thresholds(), test_vdd));
 }
 
 TEST(Windows, StepAgainstTheEdgeNameFails)
