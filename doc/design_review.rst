@@ -110,9 +110,9 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - ngspice ran two OpenMP threads per transient, whatever ``OMP_NUM_THREADS`` said, so pinned runs fought for the cores.
      - High
      - ``Session::start`` issues ``set num_threads=1`` before any circuit is loaded, which is the one place where every worker, unit test and fault run starts ngspice.
-     - ``Session.TransientRunsOnOneThread`` counts the process's threads after a PSP transient (2 without the fix, 1 with it). ``taskset -c 5-7 ctest -j 3`` time in the closing note.
+     - ``Session.TransientRunsOnOneThread`` counts the process's threads after a PSP transient (2 without the fix, 1 with it). ``taskset -c 5-7 ctest -j 3`` passed 385 tests in 47 s on this machine, against 1117 s for 341 tests before the fix.
    * - R3-8
      - In a random draw of ten faults (seed 4471) a rectangle rule in ``charge`` and an inverted output-pin branch of the audit were caught only narrowly or only by the whole audit.
      - Medium
      - A charge test on a current that changes between unequal steps, and a unit test of the cell analysis step.
-     - ``Charge.VaryingCurrentOnUnequalSteps`` (a left-rectangle rule gives 1.518 fC against 1.430 fC), ``AnalyseCell.InputsGetValuesAndTheOutputKeepsItsFunction``. A new draw with seed 9203 is reported in the closing note as a score.
+     - ``Charge.VaryingCurrentOnUnequalSteps`` (a left-rectangle rule gives 1.518 fC against 1.430 fC), ``AnalyseCell.InputsGetValuesAndTheOutputKeepsItsFunction``. A new draw of ten single-line faults with seed 9203 on commit 38b9b9e, a score and not a gate: 4 caught, 4 equivalent to the original, and 2 missed (a LEF ending on a bare ``SITE``, a pin step of exactly half the supply). The two misses and one narrow catch (ngspice error lines, caught only by two simulation tests) got their own tests: ``Lef.SiteWithoutNameAtTheEndFails``, ``Windows.EdgeJustShortOfHalfSupplyFails``, ``Session.ErrorLinesAreToldFromWarnings``.
