@@ -19,6 +19,19 @@
 .param tact_hold_off    = 1T
 .param tact_release     = 25p
 
+* Flip-flop sequence. A clock pulse at tact_store stores a known state, the
+* clock falls at tact_store_end where the state has it low, the inputs move to
+* the state's levels at tact_settle, and the pin edge starts at
+* tact_sequence_edge. A clock edge at tact_read then reads the state into the
+* outputs, after a fall at tact_read_low where the clock is high.
+.param tact_store         = 100p
+.param tact_store_end     = 800p
+.param tact_settle        = 1.1n
+.param tact_sequence_edge = 1.6n
+.param tact_read_low      = 2.2n
+.param tact_read          = 2.8n
+.param tact_sequence_stop = 3.6n
+
 * A driver counts as off while an output held at either rail draws at most
 * this. In operating points of ebufn_4 at every corner of both kits, off
 * drivers drew under 2.4 nA and fighting ones over 147 uA.

@@ -21,6 +21,7 @@
 #include "engine/cache.h"
 #include "engine/netlist.h"
 #include "engine/reference.h"
+#include "liberty/function.h"
 #include "liberty/lef.h"
 #include "measure/choice.h"
 
@@ -38,9 +39,10 @@ void write_file(const fs::path& path, const std::string& text)
     out << text;
 }
 
-PinState state_from_text(const LibertyCell& cell, const std::string& pin, const std::string& text)
+PinState state_from_text(const LibertyCell& cell, const KitCell& kit_cell, const std::string& pin, Edge edge,
+                         const std::string& text)
 {
-    for (const auto& state : enumerate_states(cell, pin))
+    for (const auto& state : enumerate_states(cell, pin, edge, kit_cell.ties))
         if (state.text() == text) return state;
     throw std::runtime_error(fmt::format("{} {}: no state '{}'", cell.name, pin, text));
 }
@@ -62,6 +64,13 @@ struct Context {
     std::string run_root;
     int workers = 1;
     std::function<void(const std::string&)> fail;
+
+    const KitCell& kit_cell(const std::string& name) const
+    {
+        for (const auto& cell : kit.cells)
+            if (cell.name == name) return cell;
+        throw std::runtime_error(fmt::format("cell {} is not in {}", name, kit.source_file));
+    }
 
     HarnessSetup setup_of(const std::string& cell) const
     {
@@ -117,13 +126,26 @@ std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>
     return cells;
 }
 
-std::vector<Measurement> plan_measurements(const LibertyCell& cell)
+std::vector<Measurement> plan_measurements(const LibertyCell& cell, const std::map<std::string, bool>& ties)
 {
     std::vector<Measurement> plan;
     for (const auto& pin : measured_pins(cell))
-        for (const auto& state : enumerate_states(cell, pin))
-            for (Edge edge : {Edge::Rise, Edge::Fall}) plan.push_back({pin, edge, state});
+        for (Edge edge : {Edge::Rise, Edge::Fall})
+            for (const auto& state : enumerate_states(cell, pin, edge, ties)) plan.push_back({pin, edge, state});
     return plan;
+}
+
+std::vector<std::vector<Measurement>> split_jobs(const LibertyCell& cell, std::vector<Measurement> plan)
+{
+    if (!cell.ff.present) return {plan};
+    std::vector<std::vector<Measurement>> jobs;
+    for (const auto& pin : measured_pins(cell)) {
+        std::vector<Measurement> job;
+        for (const auto& measurement : plan)
+            if (measurement.pin == pin) job.push_back(measurement);
+        if (!job.empty()) jobs.push_back(job);
+    }
+    return jobs;
 }
 
 // ---------------------------------------------------------------------------
@@ -154,6 +176,7 @@ CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const Kit
             out.function = pin.function;
             out.three_state = pin.three_state;
         }
+        out.clock = cell.ff.present && parse_function(cell.ff.clocked_on).variables().count(pin.name) > 0;
         if (std::find(measured.begin(), measured.end(), pin.name) == measured.end()) {
             patch.pins.push_back(out);
             continue;
@@ -232,40 +255,58 @@ std::vector<CellResult> measure_cells(const Context& context, const std::vector<
     const Kit& kit = context.kit;
     const std::string version = probe_ngspice_version(context.run_root);
     std::vector<Task> tasks;
-    for (const auto& cell : cells) {
-        Job job;
-        job.setup = context.setup_of(cell.name);
-        job.label = fmt::format("{} {} {}", kit.name, context.corner.name, cell.name);
-        job.measurements = plan_measurements(context.shipped.cell(cell.name));
-        job.cache_folder = fs::absolute(context.paths.cache()).string();
-        job.ngspice_version = version;
-        job.file_digests = circuit_file_digests(job.setup);
-        tasks.push_back({job.label, job.measurements.size(),
-                         [job](const std::string& folder) { return measure_job(job, folder); }});
+    std::vector<size_t> task_cell;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const LibertyCell& cell = context.shipped.cell(cells[k].name);
+        for (auto& measurements : split_jobs(cell, plan_measurements(cell, cells[k].ties))) {
+            Job job;
+            job.setup = context.setup_of(cell.name);
+            job.label = fmt::format("{} {} {}", kit.name, context.corner.name, cell.name);
+            if (cell.ff.present) job.label += " " + measurements.front().pin;
+            job.measurements = std::move(measurements);
+            job.cache_folder = fs::absolute(context.paths.cache()).string();
+            job.ngspice_version = version;
+            job.file_digests = circuit_file_digests(job.setup);
+            tasks.push_back({job.label, job.measurements.size(),
+                             [job](const std::string& folder) { return measure_job(job, folder); }});
+            task_cell.push_back(k);
+        }
     }
     const auto measured = run_tasks(tasks, context.workers, context.run_root);
 
-    std::vector<CellResult> results;
-    for (size_t k = 0; k < cells.size(); ++k) {
-        const JobResult job = job_result(measured[k]);
+    // records of each cell from its jobs
+    std::vector<std::vector<Record>> records(cells.size());
+    std::vector<bool> failed(cells.size(), false);
+    for (size_t t = 0; t < measured.size(); ++t) {
+        const JobResult job = job_result(measured[t]);
         totals.model_loads += job.model_loads;
         totals.transients += job.transients;
         totals.operating_points += job.operating_points;
         totals.cache_hits += job.cache_hits;
+        if (!job.ok) {
+            context.fail(fmt::format("{}: {}", measured[t].label, job.error));
+            failed[task_cell[t]] = true;
+            continue;
+        }
+        auto& cell_records = records[task_cell[t]];
+        cell_records.insert(cell_records.end(), job.records.begin(), job.records.end());
+    }
+
+    std::vector<CellResult> results;
+    for (size_t k = 0; k < cells.size(); ++k) {
         CellResult result;
         result.name = cells[k].name;
-        if (!job.ok) {
-            context.fail(fmt::format("{}: {}", measured[k].label, job.error));
+        if (failed[k]) {
             results.push_back(result);
             continue;
         }
         write_file(context.paths.records(kit.name, context.corner.name) / (cells[k].name + ".json"),
-                   nlohmann::json(job.records).dump(1));
+                   nlohmann::json(records[k]).dump(1));
         try {
-            result = analyse_cell(kit, context.shipped, cells[k], context.timing.ramp, job.records);
+            result = analyse_cell(kit, context.shipped, cells[k], context.timing.ramp, records[k]);
             result.patch.area = lef_area(kit.lef, cells[k].name);
         } catch (const std::exception& error) {
-            context.fail(fmt::format("{}: {}", measured[k].label, error.what()));
+            context.fail(fmt::format("{} {} {}: {}", kit.name, context.corner.name, cells[k].name, error.what()));
             result = CellResult{};
             result.name = cells[k].name;
         }
@@ -299,9 +340,9 @@ CheckOutcome check_candidates(const Context& context, const std::vector<CellResu
     std::vector<std::string> task_cells;
     for (const auto& result : results) {
         if (!result.ok) continue;
-        Job job;
-        job.setup = context.setup_of(result.name);
-        job.label = fmt::format("{} {} {} check", kit.name, corner, result.name);
+        const LibertyCell& cell = context.shipped.cell(result.name);
+        const KitCell& kit_cell = context.kit_cell(result.name);
+        std::vector<Measurement> plan;
         for (const auto& finding : result.findings) {
             CheckPoint point;
             point.kit = kit.name;
@@ -312,13 +353,19 @@ CheckOutcome check_candidates(const Context& context, const std::vector<CellResu
             point.edge = finding.edge;
             point.written = edge_capacitance(written, result.name, finding.pin, finding.edge);
             points.push_back(point);
-            job.measurements.push_back({finding.pin, finding.edge,
-                                        state_from_text(context.shipped.cell(result.name), finding.pin,
-                                                        finding.state)});
+            plan.push_back({finding.pin, finding.edge,
+                            state_from_text(cell, kit_cell, finding.pin, finding.edge, finding.state)});
         }
-        task_cells.push_back(result.name);
-        tasks.push_back({job.label, job.measurements.size(),
-                         [job](const std::string& folder) { return measure_job(job, folder); }});
+        for (auto& measurements : split_jobs(cell, plan)) {
+            Job job;
+            job.setup = context.setup_of(result.name);
+            job.label = fmt::format("{} {} {}{} check", kit.name, corner, result.name,
+                                    cell.ff.present ? " " + measurements.front().pin : "");
+            job.measurements = std::move(measurements);
+            task_cells.push_back(result.name);
+            tasks.push_back({job.label, job.measurements.size(),
+                             [job](const std::string& folder) { return measure_job(job, folder); }});
+        }
     }
     const auto reruns = run_tasks(tasks, context.workers, context.run_root);
 

@@ -5,6 +5,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -64,8 +65,11 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 // Cells of the kit description, or the named ones; an unknown name is an error
 std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells);
 
-// Every state of every measured pin, both edges
-std::vector<Measurement> plan_measurements(const LibertyCell& cell);
+// Every state of every measured pin, both edges, with tied sides held
+std::vector<Measurement> plan_measurements(const LibertyCell& cell, const std::map<std::string, bool>& ties = {});
+
+// One job per cell, or per pin of a flip-flop
+std::vector<std::vector<Measurement>> split_jobs(const LibertyCell& cell, std::vector<Measurement> plan);
 
 // A pin edge whose Miller part a failed holding state leaves not defined
 struct MillerMiss {

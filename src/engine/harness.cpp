@@ -125,6 +125,25 @@ HarnessTiming read_harness_timing(const std::string& template_text, const std::s
     timing.hold_off   = take("tact_hold_off");
     timing.release    = take("tact_release");
     timing.off_current = take("tact_off_current");
+    timing.store         = take("tact_store");
+    timing.store_end     = take("tact_store_end");
+    timing.settle        = take("tact_settle");
+    timing.sequence_edge = take("tact_sequence_edge");
+    timing.read_low      = take("tact_read_low");
+    timing.read          = take("tact_read");
+    timing.sequence_stop = take("tact_sequence_stop");
+    const std::vector<std::pair<const char*, double>> sequence = {
+        {"tact_store", timing.store},
+        {"tact_store_end", timing.store_end},
+        {"tact_settle", timing.settle},
+        {"tact_sequence_edge", timing.sequence_edge},
+        {"tact_read_low", timing.read_low},
+        {"tact_read", timing.read},
+        {"tact_sequence_stop", timing.sequence_stop}};
+    for (size_t k = 1; k < sequence.size(); ++k)
+        if (sequence[k].second < sequence[k - 1].second + timing.ramp)
+            throw std::runtime_error(fmt::format("{}: {} must come at least tact_ramp after {}", path,
+                                                 sequence[k].first, sequence[k - 1].first));
     if (timing.release >= timing.edge_start)
         throw std::runtime_error(path + ": tact_release must come before tact_edge_start");
     if (timing.stop <= timing.edge_start + timing.ramp)
@@ -261,12 +280,94 @@ namespace {
 
 const std::string operating_point = "op";
 
+Samples samples_until(const Samples& samples, double end)
+{
+    Samples out;
+    for (size_t k = 0; k < samples.time.size(); ++k) {
+        out.time.push_back(samples.time[k]);
+        out.value.push_back(samples.value[k]);
+        if (samples.time[k] >= end) break;
+    }
+    return out;
+}
+
 // Bands as shares of vdd: where an output must start, and where a held
 // output or a completed pin edge must end
 constexpr double start_band = 0.1;
 constexpr double end_band   = 0.02;
 
 }  // namespace
+
+double Harness::edge_start(const PinState& state) const
+{
+    return state.sequence ? timing_.sequence_edge : timing_.edge_start;
+}
+
+double Harness::stop(const PinState& state) const
+{
+    return state.sequence ? timing_.sequence_stop : timing_.stop;
+}
+
+double Harness::measure_end(const PinState& state) const
+{
+    return state.sequence ? timing_.read_low : timing_.stop;
+}
+
+Harness::Steps Harness::sequence_steps(const std::string& pin, Edge edge, const PinState& state) const
+{
+    const Sequence& sequence = *state.sequence;
+    Steps steps;
+    auto change = [&](double time, bool level) {
+        const bool current = steps.changes.empty() ? steps.initial : steps.changes.back().second;
+        if (level != current) steps.changes.push_back({time, level});
+    };
+    auto store_level = [&](const std::string& name, bool otherwise) {
+        auto found = sequence.store.find(name);
+        return found == sequence.store.end() ? otherwise : found->second;
+    };
+
+    // clock: store pulse, level of the state, then the read edge
+    if (pin == sequence.clock) {
+        steps.initial = false;
+        change(timing_.store, true);
+        bool high = false;
+        if (auto side = state.sides.find(pin); side != state.sides.end()) {
+            high = side->second;
+            if (!high) change(timing_.store_end, false);
+        } else {
+            if (edge == Edge::Rise) change(timing_.store_end, false);
+            high = edge == Edge::Rise;
+            change(timing_.sequence_edge, high);
+        }
+        if (high) change(timing_.read_low, false);
+        change(timing_.read, true);
+        return steps;
+    }
+
+    // data, clear and preset pins: store level, state level, then the edge
+    if (auto side = state.sides.find(pin); side != state.sides.end()) {
+        steps.initial = store_level(pin, side->second);
+        change(timing_.settle, side->second);
+        return steps;
+    }
+    const bool before = high_before(edge);
+    steps.initial = store_level(pin, before);
+    change(timing_.settle, before);
+    change(timing_.sequence_edge, !before);
+    return steps;
+}
+
+std::string Harness::steps_pwl(const Steps& steps, bool inverted) const
+{
+    auto volts = [&](bool level) { return number(level != inverted ? vdd_ : 0.0); };
+    std::string out = "[ 0 " + volts(steps.initial);
+    bool current = steps.initial;
+    for (const auto& [time, level] : steps.changes) {
+        out += fmt::format(" {} {} {} {}", number(time), volts(current), number(time + timing_.ramp), volts(level));
+        current = level;
+    }
+    return out + " 1 " + volts(current) + " ]";
+}
 
 std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, const PinState& state) const
 {
@@ -283,6 +384,23 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
 
     for (const auto& other : measured_) {
         const std::string name = lower(other);
+        if (state.sequence && other == pin) {
+            resistor("rdrive_" + name, true);
+            resistor("rhold_" + name, false);
+            out.push_back(fmt::format("alter @vdrive_{}[pwl] = {}", name,
+                                      steps_pwl(sequence_steps(other, edge, state), true)));
+            constant("vhold_" + name, high_before(edge) ? vdd_ : 0.0);
+            continue;
+        }
+        if (state.sequence && state.sides.count(other)) {
+            const bool level = state.sides.at(other);
+            resistor("rdrive_" + name, false);
+            resistor("rhold_" + name, true);
+            out.push_back(fmt::format("alter @vhold_{}[pwl] = {}", name,
+                                      steps_pwl(sequence_steps(other, edge, state), false)));
+            constant("vdrive_" + name, level ? 0.0 : vdd_);
+            continue;
+        }
         if (other == pin) {
             // the driver inverts, so a rising pin needs a falling driver input
             const double from = edge == Edge::Rise ? vdd_ : 0.0;
@@ -367,7 +485,7 @@ std::vector<std::string> Harness::script(const std::string& pin, Edge edge, cons
     }
 
     out.insert(out.end(), transient.begin(), transient.end());
-    out.push_back(Session::transient_command(timing_.step, timing_.stop, timing_.max_step));
+    out.push_back(Session::transient_command(timing_.step, stop(state), timing_.max_step));
     return out;
 }
 
@@ -403,7 +521,7 @@ Record Harness::measure(Session& session, const std::string& pin, Edge edge, con
             continue;
         }
         if (line.rfind("tran ", 0) == 0)
-            return evaluate(session.transient(timing_.step, timing_.stop, timing_.max_step), currents, pin, edge,
+            return evaluate(session.transient(timing_.step, stop(state), timing_.max_step), currents, pin, edge,
                             state);
         session.command(line);
     }
@@ -428,6 +546,8 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
     record.state = state.text();
     record.edge = edge;
     record.state_class = state_class(state, edge);
+    const double start = edge_start(state);
+    const double end = measure_end(state);
 
     // driver-off currents
     std::vector<std::string> faults;
@@ -451,21 +571,22 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
     }
 
     try {
-        const Samples voltage = run.samples(node_of(pin));
-        const Samples current = run.samples(sense_of(pin) + "#branch");
-        record.windows = measure_windows(voltage, current, timing_.edge_start, edge, thresholds, vdd_);
+        // a flip-flop's read sequence moves the clock again, so the pin is cut there
+        const Samples voltage = samples_until(run.samples(node_of(pin)), end);
+        const Samples current = samples_until(run.samples(sense_of(pin) + "#branch"), end);
+        record.windows = measure_windows(voltage, current, start, edge, thresholds, vdd_);
 
-        // edge must be complete at the end of the run
+        // edge must be complete at the end of the run, or before a flip-flop's read
         const double target = edge == Edge::Rise ? vdd_ : 0.0;
-        if (std::fabs(voltage.value.back() - target) > end_band * vdd_)
-            throw std::runtime_error(fmt::format("pin ends at {:.4g} V, not at its rail, by {:.4g} s",
-                                                 voltage.value.back(), timing_.stop));
+        const double at_end = value_at(voltage, std::min(end, voltage.time.back()));
+        if (std::fabs(at_end - target) > end_band * vdd_)
+            throw std::runtime_error(fmt::format("pin ends at {:.4g} V, not at its rail, by {:.4g} s", at_end, end));
 
         // driver delay, input 50 % to output 50 %
         const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
         const Samples driver_in = run.samples("drive_in_" + lower(pin));
-        const double t_in = crossing(driver_in, thresholds.input(driver_edge) / 100 * vdd_, driver_edge, 0.0);
-        const double t_out = crossing(voltage, thresholds.output(edge) / 100 * vdd_, edge, timing_.edge_start);
+        const double t_in = crossing(driver_in, thresholds.input(driver_edge) / 100 * vdd_, driver_edge, start);
+        const double t_out = crossing(voltage, thresholds.output(edge) / 100 * vdd_, edge, start);
         record.driver_delay = t_out - t_in;
     } catch (const std::exception& error) {
         // a driver that is on can stop the edge itself, so its current is named first
@@ -490,11 +611,11 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         const bool start_high = check.role == OutputRole::Enables ? !levels.level(!before) : levels.level(before);
         const double start_rail = start_high ? vdd_ : 0.0;
         for (size_t k = 0; k < out.time.size(); ++k)
-            if (out.time[k] >= timing_.edge_start)
+            if (out.time[k] >= start && out.time[k] <= end)
                 check.max_deviation = std::max(check.max_deviation, std::fabs(out.value[k] - start_rail) / vdd_);
-        check.end_offset = (out.value.back() - start_rail) / vdd_;
+        check.end_offset = (value_at(out, std::min(end, out.time.back())) - start_rail) / vdd_;
 
-        const double at_start = value_at(out, timing_.edge_start);
+        const double at_start = value_at(out, start);
         const bool level_known = check.role != OutputRole::Off;
         if (level_known && std::fabs(at_start - start_rail) > start_band * vdd_)
             faults.push_back(fmt::format("{} starts at {:.3g} V, not at {:.3g} V", name, at_start, start_rail));
@@ -502,8 +623,11 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         if (check.role == OutputRole::Switches || check.role == OutputRole::Enables) {
             const Edge out_edge = start_high ? Edge::Fall : Edge::Rise;
             try {
-                check.t_cross = crossing(out, thresholds.output(out_edge) / 100 * vdd_, out_edge, timing_.edge_start);
-                check.crossed = true;
+                check.t_cross = crossing(out, thresholds.output(out_edge) / 100 * vdd_, out_edge, start);
+                check.crossed = check.t_cross <= end;
+                if (!check.crossed)
+                    faults.push_back(fmt::format("{} crosses its {} threshold only at {:.4g} s, after the read "
+                                                 "sequence starts", name, edge_name(out_edge), check.t_cross));
             } catch (const std::exception&) {
                 faults.push_back(fmt::format("{} does not cross its {} threshold", name, edge_name(out_edge)));
             }
@@ -513,18 +637,31 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
             // input threshold or a late end fails it.
             const Edge away = start_high ? Edge::Fall : Edge::Rise;
             const double threshold = thresholds.input(away) / 100 * vdd_;
-            for (size_t k = 0; k < out.value.size(); ++k)
+            for (size_t k = 0; k < out.value.size(); ++k) {
+                if (out.time[k] < start || out.time[k] > end) continue;
                 if (start_high ? out.value[k] <= threshold : out.value[k] >= threshold) {
                     faults.push_back(fmt::format("{} crosses the input threshold of {:.3g} V at {:.4g} s in a "
                                                  "holding state (bump {:.1f} % of vdd)", name, threshold,
                                                  out.time[k], 100 * check.max_deviation));
                     break;
                 }
+            }
             if (std::fabs(check.end_offset) > end_band)
                 faults.push_back(fmt::format("{} ends {:.1f} % of vdd from its rail in a holding state", name,
                                              100 * std::fabs(check.end_offset)));
         }
         record.outputs.push_back(check);
+    }
+
+    // stored state read by the later clock edge
+    if (state.sequence) {
+        for (const auto& [name, high] : state.sequence->read) {
+            const double level = run.samples(node_of(name)).value.back();
+            const double rail = high ? vdd_ : 0.0;
+            if (std::fabs(level - rail) > end_band * vdd_)
+                faults.push_back(fmt::format("{} reads {:.3g} V after the read clock edge, not {:.3g} V", name, level,
+                                             rail));
+        }
     }
     record.verified = faults.empty();
     for (const auto& fault : faults) record.verify_message += (record.verify_message.empty() ? "" : "; ") + fault;

@@ -30,6 +30,15 @@ struct HarnessTiming {
     double hold_off    = 0;
     double release     = 0;
     double off_current = 0;
+
+    // flip-flop sequence
+    double store         = 0;
+    double store_end     = 0;
+    double settle        = 0;
+    double sequence_edge = 0;
+    double read_low      = 0;
+    double read          = 0;
+    double sequence_stop = 0;
 };
 
 // Current into a three-state output held at one rail, from an operating point
@@ -71,6 +80,12 @@ public:
     const std::vector<std::string>& output_pins() const { return outputs_; }
     const std::vector<std::string>& measured_pins() const { return measured_; }
 
+    // times of one state: a flip-flop state runs its own sequence, and its
+    // outputs are judged up to the read
+    double edge_start(const PinState& state) const;
+    double stop(const PinState& state) const;
+    double measure_end(const PinState& state) const;
+
     // alter commands that set up the transient of one measurement
     std::vector<std::string> commands(const std::string& pin, Edge edge, const PinState& state) const;
 
@@ -89,6 +104,15 @@ public:
                     Edge edge, const PinState& state) const;
 
 private:
+    // pin levels over a flip-flop sequence: the level at time 0, then each
+    // change with the time at which its ramp starts
+    struct Steps {
+        bool initial = false;
+        std::vector<std::pair<double, bool>> changes;
+    };
+    Steps sequence_steps(const std::string& pin, Edge edge, const PinState& state) const;
+    std::string steps_pwl(const Steps& steps, bool inverted) const;
+
     HarnessSetup setup_;
     HarnessTiming timing_;
     std::vector<std::string> deck_;

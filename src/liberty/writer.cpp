@@ -207,6 +207,7 @@ void write_pin(std::ostream& out, const PatchPin& pin)
 {
     out << "    pin (" << quoted(pin.name) << ") {\n";
     out << "      direction : " << pin.direction << ";\n";
+    if (pin.clock) out << "      clock : true;\n";
     if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
     if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
     if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";

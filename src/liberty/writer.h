@@ -22,6 +22,7 @@ public:
 // Capacitances in the shipped library's capacitive_load_unit
 struct PatchPin {
     std::string name, direction, function, three_state;
+    bool clock = false;
     std::optional<double> capacitance, rise_capacitance, fall_capacitance;
 };
 

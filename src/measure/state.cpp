@@ -17,6 +17,7 @@ std::string PinState::text() const
         if (!out.empty()) out += ' ';
         out += fmt::format("{}={}", pin, level ? 1 : 0);
     }
+    if (sequence) out += fmt::format("{}{}={}", out.empty() ? "" : " ", sequence->state_name, sequence->stored ? 1 : 0);
     return out;
 }
 
@@ -89,10 +90,17 @@ nlohmann::json state_json(const PinState& state, Edge edge)
                          {"off_with_pin_low", levels.off_with_pin_low},
                          {"off_with_pin_high", levels.off_with_pin_high},
                          {"role", role_name(output_role(levels, edge))}};
-    return {{"sides", state.sides},
-            {"outputs", outputs},
-            {"edge", edge_name(edge)},
-            {"class", class_name(state_class(state, edge))}};
+    nlohmann::json out = {{"sides", state.sides},
+                          {"outputs", outputs},
+                          {"edge", edge_name(edge)},
+                          {"class", class_name(state_class(state, edge))}};
+    if (state.sequence)
+        out["sequence"] = {{"clock", state.sequence->clock},
+                           {"state_name", state.sequence->state_name},
+                           {"stored", state.sequence->stored},
+                           {"store", state.sequence->store},
+                           {"read", state.sequence->read}};
+    return out;
 }
 
 }  // namespace tact

@@ -5,6 +5,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 
 #include <nlohmann/json.hpp>
@@ -40,9 +41,21 @@ enum class OutputRole {
 // a three-state output off throughout.
 enum class StateClass { Sensitizing, Holding, TurnsOff, DriverOff };
 
+// Clocked part of a flip-flop state. A clock pulse stores a known state
+// before the edge, with the inputs at the store levels (those that differ
+// from the sides); a later clock edge then reads it into the outputs.
+struct Sequence {
+    std::string clock;
+    std::string state_name;                 // the ff's first state name (IQ)
+    bool stored = false;                    // state before the measured edge
+    std::map<std::string, bool> store;      // input levels while the store pulse is taken
+    std::map<std::string, bool> read;       // each output after the read edge
+};
+
 struct PinState {
     std::map<std::string, bool> sides;
     std::map<std::string, OutputLevels> outputs;
+    std::optional<Sequence> sequence;
 
     std::string text() const;
 };

@@ -136,17 +136,17 @@ TEST(AnalyseCell, InputsGetValuesAndTheOutputKeepsItsFunction)
     EXPECT_EQ(result.findings.size(), 4u);
     for (const auto& finding : result.findings) EXPECT_NE(finding.pin, "Y");
 
-    // A rise: sensitizing B=0 is plan entry 0 (2.0 fF); A fall: entry 1 (2.1 + 0.3 fF)
+    // A rise: sensitizing B=0 is plan entry 0 (2.0 fF); A fall: entry 2 (2.2 + 0.3 fF)
     const PatchPin& a = patch_pin(result, "A");
     ASSERT_TRUE(a.rise_capacitance && a.fall_capacitance && a.capacitance);
     EXPECT_NEAR(*a.rise_capacitance, 2.0, 1e-9);
-    EXPECT_NEAR(*a.fall_capacitance, 2.4, 1e-9);
-    EXPECT_NEAR(*a.capacitance, 2.2, 1e-9);
+    EXPECT_NEAR(*a.fall_capacitance, 2.5, 1e-9);
+    EXPECT_NEAR(*a.capacitance, 2.25, 1e-9);
 
-    // findings compare each edge with its own shipped attribute: (2.0 - 2.5) / 2.5 and (2.4 - 2.0) / 2.0
+    // findings compare each edge with its own shipped attribute: (2.0 - 2.5) / 2.5 and (2.5 - 2.0) / 2.0
     EXPECT_EQ(finding_of(result, "A", Edge::Rise).shipped_attribute, "rise_capacitance");
     EXPECT_NEAR(finding_of(result, "A", Edge::Rise).error, -0.20, 1e-9);
-    EXPECT_NEAR(finding_of(result, "A", Edge::Fall).error, 0.20, 1e-9);
+    EXPECT_NEAR(finding_of(result, "A", Edge::Fall).error, 0.25, 1e-9);
     EXPECT_EQ(finding_of(result, "A", Edge::Rise).state, "B=0");
 }
 

@@ -797,6 +797,157 @@ TEST(HarnessCommands, UnmeasuredPinIsAnError)
 // ---------------------------------------------------------------------------
 // SPICE numbers and deck timing
 // ---------------------------------------------------------------------------
+// ---------------------------------------------------------------------------
+// Flip-flop sequence
+// ---------------------------------------------------------------------------
+PinState dffr_state(const std::string& pin, Edge edge, const std::string& text)
+{
+    for (const auto& state : enumerate_states(bench().library.cell("tact_dffr"), pin, edge))
+        if (state.text() == text) return state;
+    ADD_FAILURE() << "tact_dffr " << pin << " has no state '" << text << "'";
+    return {};
+}
+
+TEST(HarnessSequence, DataPinWithTheClockLow)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("D", Edge::Rise, "CLK=0 RESET_B=1 IQ=0");
+    const auto commands = harness.commands("D", Edge::Rise, state);
+
+    // D rises at the sequence edge through its driver
+    EXPECT_TRUE(has(commands, "alter @vdrive_d[pwl] = [ 0 1.2 1.6e-09 1.2 1.65e-09 0 1 0 ]"));
+
+    // store pulse, clock low for the edge, then the read edge
+    EXPECT_TRUE(has(commands, "alter @vhold_clk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 8e-10 1.2 8.5e-10 0 "
+                              "2.8e-09 0 2.85e-09 1.2 1 1.2 ]"));
+    EXPECT_TRUE(has(commands, "alter @vhold_reset_b[pwl] = [ 0 1.2 1 1.2 ]"));
+    EXPECT_TRUE(has(commands, "alter rhold_clk = 1"));
+    EXPECT_TRUE(has(commands, "alter rdrive_clk = 1e+12"));
+
+    const auto script = harness.script("D", Edge::Rise, state);
+    EXPECT_TRUE(contains(script.back(), "3.6e-09")) << script.back();
+    EXPECT_DOUBLE_EQ(harness.edge_start(state), 1.6e-9);
+    EXPECT_DOUBLE_EQ(harness.measure_end(state), 2.2e-9);
+}
+
+TEST(HarnessSequence, DataPinWithTheClockHighReadsAfterAFall)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("D", Edge::Fall, "CLK=1 RESET_B=1 IQ=1");
+    const auto commands = harness.commands("D", Edge::Fall, state);
+    EXPECT_TRUE(has(commands, "alter @vhold_clk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 2.2e-09 1.2 2.25e-09 0 "
+                              "2.8e-09 0 2.85e-09 1.2 1 1.2 ]"));
+    EXPECT_TRUE(has(commands, "alter @vdrive_d[pwl] = [ 0 0 1.6e-09 0 1.65e-09 1.2 1 1.2 ]"));
+}
+
+TEST(HarnessSequence, ClockToggleStoresTheOppositeStateFirst)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("CLK", Edge::Rise, "D=1 RESET_B=1 IQ=0");
+    const auto commands = harness.commands("CLK", Edge::Rise, state);
+
+    // clock through its driver: store pulse, low, the edge, then low and the read
+    EXPECT_TRUE(has(commands, "alter @vdrive_clk[pwl] = [ 0 1.2 1e-10 1.2 1.5e-10 0 8e-10 0 8.5e-10 1.2 "
+                              "1.6e-09 1.2 1.65e-09 0 2.2e-09 0 2.25e-09 1.2 2.8e-09 1.2 2.85e-09 0 1 0 ]"));
+
+    // D is low for the store pulse and high from the settle time
+    EXPECT_TRUE(has(commands, "alter @vhold_d[pwl] = [ 0 0 1.1e-09 0 1.15e-09 1.2 1 1.2 ]"));
+}
+
+// D rises 1610 to 1660 ps into a linear capacitor; Q as given
+constexpr double sequence_stop = 3600 * ps;
+
+Transient sequence_run(const std::string& pin, const Corners& pin_wave, const Corners& drive, const Corners& q,
+                       double capacitance)
+{
+    const double start = 1610 * ps, end = 1660 * ps;
+    const double current = vdd * capacitance / (end - start);
+    const Corners sense = {{0, 0}, {start - step_guard, 0}, {start, current}, {end, current},
+                           {end + step_guard, 0}, {sequence_stop, 0}};
+    std::vector<double> time;
+    for (int k = 0; k <= 3600; ++k) time.push_back(k * ps);
+    for (const auto& wave : {pin_wave, sense, drive, q})
+        for (const auto& point : wave) time.push_back(point.first);
+    std::sort(time.begin(), time.end());
+    time.erase(std::unique(time.begin(), time.end(),
+                           [](double a, double b) { return std::fabs(a - b) < 1e-6 * ps; }),
+               time.end());
+
+    Transient run;
+    run.time = time;
+    auto sample = [&](const std::string& name, const Corners& wave) {
+        auto& values = run.vectors[name];
+        for (double t : time) values.push_back(at(wave, t));
+    };
+    sample("pin_" + lower(pin), pin_wave);
+    sample("vsense_" + lower(pin) + "#branch", sense);
+    sample("drive_in_" + lower(pin), drive);
+    sample("pin_q", q);
+    return run;
+}
+
+const Corners d_rising = {{0, 0}, {1610 * ps, 0}, {1660 * ps, vdd}, {sequence_stop, vdd}};
+const Corners d_driver = {{0, vdd}, {1600 * ps, vdd}, {1650 * ps, 0}, {sequence_stop, 0}};
+const Corners q_read_high = {{0, 0}, {2900 * ps, 0}, {2950 * ps, vdd}, {sequence_stop, vdd}};
+
+TEST(HarnessSequence, StoredStateAndReadAreVerified)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("D", Edge::Rise, "CLK=0 RESET_B=1 IQ=0");
+    const Record record = harness.evaluate(sequence_run("D", d_rising, d_driver, q_read_high, 2 * fF), {}, "D",
+                                           Edge::Rise, state);
+    EXPECT_TRUE(record.verified) << record.verify_message;
+    EXPECT_NEAR(record.windows.c_delay, 2 * fF, 0.01 * fF);
+
+    // driver input falls through 55 % at 1622.5 ps, D rises through 60 % at 1640 ps
+    EXPECT_NEAR(record.driver_delay, 17.5 * ps, 0.1 * ps);
+}
+
+TEST(HarnessSequence, ReadOfTheWrongStateFails)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("D", Edge::Rise, "CLK=0 RESET_B=1 IQ=0");
+    const Corners q_low = {{0, 0}, {sequence_stop, 0}};
+    const Record record = harness.evaluate(sequence_run("D", d_rising, d_driver, q_low, 2 * fF), {}, "D", Edge::Rise,
+                                           state);
+    EXPECT_FALSE(record.verified);
+    EXPECT_TRUE(contains(record.verify_message, "Q reads 0 V after the read clock edge")) << record.verify_message;
+}
+
+TEST(HarnessSequence, WrongStoredStateFails)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("D", Edge::Rise, "CLK=0 RESET_B=1 IQ=0");
+    const Corners q_high = {{0, vdd}, {sequence_stop, vdd}};
+    const Record record = harness.evaluate(sequence_run("D", d_rising, d_driver, q_high, 2 * fF), {}, "D",
+                                           Edge::Rise, state);
+    EXPECT_FALSE(record.verified);
+    EXPECT_TRUE(contains(record.verify_message, "Q starts at")) << record.verify_message;
+}
+
+TEST(HarnessSequence, ToggleMustCrossBeforeTheRead)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("CLK", Edge::Rise, "D=1 RESET_B=1 IQ=0");
+
+    // clock pin after its store pulse, measured edge, then low and the read
+    const Corners clock = {{0, 0}, {110 * ps, 0}, {160 * ps, vdd}, {810 * ps, vdd}, {860 * ps, 0}, {1610 * ps, 0},
+                           {1660 * ps, vdd}, {2210 * ps, vdd}, {2260 * ps, 0}, {2810 * ps, 0}, {2860 * ps, vdd},
+                           {sequence_stop, vdd}};
+    const Corners in_time = {{0, 0}, {1700 * ps, 0}, {1800 * ps, vdd}, {sequence_stop, vdd}};
+    const Corners late = {{0, 0}, {2900 * ps, 0}, {2950 * ps, vdd}, {sequence_stop, vdd}};
+
+    const Record toggled = harness.evaluate(sequence_run("CLK", clock, d_driver, in_time, 2 * fF), {}, "CLK",
+                                            Edge::Rise, state);
+    EXPECT_TRUE(toggled.verified) << toggled.verify_message;
+    EXPECT_TRUE(toggled.outputs.at(0).crossed);
+
+    const Record missed = harness.evaluate(sequence_run("CLK", clock, d_driver, late, 2 * fF), {}, "CLK",
+                                           Edge::Rise, state);
+    EXPECT_FALSE(missed.verified);
+    EXPECT_TRUE(contains(missed.verify_message, "after the read sequence starts")) << missed.verify_message;
+}
+
 TEST(SpiceNumber, EngineeringSuffixes)
 {
     EXPECT_DOUBLE_EQ(parse_spice_number("1.5n"), 1.5e-9);

@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #include "engine/kit.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -74,9 +75,17 @@ TEST(Kit, LoadsSky130)
     EXPECT_FALSE(kit.is_supply("A"));
     EXPECT_EQ(kit.supplies.at("VGND"), "0");
 
-    ASSERT_EQ(kit.cells.size(), 2u);
+    ASSERT_GE(kit.cells.size(), 2u);
     EXPECT_EQ(kit.cells[0].name, "sky130_fd_sc_hd__nor2_8");
     EXPECT_EQ(kit.cells[0].counterpart, "sg13g2_nor2_2");
+
+    // the flip-flop's counterpart needs its clear tied off
+    const auto flip_flop = std::find_if(kit.cells.begin(), kit.cells.end(), [](const KitCell& cell) {
+        return cell.name == "sky130_fd_sc_hd__sdfxtp_1";
+    });
+    ASSERT_NE(flip_flop, kit.cells.end());
+    EXPECT_EQ(flip_flop->counterpart, "sg13g2_sdfrbpq_1");
+    EXPECT_EQ(flip_flop->ties, (std::map<std::string, bool>{{"RESET_B", true}}));
 }
 
 TEST(Kit, LoadsSg13g2)

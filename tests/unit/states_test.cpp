@@ -4,12 +4,15 @@
 // ---------------------------------------------------------------------------
 #include "audit/states.h"
 
+#include <cstdlib>
+#include <map>
 #include <string>
 #include <vector>
 
 #include <gtest/gtest.h>
 
 #include "expect.h"
+#include "liberty/function.h"
 
 namespace tact {
 namespace {
@@ -160,6 +163,178 @@ TEST(States, GarbledFunctionFails)
 {
     const std::string message = error_of(library().cell("tact_garbled"), "A");
     EXPECT_TRUE(contains(message, "(A&|B")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Flip-flops
+// ---------------------------------------------------------------------------
+const std::map<std::string, bool> reset_high = {{"RESET_B", true}};
+
+int count_class(const std::vector<PinState>& states, Edge edge, StateClass wanted)
+{
+    int count = 0;
+    for (const auto& state : states) count += state_class(state, edge) == wanted;
+    return count;
+}
+
+TEST(FlipFlopStates, ClockRiseIsMeasuredTogglingAndHeld)
+{
+    const LibertyCell& cell = library().cell("tact_sdffr");
+    const auto states = enumerate_states(cell, "CLK", Edge::Rise, reset_high);
+    ASSERT_EQ(states.size(), 16u);
+    EXPECT_EQ(count_class(states, Edge::Rise, StateClass::Sensitizing), 8);
+    EXPECT_EQ(count_class(states, Edge::Rise, StateClass::Holding), 8);
+
+    // D selected and high, Q stored low: the edge toggles Q and Q_N
+    const PinState& toggling = find_state(states, "D=1 RESET_B=1 SCD=0 SCE=0 IQ=0");
+    ASSERT_TRUE(toggling.sequence.has_value());
+    EXPECT_EQ(state_class(toggling, Edge::Rise), StateClass::Sensitizing);
+    EXPECT_FALSE(toggling.outputs.at("Q").with_pin_low);
+    EXPECT_TRUE(toggling.outputs.at("Q").with_pin_high);
+    EXPECT_TRUE(toggling.outputs.at("Q_N").with_pin_low);
+    EXPECT_FALSE(toggling.outputs.at("Q_N").with_pin_high);
+    EXPECT_TRUE(toggling.sequence->read.at("Q"));
+    EXPECT_FALSE(toggling.sequence->read.at("Q_N"));
+
+    // scan path selected and equal to the stored state: held
+    EXPECT_EQ(state_class(find_state(states, "D=1 RESET_B=1 SCD=0 SCE=1 IQ=0"), Edge::Rise), StateClass::Holding);
+}
+
+TEST(FlipFlopStates, ClockFallHoldsInEveryState)
+{
+    const auto states = enumerate_states(library().cell("tact_sdffr"), "CLK", Edge::Fall, reset_high);
+    ASSERT_EQ(states.size(), 16u);
+    EXPECT_EQ(count_class(states, Edge::Fall, StateClass::Holding), 16);
+}
+
+TEST(FlipFlopStates, DataPinWithTheClockLowAndHigh)
+{
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        SCOPED_TRACE(edge_name(edge));
+        const auto states = enumerate_states(library().cell("tact_sdffr"), "D", edge, reset_high);
+        ASSERT_EQ(states.size(), 8u);
+        int clock_high = 0;
+        for (const auto& state : states) {
+            SCOPED_TRACE(state.text());
+            clock_high += state.sides.at("CLK");
+            EXPECT_EQ(state_class(state, edge), StateClass::Holding);
+
+            // the read edge takes the opposite of the stored state
+            const bool selected = !state.sides.at("SCE");
+            const bool read = selected ? edge == Edge::Rise : state.sides.at("SCD");
+            EXPECT_EQ(state.sequence->read.at("Q"), read);
+            EXPECT_EQ(state.sequence->stored, !read);
+        }
+        EXPECT_EQ(clock_high, 4);
+    }
+}
+
+TEST(FlipFlopStates, StoreLevelsGiveTheStoredState)
+{
+    const LibertyCell& cell = library().cell("tact_sdffr");
+    const BoolExpr next = parse_function(cell.ff.next_state);
+    for (const auto& pin : cell.inputs())
+        for (Edge edge : {Edge::Rise, Edge::Fall})
+            for (const auto& state : enumerate_states(cell, pin, edge)) {
+                SCOPED_TRACE(pin + " " + edge_name(edge) + " " + state.text());
+                std::map<std::string, bool> levels = state.sides;
+                levels[pin] = !(edge == Edge::Rise);
+                for (const auto& [name, level] : state.sequence->store) levels[name] = level;
+                EXPECT_EQ(state.sequence->store.count("CLK"), 0u);
+                EXPECT_TRUE(levels.at("RESET_B"));
+                EXPECT_EQ(next.eval(levels), state.sequence->stored);
+            }
+}
+
+TEST(FlipFlopStates, ResetReleaseHoldsAndAssertionClears)
+{
+    const LibertyCell& cell = library().cell("tact_sdffr");
+
+    // released from a cleared state
+    const auto release = enumerate_states(cell, "RESET_B", Edge::Rise);
+    ASSERT_EQ(release.size(), 16u);
+    for (const auto& state : release) {
+        EXPECT_FALSE(state.sequence->stored) << state.text();
+        EXPECT_EQ(state_class(state, Edge::Rise), StateClass::Holding) << state.text();
+    }
+
+    // asserted with either stored state
+    const auto assertion = enumerate_states(cell, "RESET_B", Edge::Fall);
+    ASSERT_EQ(assertion.size(), 32u);
+    EXPECT_EQ(count_class(assertion, Edge::Fall, StateClass::Sensitizing), 16);
+    const PinState& cleared = find_state(assertion, "CLK=0 D=0 SCD=0 SCE=0 IQ=1");
+    EXPECT_TRUE(cleared.outputs.at("Q").with_pin_high);
+    EXPECT_FALSE(cleared.outputs.at("Q").with_pin_low);
+    EXPECT_FALSE(cleared.sequence->read.at("Q"));
+}
+
+TEST(FlipFlopStates, TiedSideKeepsItsLevel)
+{
+    const LibertyCell& cell = library().cell("tact_sdffr");
+    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise).size(), 16u);
+    for (const auto& state : enumerate_states(cell, "D", Edge::Rise, reset_high))
+        EXPECT_TRUE(state.sides.at("RESET_B")) << state.text();
+
+    // a tie on a pin that only the counterpart has is left to the matching
+    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise, {{"SET_B", true}}).size(), 16u);
+}
+
+TEST(FlipFlopStates, TextNamesTheStoredState)
+{
+    const auto states = enumerate_states(library().cell("tact_sdffr"), "SCE", Edge::Fall, reset_high);
+    EXPECT_EQ(find_state(states, "CLK=1 D=0 RESET_B=1 SCD=1 IQ=1").sequence->stored, true);
+}
+
+TEST(FlipFlopStates, EdgeFreeFormFails)
+{
+    const std::string message = error_of(library().cell("tact_sdffr"), "D");
+    EXPECT_TRUE(contains(message, "depend on the edge")) << message;
+}
+
+TEST(FlipFlopStates, ClockOnTwoPinsFails)
+{
+    const std::string message = tact::error_of([] { enumerate_states(library().cell("tact_gated_ff"), "D", Edge::Rise); });
+    EXPECT_TRUE(contains(message, "(CLK&EN)")) << message;
+}
+
+TEST(FlipFlopStates, OutputNamingAPinFails)
+{
+    const std::string message =
+        tact::error_of([] { enumerate_states(library().cell("tact_ff_output_names_pin"), "D", Edge::Rise); });
+    EXPECT_TRUE(contains(message, "not a state")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Shipped cells
+// ---------------------------------------------------------------------------
+// Every measured pin edge of the audited cells gets states; a pin edge with
+// none would have thrown.
+TEST(ShippedStates, EveryPinEdgeOfTheAuditedCellsHasStates)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
+    const std::string sky130 = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    const std::string sg13g2 = std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+
+    const std::map<std::string, size_t> sky130_cells = {
+        {"sky130_fd_sc_hd__a221oi_1", 5}, {"sky130_fd_sc_hd__fa_1", 3}, {"sky130_fd_sc_hd__ebufn_4", 3},
+        {"sky130_fd_sc_hd__sdfxtp_1", 4}};
+    const LibertyLibrary kit = read_liberty(sky130, {"sky130_fd_sc_hd__a221oi_1", "sky130_fd_sc_hd__fa_1",
+                                                     "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1"});
+    for (const auto& [name, pins] : sky130_cells) {
+        const LibertyCell& cell = kit.cell(name);
+        EXPECT_EQ(measured_pins(cell).size(), pins) << name;
+        for (const auto& pin : measured_pins(cell))
+            for (Edge edge : {Edge::Rise, Edge::Fall})
+                EXPECT_FALSE(enumerate_states(cell, pin, edge).empty()) << name << " " << pin;
+    }
+
+    // with the tie of its counterpart, the sg13g2 flip-flop keeps RESET_B high for the other pins
+    const LibertyLibrary other = read_liberty(sg13g2, {"sg13g2_sdfrbpq_1"});
+    const LibertyCell& flip_flop = other.cell("sg13g2_sdfrbpq_1");
+    EXPECT_EQ(enumerate_states(flip_flop, "D", Edge::Rise, reset_high).size(), 8u);
+    EXPECT_EQ(enumerate_states(flip_flop, "CLK", Edge::Rise, reset_high).size(), 16u);
+    EXPECT_EQ(enumerate_states(flip_flop, "RESET_B", Edge::Fall, reset_high).size(), 32u);
 }
 
 }  // namespace

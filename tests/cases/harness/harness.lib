@@ -114,4 +114,30 @@ library (tact_harness) {
       capacitance : 0.005;
     }
   }
+
+  /* D flip-flop with a clear, rising edge of CLK */
+  cell (tact_dffr) {
+    area : 6;
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+    }
+  }
 }

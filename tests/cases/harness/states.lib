@@ -1,6 +1,6 @@
 /* ---------------------------------------------------------------------------
    states.lib
-   Small combinational cells for state enumeration
+   Small cells for state enumeration
    --------------------------------------------------------------------------- */
 library (tact_states) {
   capacitive_load_unit (1, pf);
@@ -54,5 +54,44 @@ library (tact_states) {
     pin (A) { direction : input; capacitance : 0.002; }
     pin (B) { direction : input; capacitance : 0.002; }
     pin (Y) { direction : output; function : "(A&|B"; }
+  }
+
+  /* Scan flip-flop of the same function as a kit's, with a clear */
+  cell (tact_sdffr) {
+    ff (IQ, IQN) {
+      next_state : "(D&!SCE)|(SCD&SCE)";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (CLK) { direction : input; clock : true; capacitance : 0.002; }
+    pin (D) { direction : input; capacitance : 0.002; }
+    pin (RESET_B) { direction : input; capacitance : 0.002; }
+    pin (SCD) { direction : input; capacitance : 0.002; }
+    pin (SCE) { direction : input; capacitance : 0.002; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (Q_N) { direction : output; function : "IQN"; }
+  }
+
+  /* Clocked on two pins, which the sequence cannot drive */
+  cell (tact_gated_ff) {
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "(CLK&EN)";
+    }
+    pin (CLK) { direction : input; clock : true; capacitance : 0.002; }
+    pin (D) { direction : input; capacitance : 0.002; }
+    pin (EN) { direction : input; capacitance : 0.002; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+
+  /* Output that names a pin in place of a state */
+  cell (tact_ff_output_names_pin) {
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (CLK) { direction : input; clock : true; capacitance : 0.002; }
+    pin (D) { direction : input; capacitance : 0.002; }
+    pin (Q) { direction : output; function : "D"; }
   }
 }
