@@ -253,6 +253,7 @@ void read_cells(const Reader& reader, const toml::table& root, Kit& kit)
         reader.only(entry, prefix, {"name", "counterpart", "no_counterpart", "ties", "shipped"});
 
         KitCell cell;
+        cell.line = static_cast<int>(entry.source().begin.line);
         const toml::node& name = reader.require(entry, prefix, "name");
         cell.name = reader.text(name, prefix + "name");
         for (const KitCell& other : kit.cells)
@@ -326,7 +327,7 @@ Kit load_kit(const std::string& path)
     }
 
     Reader reader(path);
-    reader.only(root, "", {"name", "library", "signoff_kit", "liberty", "lef", "models", "osdi",
+    reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "liberty", "lef", "models", "osdi",
                            "netlist", "supplies", "driver", "corner", "cell"});
 
     Kit kit;
@@ -334,6 +335,10 @@ Kit load_kit(const std::string& path)
     kit.name = reader.text(reader.require(root, "", "name", true), "name");
     kit.library = reader.text(reader.require(root, "", "library", true), "library");
     kit.signoff_kit = reader.text(reader.require(root, "", "signoff_kit", true), "signoff_kit");
+    const toml::node& counterpart_kit = reader.require(root, "", "counterpart_kit", true);
+    kit.counterpart_kit = reader.text(counterpart_kit, "counterpart_kit");
+    if (kit.counterpart_kit == kit.name)
+        reader.fail(&counterpart_kit, "key 'counterpart_kit' names the kit itself");
     kit.lef = reader.file_key(root, "", "lef", true);
     kit.models = reader.file_key(root, "", "models", true);
 

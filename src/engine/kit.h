@@ -28,10 +28,11 @@ struct KitCell {
     std::string name, counterpart, no_counterpart;
     std::map<std::string, bool> ties;
     std::map<std::string, std::string> shipped;
+    int line = 0;
 };
 
 struct Kit {
-    std::string name, library, signoff_kit, lef, models, source_file;
+    std::string name, library, signoff_kit, counterpart_kit, lef, models, source_file;
     std::vector<std::string> osdi;
     std::string netlist_source, gds, magicrc, spice;
     std::map<std::string, std::string> supplies;

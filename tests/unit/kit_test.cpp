@@ -77,6 +77,7 @@ TEST(Kit, LoadsSky130)
     ASSERT_EQ(kit.cells.size(), 2u);
     EXPECT_EQ(kit.cells[0].name, "sky130_fd_sc_hd__nor2_8");
     EXPECT_EQ(kit.cells[0].counterpart, "sg13g2_nor2_2");
+    EXPECT_EQ(kit.counterpart_kit, "sg13g2");
 }
 
 TEST(Kit, LoadsSg13g2)
@@ -100,6 +101,7 @@ TEST(Kit, LoadsSg13g2)
     EXPECT_EQ(kit.supplies.at("VSS"), "0");
     EXPECT_EQ(kit.cells[1].name, "sg13g2_inv_1");
     EXPECT_TRUE(kit.cells[1].ties.empty());
+    EXPECT_EQ(kit.counterpart_kit, "sky130hd");
 }
 
 TEST(Kit, CornersMatchLibertyHeaders)
@@ -139,17 +141,17 @@ TEST(Kit, UnknownKitFails)
     }
 }
 
-TEST(Kit, MissingKeyFails) { expect_kit_error("missing_key.toml", {"corner[0].vdd", ":26:"}); }
+TEST(Kit, MissingKeyFails) { expect_kit_error("missing_key.toml", {"corner[0].vdd", ":27:"}); }
 
-TEST(Kit, WrongTypeFails) { expect_kit_error("wrong_type.toml", {"corner[0].vdd", "number", ":29:"}); }
+TEST(Kit, WrongTypeFails) { expect_kit_error("wrong_type.toml", {"corner[0].vdd", "number", ":30:"}); }
 
-TEST(Kit, BadSupplyFails) { expect_kit_error("bad_supply.toml", {"supplies.VSS", "gnd", ":19:"}); }
+TEST(Kit, BadSupplyFails) { expect_kit_error("bad_supply.toml", {"supplies.VSS", "gnd", ":20:"}); }
 
-TEST(Kit, GarbledFileFails) { expect_kit_error("garbled.toml", {":19:"}); }
+TEST(Kit, GarbledFileFails) { expect_kit_error("garbled.toml", {":20:"}); }
 
-TEST(Kit, MissingSectionFails) { expect_kit_error("bad_section.toml", {"mos_typical", ":28:"}); }
+TEST(Kit, MissingSectionFails) { expect_kit_error("bad_section.toml", {"mos_typical", ":29:"}); }
 
-TEST(Kit, MissingCounterpartFails) { expect_kit_error("no_counterpart.toml", {"no_counterpart", ":32:"}); }
+TEST(Kit, MissingCounterpartFails) { expect_kit_error("no_counterpart.toml", {"no_counterpart", ":33:"}); }
 
 TEST(Kit, MissingFileFails) { expect_kit_error("missing_file.toml", {"'lef'", "nokit.lef", ":9:"}); }
 
@@ -163,7 +165,22 @@ TEST(Kit, ShippedAttributeIsReadPerPin)
 
 TEST(Kit, ShippedAttributeThatIsNoPinCapacitanceFails)
 {
-    expect_kit_error("bad_shipped.toml", {"cell[1].shipped.Z", "max_capacitance", ":39:"});
+    expect_kit_error("bad_shipped.toml", {"cell[1].shipped.Z", "max_capacitance", ":40:"});
+}
+
+TEST(Kit, CellKeepsTheLineOfItsTable)
+{
+    const Kit kit = load_kit(cases_dir + "/shipped.toml");
+    ASSERT_EQ(kit.cells.size(), 2u);
+    EXPECT_EQ(kit.cells[0].line, 33);
+    EXPECT_EQ(kit.cells[1].line, 37);
+}
+
+TEST(Kit, MissingCounterpartKitFails) { expect_kit_error("missing_counterpart_kit.toml", {"'counterpart_kit'"}); }
+
+TEST(Kit, CounterpartKitThatIsTheKitItselfFails)
+{
+    expect_kit_error("self_counterpart.toml", {"counterpart_kit", "itself", ":12:"});
 }
 
 TEST(Kit, MissingKitFileFails) { expect_kit_error("absent.toml", {"not found"}); }

@@ -2,13 +2,14 @@
 # no_counterpart.toml
 # Kit cell with neither counterpart nor reason
 # ---------------------------------------------------------------------------
-name        = "sg13g2"
-library     = "sg13g2_stdcell"
-signoff_kit = "ihp-sg13g2"
-liberty     = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-lef         = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-models      = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-osdi        = ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
+name            = "sg13g2"
+library         = "sg13g2_stdcell"
+signoff_kit     = "ihp-sg13g2"
+liberty         = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+lef             = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+models          = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+osdi            = ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
+counterpart_kit = "sky130hd"
 
 [netlist]
 source = "spice"
