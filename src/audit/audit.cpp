@@ -62,6 +62,8 @@ struct Context {
     std::string run_root;
     int workers = 1;
     std::function<void(const std::string&)> fail;
+    std::vector<Counterpart> counterparts;
+    std::string other_library;
 
     HarnessSetup setup_of(const std::string& cell) const
     {
@@ -117,6 +119,34 @@ std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>
     return cells;
 }
 
+// ---------------------------------------------------------------------------
+// Counterparts
+// ---------------------------------------------------------------------------
+Kit load_counterpart_kit(const Kit& kit)
+{
+    const std::string folder = fs::path(kit.source_file).parent_path().string();
+    try {
+        return load_kit_by_name(folder, kit.counterpart_kit);
+    } catch (const KitError& error) {
+        throw KitError(fmt::format("{}: counterpart_kit: {}", kit.source_file, error.what()));
+    }
+}
+
+std::vector<Counterpart> match_counterparts(const Kit& kit, const std::vector<KitCell>& cells,
+                                            const LibertyLibrary& shipped, const Kit& other_kit,
+                                            const LibertyLibrary& other)
+{
+    std::vector<Counterpart> found;
+    std::string problems;
+    for (const auto& cell : cells) {
+        found.push_back(find_counterpart(shipped, cell.name, other));
+        const std::string problem = counterpart_problem(kit, cell, found.back(), other_kit.library);
+        if (!problem.empty()) problems += (problems.empty() ? "" : "\n") + problem;
+    }
+    if (!problems.empty()) throw MatchError(problems);
+    return found;
+}
+
 std::vector<Measurement> plan_measurements(const LibertyCell& cell)
 {
     std::vector<Measurement> plan;
@@ -170,6 +200,7 @@ CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const Kit
             auto named = kit_cell.shipped.find(pin.name);
             const std::string attribute = edge_attribute(edge, named == kit_cell.shipped.end() ? "" : named->second);
             Finding finding = make_finding(value, shipped, kit_cell.counterpart, attribute);
+            finding.ties = kit_cell.ties;
 
             // driver input edge is opposite to the pin edge, because the driver inverts
             const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
@@ -478,7 +509,12 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
     const Medians medians = kit_medians(delivery.findings);
     std::ostringstream text, csv;
     text << generator << fmt::format("TACT findings, {} ({}) at {}\n\n", kit.library, kit.name, corner);
-    write_findings_text(text, delivery.findings, medians);
+    std::vector<CounterpartRow> counterparts;
+    for (const auto& cell : delivery.cells)
+        for (const auto& counterpart : context.counterparts)
+            if (counterpart.cell == cell.name)
+                counterparts.push_back(counterpart_row(counterpart, context.other_library));
+    write_findings_text(text, delivery.findings, medians, counterparts);
     write_findings_csv(csv, delivery.findings);
     write_file(report / "findings.txt", text.str());
     write_file(report / "findings.csv", csv.str());
@@ -524,7 +560,15 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     const LibertyLibrary shipped = read_liberty(corner.liberty, wanted);
     const std::string harness_deck = fs::absolute(paths.harness_deck()).string();
 
-    Context context{paths, kit, corner, shipped, {}, harness_deck, {}, (paths.build / "run").string(), workers, {}};
+    Context context{paths, kit, corner, shipped, {}, harness_deck, {}, (paths.build / "run").string(),
+                    workers, {}, {}, {}};
+
+    // counterparts, matched before any measurement
+    const Kit other_kit = load_counterpart_kit(kit);
+    const LibertyLibrary other = read_liberty(other_kit.corners.front().liberty);
+    context.counterparts = match_counterparts(kit, cells, shipped, other_kit, other);
+    context.other_library = other_kit.library;
+
     context.netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
                                         (paths.build / "netlist").string(), paths.root.string());
     context.timing = read_harness_timing(read_text_file(harness_deck), harness_deck);

@@ -11,6 +11,7 @@
 
 #include "audit/check.h"
 #include "audit/findings.h"
+#include "audit/match.h"
 #include "audit/pending.h"
 #include "engine/kit.h"
 #include "engine/worker.h"
@@ -63,6 +64,16 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 // ---------------------------------------------------------------------------
 // Cells of the kit description, or the named ones; an unknown name is an error
 std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells);
+
+// The kit named by counterpart_kit, read from the folder of the kit file
+Kit load_counterpart_kit(const Kit& kit);
+
+// Counterpart of every cell in `other`, the counterpart kit's shipped Liberty
+// read whole. A counterpart or ties other than the kit description states is
+// an error that names the kit file.
+std::vector<Counterpart> match_counterparts(const Kit& kit, const std::vector<KitCell>& cells,
+                                            const LibertyLibrary& shipped, const Kit& other_kit,
+                                            const LibertyLibrary& other);
 
 // Every state of every measured pin, both edges
 std::vector<Measurement> plan_measurements(const LibertyCell& cell);

@@ -35,6 +35,8 @@ void to_json(nlohmann::json& out, const Finding& finding)
            {"shipped", finding.shipped}, {"c_delay", finding.c_delay}, {"c_slew", finding.c_slew},
            {"error", finding.error},     {"from_sensitizing", finding.from_sensitizing},
            {"delay_shift", finding.delay_shift}, {"shift_extrapolated", finding.shift_extrapolated}};
+    out["ties"] = nlohmann::json::object();
+    for (const auto& [pin, high] : finding.ties) out["ties"][pin] = high ? 1 : 0;
     out["miller_note"] = finding.miller_note;
     out["note"] = finding.note;
     out["miller_delay"] = finding.miller_delay ? nlohmann::json(*finding.miller_delay) : nlohmann::json();
@@ -66,6 +68,13 @@ void from_json(const nlohmann::json& in, Finding& finding)
     finding.edge = parse_edge(text("edge"));
     finding.state = text("state");
     finding.counterpart = text("counterpart");
+    if (!in.contains("ties") || !in.at("ties").is_object())
+        throw std::runtime_error("finding has no object field 'ties'");
+    for (const auto& [pin, level] : in.at("ties").items()) {
+        if (!level.is_number_integer() || (level != 0 && level != 1))
+            throw std::runtime_error(fmt::format("finding field 'ties' gives pin {} a level other than 0 or 1", pin));
+        finding.ties[pin] = level == 1;
+    }
     finding.shipped_attribute = text("shipped_attribute");
     finding.miller_note = text("miller_note");
     finding.note = text("note");
@@ -141,6 +150,13 @@ Finding make_finding(const PinEdgeValue& value, const LibertyLibrary& shipped, c
     return finding;
 }
 
+CounterpartRow counterpart_row(const Counterpart& counterpart, const std::string& other_library)
+{
+    const std::string ties = ties_text(counterpart.ties);
+    return {counterpart.cell, counterpart.name.empty() ? "none" : counterpart.name, ties.empty() ? "-" : ties,
+            match_text(counterpart, other_library)};
+}
+
 double median_absolute_error(const std::vector<double>& errors)
 {
     if (errors.empty()) throw std::runtime_error("no pin edge to take a median over");
@@ -174,7 +190,8 @@ Medians kit_medians(const std::vector<Finding>& findings)
 // ---------------------------------------------------------------------------
 // Writers
 // ---------------------------------------------------------------------------
-void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians)
+void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians,
+                         const std::vector<CounterpartRow>& counterparts)
 {
     using Align = TextTable::Align;
     TextTable table;
@@ -196,7 +213,7 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
                    fmt::format("{:.3f}", f.c_delay * 1e15), fmt::format("{:.3f}", f.c_slew * 1e15),
                    fmt::format("{:+.1f}", 100 * f.error), femto(f.miller_delay), femto(f.miller_slew),
                    fmt::format("{:.2f}{}", f.delay_shift * 1e12, f.shift_extrapolated ? "*" : ""),
-                   f.counterpart.empty() ? "-" : f.counterpart, note.empty() ? "-" : note});
+                   f.counterpart.empty() ? "none" : f.counterpart, note.empty() ? "-" : note});
     }
     table.write(out);
 
@@ -214,12 +231,20 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
                        medians.count);
     out << fmt::format("  rising edges             {:6.2f} %  over {}\n", 100 * medians.rise, medians.rise_count);
     out << fmt::format("  falling edges            {:6.2f} %  over {}\n", 100 * medians.fall, medians.fall_count);
+
+    if (counterparts.empty()) return;
+    TextTable pairs;
+    for (const char* header : {"cell", "counterpart", "ties", "match"}) pairs.column(header, Align::Left);
+    for (const auto& row : counterparts) pairs.row({row.cell, row.counterpart, row.ties, row.match});
+    out << "\nCounterparts by function\n";
+    pairs.write(out);
+    out << "\nties gives the level of each pin that only one cell of the pair has.\n";
 }
 
 void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
 {
-    out << "kit,corner,cell,pin,edge,state,counterpart,shipped_attribute,shipped_ff,c_delay_ff,c_slew_ff,error_pct,"
-           "miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated,miller_note,note\n";
+    out << "kit,corner,cell,pin,edge,state,counterpart,ties,shipped_attribute,shipped_ff,c_delay_ff,c_slew_ff,"
+           "error_pct,miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated,miller_note,note\n";
     auto field = [](const std::string& text) {
         if (text.find_first_of(",\"\n") == std::string::npos) return text;
         std::string quoted = "\"";
@@ -230,9 +255,9 @@ void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
         return value ? fmt::format("{:.5f}", *value * 1e15) : std::string();
     };
     for (const auto& f : findings)
-        out << fmt::format("{},{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{},{},{:.4f},{},{},{}\n", f.kit, f.corner,
-                           f.cell, f.pin, edge_name(f.edge), f.state, f.counterpart, f.shipped_attribute,
-                           f.shipped * 1e15, f.c_delay * 1e15, f.c_slew * 1e15, 100 * f.error,
+        out << fmt::format("{},{},{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{},{},{:.4f},{},{},{}\n", f.kit,
+                           f.corner, f.cell, f.pin, edge_name(f.edge), f.state, f.counterpart, ties_text(f.ties),
+                           f.shipped_attribute, f.shipped * 1e15, f.c_delay * 1e15, f.c_slew * 1e15, 100 * f.error,
                            optional(f.miller_delay), optional(f.miller_slew), f.delay_shift * 1e12,
                            f.shift_extrapolated ? 1 : 0, field(f.miller_note), field(f.note));
 }

@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <optional>
 #include <ostream>
 #include <string>
@@ -11,13 +12,15 @@
 
 #include <nlohmann/json.hpp>
 
+#include "audit/match.h"
 #include "liberty/reader.h"
 #include "measure/choice.h"
 
 namespace tact {
 
 struct Finding {
-    std::string kit, corner, cell, pin, state, counterpart;
+    std::string kit, corner, cell, pin, state, counterpart;   // counterpart empty where there is none
+    std::map<std::string, bool> ties;    // pins that only one cell of the pair has
     Edge edge = Edge::Rise;
     std::string shipped_attribute;       // rise_capacitance, fall_capacitance or capacitance
     double shipped = 0;                  // farads
@@ -58,7 +61,15 @@ struct Medians {
 double median_absolute_error(const std::vector<double>& errors);
 Medians kit_medians(const std::vector<Finding>& findings);
 
-void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians);
+// One row of the counterpart table
+struct CounterpartRow {
+    std::string cell, counterpart, ties, match;
+};
+
+CounterpartRow counterpart_row(const Counterpart& counterpart, const std::string& other_library);
+
+void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians,
+                         const std::vector<CounterpartRow>& counterparts);
 void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings);
 
 }  // namespace tact

@@ -5,6 +5,7 @@
 #include "audit/audit.h"
 
 #include <algorithm>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -148,6 +149,28 @@ TEST(AnalyseCell, InputsGetValuesAndTheOutputKeepsItsFunction)
     EXPECT_NEAR(finding_of(result, "A", Edge::Rise).error, -0.20, 1e-9);
     EXPECT_NEAR(finding_of(result, "A", Edge::Fall).error, 0.20, 1e-9);
     EXPECT_EQ(finding_of(result, "A", Edge::Rise).state, "B=0");
+}
+
+TEST(AnalyseCell, FindingsCarryTheCounterpartAndItsTies)
+{
+    Kit kit = test_kit();
+    kit.cells[0].no_counterpart.clear();
+    kit.cells[0].counterpart = "twin_nor3_1";
+    kit.cells[0].ties = {{"C", false}};
+    const CellResult result = analyse_cell(kit, library(), kit.cells[0], 50 * ps, records_for("audit_nor2", 2.0));
+    ASSERT_EQ(result.findings.size(), 4u);
+    for (const auto& finding : result.findings) {
+        EXPECT_EQ(finding.counterpart, "twin_nor3_1");
+        EXPECT_EQ(finding.ties, (std::map<std::string, bool>{{"C", false}}));
+    }
+
+    // a cell without counterpart leaves both empty
+    const Kit plain = test_kit();
+    const CellResult alone = analyse_cell(plain, library(), plain.cells[0], 50 * ps, records_for("audit_nor2", 2.0));
+    for (const auto& finding : alone.findings) {
+        EXPECT_TRUE(finding.counterpart.empty());
+        EXPECT_TRUE(finding.ties.empty());
+    }
 }
 
 TEST(AnalyseCell, ThreeStateOutputIsMeasuredAndComparedWithItsNamedAttribute)

@@ -8,10 +8,9 @@
 #include <cmath>
 #include <functional>
 #include <limits>
+#include <sstream>
 #include <string>
 #include <vector>
-
-#include <sstream>
 
 #include <gtest/gtest.h>
 
@@ -237,6 +236,7 @@ void expect_same(const Finding& a, const Finding& b)
     EXPECT_EQ(a.pin, b.pin);
     EXPECT_EQ(a.state, b.state);
     EXPECT_EQ(a.counterpart, b.counterpart);
+    EXPECT_EQ(a.ties, b.ties);
     EXPECT_EQ(a.edge, b.edge);
     EXPECT_DOUBLE_EQ(a.shipped, b.shipped);
     EXPECT_DOUBLE_EQ(a.c_delay, b.c_delay);
@@ -275,10 +275,36 @@ TEST(FindingJson, RoundTripWithoutMillerParts)
     EXPECT_FALSE(back.miller_slew.has_value());
 }
 
+// sky130 sdfxtp_1 D against sg13g2_sdfrbpq_1, whose RESET_B is tied high
+Finding scan_finding()
+{
+    Finding f = full_finding();
+    f.kit         = "sky130hd";
+    f.corner      = "tt_025C_1v80";
+    f.cell        = "sky130_fd_sc_hd__sdfxtp_1";
+    f.pin         = "D";
+    f.state       = "CLK=0 SCD=0 SCE=0";
+    f.counterpart = "sg13g2_sdfrbpq_1";
+    f.ties        = {{"RESET_B", true}};
+    return f;
+}
+
+TEST(FindingJson, RoundTripWithTies)
+{
+    const Finding original = scan_finding();
+    const nlohmann::json document = original;
+    EXPECT_EQ(document.at("ties"), nlohmann::json({{"RESET_B", 1}}));
+    expect_same(nlohmann::json::parse(document.dump()).get<Finding>(), original);
+
+    const nlohmann::json untied = full_finding();
+    EXPECT_TRUE(untied.at("ties").is_object());
+    EXPECT_TRUE(untied.at("ties").empty());
+}
+
 TEST(FindingJson, MissingFieldFails)
 {
     for (const std::string key : {"c_delay", "pin", "miller_slew", "from_sensitizing", "shipped_attribute",
-                                  "miller_note", "note"}) {
+                                  "miller_note", "note", "ties"}) {
         SCOPED_TRACE(key);
         nlohmann::json document = full_finding();
         document.erase(key);
@@ -296,6 +322,15 @@ TEST(FindingJson, GarbledFieldFails)
     document = full_finding();
     document["edge"] = "up";
     EXPECT_THROW(document.get<Finding>(), std::runtime_error);
+
+    for (const nlohmann::json& ties : {nlohmann::json({{"RESET_B", 2}}), nlohmann::json({{"RESET_B", "1"}}),
+                                       nlohmann::json("RESET_B=1")}) {
+        SCOPED_TRACE(ties.dump());
+        document = scan_finding();
+        document["ties"] = ties;
+        const std::string message = error_of([&] { document.get<Finding>(); });
+        EXPECT_TRUE(contains(message, "ties")) << message;
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -311,7 +346,7 @@ TEST(FindingsText, LongStateKeepsEveryFigureUnderItsHeader)
     for (const auto& order : {std::vector<Finding>{long_state, short_state},
                               std::vector<Finding>{short_state, long_state}}) {
         std::ostringstream out;
-        write_findings_text(out, order, Medians{});
+        write_findings_text(out, order, Medians{}, {});
         std::istringstream lines(out.str());
         std::string header, first, second;
         std::getline(lines, header);
@@ -339,7 +374,7 @@ TEST(FindingsText, AttributeAndNotesArePrinted)
     z.miller_note = "no sensitizing state";
     z.note = "Z off";
     std::ostringstream out;
-    write_findings_text(out, {z}, Medians{});
+    write_findings_text(out, {z}, Medians{}, {});
     EXPECT_TRUE(contains(out.str(), " capacitance ")) << out.str();
     EXPECT_TRUE(contains(out.str(), "Z off; Miller n/d: no sensitizing state")) << out.str();
 }
@@ -355,9 +390,99 @@ TEST(FindingsCsv, NoteWithCommaIsQuoted)
     std::string header, row;
     std::getline(lines, header);
     std::getline(lines, row);
-    EXPECT_EQ(std::count(header.begin(), header.end(), ','), 17);
+    EXPECT_EQ(std::count(header.begin(), header.end(), ','), 18);
     EXPECT_TRUE(contains(row, ",\"Z turned off, ends +8.8 % of vdd from its rail\"")) << row;
-    EXPECT_TRUE(contains(row, ",fall_capacitance,")) << row;
+    EXPECT_TRUE(contains(row, ",sky130_fd_sc_hd__nor2_8,,fall_capacitance,")) << row;
+}
+
+TEST(FindingsCsv, TiesFollowTheCounterpart)
+{
+    std::ostringstream out;
+    write_findings_csv(out, {scan_finding()});
+    std::istringstream lines(out.str());
+    std::string header, row;
+    std::getline(lines, header);
+    std::getline(lines, row);
+    EXPECT_TRUE(contains(header, ",counterpart,ties,shipped_attribute,")) << header;
+    EXPECT_TRUE(contains(row, ",sg13g2_sdfrbpq_1,RESET_B=1,fall_capacitance,")) << row;
+}
+
+// ---------------------------------------------------------------------------
+// Counterparts in the text report
+// ---------------------------------------------------------------------------
+TEST(FindingsText, CounterpartColumnSaysNoneWhereThereIsNone)
+{
+    Finding alone = full_finding();
+    alone.cell = "sky130_fd_sc_hd__fa_1";
+    alone.counterpart = "";
+    std::ostringstream out;
+    write_findings_text(out, {alone}, Medians{}, {});
+    std::istringstream lines(out.str());
+    std::string header, row;
+    std::getline(lines, header);
+    std::getline(lines, row);
+    EXPECT_EQ(row.substr(header.find("counterpart"), 5), "none ") << row;
+}
+
+TEST(CounterpartRow, NameTiesAndMatch)
+{
+    Counterpart scan;
+    scan.cell = "sky130_fd_sc_hd__sdfxtp_1";
+    scan.name = "sg13g2_sdfrbpq_1";
+    scan.ties = {{"RESET_B", true}};
+    scan.kind = MatchKind::FlipFlop;
+    const CounterpartRow row = counterpart_row(scan, "sg13g2_stdcell");
+    EXPECT_EQ(row.counterpart, "sg13g2_sdfrbpq_1");
+    EXPECT_EQ(row.ties, "RESET_B=1");
+    EXPECT_EQ(row.match, "same next_state and clocked_on");
+
+    Counterpart adder;
+    adder.cell = "sky130_fd_sc_hd__fa_1";
+    const CounterpartRow none = counterpart_row(adder, "sg13g2_stdcell");
+    EXPECT_EQ(none.counterpart, "none");
+    EXPECT_EQ(none.ties, "-");
+    EXPECT_EQ(none.match, "no cell of sg13g2_stdcell has its function");
+}
+
+TEST(FindingsText, CounterpartTableFollowsThePerEdgeTableWithColumnsSizedToContent)
+{
+    const CounterpartRow scan = {"sky130_fd_sc_hd__sdfxtp_1", "sg13g2_sdfrbpq_1", "RESET_B=1",
+                                 "same next_state and clocked_on"};
+    const CounterpartRow adder = {"sky130_fd_sc_hd__fa_1", "none", "-", "no cell of sg13g2_stdcell has its function"};
+    for (const auto& order : {std::vector<CounterpartRow>{scan, adder}, std::vector<CounterpartRow>{adder, scan}}) {
+        std::ostringstream out;
+        write_findings_text(out, {scan_finding()}, Medians{}, order);
+        const std::string text = out.str();
+        const size_t title = text.find("Counterparts by function\n");
+        ASSERT_NE(title, std::string::npos) << text;
+        EXPECT_GT(title, text.find("Kit median absolute error")) << text;
+
+        std::istringstream lines(text.substr(title));
+        std::string skip, header, first, second;
+        std::getline(lines, skip);
+        std::getline(lines, header);
+        std::getline(lines, first);
+        std::getline(lines, second);
+
+        // each column starts where its header starts, two spaces past the widest cell before it
+        const size_t ties = header.find("ties");
+        const size_t match = header.find("match");
+        EXPECT_EQ(header.find("counterpart"), std::string("sky130_fd_sc_hd__sdfxtp_1").size() + 2) << header;
+        EXPECT_EQ(match, ties + std::string("RESET_B=1").size() + 2) << header;
+        for (const std::string& row : {first, second}) {
+            SCOPED_TRACE(row);
+            const bool is_scan = contains(row, "sdfxtp_1");
+            EXPECT_EQ(row.substr(ties, is_scan ? 9 : 1), is_scan ? "RESET_B=1" : "-");
+            EXPECT_EQ(row.substr(match, 4), is_scan ? "same" : "no c");
+        }
+    }
+}
+
+TEST(FindingsText, NoCounterpartTableWithoutRows)
+{
+    std::ostringstream out;
+    write_findings_text(out, {full_finding()}, Medians{}, {});
+    EXPECT_FALSE(contains(out.str(), "Counterparts by function")) << out.str();
 }
 
 TEST(FindingsText, NegativeMillerPartIsExplained)
@@ -365,13 +490,13 @@ TEST(FindingsText, NegativeMillerPartIsExplained)
     const std::string sentence = "A negative Miller part means that a holding state drew more charge";
     Finding positive = full_finding();
     std::ostringstream plain;
-    write_findings_text(plain, {positive}, Medians{});
+    write_findings_text(plain, {positive}, Medians{}, {});
     EXPECT_FALSE(contains(plain.str(), sentence)) << plain.str();
 
     Finding negative = full_finding();
     negative.miller_delay = -0.125 * fF;
     std::ostringstream explained;
-    write_findings_text(explained, {positive, negative}, Medians{});
+    write_findings_text(explained, {positive, negative}, Medians{}, {});
     EXPECT_TRUE(contains(explained.str(), sentence)) << explained.str();
     EXPECT_TRUE(contains(explained.str(), "-0.125")) << explained.str();
 }

@@ -1,0 +1,33 @@
+/* ---------------------------------------------------------------------------
+   ties_five.lib
+   An and gate with five inputs more than left_buf_1
+   --------------------------------------------------------------------------- */
+library (tact_match_ties_five) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise      : 50;
+  input_threshold_pct_fall      : 50;
+  output_threshold_pct_rise     : 50;
+  output_threshold_pct_fall     : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+
+  cell (right_and6_1) {
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+    pin (C) { direction : input; }
+    pin (D) { direction : input; }
+    pin (E) { direction : input; }
+    pin (F) { direction : input; }
+    pin (X) {
+      direction : output;
+      function : "A*B*C*D*E*F";
+    }
+  }
+}
