@@ -40,7 +40,7 @@ Table 3. Outputs
 
 | Output | Path | Committed sample |
 |---|---|---|
-| Findings per pin edge, with the shipped attribute, delay shift, notes and the kit median overall and per edge | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
+| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
 | Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
 | Patch Liberty | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
@@ -85,6 +85,10 @@ The driver-off current is read from operating points in which the output is held
 rise_capacitance and fall_capacitance are the largest C_delay over the sensitizing states of the edge, or over every state where the edge has none, and capacitance is their mean. The Miller part is the written value less the smallest C_delay over the holding states. A negative Miller part means that a holding state drew more charge than the written state. A failed sensitizing, turn-off or driver-off state stops the pin, and no value is written. A failed holding state leaves only the Miller part of its edge not defined, and TACT fails unless the edge stands in `signoff/pending` as `tact:miller:KIT/CELL/CORNER/PIN/EDGE` with its measured bump.
 
 Each pin edge is compared with the shipped `rise_capacitance` or `fall_capacitance`, unless the kit description names another attribute for the pin (`shipped = { Z = "capacitance" }` in a `[[cell]]`), because some pins ship `capacitance` alone. A missing attribute is an error, and the findings print the attribute beside the shipped value.
+
+Each audited cell has a counterpart in the kit named by `counterpart_kit`, matched by function in that kit's shipped Liberty at its first corner. Two cells match when they have the same output pins and each output's `function` and `three_state` are equal as truth tables over pins of the same name, so `(!A&!B)` matches `!(A+B)`. Flip-flops must also have equal `next_state` and `clocked_on`, with outputs compared through the state names of the `ff` group, and equal `clear` and `preset`, where an absent one counts as false. The inputs of one cell must include every input of the other, and the extra pins, at most 4, are tied to the levels that make the cells equal (the assignment with the fewest pins high is taken). Latches, clock gates and cells whose outputs lack a `function` match nothing. A `function` that does not parse anywhere in the other library is an error, because its cell could be the counterpart.
+
+Where several cells match, the one with the fewest tied pins is taken, then the drive nearest in ratio (the number after the last `_` of the name), then the smaller drive, then the shorter name. sky130 nor2_8 thus takes sg13g2_nor2_2 rather than sg13g2_inv_8 with B tied low, and a name without a drive number ranks last. The counterpart and ties found must equal those that the kit description states, or the audit stops before any measurement and names the kit file and line. The findings give the counterpart of each pin edge, and a table of counterparts with their ties follows the per-edge table.
 
 The fanout-of-one delay shift of a pin edge is the driver inv_1's delay with C_delay less its delay with the shipped value, both read from the driver's shipped `cell_rise` (rising pin edge) or `cell_fall` table at the driver's input transition of 30 ps, by bilinear interpolation. A value beyond the table is marked.
 
