@@ -1,6 +1,6 @@
 // ---------------------------------------------------------------------------
 // kit_cell_test.cpp
-// Harness runs on three-state and multiplexer cells of both kits
+// Harness runs on three-state, multiplexer and flip-flop cells
 // ---------------------------------------------------------------------------
 #include <algorithm>
 #include <cmath>
@@ -228,6 +228,64 @@ TEST(Mux2iFast, FallingDataInputsKeepTheirWrittenValues)
         // the review saw 10.5 and 10.7 % here, past the old 10 % band
         EXPECT_GT(bump, 0.08);
     }
+}
+
+// ---------------------------------------------------------------------------
+// sdfxtp_1 stored state and read
+// ---------------------------------------------------------------------------
+PinState edge_state(const LibertyCell& cell, const std::string& pin, Edge edge, const std::string& text)
+{
+    for (const auto& state : enumerate_states(cell, pin, edge))
+        if (state.text() == text) return state;
+    throw std::runtime_error(cell.name + " " + pin + " has no state '" + text + "'");
+}
+
+TEST(FlipFlop, StoredStateIsSetByAPulseAndReadAfterTheEdge)
+{
+    const std::string name = "sky130_fd_sc_hd__sdfxtp_1";
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sky130hd");
+    const LibertyLibrary shipped = read_liberty(kit.corner("tt_025C_1v80").liberty, {name});
+    const LibertyCell& cell = shipped.cell(name);
+
+    const PinState data = edge_state(cell, "D", Edge::Rise, "CLK=0 SCD=0 SCE=0 IQ=0");
+    const PinState toggling = edge_state(cell, "CLK", Edge::Rise, "D=1 SCD=0 SCE=0 IQ=0");
+    const PinState held = edge_state(cell, "CLK", Edge::Rise, "D=0 SCD=0 SCE=0 IQ=0");
+
+    // store pulse taken with D high, so Q is high at the edge where the state says low
+    PinState wrong_store = data;
+    wrong_store.sequence->store["D"] = true;
+
+    // the read expects the stored state, but the edge has loaded D
+    PinState wrong_read = data;
+    wrong_read.sequence->read["Q"] = false;
+
+    CellRun run;
+    run_cell(run, "sky130hd", "tt_025C_1v80", name,
+             {{"D", Edge::Rise, data}, {"CLK", Edge::Rise, toggling}, {"CLK", Edge::Rise, held},
+              {"D", Edge::Rise, wrong_store}, {"D", Edge::Rise, wrong_read}});
+    ASSERT_TRUE(run.error.empty()) << run.error;
+    ASSERT_EQ(run.records.size(), 5u);
+
+    for (size_t k = 0; k < 3; ++k) {
+        const Record& record = run.records[k];
+        SCOPED_TRACE(fmt::format("{} '{}'", record.pin, record.state));
+        EXPECT_TRUE(record.verified) << record.verify_message;
+        EXPECT_EQ(record.windows.direction, 1);
+        std::printf("%s %-3s rise %-24s %-11s C_delay %6.3f fF\n", name.c_str(), record.pin.c_str(),
+                    record.state.c_str(), class_name(record.state_class), record.windows.c_delay / fF);
+    }
+    EXPECT_EQ(run.records[1].state_class, StateClass::Sensitizing);
+    EXPECT_TRUE(run.records[1].outputs.front().crossed);
+    EXPECT_EQ(run.records[2].state_class, StateClass::Holding);
+
+    // the audit of this corner wrote 1.584 fF for D rise and 1.664 fF for CLK rise
+    EXPECT_NEAR(run.records[0].windows.c_delay, 1.584 * fF, 0.05 * fF);
+    EXPECT_NEAR(run.records[1].windows.c_delay, 1.664 * fF, 0.05 * fF);
+
+    EXPECT_FALSE(run.records[3].verified);
+    EXPECT_NE(run.records[3].verify_message.find("Q starts at"), std::string::npos) << run.records[3].verify_message;
+    EXPECT_FALSE(run.records[4].verified);
+    EXPECT_NE(run.records[4].verify_message.find("Q reads"), std::string::npos) << run.records[4].verify_message;
 }
 
 }  // namespace
