@@ -546,7 +546,7 @@ Delivery deliver(const Context& context, const std::vector<CellResult>& results,
 // Outputs
 // ---------------------------------------------------------------------------
 void write_outputs(const Context& context, const Delivery& delivery, const std::vector<CheckPoint>& checked,
-                   const PatchHeader& header)
+                   const PatchHeader& header, bool write_library, const std::string& left_out_row)
 {
     const Kit& kit = context.kit;
     const std::string& corner = context.corner.name;
@@ -562,6 +562,10 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
             if (counterpart.cell == cell.name)
                 counterparts.push_back(counterpart_row(counterpart, context.other_library));
     write_findings_text(text, delivery.findings, medians, counterparts);
+    if (!left_out_row.empty())
+        text << fmt::format("\nThe kit median misses the limit of {:g} %, so this corner is left out of the written\n"
+                            "libraries while signoff/pending lists it as {}.\n",
+                            kit.kit_median_limit_pct, left_out_row);
     write_findings_csv(csv, delivery.findings);
     write_file(report / "findings.txt", text.str());
     write_file(report / "findings.csv", csv.str());
@@ -586,10 +590,32 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
     write_file(report / "check.json", nlohmann::json(delivery.points).dump(1));
     std::cout << check_text.str() << "\n";
 
-    write_patch_liberty(context.paths.library(kit.name, corner).string(), header, delivery.cells);
+    // a corner left out keeps its candidate library only
+    const fs::path library = context.paths.library(kit.name, corner);
+    if (write_library)
+        write_patch_liberty(library.string(), header, delivery.cells);
+    else
+        fs::remove(library);
 }
 
 }  // namespace
+
+// ---------------------------------------------------------------------------
+// Kit median of the corner
+// ---------------------------------------------------------------------------
+std::string corner_key(const Kit& kit, const std::string& corner)
+{
+    return fmt::format("tact:corner:{}/{}", kit.name, corner);
+}
+
+CornerVerdict judge_corner(double median_pct, double limit_pct, bool whole_kit, bool listed_left_out)
+{
+    if (!(median_pct >= 0)) throw std::runtime_error(fmt::format("kit median of {} % is not a figure", median_pct));
+    if (!whole_kit) return listed_left_out ? CornerVerdict::LeftOut : CornerVerdict::NotJudged;
+    const bool misses = median_pct > limit_pct;
+    if (misses) return listed_left_out ? CornerVerdict::LeftOut : CornerVerdict::UnlistedMiss;
+    return listed_left_out ? CornerVerdict::ListedPass : CornerVerdict::Delivered;
+}
 
 // ---------------------------------------------------------------------------
 // Audit
@@ -644,7 +670,41 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     // check, delivery and outputs
     const CheckOutcome outcome = check_candidates(context, results, candidate_path.string(), totals);
     const Delivery delivery = deliver(context, results, outcome, pending);
-    write_outputs(context, delivery, outcome.checked, header);
+
+    // The kit median is the kit's only over every cell of the kit description,
+    // so an audit of some cells leaves the corner's row to a full audit.
+    const Medians medians = kit_medians(delivery.findings);
+    const std::string key = corner_key(kit, corner.name);
+    const bool listed = std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) {
+        return row.key == key && row.reason.rfind("left out:", 0) == 0;
+    });
+    const double median = 100 * medians.overall;
+    const std::string figure = fmt::format("{} {}: kit median {:.2f} % over {} pin edges against the limit of {:g} %",
+                                           kit.name, corner.name, median, medians.count, kit.kit_median_limit_pct);
+    std::string left_out_row;
+    bool write_library = true;
+    switch (judge_corner(median, kit.kit_median_limit_pct, cells.size() == kit.cells.size(), listed)) {
+    case CornerVerdict::Delivered:
+        break;
+    case CornerVerdict::NotJudged:
+        std::cerr << fmt::format("note: {}, taken over some cells of {}, so it is not judged\n", figure,
+                                 kit.source_file);
+        break;
+    case CornerVerdict::LeftOut:
+        left_out_row = key;
+        write_library = false;
+        std::cerr << fmt::format("note: {}; the corner is left out of the written libraries as listed\n", figure);
+        break;
+    case CornerVerdict::UnlistedMiss:
+        write_library = false;
+        context.fail(fmt::format("{}, and the corner is not listed as {} with a reason starting with 'left out:'",
+                                 figure, key));
+        break;
+    case CornerVerdict::ListedPass:
+        context.fail(fmt::format("{}, which it meets, so the row {} must be removed", figure, key));
+        break;
+    }
+    write_outputs(context, delivery, outcome.checked, header, write_library, left_out_row);
 }
 
 }  // namespace tact

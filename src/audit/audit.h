@@ -104,6 +104,16 @@ struct CellResult {
 CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const KitCell& cell, double ramp,
                         const std::vector<Record>& records);
 
+// pending key of a corner that is not built, or left out of the written
+// libraries because its kit median misses the kit's limit
+std::string corner_key(const Kit& kit, const std::string& corner);
+
+// A corner listed with a reason that starts with "left out:" is never
+// written. Over the whole kit, a median past the limit must be listed so, and
+// a listed one within it must not be; over some cells it is not judged.
+enum class CornerVerdict { Delivered, LeftOut, UnlistedMiss, ListedPass, NotJudged };
+CornerVerdict judge_corner(double median_pct, double limit_pct, bool whole_kit, bool listed_left_out);
+
 // pending key that leaves a cell out of one corner's library
 std::string left_out_key(const Kit& kit, const std::string& cell, const std::string& corner);
 

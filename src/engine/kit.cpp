@@ -327,8 +327,8 @@ Kit load_kit(const std::string& path)
     }
 
     Reader reader(path);
-    reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "liberty", "lef", "models", "osdi",
-                           "netlist", "supplies", "driver", "corner", "cell"});
+    reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "kit_median_limit_pct", "liberty",
+                           "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell"});
 
     Kit kit;
     kit.source_file = path;
@@ -339,6 +339,10 @@ Kit load_kit(const std::string& path)
     kit.counterpart_kit = reader.text(counterpart_kit, "counterpart_kit");
     if (kit.counterpart_kit == kit.name)
         reader.fail(&counterpart_kit, "key 'counterpart_kit' names the kit itself");
+    const toml::node& limit = reader.require(root, "", "kit_median_limit_pct", true);
+    kit.kit_median_limit_pct = reader.number(limit, "kit_median_limit_pct");
+    if (!(kit.kit_median_limit_pct > 0 && kit.kit_median_limit_pct < 100))
+        reader.fail(&limit, "key 'kit_median_limit_pct' must lie between 0 and 100");
     kit.lef = reader.file_key(root, "", "lef", true);
     kit.models = reader.file_key(root, "", "models", true);
 

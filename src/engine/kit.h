@@ -33,6 +33,7 @@ struct KitCell {
 
 struct Kit {
     std::string name, library, signoff_kit, counterpart_kit, lef, models, source_file;
+    double kit_median_limit_pct = 0;   // the specification's limit on the kit median
     std::vector<std::string> osdi;
     std::string netlist_source, gds, magicrc, spice;
     std::map<std::string, std::string> supplies;

@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #include "audit/audit.h"
 
+#include <cmath>
 #include <algorithm>
 #include <map>
 #include <string>
@@ -279,6 +280,34 @@ TEST(HoldingMisses, RowWithoutMissMustBeRemoved)
                                      rows({"tact:miller:testkit/audit_nor2/slow/B/rise",
                                            "tact:miller:testkit/audit_ebufn/typical/A/fall"}))
                     .empty());
+}
+
+// ---------------------------------------------------------------------------
+// Kit median of the corner
+// ---------------------------------------------------------------------------
+TEST(JudgeCorner, MedianJustPastTheLimitMustBeListed)
+{
+    EXPECT_EQ(judge_corner(10.0001, 10, true, false), CornerVerdict::UnlistedMiss);
+    EXPECT_EQ(judge_corner(10.0001, 10, true, true), CornerVerdict::LeftOut);
+    EXPECT_EQ(judge_corner(10.0, 10, true, false), CornerVerdict::Delivered);
+    EXPECT_EQ(judge_corner(9.9999, 10, true, true), CornerVerdict::ListedPass);
+}
+
+TEST(JudgeCorner, SomeCellsAreNotJudgedButAListedCornerStaysOut)
+{
+    EXPECT_EQ(judge_corner(30, 10, false, false), CornerVerdict::NotJudged);
+    EXPECT_EQ(judge_corner(3, 10, false, true), CornerVerdict::LeftOut);
+}
+
+TEST(JudgeCorner, MissingFigureFails)
+{
+    EXPECT_THROW(judge_corner(std::nan(""), 10, true, false), std::runtime_error);
+    EXPECT_THROW(judge_corner(-1, 10, true, false), std::runtime_error);
+}
+
+TEST(JudgeCorner, KeyNamesKitAndCorner)
+{
+    EXPECT_EQ(corner_key(test_kit(), "typical"), "tact:corner:testkit/typical");
 }
 
 }  // namespace

@@ -150,17 +150,22 @@ TEST(Kit, UnknownKitFails)
     }
 }
 
-TEST(Kit, MissingKeyFails) { expect_kit_error("missing_key.toml", {"corner[0].vdd", ":27:"}); }
+TEST(Kit, MissingKeyFails) { expect_kit_error("missing_key.toml", {"corner[0].vdd", ":28:"}); }
 
-TEST(Kit, WrongTypeFails) { expect_kit_error("wrong_type.toml", {"corner[0].vdd", "number", ":30:"}); }
+TEST(Kit, WrongTypeFails) { expect_kit_error("wrong_type.toml", {"corner[0].vdd", "number", ":31:"}); }
 
-TEST(Kit, BadSupplyFails) { expect_kit_error("bad_supply.toml", {"supplies.VSS", "gnd", ":20:"}); }
+TEST(Kit, BadSupplyFails) { expect_kit_error("bad_supply.toml", {"supplies.VSS", "gnd", ":21:"}); }
 
-TEST(Kit, GarbledFileFails) { expect_kit_error("garbled.toml", {":20:"}); }
+TEST(Kit, GarbledFileFails) { expect_kit_error("garbled.toml", {":21:"}); }
 
-TEST(Kit, MissingSectionFails) { expect_kit_error("bad_section.toml", {"mos_typical", ":29:"}); }
+TEST(Kit, MissingSectionFails) { expect_kit_error("bad_section.toml", {"mos_typical", ":30:"}); }
 
-TEST(Kit, MissingCounterpartFails) { expect_kit_error("no_counterpart.toml", {"no_counterpart", ":33:"}); }
+TEST(Kit, MissingCounterpartFails) { expect_kit_error("no_counterpart.toml", {"no_counterpart", ":34:"}); }
+
+TEST(Kit, KitMedianLimitOutsideItsRangeFails)
+{
+    expect_kit_error("bad_limit.toml", {"kit_median_limit_pct", "between 0 and 100", ":13:"});
+}
 
 TEST(Kit, MissingFileFails) { expect_kit_error("missing_file.toml", {"'lef'", "nokit.lef", ":9:"}); }
 
@@ -174,15 +179,15 @@ TEST(Kit, ShippedAttributeIsReadPerPin)
 
 TEST(Kit, ShippedAttributeThatIsNoPinCapacitanceFails)
 {
-    expect_kit_error("bad_shipped.toml", {"cell[1].shipped.Z", "max_capacitance", ":40:"});
+    expect_kit_error("bad_shipped.toml", {"cell[1].shipped.Z", "max_capacitance", ":41:"});
 }
 
 TEST(Kit, CellKeepsTheLineOfItsTable)
 {
     const Kit kit = load_kit(cases_dir + "/shipped.toml");
     ASSERT_EQ(kit.cells.size(), 2u);
-    EXPECT_EQ(kit.cells[0].line, 33);
-    EXPECT_EQ(kit.cells[1].line, 37);
+    EXPECT_EQ(kit.cells[0].line, 34);
+    EXPECT_EQ(kit.cells[1].line, 38);
 }
 
 TEST(Kit, MissingCounterpartKitFails) { expect_kit_error("missing_counterpart_kit.toml", {"'counterpart_kit'"}); }

@@ -10,6 +10,7 @@ lef             = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdce
 models          = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 osdi            = ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"]
 counterpart_kit = "sky130hd"
+kit_median_limit_pct = 10
 
 [netlist]
 source = "spice"

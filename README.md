@@ -82,13 +82,29 @@ Table 5. State classes
 
 The driver-off current is read from operating points in which the output is held by its ideal source at each rail, at every pin level at which `three_state` is true. A driver draws at most 1 µA to count as off (`tact_off_current` in the deck). The limit was set from plain ngspice operating points of ebufn_4 with Z held at each rail, at both levels of A and every corner of both kits (sky130 extracted by `magic/extract.tcl`), which gave under 2.4 nA with the driver off and over 147 µA with it on. An output that is off before the edge is preset to a rail through a switch that opens at 25 ps, the rail it leaves where the edge enables it.
 
+A flip-flop is brought to a known state before each measurement by a clock pulse, and its states depend on the edge. The clock is measured with the output toggling (the data that the edge takes differs from the stored state) and held. A clear or preset pin is measured with either stored state, and its release leaves the state as it was. A data pin (D, SCD, SCE) is measured with the clock low, so that the master latch is transparent, and with the clock high, and its stored state is the opposite of what the read edge takes, so that the read must toggle the output. The pulse is taken with the inputs at the levels before the edge, with every clear and preset released and the fewest data pins changed that make `next_state` give the stored state. A side pin that the kit description ties (`ties = { RESET_B = 1 }` for sg13g2_sdfrbpq_1) keeps its tie level while the other pins are measured, and the tied pin is itself measured with every level of the others. The sequence times are given in Table 6.
+
+Table 6. Flip-flop sequence (`decks/harness.sp`)
+
+| Step | Time | Parameter |
+|---|---|---|
+| Clock rises and stores the state | 100 ps | `tact_store` |
+| Clock falls, where the state has it low | 800 ps | `tact_store_end` |
+| Inputs move to the levels of the state | 1.1 ns | `tact_settle` |
+| Pin edge starts | 1.6 ns | `tact_sequence_edge` |
+| Clock falls, where it is high | 2.2 ns | `tact_read_low` |
+| Clock rises and reads the state | 2.8 ns | `tact_read` |
+| Run ends | 3.6 ns | `tact_sequence_stop` |
+
+Every edge ramps over 50 ps. The outputs are judged as in Table 5 up to the read, and the output must also stand at the state's level when the edge starts, which verifies the stored state. After the read each output must be within 2 % of the rail that the state gives it, with a clear or preset taking the read where it is asserted. A flip-flop is measured and checked as one job per pin, because each of its transients is long.
+
 rise_capacitance and fall_capacitance are the largest C_delay over the sensitizing states of the edge, or over every state where the edge has none, and capacitance is their mean. The Miller part is the written value less the smallest C_delay over the holding states. A negative Miller part means that a holding state drew more charge than the written state. A failed sensitizing, turn-off or driver-off state stops the pin, and no value is written. A failed holding state leaves only the Miller part of its edge not defined, and TACT fails unless the edge stands in `signoff/pending` as `tact:miller:KIT/CELL/CORNER/PIN/EDGE` with its measured bump.
 
 Each pin edge is compared with the shipped `rise_capacitance` or `fall_capacitance`, unless the kit description names another attribute for the pin (`shipped = { Z = "capacitance" }` in a `[[cell]]`), because some pins ship `capacitance` alone. A missing attribute is an error, and the findings print the attribute beside the shipped value.
 
 Each audited cell has a counterpart in the kit named by `counterpart_kit`, matched by function in that kit's shipped Liberty at its first corner. Two cells match when they have the same output pins and each output's `function` and `three_state` are equal as truth tables over pins of the same name, so `(!A&!B)` matches `!(A+B)`. Flip-flops must also have equal `next_state` and `clocked_on`, with outputs compared through the state names of the `ff` group, and equal `clear` and `preset`, where an absent one counts as false. The inputs of one cell must include every input of the other, and the extra pins, at most 4, are tied to the levels that make the cells equal (the assignment with the fewest pins high is taken). Latches, clock gates and cells whose outputs lack a `function` match nothing. A `function` that does not parse anywhere in the other library is an error, because its cell could be the counterpart.
 
-Where several cells match, the one with the fewest tied pins is taken, then the drive nearest in ratio (the number after the last `_` of the name), then the smaller drive, then the shorter name. sky130 nor2_8 thus takes sg13g2_nor2_2 rather than sg13g2_inv_8 with B tied low, and a name without a drive number ranks last. The counterpart and ties found must equal those that the kit description states, or the audit stops before any measurement and names the kit file and line. The findings give the counterpart of each pin edge, and a table of counterparts with their ties follows the per-edge table.
+Where several cells match, the one with the fewest tied pins is taken, then the drive nearest in ratio (the number after the last `_` of the name), then the smaller drive, then the shorter name. sky130 nor2_8 thus takes sg13g2_nor2_2 rather than sg13g2_inv_8 with B tied low, and a name without a drive number ranks last. A pair is matched from one side. Where a cell's nearest match is another cell than its stated counterpart, the stated one stands if it matches with the stated ties, names the cell as its own counterpart, and has the cell as its own nearest match (sg13g2_nor2_2 is paired with nor2_8, although its nearest sky130 match is nor2_2). Otherwise the counterpart and ties found must equal those that the kit description states, or the audit stops before any measurement and names the kit file and line. The findings give the counterpart of each pin edge, and a table of counterparts with their ties follows the per-edge table.
 
 The fanout-of-one delay shift of a pin edge is the driver inv_1's delay with C_delay less its delay with the shipped value, both read from the driver's shipped `cell_rise` (rising pin edge) or `cell_fall` table at the driver's input transition of 30 ps, by bilinear interpolation. A value beyond the table is marked.
 
@@ -108,9 +124,9 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results at the Typical Corners
 
-The figures of Table 6 come from `make audit` on this repository (ngspice 45, 8 cores). The full per-pin tables are the committed findings under `reports/`.
+The figures of Table 7 come from `make audit` on this repository (ngspice 45, 8 cores). The full per-pin tables are the committed findings under `reports/`.
 
-Table 6. Kit medians at the typical corners
+Table 7. Kit medians at the typical corners
 
 | Kit | Corner | Pin edges | Median | Rising | Falling | Limit |
 |---|---|---|---|---|---|---|
@@ -119,9 +135,9 @@ Table 6. Kit medians at the typical corners
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures only nor2_8 at the typical corner. The faults are listed in Table 7.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures only nor2_8 at the typical corner. The faults are listed in Table 8.
 
-Table 7. Planted faults
+Table 8. Planted faults
 
 | Fault | Change | Caught by | Pin |
 |---|---|---|---|
