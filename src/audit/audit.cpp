@@ -170,6 +170,9 @@ CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const Kit
             auto named = kit_cell.shipped.find(pin.name);
             const std::string attribute = edge_attribute(edge, named == kit_cell.shipped.end() ? "" : named->second);
             Finding finding = make_finding(value, shipped, kit_cell.counterpart, attribute);
+            if (kit_cell.counterpart.empty())
+                finding.note = (finding.note.empty() ? "" : finding.note + "; ") + "no counterpart: " +
+                               kit_cell.no_counterpart;
 
             // driver input edge is opposite to the pin edge, because the driver inverts
             const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;

@@ -150,6 +150,25 @@ TEST(AnalyseCell, InputsGetValuesAndTheOutputKeepsItsFunction)
     EXPECT_EQ(finding_of(result, "A", Edge::Rise).state, "B=0");
 }
 
+TEST(AnalyseCell, CellWithoutCounterpartGivesItsReasonInEveryNote)
+{
+    Kit kit = test_kit();
+    kit.cells[0].no_counterpart = "the other kit has no such gate";
+    const CellResult without = analyse_cell(kit, library(), kit.cells[0], 50 * ps, records_for("audit_nor2", 2.0));
+    for (const auto& finding : without.findings) {
+        EXPECT_TRUE(finding.counterpart.empty());
+        EXPECT_EQ(finding.note, "no counterpart: the other kit has no such gate");
+    }
+
+    kit.cells[0].counterpart = "other_nor2_1";
+    kit.cells[0].no_counterpart.clear();
+    const CellResult with = analyse_cell(kit, library(), kit.cells[0], 50 * ps, records_for("audit_nor2", 2.0));
+    for (const auto& finding : with.findings) {
+        EXPECT_EQ(finding.counterpart, "other_nor2_1");
+        EXPECT_TRUE(finding.note.empty()) << finding.note;
+    }
+}
+
 TEST(AnalyseCell, ThreeStateOutputIsMeasuredAndComparedWithItsNamedAttribute)
 {
     Kit kit = test_kit();

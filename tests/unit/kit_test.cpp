@@ -74,9 +74,20 @@ TEST(Kit, LoadsSky130)
     EXPECT_FALSE(kit.is_supply("A"));
     EXPECT_EQ(kit.supplies.at("VGND"), "0");
 
-    ASSERT_EQ(kit.cells.size(), 2u);
+    ASSERT_EQ(kit.cells.size(), 6u);
     EXPECT_EQ(kit.cells[0].name, "sky130_fd_sc_hd__nor2_8");
     EXPECT_EQ(kit.cells[0].counterpart, "sg13g2_nor2_2");
+
+    // cells without a counterpart carry the reason
+    EXPECT_EQ(kit.cells[3].name, "sky130_fd_sc_hd__mux2i_2");
+    EXPECT_TRUE(kit.cells[3].counterpart.empty());
+    EXPECT_EQ(kit.cells[3].no_counterpart, "sg13g2_stdcell has no inverting multiplexer");
+    EXPECT_EQ(kit.cells[4].no_counterpart, "sg13g2_stdcell has no adder");
+
+    // ebufn_4 Z ships capacitance alone
+    EXPECT_EQ(kit.cells[5].name, "sky130_fd_sc_hd__ebufn_4");
+    ASSERT_EQ(kit.cells[5].shipped.size(), 1u);
+    EXPECT_EQ(kit.cells[5].shipped.at("Z"), "capacitance");
 }
 
 TEST(Kit, LoadsSg13g2)
@@ -98,8 +109,14 @@ TEST(Kit, LoadsSg13g2)
 
     EXPECT_TRUE(kit.is_supply("VDD"));
     EXPECT_EQ(kit.supplies.at("VSS"), "0");
+    ASSERT_EQ(kit.cells.size(), 4u);
     EXPECT_EQ(kit.cells[1].name, "sg13g2_inv_1");
     EXPECT_TRUE(kit.cells[1].ties.empty());
+
+    // sg13g2_ebufn_4 Z ships both edges, so it names no attribute
+    EXPECT_EQ(kit.cells[3].name, "sg13g2_ebufn_4");
+    EXPECT_EQ(kit.cells[3].counterpart, "sky130_fd_sc_hd__ebufn_4");
+    EXPECT_TRUE(kit.cells[3].shipped.empty());
 }
 
 TEST(Kit, CornersMatchLibertyHeaders)
