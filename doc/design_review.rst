@@ -30,7 +30,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The load inv_1 on ebufn_4 Z sat past the sense source, so Z read about 41 % high.
      - High
      - An output that is itself the measured pin carries no load. Each load hangs on a switch resistor that the harness opens when that output is measured (``decks/harness.sp``, ``Harness::commands``).
-     - ``harness_test.cpp``: linear capacitors in place of the cell, recovered within 0.1 fF on input A and on three-state output Z. ``kit_cell_test.cpp`` measures Z of both kits' ebufn_4 with the driver off. The ebufn_4 audit is not built yet.
+     - ``harness_test.cpp``: linear capacitors in place of the cell, recovered within 0.1 fF on input A and on three-state output Z. ``kit_cell_test.cpp`` measures Z of both kits' ebufn_4 with the driver off. The audit at the typical corners writes Z at 10.03 fF rising and 10.36 fF falling (sky130) and 8.36 fF and 10.04 fF (sg13g2), each within 0.7 % of its reference capacitor.
    * - DR-3
      - With rise and fall swapped in the record writer, each record keeps its own charge and driver delay, so a check from records passes.
      - High
@@ -40,7 +40,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Planted faults would run the unpatched binary from a copied build folder.
      - High
      - Each ``[[fault]]`` builds a fresh tree by relative path (``cmake -S . -B build/fault``) and measures only nor2_8 at the typical corner into ``build/fault-run``.
-     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, each caught on its pin. The two faults of the later cells (three-state driver, side input edge) are not built yet.
+     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, each caught on its pin, and ``three_state_enabled``, which measures ebufn_4 alone and is caught on Z by the driver-off current. The side input edge fault is not built yet.
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
@@ -94,7 +94,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R3-4
      - sky130 ebufn_4 Z ships ``capacitance`` only, so its findings stopped on the missing ``rise_capacitance``.
      - High
-     - A kit cell may name per pin the shipped attribute that both edges are compared with (``shipped = { Z = "capacitance" }``), and the findings print the attribute beside the shipped value. An attribute that is neither named nor present stays an error. The sky130 kit description gets the entry with the ebufn_4 audit.
+     - A kit cell may name per pin the shipped attribute that both edges are compared with (``shipped = { Z = "capacitance" }``), and the findings print the attribute beside the shipped value. An attribute that is neither named nor present stays an error. ``kits/sky130hd.toml`` names Z of ebufn_4 to ``capacitance``, and sg13g2_ebufn_4 Z ships both edges.
      - ``MakeFinding.PinNamedToCapacitanceComparesBothEdgesWithIt``, ``MakeFinding.UnwrittenShippedValueFails``, ``AnalyseCell`` tests of ``audit_test.cpp``, ``Kit.ShippedAttribute*`` tests.
    * - R3-5
      - The state column overflowed on a221oi_1, two columns were headed ``diff``, an unknown ``--cell`` was not named, and a negative Miller part was not explained.

@@ -104,18 +104,22 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results at the Typical Corners
 
-The figures of Table 6 come from `make audit` on this repository (ngspice 45, 8 cores). The full per-pin tables are the committed findings under `reports/`.
+The figures of Table 6 come from `build/tact audit -j 3` on this repository (ngspice 45), over the cells of `kits/`. The full per-pin tables are the committed findings under `reports/`.
 
 Table 6. Kit medians at the typical corners
 
 | Kit | Corner | Pin edges | Median | Rising | Falling | Limit |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 6 | 7.65 % | 1.81 % | 8.52 % | 10 % |
-| sg13g2_stdcell | typ_1p20V_25C | 6 | 18.76 % | 17.33 % | 20.19 % | 25 % |
+| sky130_fd_sc_hd | tt_025C_1v80 | 34 | 9.49 % | 7.06 % | 10.30 % | 10 % |
+| sg13g2_stdcell | typ_1p20V_25C | 22 | 16.73 % | 14.77 % | 16.81 % | 25 % |
+
+Only the overall median is held to its limit, and the per-edge medians are reported. C_delay sits below the shipped value on most sky130 falling edges, so the sky130 falling median exceeds 10 % and the overall median has a margin of 0.51 %.
+
+The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling.
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures only nor2_8 at the typical corner. The faults are listed in Table 7.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures one cell at the typical corner. The faults are listed in Table 7.
 
 Table 7. Planted faults
 
@@ -123,6 +127,7 @@ Table 7. Planted faults
 |---|---|---|---|
 | `rise_fall_swapped` | The Liberty record writer exchanges the rise and fall values of the candidate library | Independent check from the written Liberty | nor2_8 B, whose edges differ most (18.07 fF rising, 14.62 fF falling) |
 | `miller_dropped` | A sensitizing state is simulated at its holding levels | State verification | nor2_8 A |
+| `three_state_enabled` | The side levels of a measured three-state output are inverted after the driver-off filter, so TE_B is held low | Driver-off verification (Z draws 243 µA held at 0 V) | ebufn_4 Z |
 
 ## 8 Open Items
 
