@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-8 are the first eight findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-9 are the first nine findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -24,8 +24,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-1
      - With the clock held, flip-flop pins such as D, SCD, SCE, CLK fall and RESET_B release switch no output, so they would get no value and the counter could not be mapped.
      - High
-     - An edge with no sensitizing state takes the largest C_delay over every verified state, with the Miller part not defined (``choose_value`` in ``src/measure/choice.cpp``). Flip-flop states and the read of Q after a later clock edge are not built yet.
-     - ``Choice.EdgeWithoutSensitizingStateTakesLargestOfAllAndNoMiller``. The flip-flop enumeration and the audit run of both flip-flops are not built yet (``tact:cell:sky130hd/sky130_fd_sc_hd__sdfxtp_1``).
+     - An edge with no sensitizing state takes the largest C_delay over every verified state, with the Miller part not defined (``choose_value`` in ``src/measure/choice.cpp``). Flip-flop states are enumerated per edge (``enumerate_states`` in ``src/audit/states.cpp``). A clock pulse stores a known state, and a later clock edge reads it. Q must stand at the stored level when the edge starts and at the read level at the end (``Harness::evaluate``).
+     - ``FlipFlopStates`` and ``ShippedStates`` tests of ``states_test.cpp``, ``HarnessSequence`` tests of ``harness_test.cpp``, and ``FlipFlop.StoredStateIsSetByAPulseAndReadAfterTheEdge`` on the real sdfxtp_1, where a wrong store pulse and a wrong read both fail. ``tact audit`` writes every input of sdfxtp_1 and sg13g2_sdfrbpq_1 at the typical corners, and each written edge agrees with its reference capacitor within 0.8 %. Both written flip-flops pass signoff's logic check.
    * - DR-2
      - The load inv_1 on ebufn_4 Z sat past the sense source, so Z read about 41 % high.
      - High
@@ -44,8 +44,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
-     - Partly built. Each transient runs 1.5 ns, one circuit is loaded per cell, and the parent hands out the largest jobs first. The split of flip-flops by pin, the separate reference circuit and the benchmark are not built yet.
-     - CI wall time in each closing note. The benchmark is not built yet (``tact:part:benchmark``).
+     - Partly built. A combinational transient runs 1.5 ns and a flip-flop sequence 3.6 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. The benchmark is not built yet.
+     - CI wall time in each closing note. ``tact audit -j 8`` measured sg13g2_sdfrbpq_1 in five jobs (128 transients, 40 more for the check). The benchmark is not built yet (``tact:part:benchmark``).
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
@@ -116,3 +116,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - A charge test on a current that changes between unequal steps, and a unit test of the cell analysis step.
      - ``Charge.VaryingCurrentOnUnequalSteps`` (a left-rectangle rule gives 1.518 fC against 1.430 fC), ``AnalyseCell.InputsGetValuesAndTheOutputKeepsItsFunction``. A new draw of ten single-line faults with seed 9203 on commit 38b9b9e, a score and not a gate: 4 caught, 4 equivalent to the original, and 2 missed (a LEF ending on a bare ``SITE``, a pin step of exactly half the supply). The two misses and one narrow catch (ngspice error lines, caught only by two simulation tests) got their own tests: ``Lef.SiteWithoutNameAtTheEndFails``, ``Windows.EdgeJustShortOfHalfSupplyFails``, ``Session.ErrorLinesAreToldFromWarnings``.
+   * - R3-9
+     - A corner that misses its kit median, listed as ``KIT:liberty:CORNER/present``, has nothing failing under it in signoff 1.6c when the configuration holds spec rows, so signoff asks for the row to be removed and CI fails.
+     - High
+     - The corner stands as ``tact:corner:KIT/CORNER`` with a reason that starts with ``left out:`` and gives its median. Its ``lib`` and spec rows leave the configuration (signoff refuses a spec row with an empty ``corners`` list). The audit of the whole kit fails on an unlisted miss and on a listed corner that meets the limit (``judge_corner``), and writes no delivered library for a listed corner. The kit's limit is in its kit description (``kit_median_limit_pct``).
+     - ``JudgeCorner`` tests of ``audit_test.cpp`` (just past the limit, a subset of cells, a missing figure), ``Corners.CornerLeftOutByItsMedianIsListed``. sky130 tt_025C_1v80 is left out in CI with a kit median of 10.06 % over the 42 pin edges of the seven cells.

@@ -164,9 +164,9 @@ CornerReport check_corners(const std::string& config_path, const std::string& li
                 report.problems.push_back(fmt::format("corner {} is built, so the row {} must be removed", name, key));
         } else if (row == pending.end()) {
             report.problems.push_back(fmt::format("corner {} has no lib and no pending row {}", name, key));
-        } else if (row->reason.rfind("tool:", 0) != 0) {
-            report.problems.push_back(fmt::format("pending row {} (line {}) must give a reason starting with 'tool:'",
-                                                  key, row->line));
+        } else if (row->reason.rfind("tool:", 0) != 0 && row->reason.rfind("left out:", 0) != 0) {
+            report.problems.push_back(fmt::format("pending row {} (line {}) must give a reason starting with 'tool:' "
+                                                  "or 'left out:'", key, row->line));
         }
         report.corners.push_back(status);
     }

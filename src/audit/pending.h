@@ -34,8 +34,9 @@ struct CornerReport {
 };
 
 // Every locked corner of a kit is either built (it has a lib and every spec
-// row names it) or listed under tact:corner:KIT/CORNER with a reason that
-// starts with "tool:", never both.
+// row names it) or listed under tact:corner:KIT/CORNER, never both. The
+// reason starts with "tool:" for a corner not built yet, or with "left out:"
+// for one whose kit median misses its limit, which the audit judges.
 CornerReport check_corners(const std::string& config_path, const std::string& limits_path,
                            const std::vector<PendingRow>& pending, const std::string& kit);
 

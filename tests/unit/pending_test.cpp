@@ -158,6 +158,19 @@ TEST(Corners, ReasonWithoutToolFails)
     EXPECT_NE(report.problems[0].find("tool:"), std::string::npos) << report.problems[0];
 }
 
+TEST(Corners, CornerLeftOutByItsMedianIsListed)
+{
+    const CornerReport report = corners("none_built.toml", "corners_left_out.pending");
+    EXPECT_EQ(joined(report.problems), "");
+    ASSERT_EQ(report.corners.size(), 3u);
+    for (const CornerStatus& status : report.corners) EXPECT_FALSE(status.built) << status.corner;
+
+    // a left-out row on a built corner still fails
+    const CornerReport built = corners("typical.toml", "corners_left_out.pending");
+    ASSERT_EQ(built.problems.size(), 1u) << joined(built.problems);
+    EXPECT_NE(built.problems[0].find("must be removed"), std::string::npos) << built.problems[0];
+}
+
 TEST(Corners, BuiltCornerWithRowFails)
 {
     const CornerReport report = corners("typical.toml", "corners_built.pending");

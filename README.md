@@ -27,10 +27,12 @@ Table 2. Sign-off configurations
 
 | File | Kit | Built corner | Kit median limit |
 |---|---|---|---|
-| `signoff/sky130hd.toml` | sky130_fd_sc_hd | tt_025C_1v80 | 10 % |
+| `signoff/sky130hd.toml` | sky130_fd_sc_hd | None (tt_025C_1v80 is left out by its kit median) | 10 % |
 | `signoff/sg13g2.toml` | sg13g2_stdcell | typ_1p20V_25C | 25 % |
 
-Each configuration includes its locked limits file, which holds all three corners of the kit. A corner is built when the configuration gives it a `lib`. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It fails unless every locked corner is either built and named by every spec row, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:`.
+Each configuration includes its locked limits file, which holds all three corners of the kit. A corner is built when the configuration gives it a `lib`. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It fails unless every locked corner is either built and named by every spec row, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
+
+A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and spec rows leave the configuration, because signoff refuses a spec row with no corner, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
 ## 3 Outputs
 
@@ -43,7 +45,7 @@ Table 3. Outputs
 | Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
 | Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
-| Patch Liberty | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
+| Patch Liberty, not written for a corner that is left out | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
 | Candidate Liberty of every measured cell | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER.lib` | No |
 | Measurement records | `build/records/KIT/CORNER/CELL.json` | No |
 | Record cache | `build/cache/KEY.json` | No |
@@ -124,18 +126,20 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results at the Typical Corners
 
-The figures of Table 7 come from `build/tact audit -j 3` on this repository (ngspice 45), over the cells of `kits/`. The full per-pin tables are the committed findings under `reports/`.
+The figures of Table 7 come from `build/tact audit -j 8` on this repository (ngspice 45), over every cell of `kits/`. The full per-pin tables are the committed findings under `reports/`.
 
 Table 7. Kit medians at the typical corners
 
-| Kit | Corner | Pin edges | Median | Rising | Falling | Limit |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 34 | 9.49 % | 7.06 % | 10.30 % | 10 % |
-| sg13g2_stdcell | typ_1p20V_25C | 22 | 16.73 % | 14.77 % | 16.81 % | 25 % |
+| Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Library |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.06 % | 7.90 % | 10.64 % | 10 % | Left out |
+| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.84 % | 15.82 % | 17.61 % | 25 % | Written |
 
-Only the overall median is held to its limit, and the per-edge medians are reported. C_delay sits below the shipped value on most sky130 falling edges, so the sky130 falling median exceeds 10 % and the overall median has a margin of 0.51 %.
+The sky130 kit median misses its limit by 0.06 %, so the typical corner is left out of the written libraries and stands in `signoff/pending` (Section 2). C_delay sits 8 to 14 % below the shipped value on most sky130 falling edges. Over the six combinational and three-state cells the median was 9.49 % over 34 pin edges, and the eight edges of sdfxtp_1 lie between 2.7 and 11.3 %. The independent check agrees with every measured pin edge of both kits, the worst being sky130 nor2_8 B rise at 1.03 %, so the miss lies between the delay-equivalent capacitance and the kit's shipped values rather than in the measurement.
 
-The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling.
+The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling. Every input of fa_1 switches SUM in every state, so its six Miller parts are not defined.
+
+The flip-flops are measured with the sequence of Table 6. sdfxtp_1 measures 10.5 to 11.3 % below its shipped values on CLK, D and SCD and 2.7 to 4.6 % below on SCE. sg13g2_sdfrbpq_1 measures 12.6 to 21.9 % below on CLK, D, SCD and the rising SCE, 5.3 % below on the falling SCE, and 27.1 and 31.0 % below on RESET_B. The CLK rise Miller part is 0.003 fF (sky130) and 0.005 fF (sg13g2), because toggling and held states draw the same charge within the edge. Only the RESET_B fall of sg13g2_sdfrbpq_1 and the CLK rise of both have a holding state beside a sensitizing one, and every other flip-flop edge takes the largest C_delay over its states with the Miller part not defined.
 
 ## 7 Planted Faults
 
