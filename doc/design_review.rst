@@ -119,5 +119,5 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R3-9
      - A corner that misses its kit median, listed as ``KIT:liberty:CORNER/present``, has nothing failing under it in signoff 1.6c when the configuration holds spec rows, so signoff asks for the row to be removed and CI fails.
      - High
-     - The corner stands as ``tact:corner:KIT/CORNER`` with a reason that starts with ``left out:`` and gives its median. Its ``lib`` and spec rows leave the configuration (signoff refuses a spec row with an empty ``corners`` list). The audit of the whole kit fails on an unlisted miss and on a listed corner that meets the limit (``judge_corner``), and writes no delivered library for a listed corner. The kit's limit is in its kit description (``kit_median_limit_pct``).
+     - The corner stands as ``tact:corner:KIT/CORNER`` with a reason that starts with ``left out:`` and gives its median. Its ``lib`` and its kit median spec row leave the configuration (signoff refuses a spec row with an empty ``corners`` list), and the independent check row stays. With no ``lib`` left in a configuration, signoff's library checks stand in ``signoff/pending`` as ``KIT:CHECK:run``. The audit of the whole kit fails on an unlisted miss and on a listed corner that meets the limit (``judge_corner``), and writes no delivered library for a listed corner. The kit's limit is in its kit description (``kit_median_limit_pct``).
      - ``JudgeCorner`` tests of ``audit_test.cpp`` (just past the limit, a subset of cells, a missing figure), ``Corners.CornerLeftOutByItsMedianIsListed``. sky130 tt_025C_1v80 is left out in CI with a kit median of 10.06 % over the 42 pin edges of the seven cells.

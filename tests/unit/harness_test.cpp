@@ -261,6 +261,27 @@ struct Synthetic {
     Corners output;                       // Y, empty for none
 };
 
+// Every wave on a 1 ps grid plus its own corners
+Transient sampled(double end, const std::vector<std::pair<std::string, Corners>>& waves)
+{
+    std::vector<double> time;
+    for (int k = 0; k * ps <= end + 1e-6 * ps; ++k) time.push_back(k * ps);
+    for (const auto& wave : waves)
+        for (const auto& point : wave.second) time.push_back(point.first);
+    std::sort(time.begin(), time.end());
+    time.erase(std::unique(time.begin(), time.end(),
+                           [](double a, double b) { return std::fabs(a - b) < 1e-6 * ps; }),
+               time.end());
+
+    Transient run;
+    run.time = time;
+    for (const auto& [name, wave] : waves) {
+        auto& values = run.vectors[name];
+        for (double t : time) values.push_back(at(wave, t));
+    }
+    return run;
+}
+
 // Pin A ramps linearly from 60 ps to 110 ps and the sense current is the
 // exact charging current of a linear capacitor, on a 1 ps grid.
 Transient synthetic(Edge edge, const Synthetic& shape)
@@ -277,26 +298,10 @@ Transient synthetic(Edge edge, const Synthetic& shape)
     const Corners drive = {{0, rise ? vdd : 0.0}, {50 * ps, rise ? vdd : 0.0},
                            {100 * ps, rise ? 0.0 : vdd}, {stop, rise ? 0.0 : vdd}};
 
-    std::vector<double> time;
-    for (int k = 0; k <= 1500; ++k) time.push_back(k * ps);
-    for (const auto& wave : {pin, sense, drive, shape.output})
-        for (const auto& point : wave) time.push_back(point.first);
-    std::sort(time.begin(), time.end());
-    time.erase(std::unique(time.begin(), time.end(),
-                           [](double a, double b) { return std::fabs(a - b) < 1e-6 * ps; }),
-               time.end());
-
-    Transient run;
-    run.time = time;
-    auto sample = [&](const std::string& name, const Corners& wave) {
-        auto& values = run.vectors[name];
-        for (double t : time) values.push_back(at(wave, t));
-    };
-    sample("pin_a", pin);
-    sample("vsense_a#branch", sense);
-    sample("drive_in_a", drive);
-    if (!shape.output.empty()) sample("pin_y", shape.output);
-    return run;
+    std::vector<std::pair<std::string, Corners>> waves = {
+        {"pin_a", pin}, {"vsense_a#branch", sense}, {"drive_in_a", drive}};
+    if (!shape.output.empty()) waves.push_back({"pin_y", shape.output});
+    return sampled(stop, waves);
 }
 
 // Y = !(A|B) at the side level of B
@@ -864,26 +869,10 @@ Transient sequence_run(const std::string& pin, const Corners& pin_wave, const Co
     const double current = vdd * capacitance / (end - start);
     const Corners sense = {{0, 0}, {start - step_guard, 0}, {start, current}, {end, current},
                            {end + step_guard, 0}, {sequence_stop, 0}};
-    std::vector<double> time;
-    for (int k = 0; k <= 3600; ++k) time.push_back(k * ps);
-    for (const auto& wave : {pin_wave, sense, drive, q})
-        for (const auto& point : wave) time.push_back(point.first);
-    std::sort(time.begin(), time.end());
-    time.erase(std::unique(time.begin(), time.end(),
-                           [](double a, double b) { return std::fabs(a - b) < 1e-6 * ps; }),
-               time.end());
-
-    Transient run;
-    run.time = time;
-    auto sample = [&](const std::string& name, const Corners& wave) {
-        auto& values = run.vectors[name];
-        for (double t : time) values.push_back(at(wave, t));
-    };
-    sample("pin_" + lower(pin), pin_wave);
-    sample("vsense_" + lower(pin) + "#branch", sense);
-    sample("drive_in_" + lower(pin), drive);
-    sample("pin_q", q);
-    return run;
+    return sampled(sequence_stop, {{"pin_" + lower(pin), pin_wave},
+                                   {"vsense_" + lower(pin) + "#branch", sense},
+                                   {"drive_in_" + lower(pin), drive},
+                                   {"pin_q", q}});
 }
 
 const Corners d_rising = {{0, 0}, {1610 * ps, 0}, {1660 * ps, vdd}, {sequence_stop, vdd}};

@@ -32,7 +32,7 @@ Table 2. Sign-off configurations
 
 Each configuration includes its locked limits file, which holds all three corners of the kit. A corner is built when the configuration gives it a `lib`. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It fails unless every locked corner is either built and named by every spec row, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
-A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and spec rows leave the configuration, because signoff refuses a spec row with no corner, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
+A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
 ## 3 Outputs
 
