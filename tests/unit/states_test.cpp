@@ -304,6 +304,13 @@ TEST(FlipFlopStates, OutputNamingAPinFails)
     EXPECT_TRUE(contains(message, "not a state")) << message;
 }
 
+TEST(FlipFlopStates, StateThatNoInputCanStoreFails)
+{
+    const std::string message =
+        tact::error_of([] { enumerate_states(library().cell("tact_ff_stuck"), "CLK", Edge::Rise); });
+    EXPECT_TRUE(contains(message, "no input levels store IQ=1")) << message;
+}
+
 // ---------------------------------------------------------------------------
 // Shipped cells
 // ---------------------------------------------------------------------------

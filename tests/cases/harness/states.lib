@@ -94,4 +94,15 @@ library (tact_states) {
     pin (D) { direction : input; capacitance : 0.002; }
     pin (Q) { direction : output; function : "D"; }
   }
+
+  /* next_state that no input level can set high */
+  cell (tact_ff_stuck) {
+    ff (IQ, IQN) {
+      next_state : "(D&!D)";
+      clocked_on : "CLK";
+    }
+    pin (CLK) { direction : input; clock : true; capacitance : 0.002; }
+    pin (D) { direction : input; capacitance : 0.002; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
 }
