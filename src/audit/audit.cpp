@@ -577,7 +577,8 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
     const auto bins = error_histogram(errors);
     std::ostringstream histogram_text, histogram_csv;
     write_histogram_text(histogram_text, bins,
-                         fmt::format("Error of written pin edges, {} at {}, 2.5 % bins", kit.library, corner));
+                         fmt::format("Error of {} pin edges, {} at {}, 2.5 % bins",
+                                     write_library ? "written" : "measured", kit.library, corner));
     write_histogram_csv(histogram_csv, bins);
     write_file(report / "histogram.txt", histogram_text.str());
     write_file(report / "histogram.csv", histogram_csv.str());
