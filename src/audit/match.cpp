@@ -5,7 +5,6 @@
 #include "audit/match.h"
 
 #include <algorithm>
-#include <bitset>
 #include <cctype>
 #include <set>
 #include <vector>
@@ -161,17 +160,6 @@ bool equal_under(const Shape& a, const Shape& b, const std::vector<std::string>&
     return true;
 }
 
-// Assignments of n pins, fewest pins high first
-std::vector<unsigned> assignments(std::size_t n)
-{
-    std::vector<unsigned> order(std::size_t{1} << n);
-    for (unsigned k = 0; k < order.size(); ++k) order[k] = k;
-    std::stable_sort(order.begin(), order.end(), [](unsigned x, unsigned y) {
-        return std::bitset<32>(x).count() < std::bitset<32>(y).count();
-    });
-    return order;
-}
-
 std::optional<std::map<std::string, bool>> compare(const Shape& a, const Shape& b)
 {
     if (!a.not_plain.empty() || !b.not_plain.empty()) return std::nullopt;
@@ -201,7 +189,7 @@ std::optional<std::map<std::string, bool>> compare(const Shape& a, const Shape& 
                                      a_within ? b.name : a.name, extra.size(), a_within ? a.name : b.name,
                                      fmt::join(extra, ", "), max_tied_pins));
 
-    for (const unsigned assignment : assignments(extra.size())) {
+    for (const unsigned assignment : rows_fewest_high(extra.size())) {
         std::map<std::string, bool> ties;
         for (std::size_t k = 0; k < extra.size(); ++k) ties[extra[k]] = (assignment >> k) & 1U;
         if (equal_under(a, b, shared, ties)) return ties;

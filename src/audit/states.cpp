@@ -162,19 +162,17 @@ std::map<std::string, bool> store_levels(const LibertyCell& cell, const FlipFlop
     if (!base) throw std::runtime_error(fmt::format("{}: no level releases clear and preset", cell.name));
 
     // fewest flips first
-    for (size_t flips = 0; flips <= data.size(); ++flips)
-        for (unsigned row = 0; row < (1u << data.size()); ++row) {
-            if (static_cast<size_t>(__builtin_popcount(row)) != flips) continue;
-            std::map<std::string, bool> levels = *base;
-            for (size_t k = 0; k < data.size(); ++k)
-                if ((row >> k) & 1u) levels[data[k]] = !levels[data[k]];
-            if (ff.next_state.eval(levels) != stored) continue;
+    for (const unsigned row : rows_fewest_high(data.size())) {
+        std::map<std::string, bool> levels = *base;
+        for (size_t k = 0; k < data.size(); ++k)
+            if ((row >> k) & 1u) levels[data[k]] = !levels[data[k]];
+        if (ff.next_state.eval(levels) != stored) continue;
 
-            std::map<std::string, bool> changed;
-            for (const auto& [name, level] : levels)
-                if (before.at(name) != level) changed[name] = level;
-            return changed;
-        }
+        std::map<std::string, bool> changed;
+        for (const auto& [name, level] : levels)
+            if (before.at(name) != level) changed[name] = level;
+        return changed;
+    }
     throw std::runtime_error(fmt::format("{}: no input levels store {}={}", cell.name, cell.ff.iq, stored ? 1 : 0));
 }
 

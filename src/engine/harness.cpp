@@ -547,7 +547,9 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
     record.edge = edge;
     record.state_class = state_class(state, edge);
     const double start = edge_start(state);
-    const double end = measure_end(state);
+
+    // A run ends a rounding step short of its stop time, so the end is taken within it
+    const double end = run.time.empty() ? measure_end(state) : std::min(measure_end(state), run.time.back());
 
     // driver-off currents
     std::vector<std::string> faults;
@@ -578,7 +580,7 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
 
         // edge must be complete at the end of the run, or before a flip-flop's read
         const double target = edge == Edge::Rise ? vdd_ : 0.0;
-        const double at_end = value_at(voltage, std::min(end, voltage.time.back()));
+        const double at_end = value_at(voltage, end);
         if (std::fabs(at_end - target) > end_band * vdd_)
             throw std::runtime_error(fmt::format("pin ends at {:.4g} V, not at its rail, by {:.4g} s", at_end, end));
 
@@ -613,7 +615,7 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         for (size_t k = 0; k < out.time.size(); ++k)
             if (out.time[k] >= start && out.time[k] <= end)
                 check.max_deviation = std::max(check.max_deviation, std::fabs(out.value[k] - start_rail) / vdd_);
-        check.end_offset = (value_at(out, std::min(end, out.time.back())) - start_rail) / vdd_;
+        check.end_offset = (value_at(out, end) - start_rail) / vdd_;
 
         const double at_start = value_at(out, start);
         const bool level_known = check.role != OutputRole::Off;

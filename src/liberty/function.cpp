@@ -4,6 +4,8 @@
 // ---------------------------------------------------------------------------
 #include "liberty/function.h"
 
+#include <algorithm>
+#include <bitset>
 #include <cctype>
 
 namespace tact {
@@ -275,6 +277,17 @@ std::vector<bool> truth_table(const BoolExpr& expr, const std::vector<std::strin
         table[row] = expr.eval(values);
     }
     return table;
+}
+
+std::vector<unsigned> rows_fewest_high(std::size_t n)
+{
+    if (n > max_table_pins) throw FunctionError("too many pins to enumerate");
+    std::vector<unsigned> order(std::size_t{1} << n);
+    for (unsigned k = 0; k < order.size(); ++k) order[k] = k;
+    std::stable_sort(order.begin(), order.end(), [](unsigned x, unsigned y) {
+        return std::bitset<32>(x).count() < std::bitset<32>(y).count();
+    });
+    return order;
 }
 
 bool same_function(const BoolExpr& a, const BoolExpr& b, const std::map<std::string, bool>& ties)

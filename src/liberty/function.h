@@ -56,6 +56,10 @@ BoolExpr parse_function(const std::string& text);
 // Bit k of the row index is the level of pins[k]
 std::vector<bool> truth_table(const BoolExpr& expr, const std::vector<std::string>& pins);
 
+// Every assignment of n pins as a row index (bit k is pin k), fewest pins
+// high first and by index within that
+std::vector<unsigned> rows_fewest_high(std::size_t n);
+
 // Compares a and b over every pin that either uses, with b's extra pins held
 // at the levels in `ties`. A tie on a pin that a uses is an error, and a tie
 // on a pin that b does not use is ignored.

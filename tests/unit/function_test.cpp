@@ -209,5 +209,16 @@ TEST(Function, TruthTableNeedsEveryVariable)
     EXPECT_EQ(table("A", {"A", "UNUSED"}).size(), 4u);
 }
 
+TEST(RowsFewestHigh, ThreePinsInOrderOfPinsHigh)
+{
+    EXPECT_EQ(rows_fewest_high(3), (std::vector<unsigned>{0, 1, 2, 4, 3, 5, 6, 7}));
+    EXPECT_EQ(rows_fewest_high(0), (std::vector<unsigned>{0}));
+}
+
+TEST(RowsFewestHigh, TooManyPinsFail)
+{
+    EXPECT_THROW(rows_fewest_high(25), FunctionError);
+}
+
 }  // namespace
 }  // namespace tact
