@@ -23,14 +23,17 @@
 * clock falls at tact_store_end where the state has it low, the inputs move to
 * the state's levels at tact_settle, and the pin edge starts at
 * tact_sequence_edge. A clock edge at tact_read then reads the state into the
-* outputs, after a fall at tact_read_low where the clock is high.
+* outputs, after a fall at tact_read_low where the clock is high. The 1 ns
+* from the pin edge to tact_read_low covers clock-to-Q of sdfxtp_1 at
+* ss_100C_1v60 (0.52 to 0.56 ns shipped at the smallest load), which a 0.6 ns
+* window cut short.
 .param tact_store         = 100p
 .param tact_store_end     = 800p
 .param tact_settle        = 1.1n
 .param tact_sequence_edge = 1.6n
-.param tact_read_low      = 2.2n
-.param tact_read          = 2.8n
-.param tact_sequence_stop = 3.6n
+.param tact_read_low      = 2.6n
+.param tact_read          = 3.2n
+.param tact_sequence_stop = 4.2n
 
 * A driver counts as off while an output held at either rail draws at most
 * this. In operating points of ebufn_4 at every corner of both kits, off

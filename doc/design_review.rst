@@ -49,13 +49,13 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
-     - Not built yet. The ring report is to print the table gap beside each way 3 error.
-     - Not built yet (``tact:part:ring``).
+     - The ring part is not built yet, and its report is to print the table gap beside each way 3 error. The same kind of gap shows in the delay shift: at sky130 ss_100C_1v60 the shipped inv_1 cell_fall table is 26.4 % slower than the extracted inv_1 at the shipped load, so the table shift of nor2_8 A fall is 1.263 times ngspice's, while the shift scaled by the gap agrees within 0.1 %.
+     - ``DelayShiftNgspice.Sky130Nor2FallingPinEdgeAtTheSlowCorner`` compares the scaled shift, and the shift in picoseconds stands in ``signoff/pending`` (``tact:test:delay_shift/sky130hd/ss_100C_1v60``). The ring is not built yet (``tact:part:ring``).
    * - DR-7
      - Corners kept in the locked file only once built would need a locked edit, and an unbuilt corner had no failing item.
      - Medium
-     - The locked files hold all three corners, and the project adds ``lib`` per built corner. With a ``[[bench]]`` signoff 1.6c only notes an unbuilt corner, so each one stands under ``tact:corner:KIT/CORNER`` with a ``tool:`` reason, and ``tact corners`` fails unless every corner is built or so listed.
-     - ``signoff run`` on both configurations in CI with one corner built and two listed, ``tact corners`` in CI, and ``pending_test.cpp``.
+     - The locked files hold all three corners, and the project adds ``lib`` per built corner. With a ``[[bench]]`` signoff 1.6c only notes a corner without ``lib``, so ``tact corners`` fails unless every corner is built, with a kit median and an independent check spec row of its configuration naming it, or listed under ``tact:corner:KIT/CORNER``. signoff judges every cell of a configuration at each of its corners, so the slow and fast corners, measured on the CI sample, have their own configuration per kit (``signoff/KIT_corners.toml``), and ``tact corners`` reads every configuration of the kit.
+     - ``signoff run`` on the four configurations in CI, with sky130 ff_n40C_1v95 and the three sg13g2 corners built and sky130 tt_025C_1v80 and ss_100C_1v60 left out. ``tact corners`` in CI, and ``Corners`` tests of ``pending_test.cpp`` (a corner built in a second configuration, a built corner that a spec row of its configuration leaves out, the committed configurations).
    * - DR-8
      - The specification asks for one model load per kit and session, and the plan loads the models once per cell harness.
      - Medium

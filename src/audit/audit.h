@@ -66,6 +66,11 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 // Cells of the kit description, or the named ones; an unknown name is an error
 std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells);
 
+// Corners of the kit description in their order: none given is the first
+// (typical) one, "all" is every one, and an unknown name is an error that
+// names the kit's corners
+std::vector<const KitCorner*> select_corners(const Kit& kit, const std::vector<std::string>& names);
+
 // The kit named by counterpart_kit, read from the folder of the kit file
 Kit load_counterpart_kit(const Kit& kit);
 

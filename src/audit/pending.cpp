@@ -109,57 +109,84 @@ std::vector<std::string> accuracy_rows(const std::vector<PendingRow>& rows)
 // ---------------------------------------------------------------------------
 // Corners
 // ---------------------------------------------------------------------------
-CornerReport check_corners(const std::string& config_path, const std::string& limits_path,
+CornerReport check_corners(const std::vector<std::string>& config_paths, const std::string& limits_path,
                            const std::vector<PendingRow>& pending, const std::string& kit)
 {
-    const toml::table config = parse_toml(config_path);
+    if (config_paths.empty()) throw std::runtime_error("no signoff configuration of kit " + kit + " is given");
     const toml::table limits = parse_toml(limits_path);
     const auto locked = corners_of(limits, limits_path);
-    const auto project = corners_of(config, config_path);
     if (locked.empty()) throw std::runtime_error(limits_path + ": no [[corner]]");
 
+    // Corners and spec rows of each configuration
+    struct Spec {
+        std::string name, figure;
+        std::vector<std::string> corners;
+    };
+    struct Config {
+        std::string path;
+        std::map<std::string, bool> corners;
+        std::vector<Spec> specs;
+    };
     CornerReport report;
-    for (const auto& [name, has_lib] : project)
-        if (!locked.count(name))
-            report.problems.push_back(fmt::format("{}: corner {} is not one of the locked corners", config_path, name));
+    std::vector<Config> configs;
+    for (const std::string& config_path : config_paths) {
+        const toml::table table = parse_toml(config_path);
+        Config config{config_path, corners_of(table, config_path), {}};
+        for (const auto& [name, has_lib] : config.corners)
+            if (!locked.count(name))
+                report.problems.push_back(
+                    fmt::format("{}: corner {} is not one of the locked corners", config_path, name));
 
-    // spec rows and the corners they name
-    std::vector<std::pair<std::string, std::vector<std::string>>> specs;
-    if (const toml::array* rows = config["spec"].as_array())
-        for (const auto& node : *rows) {
-            const toml::table* spec = node.as_table();
-            if (!spec) throw std::runtime_error(config_path + ": a [[spec]] is not a table");
-            const std::string name = (*spec)["name"].value_or(std::string("?"));
-            std::vector<std::string> corners;
-            if (const toml::array* listed = (*spec)["corners"].as_array()) {
-                for (const auto& corner : *listed) {
-                    const auto text = corner.value<std::string>();
-                    if (!text) throw std::runtime_error(fmt::format("{}: spec row {} names a corner that is no string",
-                                                                    config_path, name));
-                    if (!locked.count(*text))
-                        report.problems.push_back(fmt::format("spec row {} names corner {}, which is not locked",
-                                                              name, *text));
-                    corners.push_back(*text);
-                }
-            } else
-                for (const auto& entry : locked) corners.push_back(entry.first);
-            specs.emplace_back(name, corners);
-        }
+        if (const toml::array* rows = table["spec"].as_array())
+            for (const auto& node : *rows) {
+                const toml::table* spec = node.as_table();
+                if (!spec) throw std::runtime_error(config_path + ": a [[spec]] is not a table");
+                const std::string name = (*spec)["name"].value_or(std::string("?"));
+                const std::string figure = (*spec)["figure"].value_or(std::string());
+                std::vector<std::string> corners;
+                if (const toml::array* listed = (*spec)["corners"].as_array()) {
+                    for (const auto& corner : *listed) {
+                        const auto text = corner.value<std::string>();
+                        if (!text)
+                            throw std::runtime_error(
+                                fmt::format("{}: spec row {} names a corner that is no string", config_path, name));
+                        if (!locked.count(*text))
+                            report.problems.push_back(fmt::format("{}: spec row {} names corner {}, which is not "
+                                                                  "locked", config_path, name, *text));
+                        corners.push_back(*text);
+                    }
+                } else
+                    for (const auto& entry : locked) corners.push_back(entry.first);
+                config.specs.push_back({name, figure.substr(figure.find('.') + 1), corners});
+            }
+        configs.push_back(std::move(config));
+    }
 
+    // Each locked corner: built in some configuration, or listed
     for (const auto& [name, unused] : locked) {
         CornerStatus status;
         status.corner = name;
-        auto found = project.find(name);
-        status.built = found != project.end() && found->second;
+
+        for (const Config& config : configs) {
+            auto found = config.corners.find(name);
+            if (found == config.corners.end() || !found->second) continue;
+            status.built = true;
+            for (const char* gate : {"kit_median_pct", "independent_check_outside"}) {
+                const bool judged = std::any_of(config.specs.begin(), config.specs.end(), [&](const Spec& spec) {
+                    return spec.figure == gate &&
+                           std::find(spec.corners.begin(), spec.corners.end(), name) != spec.corners.end();
+                });
+                if (!judged)
+                    report.problems.push_back(fmt::format("{}: corner {} is built but no spec row on {} names it",
+                                                          config.path, name, gate));
+            }
+        }
 
         const std::string key = fmt::format("tact:corner:{}/{}", kit, name);
         auto row = std::find_if(pending.begin(), pending.end(), [&](const PendingRow& r) { return r.key == key; });
         if (row != pending.end()) status.row = key;
 
         if (status.built) {
-            for (const auto& [spec, corners] : specs)
-                if (std::find(corners.begin(), corners.end(), name) == corners.end())
-                    report.problems.push_back(fmt::format("corner {} is built but spec row {} does not name it", name, spec));
             if (row != pending.end())
                 report.problems.push_back(fmt::format("corner {} is built, so the row {} must be removed", name, key));
         } else if (row == pending.end()) {

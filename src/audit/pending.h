@@ -33,11 +33,13 @@ struct CornerReport {
     std::vector<std::string> problems;
 };
 
-// Every locked corner of a kit is either built (it has a lib and every spec
-// row names it) or listed under tact:corner:KIT/CORNER, never both. The
-// reason starts with "tool:" for a corner not built yet, or with "left out:"
-// for one whose kit median misses its limit, which the audit judges.
-CornerReport check_corners(const std::string& config_path, const std::string& limits_path,
+// Every locked corner of a kit is either built (it has a lib in one of the
+// kit's configurations, and a spec row of that configuration on the kit
+// median and one on the independent check name it) or listed under
+// tact:corner:KIT/CORNER, never both. The reason starts with
+// "tool:" for a corner not built yet, or with "left out:" for one whose kit
+// median misses its limit, which the audit judges.
+CornerReport check_corners(const std::vector<std::string>& config_paths, const std::string& limits_path,
                            const std::vector<PendingRow>& pending, const std::string& kit);
 
 }  // namespace tact

@@ -88,8 +88,19 @@ int print_corners(const Paths& paths, const std::string& kit_name)
     const Kit kit = load_kit_by_name(paths.kits().string(), kit_name);
     const fs::path signoff = paths.root / "signoff";
     const auto pending = read_pending((signoff / "pending").string());
-    const CornerReport report = check_corners((signoff / (kit.name + ".toml")).string(),
-                                              (signoff / (kit.name + ".limits.toml")).string(), pending, kit.name);
+
+    // signoff/KIT.toml and every signoff/KIT_PART.toml, one per set of cells
+    std::vector<std::string> configs = {(signoff / (kit.name + ".toml")).string()};
+    std::vector<std::string> parts;
+    for (const auto& entry : fs::directory_iterator(signoff)) {
+        const std::string file = entry.path().filename().string();
+        if (file.rfind(kit.name + "_", 0) == 0 && entry.path().extension() == ".toml") parts.push_back(entry.path().string());
+    }
+    std::sort(parts.begin(), parts.end());
+    configs.insert(configs.end(), parts.begin(), parts.end());
+
+    const CornerReport report =
+        check_corners(configs, (signoff / (kit.name + ".limits.toml")).string(), pending, kit.name);
 
     for (const auto& corner : report.corners) {
         if (std::none_of(kit.corners.begin(), kit.corners.end(),
@@ -128,12 +139,14 @@ int main(int argc, char** argv)
     app.add_option("--build", paths.build, "build folder for netlists, runs, records and reports");
 
     std::vector<std::string> kits = {"sky130hd", "sg13g2"};
-    std::string corner;
+    std::vector<std::string> corner_names;
     std::vector<std::string> cells;
     int workers = 2;
     auto* audit = app.add_subcommand("audit", "measure the cells of each kit at one corner and write the outputs");
     audit->add_option("--kit", kits, "kit names (kits/NAME.toml)");
-    audit->add_option("--corner", corner, "corner name; default: each kit's typical corner");
+    audit->add_option("--corner", corner_names,
+                      "corner names, or all for every corner of the kit description; default: each kit's typical "
+                      "corner");
     audit->add_option("--cell", cells, "only these cells");
     audit->add_option("-j,--jobs", workers, "worker processes")->check(CLI::PositiveNumber);
 
@@ -159,8 +172,8 @@ int main(int argc, char** argv)
         const auto pending_rows = read_pending(paths.pending().string());
         for (const auto& name : kits) {
             const Kit kit = load_kit_by_name(paths.kits().string(), name);
-            const KitCorner& chosen = corner.empty() ? kit.corners.front() : kit.corner(corner);
-            audit_kit_corner(paths, kit, chosen, cells, workers, pending_rows, totals);
+            for (const KitCorner* chosen : select_corners(kit, corner_names))
+                audit_kit_corner(paths, kit, *chosen, cells, workers, pending_rows, totals);
         }
         std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} driver-off operating "
                                  "points, {} cached records; independent check {} model loads, {} transients; "

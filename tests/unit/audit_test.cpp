@@ -105,6 +105,30 @@ TEST(SelectCells, UnknownCellIsNamed)
     EXPECT_TRUE(contains(message, "kits/testkit.toml")) << message;
 }
 
+TEST(SelectCorners, TypicalByDefaultAllOrNamedInOrder)
+{
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sky130hd");
+    const auto names = [](const std::vector<const KitCorner*>& corners) {
+        std::string text;
+        for (const KitCorner* corner : corners) text += (text.empty() ? "" : " ") + corner->name;
+        return text;
+    };
+    EXPECT_EQ(names(select_corners(kit, {})), "tt_025C_1v80");
+    EXPECT_EQ(names(select_corners(kit, {"all"})), "tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95");
+    EXPECT_EQ(names(select_corners(kit, {"ff_n40C_1v95", "ss_100C_1v60"})), "ff_n40C_1v95 ss_100C_1v60");
+}
+
+TEST(SelectCorners, CornerThatTheKitDoesNotShipNamesItsCorners)
+{
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
+    const std::string message = error_of([&] { select_corners(kit, {"typ_1p20V_25C", "nocorner"}); });
+    EXPECT_TRUE(contains(message, "no corner 'nocorner'")) << message;
+    EXPECT_TRUE(contains(message, "typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C")) << message;
+
+    const std::string twice = error_of([&] { select_corners(kit, {"slow_1p08V_125C", "slow_1p08V_125C"}); });
+    EXPECT_TRUE(contains(twice, "slow_1p08V_125C is given twice")) << twice;
+}
+
 TEST(PlanMeasurements, EveryStateOfEveryMeasuredPinOnBothEdges)
 {
     // ebufn: A and TE_B with two states each, Z with the two states that turn its driver off

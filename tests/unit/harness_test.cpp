@@ -824,15 +824,15 @@ TEST(HarnessSequence, DataPinWithTheClockLow)
 
     // store pulse, clock low for the edge, then the read edge
     EXPECT_TRUE(has(commands, "alter @vhold_clk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 8e-10 1.2 8.5e-10 0 "
-                              "2.8e-09 0 2.85e-09 1.2 1 1.2 ]"));
+                              "3.2e-09 0 3.25e-09 1.2 1 1.2 ]"));
     EXPECT_TRUE(has(commands, "alter @vhold_reset_b[pwl] = [ 0 1.2 1 1.2 ]"));
     EXPECT_TRUE(has(commands, "alter rhold_clk = 1"));
     EXPECT_TRUE(has(commands, "alter rdrive_clk = 1e+12"));
 
     const auto script = harness.script("D", Edge::Rise, state);
-    EXPECT_TRUE(contains(script.back(), "3.6e-09")) << script.back();
+    EXPECT_TRUE(contains(script.back(), "4.2e-09")) << script.back();
     EXPECT_DOUBLE_EQ(harness.edge_start(state), 1.6e-9);
-    EXPECT_DOUBLE_EQ(harness.measure_end(state), 2.2e-9);
+    EXPECT_DOUBLE_EQ(harness.measure_end(state), 2.6e-9);
 }
 
 TEST(HarnessSequence, DataPinWithTheClockHighReadsAfterAFall)
@@ -840,8 +840,8 @@ TEST(HarnessSequence, DataPinWithTheClockHighReadsAfterAFall)
     const Harness harness = make_harness("tact_dffr");
     const PinState state = dffr_state("D", Edge::Fall, "CLK=1 RESET_B=1 IQ=1");
     const auto commands = harness.commands("D", Edge::Fall, state);
-    EXPECT_TRUE(has(commands, "alter @vhold_clk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 2.2e-09 1.2 2.25e-09 0 "
-                              "2.8e-09 0 2.85e-09 1.2 1 1.2 ]"));
+    EXPECT_TRUE(has(commands, "alter @vhold_clk[pwl] = [ 0 0 1e-10 0 1.5e-10 1.2 2.6e-09 1.2 2.65e-09 0 "
+                              "3.2e-09 0 3.25e-09 1.2 1 1.2 ]"));
     EXPECT_TRUE(has(commands, "alter @vdrive_d[pwl] = [ 0 0 1.6e-09 0 1.65e-09 1.2 1 1.2 ]"));
 }
 
@@ -853,14 +853,14 @@ TEST(HarnessSequence, ClockToggleStoresTheOppositeStateFirst)
 
     // clock through its driver: store pulse, low, the edge, then low and the read
     EXPECT_TRUE(has(commands, "alter @vdrive_clk[pwl] = [ 0 1.2 1e-10 1.2 1.5e-10 0 8e-10 0 8.5e-10 1.2 "
-                              "1.6e-09 1.2 1.65e-09 0 2.2e-09 0 2.25e-09 1.2 2.8e-09 1.2 2.85e-09 0 1 0 ]"));
+                              "1.6e-09 1.2 1.65e-09 0 2.6e-09 0 2.65e-09 1.2 3.2e-09 1.2 3.25e-09 0 1 0 ]"));
 
     // D is low for the store pulse and high from the settle time
     EXPECT_TRUE(has(commands, "alter @vhold_d[pwl] = [ 0 0 1.1e-09 0 1.15e-09 1.2 1 1.2 ]"));
 }
 
 // D rises 1610 to 1660 ps into a linear capacitor; Q as given
-constexpr double sequence_stop = 3600 * ps;
+constexpr double sequence_stop = 4200 * ps;
 
 Transient sequence_run(const std::string& pin, const Corners& pin_wave, const Corners& drive, const Corners& q,
                        double capacitance)
@@ -877,7 +877,7 @@ Transient sequence_run(const std::string& pin, const Corners& pin_wave, const Co
 
 const Corners d_rising = {{0, 0}, {1610 * ps, 0}, {1660 * ps, vdd}, {sequence_stop, vdd}};
 const Corners d_driver = {{0, vdd}, {1600 * ps, vdd}, {1650 * ps, 0}, {sequence_stop, 0}};
-const Corners q_read_high = {{0, 0}, {2900 * ps, 0}, {2950 * ps, vdd}, {sequence_stop, vdd}};
+const Corners q_read_high = {{0, 0}, {3300 * ps, 0}, {3350 * ps, vdd}, {sequence_stop, vdd}};
 
 TEST(HarnessSequence, StoredStateAndReadAreVerified)
 {
@@ -921,15 +921,21 @@ TEST(HarnessSequence, ToggleMustCrossBeforeTheRead)
 
     // clock pin after its store pulse, measured edge, then low and the read
     const Corners clock = {{0, 0}, {110 * ps, 0}, {160 * ps, vdd}, {810 * ps, vdd}, {860 * ps, 0}, {1610 * ps, 0},
-                           {1660 * ps, vdd}, {2210 * ps, vdd}, {2260 * ps, 0}, {2810 * ps, 0}, {2860 * ps, vdd},
+                           {1660 * ps, vdd}, {2610 * ps, vdd}, {2660 * ps, 0}, {3210 * ps, 0}, {3260 * ps, vdd},
                            {sequence_stop, vdd}};
     const Corners in_time = {{0, 0}, {1700 * ps, 0}, {1800 * ps, vdd}, {sequence_stop, vdd}};
-    const Corners late = {{0, 0}, {2900 * ps, 0}, {2950 * ps, vdd}, {sequence_stop, vdd}};
+    const Corners just_in_time = {{0, 0}, {2520 * ps, 0}, {2570 * ps, vdd}, {sequence_stop, vdd}};
+    const Corners late = {{0, 0}, {2640 * ps, 0}, {2690 * ps, vdd}, {sequence_stop, vdd}};
 
     const Record toggled = harness.evaluate(sequence_run("CLK", clock, d_driver, in_time, 2 * fF), {}, "CLK",
                                             Edge::Rise, state);
     EXPECT_TRUE(toggled.verified) << toggled.verify_message;
     EXPECT_TRUE(toggled.outputs.at(0).crossed);
+
+    // crossing 55 ps before and 65 ps after tact_read_low
+    const Record close = harness.evaluate(sequence_run("CLK", clock, d_driver, just_in_time, 2 * fF), {}, "CLK",
+                                          Edge::Rise, state);
+    EXPECT_TRUE(close.verified) << close.verify_message;
 
     const Record missed = harness.evaluate(sequence_run("CLK", clock, d_driver, late, 2 * fF), {}, "CLK",
                                            Edge::Rise, state);

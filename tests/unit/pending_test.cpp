@@ -50,7 +50,7 @@ std::vector<PendingRow> rows_of(std::initializer_list<std::string> keys)
 CornerReport corners(const std::string& config, const std::string& pending,
                      const std::string& limits_path = limits)
 {
-    return check_corners(case_path(config), limits_path, read_pending(case_path(pending)), "sky130hd");
+    return check_corners({case_path(config)}, limits_path, read_pending(case_path(pending)), "sky130hd");
 }
 
 std::string joined(const std::vector<std::string>& problems)
@@ -183,7 +183,7 @@ TEST(Corners, BuiltCornerMissingFromSpecFails)
     const CornerReport report = corners("slow_narrow.toml", "corners_ff_only.pending");
     ASSERT_EQ(report.problems.size(), 1u) << joined(report.problems);
     EXPECT_NE(report.problems[0].find("ss_100C_1v60"), std::string::npos) << report.problems[0];
-    EXPECT_NE(report.problems[0].find("kit_median_tt_025C_1v80"), std::string::npos) << report.problems[0];
+    EXPECT_NE(report.problems[0].find("no spec row on kit_median_pct"), std::string::npos) << report.problems[0];
 }
 
 TEST(Corners, SpecWithoutCornersCoversBuiltCorner)
@@ -205,16 +205,50 @@ TEST(Corners, GarbledConfigFails)
 {
     const std::string path = case_path("garbled.toml");
     const std::string message = error_of(
-        [](const std::string& config) { check_corners(config, limits, rows_of({}), "sky130hd"); }, path);
+        [](const std::string& config) { check_corners({config}, limits, rows_of({}), "sky130hd"); }, path);
     ASSERT_FALSE(message.empty()) << path << " read without error";
     EXPECT_NE(message.find(path + ":8:"), std::string::npos) << message;
+}
+
+TEST(Corners, CornersBuiltInAnotherConfigurationForFewerCells)
+{
+    const CornerReport report = check_corners({case_path("typical.toml"), case_path("corners_part.toml")}, limits,
+                                              read_pending(case_path("corners_none.pending")), "sky130hd");
+    EXPECT_EQ(joined(report.problems), "");
+    ASSERT_EQ(report.corners.size(), 3u);
+    for (const CornerStatus& status : report.corners) EXPECT_TRUE(status.built) << status.corner;
+
+    // without the second configuration the slow and fast corners have no row
+    const CornerReport alone = corners("typical.toml", "corners_none.pending");
+    ASSERT_EQ(alone.problems.size(), 2u) << joined(alone.problems);
+    EXPECT_NE(alone.problems[0].find("tact:corner:sky130hd/"), std::string::npos) << alone.problems[0];
+}
+
+TEST(Corners, BuiltCornerMissingFromASpecRowOfItsConfigurationFails)
+{
+    const CornerReport report = check_corners({case_path("typical.toml"), case_path("corners_part_narrow.toml")},
+                                              limits, read_pending(case_path("corners_none.pending")), "sky130hd");
+    ASSERT_EQ(report.problems.size(), 2u) << joined(report.problems);
+    for (const std::string& problem : report.problems)
+        EXPECT_NE(problem.find("corners_part_narrow.toml: corner ff_n40C_1v95 is built"), std::string::npos) << problem;
+}
+
+TEST(Corners, ProjectConfigurationsPass)
+{
+    const std::string root = std::string(TACT_SOURCE_DIR) + "/signoff/";
+    const auto pending = read_pending(root + "pending");
+    for (const std::string kit : {"sky130hd", "sg13g2"}) {
+        const CornerReport report = check_corners({root + kit + ".toml", root + kit + "_corners.toml"},
+                                                  root + kit + ".limits.toml", pending, kit);
+        EXPECT_EQ(joined(report.problems), "") << kit;
+    }
 }
 
 TEST(Corners, MissingLimitsFails)
 {
     const std::string path = case_path("absent.limits.toml");
     const std::string message = error_of(
-        [](const std::string& locked) { check_corners(case_path("typical.toml"), locked, rows_of({}), "sky130hd"); },
+        [](const std::string& locked) { check_corners({case_path("typical.toml")}, locked, rows_of({}), "sky130hd"); },
         path);
     ASSERT_FALSE(message.empty()) << path << " read without error";
     EXPECT_NE(message.find(path), std::string::npos) << message;

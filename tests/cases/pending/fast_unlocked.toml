@@ -22,3 +22,10 @@ figure  = "gates_tt_025C_1v80.kit_median_pct"
 max     = 10
 unit    = "%"
 corners = ["tt_025C_1v80"]
+
+[[spec]]
+name    = "independent_check_tt_025C_1v80"
+figure  = "gates_tt_025C_1v80.independent_check_outside"
+max     = 0
+unit    = "pin edges"
+corners = ["tt_025C_1v80"]

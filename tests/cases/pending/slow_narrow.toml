@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # slow_narrow.toml
-# Slow corner built, spec row names typical only
+# Slow corner built, kit median row names typical only
 # ---------------------------------------------------------------------------
 include = "tests/cases/pending/limits.toml"
 
@@ -22,3 +22,10 @@ figure  = "gates_tt_025C_1v80.kit_median_pct"
 max     = 10
 unit    = "%"
 corners = ["tt_025C_1v80"]
+
+[[spec]]
+name    = "independent_check"
+figure  = "gates.independent_check_outside"
+max     = 0
+unit    = "pin edges"
+corners = ["tt_025C_1v80", "ss_100C_1v60"]

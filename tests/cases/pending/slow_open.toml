@@ -21,3 +21,9 @@ name    = "kit_median_tt_025C_1v80"
 figure  = "gates_tt_025C_1v80.kit_median_pct"
 max     = 10
 unit    = "%"
+
+[[spec]]
+name    = "independent_check"
+figure  = "gates.independent_check_outside"
+max     = 0
+unit    = "pin edges"

@@ -10,10 +10,10 @@ Table 1. Commands
 
 | Command | What it does |
 |---|---|
-| `make audit` | Measures the default cells of both kits at their typical corners and writes every output of Section 3 |
+| `make audit` | Measures every cell of both kits at every corner of Table 7 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`make signoff` runs the audit, the corner check and `signoff run` on both configurations. `.ci/run` is the CI script. It runs `make test`, the audit, the corner check and `signoff run`, and prints `signoff/pending` last.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `.ci/run` is the CI script. It runs `make test`, `make sample`, the corner check and `signoff run`, and prints `signoff/pending` last. `bash bench/run` is the benchmark of Section 8.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read under `$PDK_ROOT`.
 
@@ -21,16 +21,18 @@ TACT needs these programs of the machine image: ngspice 45 with libngspice, Magi
 
 `signoff` is a tool that the project needs. It judges the written Liberty files with fresh ngspice runs (logic, liberty and arcs checks), compares the committed samples with the rebuilt ones, and holds the gate figures printed by `tact gates` to the limits of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
-The configurations are listed in Table 2.
+signoff judges every cell of a configuration at each of its corners, so the slow and fast corners, whose CI sample holds fewer cells (Section 8), have a configuration of their own. The configurations are listed in Table 2.
 
 Table 2. Sign-off configurations
 
-| File | Kit | Built corner | Kit median limit |
-|---|---|---|---|
-| `signoff/sky130hd.toml` | sky130_fd_sc_hd | None (tt_025C_1v80 is left out by its kit median) | 10 % |
-| `signoff/sg13g2.toml` | sg13g2_stdcell | typ_1p20V_25C | 25 % |
+| File | Kit | Cells | Built corners | Left out | Kit median limit |
+|---|---|---|---|---|---|
+| `signoff/sky130hd.toml` | sky130_fd_sc_hd | Every audited cell | None | tt_025C_1v80 | 10 % |
+| `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | CI sample, six cells | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
+| `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
+| `signoff/sg13g2_corners.toml` | sg13g2_stdcell | CI sample, four cells | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
 
-Each configuration includes its locked limits file, which holds all three corners of the kit. A corner is built when the configuration gives it a `lib`. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It fails unless every locked corner is either built and named by every spec row, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
+Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
 A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
@@ -94,9 +96,9 @@ Table 6. Flip-flop sequence (`decks/harness.sp`)
 | Clock falls, where the state has it low | 800 ps | `tact_store_end` |
 | Inputs move to the levels of the state | 1.1 ns | `tact_settle` |
 | Pin edge starts | 1.6 ns | `tact_sequence_edge` |
-| Clock falls, where it is high | 2.2 ns | `tact_read_low` |
-| Clock rises and reads the state | 2.8 ns | `tact_read` |
-| Run ends | 3.6 ns | `tact_sequence_stop` |
+| Clock falls, where it is high | 2.6 ns | `tact_read_low` |
+| Clock rises and reads the state | 3.2 ns | `tact_read` |
+| Run ends | 4.2 ns | `tact_sequence_stop` |
 
 Every edge ramps over 50 ps. The outputs are judged as in Table 5 up to the read, and the output must also stand at the state's level when the edge starts, which verifies the stored state. After the read each output must be within 2 % of the rail that the state gives it, with a clear or preset taking the read where it is asserted. A flip-flop is measured and checked as one job per pin, because each of its transients is long.
 
@@ -124,22 +126,28 @@ Each measurement record is cached in `build/cache/` under the SHA-256 of the loa
 
 ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients and the driver-off operating points of the measurement, and the model loads and transients of the check.
 
-## 6 Results at the Typical Corners
+## 6 Results
 
-The figures of Table 7 come from `build/tact audit -j 8` on this repository (ngspice 45), over every cell of `kits/`. The full per-pin tables are the committed findings under `reports/`.
+Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 7 come from `build/tact audit -j 6 --corner all` on this repository (ngspice 45), over every cell of `kits/` at every corner. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
 
-Table 7. Kit medians at the typical corners
+Table 7. Kit medians per corner, every audited cell
 
-| Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Library |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.06 % | 7.90 % | 10.64 % | 10 % | Left out |
-| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.84 % | 15.82 % | 17.61 % | 25 % | Written |
+| Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Worst check | Library |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.06 % | 7.90 % | 10.64 % | 10 % | 1.03 % | Left out |
+| sky130_fd_sc_hd | ss_100C_1v60 | 42 | 10.54 % | 9.02 % | 12.42 % | 10 % | 0.50 % | Left out |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 42 | 9.27 % | 7.20 % | 10.60 % | 10 % | 1.95 % | Written |
+| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.84 % | 15.82 % | 17.61 % | 25 % | 0.73 % | Written |
+| sg13g2_stdcell | slow_1p08V_125C | 32 | 15.28 % | 14.50 % | 15.28 % | 25 % | 0.60 % | Written |
+| sg13g2_stdcell | fast_1p32V_m40C | 32 | 17.42 % | 16.65 % | 19.22 % | 25 % | 0.89 % | Written |
 
-The sky130 kit median misses its limit by 0.06 %, so the typical corner is left out of the written libraries and stands in `signoff/pending` (Section 2). C_delay sits 8 to 14 % below the shipped value on most sky130 falling edges. Over the six combinational and three-state cells the median was 9.49 % over 34 pin edges, and the eight edges of sdfxtp_1 lie between 2.7 and 11.3 %. The independent check agrees with every measured pin edge of both kits, the worst being sky130 nor2_8 B rise at 1.03 %, so the miss lies between the delay-equivalent capacitance and the kit's shipped values rather than in the measurement.
+The sky130 kit median misses its limit at the typical corner by 0.06 % and at the slow corner by 0.54 %, so both corners are left out of the written libraries and stand in `signoff/pending` (Section 2). C_delay sits 8 to 16 % below the shipped value on most sky130 falling edges at these two corners. Over the six combinational and three-state cells the typical median was 9.49 % over 34 pin edges. The independent check agrees with every measured pin edge of both kits at every corner within 1.95 %, so the misses lie between the delay-equivalent capacitance and the kit's shipped values rather than in the measurement. At ff_n40C_1v95 the rising edges of nor2_8 come out above the shipped values (A +5.2 %, B +13.6 %), and the Miller part of the B rise reaches 9.8 fF there against 7.4 fF at the typical corner.
 
-The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling. Every input of fa_1 switches SUM in every state, so its six Miller parts are not defined.
+The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF at the typical corner), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). The same pin lies +110.9 and +116.4 % off at ss_100C_1v60 and +79.1 and +83.3 % off at ff_n40C_1v95. sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling. Every input of fa_1 switches SUM in every state, so its six Miller parts are not defined.
 
-The flip-flops are measured with the sequence of Table 6. sdfxtp_1 measures 10.5 to 11.3 % below its shipped values on CLK, D and SCD and 2.7 to 4.6 % below on SCE. sg13g2_sdfrbpq_1 measures 12.6 to 21.9 % below on CLK, D, SCD and the rising SCE, 5.3 % below on the falling SCE, and 27.1 and 31.0 % below on RESET_B. The CLK rise Miller part is 0.003 fF (sky130) and 0.005 fF (sg13g2), because toggling and held states draw the same charge within the edge. Only the RESET_B fall of sg13g2_sdfrbpq_1 and the CLK rise of both have a holding state beside a sensitizing one, and every other flip-flop edge takes the largest C_delay over its states with the Miller part not defined.
+The flip-flops are measured with the sequence of Table 6, whose 1 ns from the pin edge to the clock fall covers clock-to-Q of sdfxtp_1 at ss_100C_1v60. At the typical corners sdfxtp_1 measures 10.5 to 11.3 % below its shipped values on CLK, D and SCD and 2.7 to 4.6 % below on SCE. sg13g2_sdfrbpq_1 measures 12.6 to 21.9 % below on CLK, D, SCD and the rising SCE, 5.3 % below on the falling SCE, and 27.1 and 31.0 % below on RESET_B. The CLK rise Miller part is 0.003 fF (sky130) and 0.005 fF (sg13g2), because toggling and held states draw the same charge within the edge. Only the RESET_B fall of sg13g2_sdfrbpq_1 and the CLK rise of both have a holding state beside a sensitizing one, and every other flip-flop edge takes the largest C_delay over its states with the Miller part not defined. At the slow and fast corners sdfxtp_1 lies 5.4 to 14.5 % below its shipped values and sg13g2_sdfrbpq_1 4.2 to 31.4 % below.
+
+The delay shift of each pin edge is read from the driver's shipped table of its own corner. One point per kit is compared with ngspice, the driver loaded by the two linear capacitors (`DelayShiftNgspice` tests). At the typical corners the table shift of nor2_8 A fall lies within 3.1 % (sky130) and 8.9 % (sg13g2) of ngspice. At ss_100C_1v60 the sky130 table gives -11.54 ps against -9.13 ps in ngspice, because the shipped inv_1 cell_fall table is 26.4 % slower than the extracted inv_1 at the shipped load (134.7 ps against 106.5 ps). Scaled by that gap the two agree within 0.1 %, so `shift_ps` at that corner carries the table gap. The comparison in picoseconds stands in `signoff/pending` as `tact:test:delay_shift/sky130hd/ss_100C_1v60`.
 
 ## 7 Planted Faults
 
