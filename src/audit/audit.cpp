@@ -5,6 +5,7 @@
 #include "audit/audit.h"
 
 #include <algorithm>
+#include <chrono>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -30,6 +31,11 @@ namespace tact {
 namespace fs = std::filesystem;
 
 namespace {
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
 
 void write_file(const fs::path& path, const std::string& text)
 {
@@ -654,7 +660,9 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     };
 
     // measurement and analysis
+    const auto measure_start = std::chrono::steady_clock::now();
     const std::vector<CellResult> results = measure_cells(context, cells, totals);
+    totals.measure_seconds += seconds_since(measure_start);
     for (const auto& problem : judge_holding_misses(kit, corner.name, results, pending)) context.fail(problem);
 
     // candidate library of every measured cell
@@ -671,7 +679,9 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     write_patch_liberty(candidate_path.string(), header, candidates);
 
     // check, delivery and outputs
+    const auto check_start = std::chrono::steady_clock::now();
     const CheckOutcome outcome = check_candidates(context, results, candidate_path.string(), totals);
+    totals.check_seconds += seconds_since(check_start);
     const Delivery delivery = deliver(context, results, outcome, pending);
 
     // The kit median is the kit's only over every cell of the kit description,

@@ -51,6 +51,10 @@ struct AuditTotals {
     int check_model_loads = 0;
     int check_transients  = 0;
     int failures    = 0;
+
+    // wall-clock seconds, reported only
+    double measure_seconds = 0;
+    double check_seconds   = 0;
 };
 
 // Measure, write the candidate library, check it independently, apply the
