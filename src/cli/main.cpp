@@ -17,6 +17,7 @@
 
 #include "audit/audit.h"
 #include "audit/check.h"
+#include "audit/decks.h"
 #include "audit/findings.h"
 #include "audit/pending.h"
 #include "engine/kit.h"
@@ -148,12 +149,27 @@ int main(int argc, char** argv)
 
     auto* pending = app.add_subcommand("pending", "print signoff/pending and fail if an accuracy gate stands on it");
 
+    std::string deck_kit, deck_corner, deck_folder;
+    std::vector<std::string> deck_cells;
+    auto* decks = app.add_subcommand("decks", "write one plain ngspice batch deck per measurement of the audit");
+    decks->add_option("--kit", deck_kit)->required();
+    decks->add_option("--corner", deck_corner, "corner name; default: the kit's typical corner");
+    decks->add_option("--out", deck_folder)->required();
+    decks->add_option("--cell", deck_cells, "only these cells");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (*gates) return print_gates(paths, gate_kit, gate_corner);
         if (*corners) return print_corners(paths, corners_kit);
         if (*pending) return print_pending(paths);
+        if (*decks) {
+            const Kit kit = load_kit_by_name(paths.kits().string(), deck_kit);
+            const KitCorner& chosen = deck_corner.empty() ? kit.corners.front() : kit.corner(deck_corner);
+            const auto written = write_plain_decks(paths, kit, chosen, deck_cells, deck_folder);
+            std::cout << fmt::format("{} decks of {} {} in {}\n", written.size(), kit.name, chosen.name, deck_folder);
+            return 0;
+        }
 
         AuditTotals totals;
         const auto pending_rows = read_pending(paths.pending().string());
@@ -163,10 +179,11 @@ int main(int argc, char** argv)
             audit_kit_corner(paths, kit, chosen, cells, workers, pending_rows, totals);
         }
         std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} driver-off operating "
-                                 "points, {} cached records; independent check {} model loads, {} transients; "
-                                 "{} failures\n",
+                                 "points, {} cached records, {:.1f} s; independent check {} model loads, {} "
+                                 "transients, {:.1f} s; {} failures\n",
                                  totals.model_loads, totals.transients, totals.operating_points, totals.cache_hits,
-                                 totals.check_model_loads, totals.check_transients, totals.failures);
+                                 totals.measure_seconds, totals.check_model_loads, totals.check_transients,
+                                 totals.check_seconds, totals.failures);
         return totals.failures ? 1 : 0;
     } catch (const std::exception& error) {
         std::cerr << "tact: error: " << error.what() << "\n";

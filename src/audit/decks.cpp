@@ -1,0 +1,134 @@
+// ---------------------------------------------------------------------------
+// decks.cpp
+// Plain ngspice batch decks of the audit's plan
+// ---------------------------------------------------------------------------
+#include "audit/decks.h"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "engine/netlist.h"
+#include "engine/text.h"
+
+namespace tact {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const char* direction(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
+
+Edge opposite(Edge edge) { return edge == Edge::Rise ? Edge::Fall : Edge::Rise; }
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// One deck
+// ---------------------------------------------------------------------------
+std::string plain_deck(const Harness& harness, const Kit& kit, const KitCorner& corner, const std::string& cell,
+                       const Thresholds& thresholds, const Measurement& measurement)
+{
+    const std::string& pin = measurement.pin;
+    const Edge edge = measurement.edge;
+    const PinState& state = measurement.state;
+    const std::vector<std::string>& circuit = harness.deck();
+    if (circuit.size() < 2 || lower(circuit.back()) != ".end")
+        throw std::runtime_error(fmt::format("{} {}: harness deck does not end with .end", kit.name, cell));
+
+    std::ostringstream deck;
+    deck << fmt::format("* TACT plain deck {} {} {} {} {} state '{}'\n", kit.name, corner.name, cell, pin,
+                        edge_name(edge), state.text());
+    for (size_t k = 1; k + 1 < circuit.size(); ++k) deck << circuit[k] << "\n";
+
+    // control block
+    deck << "\n.control\n";
+    deck << "set num_threads=1\n";
+
+    // OSDI models must be registered before the circuit is parsed, which
+    // pre_osdi does in batch mode; a plain osdi line comes too late
+    for (const auto& library : kit.osdi) deck << "pre_osdi " << library << "\n";
+
+    std::string off_output;
+    for (const auto& line : harness.script(pin, edge, state)) {
+        if (line.rfind("* off ", 0) == 0) {
+            std::istringstream words(line.substr(6));
+            words >> off_output;
+            deck << line << "\n";
+            continue;
+        }
+        deck << line << "\n";
+        if (line == "op") deck << fmt::format("print i({})\n", hold_of(off_output));
+    }
+
+    // delay window and driver delay, both after the edge start
+    const double vdd = corner.vdd;
+    const std::string start = spice_value(harness.edge_start(state));
+    const Edge driver_edge = opposite(edge);
+    deck << fmt::format("meas tran t_threshold when v({})={} {}=1 td={}\n", node_of(pin),
+                        spice_value(thresholds.input(edge) / 100 * vdd), direction(edge), start);
+    deck << fmt::format("meas tran {} integ i({}) from={} to=$&t_threshold\n", plain_charge, sense_of(pin), start);
+    deck << fmt::format("meas tran {} trig v(drive_in_{}) val={} {}=1 td={} targ v({}) val={} {}=1 td={}\n",
+                        plain_delay, lower(pin), spice_value(thresholds.input(driver_edge) / 100 * vdd),
+                        direction(driver_edge), start, node_of(pin),
+                        spice_value(thresholds.output(edge) / 100 * vdd), direction(edge), start);
+    deck << "quit\n.endc\n.end\n";
+    return deck.str();
+}
+
+// ---------------------------------------------------------------------------
+// Every deck of the plan
+// ---------------------------------------------------------------------------
+std::vector<PlainDeck> write_plain_decks(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
+                                         const std::vector<std::string>& only_cells, const fs::path& out)
+{
+    const std::vector<KitCell> cells = select_cells(kit, only_cells);
+    std::set<std::string> wanted = {kit.driver_cell};
+    for (const auto& cell : cells) wanted.insert(cell.name);
+    const LibertyLibrary shipped = read_liberty(corner.liberty, wanted);
+
+    // absolute paths, so that a deck runs from any folder
+    const auto netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
+                                           fs::absolute(paths.build / "netlist").string(),
+                                           fs::absolute(paths.root).string());
+    const std::string template_path = fs::absolute(paths.harness_deck()).string();
+
+    fs::create_directories(out);
+    std::vector<PlainDeck> decks;
+    std::ostringstream list;
+    for (const auto& kit_cell : cells) {
+        const LibertyCell& cell = shipped.cell(kit_cell.name);
+        HarnessSetup setup;
+        setup.kit = &kit;
+        setup.corner = &corner;
+        setup.shipped = &shipped;
+        setup.cell = cell.name;
+        setup.netlists = {{cell.name, netlists.at(cell.name)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
+        setup.template_path = template_path;
+        const Harness harness(setup);
+
+        int index = 0;
+        for (const auto& job : split_jobs(cell, plan_measurements(cell, kit_cell.ties)))
+            for (const auto& measurement : job) {
+                PlainDeck deck;
+                deck.file = fmt::format("{}_{:03}.sp", cell.name, index++);
+                deck.cell = cell.name;
+                deck.measurement = measurement;
+                deck.text = plain_deck(harness, kit, corner, cell.name, shipped.thresholds, measurement);
+
+                std::ofstream file(out / deck.file);
+                if (!(file << deck.text)) throw std::runtime_error("cannot write " + (out / deck.file).string());
+                list << fmt::format("{}\t{}\t{}\t{}\t{}\n", deck.file, deck.cell, measurement.pin,
+                                    edge_name(measurement.edge), measurement.state.text());
+                decks.push_back(std::move(deck));
+            }
+    }
+
+    std::ofstream file(out / "decks.txt");
+    if (!(file << list.str())) throw std::runtime_error("cannot write " + (out / "decks.txt").string());
+    return decks;
+}
+
+}  // namespace tact
