@@ -19,8 +19,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const char* direction(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
-
 Edge opposite(Edge edge) { return edge == Edge::Rise ? Edge::Fall : Edge::Rise; }
 
 }  // namespace
@@ -51,29 +49,27 @@ std::string plain_deck(const Harness& harness, const Kit& kit, const KitCorner& 
     // pre_osdi does in batch mode; a plain osdi line comes too late
     for (const auto& library : kit.osdi) deck << "pre_osdi " << library << "\n";
 
+    // measurement script, with the current of each driver-off point printed
     std::string off_output;
     for (const auto& line : harness.script(pin, edge, state)) {
-        if (line.rfind("* off ", 0) == 0) {
-            std::istringstream words(line.substr(6));
-            words >> off_output;
-            deck << line << "\n";
-            continue;
-        }
         deck << line << "\n";
+        if (line.rfind("* off ", 0) == 0) std::istringstream(line.substr(6)) >> off_output;
         if (line == "op") deck << fmt::format("print i({})\n", hold_of(off_output));
     }
 
-    // delay window and driver delay, both after the edge start
+    // The window ends at another result, which a netlist .meas line cannot
+    // take (ngspice 45 stops on an undefined parameter), so the measurements
+    // are meas commands after the transient, where $& reads the result.
     const double vdd = corner.vdd;
     const std::string start = spice_value(harness.edge_start(state));
     const Edge driver_edge = opposite(edge);
     deck << fmt::format("meas tran t_threshold when v({})={} {}=1 td={}\n", node_of(pin),
-                        spice_value(thresholds.input(edge) / 100 * vdd), direction(edge), start);
+                        spice_value(thresholds.input(edge) / 100 * vdd), edge_name(edge), start);
     deck << fmt::format("meas tran {} integ i({}) from={} to=$&t_threshold\n", plain_charge, sense_of(pin), start);
     deck << fmt::format("meas tran {} trig v(drive_in_{}) val={} {}=1 td={} targ v({}) val={} {}=1 td={}\n",
                         plain_delay, lower(pin), spice_value(thresholds.input(driver_edge) / 100 * vdd),
-                        direction(driver_edge), start, node_of(pin),
-                        spice_value(thresholds.output(edge) / 100 * vdd), direction(edge), start);
+                        edge_name(driver_edge), start, node_of(pin),
+                        spice_value(thresholds.output(edge) / 100 * vdd), edge_name(edge), start);
     deck << "quit\n.endc\n.end\n";
     return deck.str();
 }
