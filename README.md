@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures the default cells of both kits at their typical corners and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`make signoff` runs the audit, the corner check and `signoff run` on both configurations. `.ci/run` is the CI script. It runs `make test`, the audit, the corner check and `signoff run`, and prints `signoff/pending` last.
+`make signoff` runs the audit, the corner check and `signoff run` on both configurations. `.ci/run` is the CI script. It runs `make test`, the audit, the corner check and `signoff run`, and prints `signoff/pending` last. `bash bench/run` is the benchmark of the audit on two cores (`bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read under `$PDK_ROOT`.
 
@@ -143,7 +143,7 @@ The flip-flops are measured with the sequence of Table 6. sdfxtp_1 measures 10.5
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh tree by relative path and measures one cell at the typical corner. The faults are listed in Table 8.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path and measures nor2_8 and ebufn_4 at the typical corner. The three entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 8.
 
 Table 8. Planted faults
 
