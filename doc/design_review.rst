@@ -39,8 +39,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-4
      - Planted faults would run the unpatched binary from a copied build folder.
      - High
-     - Each ``[[fault]]`` builds a fresh tree by relative path (``cmake -S . -B build/fault``) and measures only nor2_8 at the typical corner into ``build/fault-run``.
-     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, each caught on its pin, and ``three_state_enabled``, which measures ebufn_4 alone and is caught on Z by the driver-off current. The side input edge fault is not built yet.
+     - Each ``[[fault]]`` builds a fresh ``tact`` by relative path (``cmake -S . -B build/fault``) and measures nor2_8 and ebufn_4 at the typical corner into ``build/fault-run``. The three entries share this command line, so the clean copy runs it once, and the build goes through ccache with its cache outside the copy.
+     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, each caught on its nor2_8 pin, and ``three_state_enabled``, caught on ebufn_4 Z by the driver-off current. The side input edge fault is not built yet.
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High

@@ -1,15 +1,27 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
 # measure.sh
-# Fresh build, then one cell at the typical corner
+# Fresh build, then some cells at one corner
 # ---------------------------------------------------------------------------
-# Usage: tests/faults/measure.sh KIT CORNER CELL
+# Usage: tests/faults/measure.sh KIT CORNER CELL...
 # Paths stay relative, because a copied CMake cache would point at the
 # original tree.
 set -euo pipefail
-kit=$1 corner=$2 cell=$3
+[ $# -ge 3 ] || { echo "usage: tests/faults/measure.sh KIT CORNER CELL..." >&2; exit 2; }
+kit=$1 corner=$2
+shift 2
+cells=()
+for cell in "$@"; do cells+=(--cell "$cell"); done
 
-cmake -S . -B build/fault > build-fault.log
-cmake --build build/fault -j 4 --target tact >> build-fault.log
-build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" --cell "$cell" -j 2
+# Compiler cache outside the copy. The base folder makes the paths of every
+# copy relative, and the working folder is left out of the hash, because -g
+# would otherwise key each copy's objects to its own build folder.
+command -v ccache >/dev/null || { echo "error: ccache is not on PATH, so the fault build cannot use its compiler cache (bash .ci/deps installs it)" >&2; exit 1; }
+export CCACHE_BASEDIR=$PWD
+export CCACHE_NOHASHDIR=true
+
+rm -rf build/fault build/fault-run
+cmake -S . -B build/fault -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > build-fault.log
+cmake --build build/fault -j "$(nproc)" --target tact >> build-fault.log
+build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" "${cells[@]}" -j 2
 build/fault/tact --build build/fault-run gates --kit "$kit" --corner "$corner"
