@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-9 are the first nine findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -44,8 +44,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
-     - Partly built. A combinational transient runs 1.5 ns and a flip-flop sequence 3.6 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. The benchmark is not built yet.
-     - CI wall time in each closing note. ``tact audit -j 8`` measured sg13g2_sdfrbpq_1 in five jobs (128 transients, 40 more for the check). The benchmark is not built yet (``tact:part:benchmark``).
+     - Partly built. A combinational transient runs 1.5 ns and a flip-flop sequence 3.6 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``).
+     - CI wall time in each closing note, and ``bench/report.txt``. ``tact audit -j 8`` measured sg13g2_sdfrbpq_1 in five jobs (128 transients, 40 more for the check). A first full measurement run of the benchmark on cores 0 and 1, beside another unpinned audit, took 363 s cold for sky130hd and 638 s for sg13g2 (measurement 261 s and 574 s), so the cold audit of both kits missed 10 minutes there. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
@@ -121,3 +121,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - High
      - The corner stands as ``tact:corner:KIT/CORNER`` with a reason that starts with ``left out:`` and gives its median. Its ``lib`` and its kit median spec row leave the configuration (signoff refuses a spec row with an empty ``corners`` list), and the independent check row stays. With no ``lib`` left in a configuration, signoff's library checks stand in ``signoff/pending`` as ``KIT:CHECK:run``. The audit of the whole kit fails on an unlisted miss and on a listed corner that meets the limit (``judge_corner``), and writes no delivered library for a listed corner. The kit's limit is in its kit description (``kit_median_limit_pct``).
      - ``JudgeCorner`` tests of ``audit_test.cpp`` (just past the limit, a subset of cells, a missing figure), ``Corners.CornerLeftOutByItsMedianIsListed``. sky130 tt_025C_1v80 is left out in CI with a kit median of 10.06 % over the 42 pin edges of the seven cells.
+   * - R3-10
+     - The 45-minute decision was taken on 4 of 14 cells and 2 faults, and the warm budget could not hold while the independent check, which never reads the cache, reruns every pin edge.
+     - High
+     - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy.
+     - ``bash bench/run``, rerun by every change that adds cells, corners, sweeps or faults. In the first full measurement run the warm measurement took 1.4 s (sky130hd) and 0.3 s (sg13g2) with all 620 records cached, and the check 96 s and 63 s. ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 catches 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
