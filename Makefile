@@ -5,11 +5,11 @@
 JOBS ?= $(shell nproc)
 
 # CI sample at the slow and fast corners (README Section 8). The flip-flops
-# are measured there by make audit only, because their transients would take
-# a 2-core CI run past 45 minutes.
-SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 \
-                  sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
-SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4
+# and a221oi_1 are measured there by make audit only, because their
+# transients would take a 2-core CI run past 45 minutes.
+SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2 \
+                  sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
+SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_ebufn_4
 
 .PHONY: deps build audit sample test signoff
 

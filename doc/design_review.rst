@@ -44,8 +44,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
-     - Partly built. A combinational transient runs 1.5 ns and a flip-flop sequence 3.6 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``).
-     - CI wall time in each closing note, and ``bench/report.txt``. ``tact audit -j 8`` measured sg13g2_sdfrbpq_1 in five jobs (128 transients, 40 more for the check). A first full measurement run of the benchmark on cores 0 and 1, beside another unpinned audit, took 363 s cold for sky130hd and 638 s for sg13g2 (measurement 261 s and 574 s), so the cold audit of both kits missed 10 minutes there. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
+     - Partly met. A combinational transient runs 1.5 ns and a flip-flop sequence 4.2 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``). The two flip-flops alone took 2973 s of processor time in a cold audit at the slow and fast corners, so the CI sample leaves them out there (README Section 8). The cold audit of both kits at one corner misses its 10 minutes on 2 cores and stands in ``signoff/pending``.
+     - ``bench/report.txt`` and README Table 11, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium

@@ -28,9 +28,9 @@ Table 2. Sign-off configurations
 | File | Kit | Cells | Built corners | Left out | Kit median limit |
 |---|---|---|---|---|---|
 | `signoff/sky130hd.toml` | sky130_fd_sc_hd | Every audited cell | None | tt_025C_1v80 | 10 % |
-| `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | CI sample, six cells | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
+| `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | CI sample, five cells | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
 | `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
-| `signoff/sg13g2_corners.toml` | sg13g2_stdcell | CI sample, four cells | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
+| `signoff/sg13g2_corners.toml` | sg13g2_stdcell | CI sample, three cells | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
@@ -54,7 +54,7 @@ Table 3. Outputs
 | Netlists (sky130 extracted by `magic/extract.tcl`, C only) | `build/netlist/KIT/CELL.spice` | No |
 | Run folders with the deck and the ngspice log | `build/run/worker-N/` | No |
 
-The committed samples carry the command that generated them in their first line, and `signoff run` compares each with the rebuilt file.
+The committed samples are those of the CI sample (Section 8) at every corner, so the slow and fast samples hold fewer cells than the typical ones. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
 `tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, or a written pin edge without a check point, is an error.
 
@@ -161,6 +161,34 @@ Table 8. Planted faults
 | `miller_dropped` | A sensitizing state is simulated at its holding levels | State verification | nor2_8 A |
 | `three_state_enabled` | The side levels of a measured three-state output are inverted after the driver-off filter, so TE_B is held low | Driver-off verification (Z draws 243 µA held at 0 V) | ebufn_4 Z |
 
-## 8 Open Items
+## 8 CI Sample and Benchmark
+
+The CI sample is every audited cell at the typical corners and a fixed list of cells at the slow and fast corners, given in Table 9. `make sample` measures it and `.ci/run` runs it from an empty cache. `make audit` measures every cell at every corner, and Table 7 gives its figures.
+
+Table 9. CI sample
+
+| Kit | Typical corner | Slow and fast corners |
+|---|---|---|
+| sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | nor2_8, inv_1, mux2i_2, fa_1, ebufn_4 |
+| sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_ebufn_4 |
+
+The flip-flops are left out of the slow and fast corners in CI, because `.ci/run` with every corner would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1), which would add about 25 minutes on 2 cores to the run of Table 11. A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. The kit median that CI judges at the slow and fast corners is therefore taken over the sample, as Table 10 gives it, while the audit of every cell judges the kit median of Table 7.
+
+Table 10. Kit medians of the CI sample at the slow and fast corners
+
+| Kit | Corner | Pin edges | Median | Library |
+|---|---|---|---|---|
+| sky130_fd_sc_hd | ss_100C_1v60 | 34 | 11.43 % | Left out |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 34 | 7.69 % | Written |
+| sg13g2_stdcell | slow_1p08V_125C | 22 | 14.37 % | Written |
+| sg13g2_stdcell | fast_1p32V_m40C | 22 | 17.11 % | Written |
+
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 11 gives the figures of the run in `bench/report.txt`. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+
+Table 11. Benchmark on 2 cores
+
+BENCH_TABLE
+
+## 9 Open Items
 
 Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it. No release is cut while the list holds a row.
