@@ -124,5 +124,5 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R3-10
      - The 45-minute decision was taken on 4 of 14 cells and 2 faults, and the warm budget could not hold while the independent check, which never reads the cache, reruns every pin edge.
      - High
-     - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy.
-     - ``bash bench/run``, rerun by every change that adds cells, corners, sweeps or faults. In the first full measurement run the warm measurement took 1.4 s (sky130hd) and 0.3 s (sg13g2) with all 620 records cached, and the check 96 s and 63 s. ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 catches 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
+     - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy. The 45-minute decision was taken on every audited cell at every corner, and the CI sample leaves the flip-flops and a221oi_1 out of the slow and fast corners (README Section 8).
+     - ``bash bench/run`` (``bench/report.txt``, README Table 11), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).

@@ -95,7 +95,8 @@ int print_corners(const Paths& paths, const std::string& kit_name)
     std::vector<std::string> parts;
     for (const auto& entry : fs::directory_iterator(signoff)) {
         const std::string file = entry.path().filename().string();
-        if (file.rfind(kit.name + "_", 0) == 0 && entry.path().extension() == ".toml") parts.push_back(entry.path().string());
+        if (file.rfind(kit.name + "_", 0) == 0 && entry.path().extension() == ".toml")
+            parts.push_back(entry.path().string());
     }
     std::sort(parts.begin(), parts.end());
     configs.insert(configs.end(), parts.begin(), parts.end());
@@ -143,7 +144,7 @@ int main(int argc, char** argv)
     std::vector<std::string> corner_names;
     std::vector<std::string> cells;
     int workers = 2;
-    auto* audit = app.add_subcommand("audit", "measure the cells of each kit at one corner and write the outputs");
+    auto* audit = app.add_subcommand("audit", "measure the cells of each kit at its chosen corners and write the outputs");
     audit->add_option("--kit", kits, "kit names (kits/NAME.toml)");
     audit->add_option("--corner", corner_names,
                       "corner names, or all for every corner of the kit description; default: each kit's typical "

@@ -84,7 +84,7 @@ void compare_shift(const ShiftPoint& point)
 
     // Shift scaled by the table's gap to this netlist at the shipped value,
     // which reaches 26 % on the sky130 fall at ss_100C_1v60. A swapped edge
-    // takes the other table and still lands 30 % or more off.
+    // takes the other table and still lands 29 % or more off.
     const double table_gap = table.delay_shipped / result.output.at("shipped").get<double>();
     const double expected = simulated * table_gap;
     const double relative = table.shift / expected;

@@ -124,7 +124,7 @@ Each measurement record is cached in `build/cache/` under the SHA-256 of the loa
 
 ## 5 Model Loads
 
-ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients and the driver-off operating points of the measurement, and the model loads and transients of the check.
+ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients, the driver-off operating points and the wall-clock time of the measurement, and the model loads, transients and wall-clock time of the check.
 
 ## 6 Results
 
@@ -172,22 +172,39 @@ Table 9. CI sample
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | nor2_8, inv_1, mux2i_2, fa_1, ebufn_4 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_ebufn_4 |
 
-The flip-flops are left out of the slow and fast corners in CI, because `.ci/run` with every corner would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1), which would add about 25 minutes on 2 cores to the run of Table 11. A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. The kit median that CI judges at the slow and fast corners is therefore taken over the sample, as Table 10 gives it, while the audit of every cell judges the kit median of Table 7.
+The flip-flops and a221oi_1 are left out of the slow and fast corners in CI, because `.ci/run` with them would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1). A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. With the flip-flops left out, the benchmark of Table 11 still took 2724 s for `.ci/run` on 2 cores, so a221oi_1, whose 160 transients per corner were most of the remaining sample, left it too. `.ci/run` then took 2542 s on 2 cores (Table 11), 158 s inside the 45 minutes. The margin is thin, because the measurement of the typical corners alone took 783 s in the first `.ci/run` and 930 s in the second.
+
+The kit median that CI judges at the slow and fast corners is taken over the sample, as Table 10 gives it, while the audit of every cell judges the kit median of Table 7. The sky130 sample lies below 10 % at ss_100C_1v60, but the corner stays left out, because its kit median over every cell is 10.54 %.
 
 Table 10. Kit medians of the CI sample at the slow and fast corners
 
 | Kit | Corner | Pin edges | Median | Library |
 |---|---|---|---|---|
-| sky130_fd_sc_hd | ss_100C_1v60 | 34 | 11.43 % | Left out |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 34 | 7.69 % | Written |
-| sg13g2_stdcell | slow_1p08V_125C | 22 | 14.37 % | Written |
-| sg13g2_stdcell | fast_1p32V_m40C | 22 | 17.11 % | Written |
+| sky130_fd_sc_hd | ss_100C_1v60 | 24 | 9.88 % | Left out |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 24 | 6.41 % | Written |
+| sg13g2_stdcell | slow_1p08V_125C | 12 | 17.06 % | Written |
+| sg13g2_stdcell | fast_1p32V_m40C | 12 | 17.23 % | Written |
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 11 gives the figures of the run in `bench/report.txt`. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 11 gives the figures of the run in `bench/report.txt` (`bash bench/run` on commit 01a02e5, which still held a221oi_1 in the sample), and the `.ci/run` figure after the cut from the same command line on commit 8a75361 (a fresh clone on cores 0 and 1 with an empty HOME). The cold and warm audits ran beside a CI run on cores 2 to 7, and the plain decks ran beside it and a flip-flop audit for part of their time. The first `.ci/run` figure shared its first 8 minutes with that flip-flop audit, and the second ran alone. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
-BENCH_TABLE
+| Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
+|---|---|---|---|---|
+| Cold audit at the typical corner, whole run | 274.4 s | 535.8 s | 810.2 s | 600 s |
+| Cold measurement | 198.0 s | 477.0 s | 675.0 s | |
+| Cold independent check | 72.8 s | 58.6 s | 131.4 s | |
+| Warm measurement, every record cached | 1.1 s | 0.2 s | 1.3 s | 30 s |
+| Warm independent check, which never reads the cache | 78.9 s | 50.3 s | 129.2 s | |
+| Measurement model loads and transients | 10 and 310 | 9 and 310 | 19 and 620 | |
+| Check model loads and transients | 11 and 160 | 10 and 124 | 21 and 284 | |
+| Plain ngspice decks, 2 at a time | 1830.1 s | 709.7 s | 2539.8 s | |
+| Plain decks over cold measurement | 9.24 | 1.49 | 3.76 | |
+| Largest charge difference of a plain deck from its record | 0.076 % | 0.084 % | | |
+| `.ci/run`, flip-flops left out of the slow and fast corners | | | 2724.4 s | 2700 s |
+| `.ci/run`, flip-flops and a221oi_1 left out | | | 2542 s | 2700 s |
+
+The cold audit of both kits at one corner misses its 10 minutes and stands in `signoff/pending` as `tact:bench:cold_audit`. sg13g2_sdfrbpq_1 takes most of it, because each of its 128 transients runs the 4.2 ns sequence at a 1 ps maximum step. In a trial at slow_1p08V_125C on three cores, a 5 ps maximum step measured and checked sg13g2_sdfrbpq_1 and sg13g2_nor2_2 in 195 s, while the 1 ps run was stopped unfinished after 12 minutes. The 5 ps step moved C_delay by up to 0.3 %, so it was not taken. The plain decks are slowest for sky130, where each process parses the kit's models again, so a deck takes about 12 s of processor time against 1.3 s per transient in the cold audit.
 
 ## 9 Open Items
 
