@@ -118,25 +118,7 @@ std::string miller_key(const Kit& kit, const std::string& cell, const std::strin
 }
 
 // ---------------------------------------------------------------------------
-// Cells and measurement plan
-// ---------------------------------------------------------------------------
-std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells)
-{
-    for (const auto& name : only_cells)
-        if (std::none_of(kit.cells.begin(), kit.cells.end(), [&](const KitCell& cell) { return cell.name == name; }))
-            throw std::runtime_error(fmt::format("cell {} is not audited in kit {} ({})", name, kit.name,
-                                                 kit.source_file));
-
-    std::vector<KitCell> cells;
-    for (const auto& cell : kit.cells)
-        if (only_cells.empty() || std::find(only_cells.begin(), only_cells.end(), cell.name) != only_cells.end())
-            cells.push_back(cell);
-    if (cells.empty()) throw std::runtime_error(fmt::format("no cell of kit {} was selected", kit.name));
-    return cells;
-}
-
-// ---------------------------------------------------------------------------
-// Counterparts
+// Corners, cells and measurement plan
 // ---------------------------------------------------------------------------
 std::vector<const KitCorner*> select_corners(const Kit& kit, const std::vector<std::string>& names)
 {
@@ -158,6 +140,24 @@ std::vector<const KitCorner*> select_corners(const Kit& kit, const std::vector<s
     return chosen;
 }
 
+std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells)
+{
+    for (const auto& name : only_cells)
+        if (std::none_of(kit.cells.begin(), kit.cells.end(), [&](const KitCell& cell) { return cell.name == name; }))
+            throw std::runtime_error(fmt::format("cell {} is not audited in kit {} ({})", name, kit.name,
+                                                 kit.source_file));
+
+    std::vector<KitCell> cells;
+    for (const auto& cell : kit.cells)
+        if (only_cells.empty() || std::find(only_cells.begin(), only_cells.end(), cell.name) != only_cells.end())
+            cells.push_back(cell);
+    if (cells.empty()) throw std::runtime_error(fmt::format("no cell of kit {} was selected", kit.name));
+    return cells;
+}
+
+// ---------------------------------------------------------------------------
+// Counterparts
+// ---------------------------------------------------------------------------
 Kit load_counterpart_kit(const Kit& kit)
 {
     const std::string folder = fs::path(kit.source_file).parent_path().string();

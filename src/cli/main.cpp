@@ -144,7 +144,8 @@ int main(int argc, char** argv)
     std::vector<std::string> corner_names;
     std::vector<std::string> cells;
     int workers = 2;
-    auto* audit = app.add_subcommand("audit", "measure the cells of each kit at its chosen corners and write the outputs");
+    auto* audit =
+        app.add_subcommand("audit", "measure the cells of each kit at its chosen corners and write the outputs");
     audit->add_option("--kit", kits, "kit names (kits/NAME.toml)");
     audit->add_option("--corner", corner_names,
                       "corner names, or all for every corner of the kit description; default: each kit's typical "
@@ -179,7 +180,9 @@ int main(int argc, char** argv)
         if (*pending) return print_pending(paths);
         if (*decks) {
             const Kit kit = load_kit_by_name(paths.kits().string(), deck_kit);
-            const KitCorner& chosen = deck_corner.empty() ? kit.corners.front() : kit.corner(deck_corner);
+            std::vector<std::string> names;
+            if (!deck_corner.empty()) names.push_back(deck_corner);
+            const KitCorner& chosen = *select_corners(kit, names).front();
             const auto written = write_plain_decks(paths, kit, chosen, deck_cells, deck_folder);
             std::cout << fmt::format("{} decks of {} {} in {}\n", written.size(), kit.name, chosen.name, deck_folder);
             return 0;

@@ -47,10 +47,18 @@ std::vector<PendingRow> rows_of(std::initializer_list<std::string> keys)
     return rows;
 }
 
+CornerReport corners(const std::vector<std::string>& configs, const std::string& pending,
+                     const std::string& limits_path = limits)
+{
+    std::vector<std::string> paths;
+    for (const std::string& config : configs) paths.push_back(case_path(config));
+    return check_corners(paths, limits_path, read_pending(case_path(pending)), "sky130hd");
+}
+
 CornerReport corners(const std::string& config, const std::string& pending,
                      const std::string& limits_path = limits)
 {
-    return check_corners({case_path(config)}, limits_path, read_pending(case_path(pending)), "sky130hd");
+    return corners(std::vector<std::string>{config}, pending, limits_path);
 }
 
 std::string joined(const std::vector<std::string>& problems)
@@ -212,8 +220,8 @@ TEST(Corners, GarbledConfigFails)
 
 TEST(Corners, CornersBuiltInAnotherConfigurationForFewerCells)
 {
-    const CornerReport report = check_corners({case_path("typical.toml"), case_path("corners_part.toml")}, limits,
-                                              read_pending(case_path("corners_none.pending")), "sky130hd");
+    const CornerReport report =
+        corners(std::vector<std::string>{"typical.toml", "corners_part.toml"}, "corners_none.pending");
     EXPECT_EQ(joined(report.problems), "");
     ASSERT_EQ(report.corners.size(), 3u);
     for (const CornerStatus& status : report.corners) EXPECT_TRUE(status.built) << status.corner;
@@ -226,8 +234,8 @@ TEST(Corners, CornersBuiltInAnotherConfigurationForFewerCells)
 
 TEST(Corners, BuiltCornerMissingFromASpecRowOfItsConfigurationFails)
 {
-    const CornerReport report = check_corners({case_path("typical.toml"), case_path("corners_part_narrow.toml")},
-                                              limits, read_pending(case_path("corners_none.pending")), "sky130hd");
+    const CornerReport report =
+        corners(std::vector<std::string>{"typical.toml", "corners_part_narrow.toml"}, "corners_none.pending");
     ASSERT_EQ(report.problems.size(), 2u) << joined(report.problems);
     for (const std::string& problem : report.problems)
         EXPECT_NE(problem.find("corners_part_narrow.toml: corner ff_n40C_1v95 is built"), std::string::npos) << problem;

@@ -13,7 +13,7 @@ Table 1. Steps
 | Cold audit | `tact --build build/bench/audit audit --kit KIT -j 2` per kit at its typical corner, from an empty build folder and cache |
 | Warm audit | The same command again, which must find every measurement record cached |
 | Plain decks | `tact decks` writes one deck per measurement of the audit's plan, and each runs as its own `ngspice -b -n` process with an empty HOME, two at a time |
-| CI | `.ci/run` in a fresh clone with a read-only copy of the shared folder beside it as `../shared`, run as `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` |
+| CI | `.ci/run` in a fresh clone, run as `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`. The clone has no lock folder beside it, so signoff's lock check is not applicable there |
 
 The measurement and independent check times come from the run summary line of `tact audit`, as do the model loads and transients. The independent check never reads the cache, so the warm run repeats it in full, and only the warm measurement time is the cached figure. The ratio is the time of the plain decks over the cold measurement time. Each plain deck's charge is compared with the cold audit's record of the same measurement, and the largest difference is reported.
 
@@ -25,7 +25,6 @@ Table 2. Options
 |---|---|
 | `--cell NAME` | Measures only the named cells (repeatable), each in the kit that audits it; a kit without a named cell is left out |
 | `--no-ci` | Leaves out the CI step, for trials only |
-| `--shared DIR` | Shared folder copied beside the clone (default `../shared`) |
 
 ## 2 Requirements
 
