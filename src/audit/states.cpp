@@ -199,16 +199,14 @@ std::vector<PinState> flip_flop_states(const LibertyCell& cell, const std::strin
         before[pin] = !rising;
         after[pin] = rising;
 
-        // The clock edge is itself measured toggling and held, and so is the
-        // edge of a clear or preset pin. A data pin is measured with the stored
-        // state opposite to what the read edge takes, so that the read must toggle.
+        // Every pin is measured with either stored state. The written value is
+        // the largest C_delay over the verified states, so a stored state left
+        // out could only make it too small. Where the read takes the stored
+        // state, Q must stay put through the read.
         const bool clock = pin == ff.clock;
         const bool read = ff.forced(after, ff.next_state.eval(after));
-        std::vector<bool> stored_levels = {false, true};
-        if (!clock && !ff.asynchronous.count(pin))
-            stored_levels = {ff.forced(before, !read) == !read ? !read : read};
 
-        for (bool stored : stored_levels) {
+        for (bool stored : {false, true}) {
             if (ff.forced(before, stored) != stored) continue;
             const bool taken = clock && rising;
             const bool settled = ff.forced(after, taken ? ff.next_state.eval(after) : stored);

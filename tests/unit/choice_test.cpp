@@ -127,6 +127,26 @@ TEST(Choice, EdgeWithoutSensitizingStateTakesLargestOfAllAndNoMiller)
     }
 }
 
+// sdfxtp_1 D with the clock held: the two stored states differ only in IQ,
+// neither switches an output, and the larger C_delay is written
+TEST(Choice, LargerStoredStateOfAFlipFlopDataPinIsWritten)
+{
+    for (const auto& [low, high] : {std::pair{1.58, 1.61}, std::pair{1.61, 1.58}}) {
+        std::vector<Record> records = {
+            state_record("CLK=0 SCD=0 SCE=0 IQ=0", Role::Holding, low * fF, 1.70 * fF),
+            state_record("CLK=0 SCD=0 SCE=0 IQ=1", Role::Holding, high * fF, 1.72 * fF),
+        };
+        const std::string larger = low > high ? "CLK=0 SCD=0 SCE=0 IQ=0" : "CLK=0 SCD=0 SCE=0 IQ=1";
+        for (const auto& order : {records, reversed(records)}) {
+            const PinEdgeValue value = choose_value(order);
+            EXPECT_EQ(value.state, larger);
+            EXPECT_DOUBLE_EQ(value.c_delay, 1.61 * fF);
+            EXPECT_FALSE(value.from_sensitizing);
+            EXPECT_FALSE(value.miller_delay.has_value());
+        }
+    }
+}
+
 TEST(Choice, DriverOffStatesAllCountWithoutSensitizingState)
 {
     const std::vector<Record> records = {

@@ -207,25 +207,35 @@ TEST(FlipFlopStates, ClockFallHoldsInEveryState)
     EXPECT_EQ(count_class(states, Edge::Fall, StateClass::Holding), 16);
 }
 
-TEST(FlipFlopStates, DataPinWithTheClockLowAndHigh)
+TEST(FlipFlopStates, DataPinWithTheClockLowAndHighAndEitherStoredState)
 {
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         SCOPED_TRACE(edge_name(edge));
         const auto states = enumerate_states(library().cell("tact_sdffr"), "D", edge, reset_high);
-        ASSERT_EQ(states.size(), 8u);
-        int clock_high = 0;
+        ASSERT_EQ(states.size(), 16u);
+        int clock_high = 0, toggles = 0;
+        std::map<std::string, int> stored_per_sides;
         for (const auto& state : states) {
             SCOPED_TRACE(state.text());
             clock_high += state.sides.at("CLK");
             EXPECT_EQ(state_class(state, edge), StateClass::Holding);
 
-            // the read edge takes the opposite of the stored state
+            // the read edge takes the selected data, whatever was stored
             const bool selected = !state.sides.at("SCE");
             const bool read = selected ? edge == Edge::Rise : state.sides.at("SCD");
             EXPECT_EQ(state.sequence->read.at("Q"), read);
-            EXPECT_EQ(state.sequence->stored, !read);
+            toggles += state.sequence->stored != read;
+
+            std::string sides;
+            for (const auto& [name, level] : state.sides) sides += name + (level ? "=1 " : "=0 ");
+            stored_per_sides[sides] += state.sequence->stored ? 2 : 1;
         }
-        EXPECT_EQ(clock_high, 4);
+        EXPECT_EQ(clock_high, 8);
+        EXPECT_EQ(toggles, 8);
+
+        // each side assignment once with IQ=0 and once with IQ=1
+        EXPECT_EQ(stored_per_sides.size(), 8u);
+        for (const auto& [sides, mask] : stored_per_sides) EXPECT_EQ(mask, 3) << sides;
     }
 }
 
@@ -271,12 +281,13 @@ TEST(FlipFlopStates, ResetReleaseHoldsAndAssertionClears)
 TEST(FlipFlopStates, TiedSideKeepsItsLevel)
 {
     const LibertyCell& cell = library().cell("tact_sdffr");
-    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise).size(), 16u);
+    // untied, the eight rows with RESET_B low can hold IQ=0 only
+    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise).size(), 24u);
     for (const auto& state : enumerate_states(cell, "D", Edge::Rise, reset_high))
         EXPECT_TRUE(state.sides.at("RESET_B")) << state.text();
 
     // a tie on a pin that only the counterpart has is left to the matching
-    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise, {{"SET_B", true}}).size(), 16u);
+    EXPECT_EQ(enumerate_states(cell, "D", Edge::Rise, {{"SET_B", true}}).size(), 24u);
 }
 
 TEST(FlipFlopStates, TextNamesTheStoredState)
@@ -339,9 +350,40 @@ TEST(ShippedStates, EveryPinEdgeOfTheAuditedCellsHasStates)
     // with the tie of its counterpart, the sg13g2 flip-flop keeps RESET_B high for the other pins
     const LibertyLibrary other = read_liberty(sg13g2, {"sg13g2_sdfrbpq_1"});
     const LibertyCell& flip_flop = other.cell("sg13g2_sdfrbpq_1");
-    EXPECT_EQ(enumerate_states(flip_flop, "D", Edge::Rise, reset_high).size(), 8u);
+    EXPECT_EQ(enumerate_states(flip_flop, "D", Edge::Rise, reset_high).size(), 16u);
     EXPECT_EQ(enumerate_states(flip_flop, "CLK", Edge::Rise, reset_high).size(), 16u);
     EXPECT_EQ(enumerate_states(flip_flop, "RESET_B", Edge::Fall, reset_high).size(), 32u);
+}
+
+// Both shipped flip-flops measure D, SCD and SCE at both clock levels with
+// either stored state, and the read keeps or toggles Q accordingly
+TEST(ShippedStates, FlipFlopDataPinsTakeBothStoredStates)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
+    const std::string sky130 = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    const std::string sg13g2 = std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    const LibertyLibrary first = read_liberty(sky130, {"sky130_fd_sc_hd__sdfxtp_1"});
+    const LibertyLibrary second = read_liberty(sg13g2, {"sg13g2_sdfrbpq_1"});
+
+    const std::vector<std::pair<const LibertyCell*, std::map<std::string, bool>>> cells = {
+        {&first.cell("sky130_fd_sc_hd__sdfxtp_1"), {}}, {&second.cell("sg13g2_sdfrbpq_1"), reset_high}};
+    for (const auto& [cell, ties] : cells)
+        for (const std::string pin : {"D", "SCD", "SCE"})
+            for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                SCOPED_TRACE(cell->name + " " + pin + " " + edge_name(edge));
+                const auto states = enumerate_states(*cell, pin, edge, ties);
+                ASSERT_EQ(states.size(), 16u);
+                int stored_high = 0, clock_high = 0, kept = 0;
+                for (const auto& state : states) {
+                    stored_high += state.sequence->stored;
+                    clock_high += state.sides.at("CLK");
+                    kept += state.sequence->read.at("Q") == state.sequence->stored;
+                }
+                EXPECT_EQ(stored_high, 8);
+                EXPECT_EQ(clock_high, 8);
+                EXPECT_EQ(kept, 8);
+            }
 }
 
 }  // namespace
