@@ -14,7 +14,9 @@
 .param tact_ramp        = 50p
 .param tact_stop        = 1.5n
 .param tact_step        = 1p
-.param tact_max_step    = 1p
+.param tact_max_step    = 50p
+.param tact_fine_spacing = 4p
+.param tact_fine_margin  = 2
 .param tact_hold_on     = 1
 .param tact_hold_off    = 1T
 .param tact_release     = 25p
@@ -43,6 +45,15 @@
 .options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
 .temp {temperature}
 
+* Fine step inside the integration windows. ngspice takes one maximum step
+* per run, so the corners of vbreak force the fine part: breakpoints every
+* tact_fine_spacing from the start of the driver edge to the end of the pin's
+* edge, estimated as tact_fine_margin times the driver's shipped delay plus
+* transition at the pin's shipped capacitance. Outside it ngspice steps on its
+* own up to tact_max_step. The spacing is 4 ps and not 1 ps, because ngspice
+* restarts at a tenth of the spacing and at first order after each breakpoint.
+* A window that ends past the breakpoints is an error.
+
 * Preset switch of a three-state output, closed above 0.75 V and open below 0.25 V
 .model tact_switch sw vt=0.5 vh=0.25 ron=1 roff=1T
 
@@ -60,6 +71,9 @@ vsupply vdd 0 {vdd}
 
 * Output loads
 {loads}
+
+* Breakpoints of the fine step, set per measurement
+vbreak tact_break 0 pwl(0 0 1 0)
 
 .save {saves}
 .end

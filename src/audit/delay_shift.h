@@ -7,37 +7,10 @@
 #include <string>
 
 #include "liberty/reader.h"
+#include "liberty/table.h"
 #include "measure/edge.h"
 
 namespace tact {
-
-// ---------------------------------------------------------------------------
-// Table lookup
-// ---------------------------------------------------------------------------
-
-struct Interpolated {
-    double value        = 0;
-    bool   extrapolated = false;
-};
-
-// Bilinear in (transition, load), in the table's own units. Outside the index
-// range the nearest interval is extended linearly and the result is flagged.
-// An axis with a single point is constant, and a query off that point is
-// flagged too. Empty or non-increasing indices, a shape that differs from the
-// indices, and a value that is not finite are errors.
-Interpolated interpolate(const LibertyTable& table, double transition, double load);
-
-// Seconds per unit of a Liberty time_unit ("1ns" gives 1e-9)
-double time_unit_seconds(const std::string& time_unit);
-
-// ---------------------------------------------------------------------------
-// Driver transition
-// ---------------------------------------------------------------------------
-
-// Liberty transition of a rail-to-rail linear ramp, in seconds. slew_derate is
-// the header's slew_derate_from_library (Liberty default 1).
-double ramp_transition(double ramp_seconds, const Thresholds& thresholds, Edge driver_input_edge,
-                       double slew_derate = 1.0);
 
 // ---------------------------------------------------------------------------
 // Delay shift

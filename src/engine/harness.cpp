@@ -16,6 +16,7 @@
 #include <fmt/format.h>
 
 #include "liberty/function.h"
+#include "liberty/table.h"
 
 namespace tact {
 
@@ -121,6 +122,8 @@ HarnessTiming read_harness_timing(const std::string& template_text, const std::s
     timing.stop       = take("tact_stop");
     timing.step       = take("tact_step");
     timing.max_step   = take("tact_max_step");
+    timing.fine_spacing = take("tact_fine_spacing");
+    timing.fine_margin  = take("tact_fine_margin");
     timing.hold_on    = take("tact_hold_on");
     timing.hold_off   = take("tact_hold_off");
     timing.release    = take("tact_release");
@@ -313,6 +316,51 @@ double Harness::measure_end(const PinState& state) const
     return state.sequence ? timing_.read_low : timing_.stop;
 }
 
+double Harness::max_step() const
+{
+    return setup_.fine_throughout ? timing_.step : timing_.max_step;
+}
+
+double Harness::fine_end(const std::string& pin, Edge edge, const PinState& state) const
+{
+    if (setup_.fine_throughout) return stop(state);
+    const LibertyLibrary& shipped = *setup_.shipped;
+    const Kit& kit = *setup_.kit;
+    const std::string where = fmt::format("{} {} {} {}", setup_.cell, pin, edge_name(edge), shipped.path);
+
+    // largest shipped capacitance of the pin
+    const LibertyPin* shipped_pin = shipped.cell(setup_.cell).pin(pin);
+    double capacitance = 0;
+    if (shipped_pin)
+        for (const auto& value : {shipped_pin->capacitance, shipped_pin->rise_capacitance,
+                                  shipped_pin->fall_capacitance})
+            if (value) capacitance = std::max(capacitance, *value);
+    if (!(capacitance > 0))
+        throw std::runtime_error(fmt::format("{}: no shipped capacitance, so the fine step has no end", where));
+
+    // driver delay and transition at that load
+    try {
+        const LibertyTiming& timing = driver_timing(shipped, kit.driver_cell, kit.driver_output, kit.driver_input);
+        const auto& delay = edge == Edge::Rise ? timing.cell_rise : timing.cell_fall;
+        const auto& transition = edge == Edge::Rise ? timing.rise_transition : timing.fall_transition;
+        if (!delay || !transition)
+            throw std::runtime_error(fmt::format("{} {} lacks a delay or transition table of the {} edge",
+                                                 kit.driver_cell, kit.driver_output, edge_name(edge)));
+        const double second = time_unit_seconds(shipped.time_unit);
+        const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
+        const double input = ramp_transition(timing_.ramp, shipped.thresholds, driver_edge) / second;
+        const double load = capacitance;
+        const double span = (interpolate(*delay, input, load).value + interpolate(*transition, input, load).value)
+                          * second;
+        require_positive(span, "driver delay plus transition");
+
+        const double length = timing_.ramp + timing_.fine_margin * span;
+        return edge_start(state) + std::ceil(length / timing_.fine_spacing - 1e-9) * timing_.fine_spacing;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(fmt::format("{}: {}", where, error.what()));
+    }
+}
+
 Harness::Steps Harness::sequence_steps(const std::string& pin, Edge edge, const PinState& state) const
 {
     const Sequence& sequence = *state.sequence;
@@ -450,6 +498,16 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
     }
 
     for (const auto& output : outputs_) resistor("rload_" + lower(output), output != pin);
+
+    // breakpoints of the fine step
+    std::string corners = "0 0";
+    if (!setup_.fine_throughout) {
+        const double start = edge_start(state);
+        const double end = fine_end(pin, edge, state);
+        const int count = static_cast<int>(std::lround((end - start) / timing_.fine_spacing));
+        for (int k = 0; k <= count; ++k) corners += " " + number(start + k * timing_.fine_spacing) + " 0";
+    }
+    out.push_back(fmt::format("alter @vbreak[pwl] = [ {} 1 0 ]", corners));
     return out;
 }
 
@@ -485,7 +543,7 @@ std::vector<std::string> Harness::script(const std::string& pin, Edge edge, cons
     }
 
     out.insert(out.end(), transient.begin(), transient.end());
-    out.push_back(Session::transient_command(timing_.step, stop(state), timing_.max_step));
+    out.push_back(Session::transient_command(timing_.step, stop(state), max_step()));
     return out;
 }
 
@@ -521,8 +579,7 @@ Record Harness::measure(Session& session, const std::string& pin, Edge edge, con
             continue;
         }
         if (line.rfind("tran ", 0) == 0)
-            return evaluate(session.transient(timing_.step, stop(state), timing_.max_step), currents, pin, edge,
-                            state);
+            return evaluate(session.transient(timing_.step, stop(state), max_step()), currents, pin, edge, state);
         session.command(line);
     }
     throw std::runtime_error(fmt::format("{} {}: measurement script has no transient", setup_.cell, pin));
@@ -577,6 +634,14 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         const Samples voltage = samples_until(run.samples(node_of(pin)), end);
         const Samples current = samples_until(run.samples(sense_of(pin) + "#branch"), end);
         record.windows = measure_windows(voltage, current, start, edge, thresholds, vdd_);
+
+        // the windows must close inside the fine step
+        const double window_end = std::max({record.windows.t_threshold, record.windows.t_lower,
+                                            record.windows.t_upper});
+        const double fine = fine_end(pin, edge, state);
+        if (window_end > fine)
+            throw std::runtime_error(fmt::format("the windows end at {:.4g} s, after the fine step ends at {:.4g} s, "
+                                                 "so tact_fine_margin is too small for this pin", window_end, fine));
 
         // edge must be complete at the end of the run, or before a flip-flop's read
         const double target = edge == Edge::Rise ? vdd_ : 0.0;

@@ -26,6 +26,8 @@ struct HarnessTiming {
     double stop        = 0;
     double step        = 0;
     double max_step    = 0;
+    double fine_spacing = 0;
+    double fine_margin  = 0;
     double hold_on     = 0;
     double hold_off    = 0;
     double release     = 0;
@@ -67,6 +69,10 @@ struct HarnessSetup {
     std::string cell;
     std::map<std::string, Subckt> netlists;   // the cell and the kit's driver cell
     std::string template_path;
+
+    // 1 ps maximum step for the whole run and no breakpoints, only for the
+    // comparison that holds the window step to it
+    bool fine_throughout = false;
 };
 
 class Harness {
@@ -85,6 +91,13 @@ public:
     double edge_start(const PinState& state) const;
     double stop(const PinState& state) const;
     double measure_end(const PinState& state) const;
+
+    // End of the fine step of one pin edge: the driver's shipped delay plus
+    // transition at the pin's largest shipped capacitance, times the margin,
+    // after the ramp, on the breakpoint spacing. The whole run in the
+    // fine-throughout comparison.
+    double fine_end(const std::string& pin, Edge edge, const PinState& state) const;
+    double max_step() const;
 
     // alter commands that set up the transient of one measurement
     std::vector<std::string> commands(const std::string& pin, Edge edge, const PinState& state) const;

@@ -134,6 +134,7 @@ Windows read_windows(const json& object, const std::string& path)
     w.c_delay     = fields.number("c_delay");
     w.c_slew      = fields.number("c_slew");
     w.direction   = fields.integer("direction");
+    w.points      = fields.integer("points");
     return w;
 }
 
@@ -189,6 +190,7 @@ void to_json(json& document, const Windows& windows)
         {"c_delay",     windows.c_delay},
         {"c_slew",      windows.c_slew},
         {"direction",   windows.direction},
+        {"points",      windows.points},
     };
 }
 

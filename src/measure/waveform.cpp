@@ -230,6 +230,13 @@ Windows measure_windows(const Samples& pin, const Samples& current, double t_sta
                          [&] { return charge(current, w.t_start, w.t_threshold); });
     w.q_slew  = labelled(where + ", slew window",
                          [&] { return charge(current, t_first, t_second); });
+    // time points inside the windows
+    const double t_last = std::max(w.t_threshold, t_second);
+    for (double t : current.time) w.points += t >= w.t_start && t <= t_last;
+    if (w.points == 0)
+        throw MeasureError(fmt::format("{}: no accepted time point from the edge start at {:.4g} s to the last "
+                                       "window edge at {:.4g} s", where, w.t_start, t_last));
+
     w.c_delay = w.q_delay / (w.v_threshold - w.v_start);
     w.c_slew  = w.q_slew / dv_slew;
 

@@ -51,10 +51,12 @@ struct Windows {
     double c_delay     = 0;
     double c_slew      = 0;
     int    direction   = 0;
+    int    points      = 0;   // accepted time points from t_start to the last window edge
 };
 
 // current is the sense current into the pin, t_start the start of the
-// driver edge; thresholds are percentages of vdd
+// driver edge; thresholds are percentages of vdd. Windows that hold no
+// accepted time point are an error, because the run stepped over the edge.
 Windows measure_windows(const Samples& pin, const Samples& current, double t_start,
                         Edge edge, const Thresholds& thresholds, double vdd);
 

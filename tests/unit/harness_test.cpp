@@ -258,6 +258,7 @@ constexpr double step_guard = 1e-3 * ps;  // current steps are resolved to 1 fs
 struct Synthetic {
     double capacitance = 2 * fF;
     double pin_final   = 1.0;             // share of the rail swing reached by the pin
+    double end         = pin_end;         // end of the pin's ramp
     Corners output;                       // Y, empty for none
 };
 
@@ -290,11 +291,11 @@ Transient synthetic(Edge edge, const Synthetic& shape)
     const double swing = shape.pin_final * vdd;
     const double from = rise ? 0.0 : vdd;
     const double to = rise ? swing : vdd - swing;
-    const double current = (to - from) * shape.capacitance / (pin_end - pin_start);
+    const double current = (to - from) * shape.capacitance / (shape.end - pin_start);
 
-    const Corners pin = {{0, from}, {pin_start, from}, {pin_end, to}, {stop, to}};
-    const Corners sense = {{0, 0}, {pin_start - step_guard, 0}, {pin_start, current}, {pin_end, current},
-                           {pin_end + step_guard, 0}, {stop, 0}};
+    const Corners pin = {{0, from}, {pin_start, from}, {shape.end, to}, {stop, to}};
+    const Corners sense = {{0, 0}, {pin_start - step_guard, 0}, {pin_start, current}, {shape.end, current},
+                           {shape.end + step_guard, 0}, {stop, 0}};
     const Corners drive = {{0, rise ? vdd : 0.0}, {50 * ps, rise ? vdd : 0.0},
                            {100 * ps, rise ? 0.0 : vdd}, {stop, rise ? 0.0 : vdd}};
 
@@ -665,6 +666,101 @@ testing::AssertionResult has(const std::vector<std::string>& commands, const std
     return testing::AssertionFailure() << "'" << command << "' not in:" << all;
 }
 
+// ---------------------------------------------------------------------------
+// Fine step inside the windows
+// ---------------------------------------------------------------------------
+// tact_nor2 A ships 2 fF. Rising: the driver's input falls through 25 to 75 %
+// of a 50 ps ramp (25 ps), cell_rise 20.880 ps plus rise_transition 30.833 ps,
+// so 50 + 2 x 51.713 = 153.4 ps after the edge start, 156 ps on the 4 ps grid,
+// ending at 206 ps. Falling: 30 ps input, 17.630 + 25.593 ps, 136.4 ps, 140 ps,
+// ending at 190 ps.
+TEST(HarnessFine, EndFollowsTheDriverTablesOfEachEdge)
+{
+    const Harness harness = make_harness("tact_nor2");
+    EXPECT_NEAR(harness.fine_end("A", Edge::Rise, nor_state(false)), 206 * ps, 1e-6 * ps);
+    EXPECT_NEAR(harness.fine_end("A", Edge::Fall, nor_state(false)), 190 * ps, 1e-6 * ps);
+    EXPECT_DOUBLE_EQ(harness.max_step(), 50 * ps);
+}
+
+TEST(HarnessFine, BreakpointsEveryFourPicosecondsFromTheEdgeStart)
+{
+    const Harness harness = make_harness("tact_nor2");
+    std::string corners = "0 0";
+    for (int k = 0; k <= 35; ++k) corners += " " + spice_value(50 * ps + k * 4 * ps) + " 0";
+    const auto commands = harness.commands("A", Edge::Fall, nor_state(false));
+    EXPECT_TRUE(has(commands, "alter @vbreak[pwl] = [ " + corners + " 1 0 ]"));
+
+    const auto script = harness.script("A", Edge::Fall, nor_state(false));
+    EXPECT_EQ(script.back(), "tran 1e-12 1.5e-09 0 5e-11");
+}
+
+TEST(HarnessFine, FineThroughoutHasNoBreakpointsAndTheSmallStep)
+{
+    const Bench& b = bench();
+    HarnessSetup setup;
+    setup.kit             = &b.kit;
+    setup.corner          = &b.kit.corner(typical);
+    setup.shipped         = &b.library;
+    setup.cell            = "tact_nor2";
+    setup.netlists        = {{b.kit.driver_cell, b.driver},
+                             {"tact_nor2", read_subckt(cases_dir + "/tact_nor2.spice", "tact_nor2")}};
+    setup.template_path   = template_path;
+    setup.fine_throughout = true;
+    const Harness harness(setup);
+    EXPECT_DOUBLE_EQ(harness.fine_end("A", Edge::Rise, nor_state(false)), 1.5e-9);
+    EXPECT_TRUE(has(harness.commands("A", Edge::Rise, nor_state(false)), "alter @vbreak[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_EQ(harness.script("A", Edge::Rise, nor_state(false)).back(), "tran 1e-12 1.5e-09 0 1e-12");
+}
+
+// The rising pin crosses its 80 % slew threshold at 60 ps + 0.8 (end - 60 ps),
+// put 1 ps past and 1 ps short of the fine end at 206 ps
+TEST(HarnessFine, WindowsPastTheFineEndFail)
+{
+    const Harness harness = make_harness("tact_nor2");
+    Synthetic shape;
+    shape.output = falling_output(0);
+    shape.end = pin_start + (207 * ps - pin_start) / 0.8;
+    const std::string message =
+        error_of([&] { harness.evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false)); });
+    EXPECT_TRUE(contains(message, "after the fine step ends")) << message;
+
+    shape.end = pin_start + (205 * ps - pin_start) / 0.8;
+    const Record record = harness.evaluate(synthetic(Edge::Rise, shape), {}, "A", Edge::Rise, nor_state(false));
+    EXPECT_NEAR(record.windows.t_upper, 205 * ps, 1e-3 * ps);
+    EXPECT_GT(record.windows.points, 100);
+}
+
+// A pin with no capacitance in the shipped library, and a driver without
+// transition tables, give the fine step no end
+TEST(HarnessFine, MissingCapacitanceOrDriverTableFails)
+{
+    const Bench& b = bench();
+    auto harness_on = [&](const LibertyLibrary& library) {
+        HarnessSetup setup;
+        setup.kit           = &b.kit;
+        setup.corner        = &b.kit.corner(typical);
+        setup.shipped       = &library;
+        setup.cell          = "tact_nor2";
+        setup.netlists      = {{b.kit.driver_cell, b.driver},
+                               {"tact_nor2", read_subckt(cases_dir + "/tact_nor2.spice", "tact_nor2")}};
+        setup.template_path = template_path;
+        return Harness(setup);
+    };
+
+    LibertyLibrary no_capacitance = b.library;
+    for (auto& pin : no_capacitance.cells.at("tact_nor2").pins) pin.capacitance.reset();
+    std::string message = error_of([&] { harness_on(no_capacitance).fine_end("A", Edge::Rise, nor_state(false)); });
+    EXPECT_TRUE(contains(message, "no shipped capacitance")) << message;
+
+    LibertyLibrary no_transition = b.library;
+    for (auto& pin : no_transition.cells.at(b.kit.driver_cell).pins)
+        for (auto& timing : pin.timings) timing.fall_transition.reset();
+    const Harness harness = harness_on(no_transition);
+    EXPECT_NO_THROW(harness.fine_end("A", Edge::Rise, nor_state(false)));
+    message = error_of([&] { harness.fine_end("A", Edge::Fall, nor_state(false)); });
+    EXPECT_TRUE(contains(message, "transition table of the fall edge")) << message;
+}
+
 TEST(HarnessCommands, RisingPinWithSideLow)
 {
     const Harness harness = make_harness("tact_nor2");
@@ -1003,7 +1099,9 @@ TEST_F(HarnessTimingText, ShippedTemplateParses)
     EXPECT_DOUBLE_EQ(timing.ramp, 50 * ps);
     EXPECT_DOUBLE_EQ(timing.stop, 1.5e-9);
     EXPECT_DOUBLE_EQ(timing.step, 1 * ps);
-    EXPECT_DOUBLE_EQ(timing.max_step, 1 * ps);
+    EXPECT_DOUBLE_EQ(timing.max_step, 50 * ps);
+    EXPECT_DOUBLE_EQ(timing.fine_spacing, 4 * ps);
+    EXPECT_DOUBLE_EQ(timing.fine_margin, 2);
     EXPECT_DOUBLE_EQ(timing.hold_on, 1);
     EXPECT_DOUBLE_EQ(timing.hold_off, 1e12);
     EXPECT_DOUBLE_EQ(timing.release, 25 * ps);

@@ -143,6 +143,38 @@ TEST(Windows, LinearCapacitorFallGivesCInBothWindows)
 // ---------------------------------------------------------------------------
 // Window edge checks
 // ---------------------------------------------------------------------------
+TEST(Windows, PointsInsideTheWindowsAreCounted)
+{
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        Ramp ramp = capacitor_ramp(test_capacitance, test_vdd, edge);
+        Windows w = measure_windows(ramp.pin, ramp.current, test_start, edge, test_thresholds(), test_vdd);
+        const double last = std::max({w.t_threshold, w.t_lower, w.t_upper});
+        int expected = 0;
+        for (double t : ramp.current.time) expected += t >= test_start && t <= last;
+        EXPECT_EQ(w.points, expected) << edge_name(edge);
+        EXPECT_GT(w.points, 10) << edge_name(edge);
+    }
+}
+
+// A run that steps from 40 ps to 300 ps straight over the edge has no point
+// in its windows and fails; one more point at 120 ps lets it through.
+TEST(Windows, RunWithNoPointInsideTheWindowsFails)
+{
+    const double amps = test_capacitance * test_vdd / 260e-12;
+    Samples pin{{0, 40e-12, 300e-12, 400e-12}, {0, 0, test_vdd, test_vdd}};
+    Samples current{{0, 40e-12, 300e-12, 400e-12}, {0, amps, amps, 0}};
+    expect_measure_error(
+        [&] { measure_windows(pin, current, test_start, Edge::Rise, test_thresholds(), test_vdd); },
+        "no accepted time point");
+
+    pin.time.insert(pin.time.begin() + 2, 120e-12);
+    pin.value.insert(pin.value.begin() + 2, test_vdd * 80 / 260);
+    current.time.insert(current.time.begin() + 2, 120e-12);
+    current.value.insert(current.value.begin() + 2, amps);
+    const Windows w = measure_windows(pin, current, test_start, Edge::Rise, test_thresholds(), test_vdd);
+    EXPECT_EQ(w.points, 1);
+}
+
 TEST(Windows, EdgeJustShortOfHalfSupplyFails)
 {
     // the pin completes, then ends at 0.49 of vdd

@@ -31,12 +31,37 @@ library (tact_harness) {
     voltage : 1.2;
   }
 
+  /* Made-up 2x2 driver tables, every corner different, which set the end of
+     the fine step (tact_nor2 A: 206 ps rising, 190 ps falling) */
+  lu_table_template (driver_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.08");
+    index_2 ("0.001, 0.010");
+  }
+
   /* Driver and output load */
   cell (sg13g2_inv_1) {
     area : 5.4432;
     pin (Y) {
       direction : "output";
       function : "!(A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (driver_2x2) {
+          values ("0.015, 0.060", "0.025, 0.075");
+        }
+        cell_fall (driver_2x2) {
+          values ("0.012, 0.050", "0.020, 0.062");
+        }
+        rise_transition (driver_2x2) {
+          values ("0.020, 0.110", "0.030, 0.120");
+        }
+        fall_transition (driver_2x2) {
+          values ("0.016, 0.090", "0.024, 0.100");
+        }
+      }
     }
     pin (A) {
       direction : "input";
