@@ -350,6 +350,12 @@ std::vector<CellResult> measure_cells(const Context& context, const std::vector<
         }
         auto& cell_records = records[task_cell[t]];
         cell_records.insert(cell_records.end(), job.records.begin(), job.records.end());
+        for (const auto& record : job.records) {
+            const bool first = totals.window_points == 0;
+            totals.window_points += record.windows.points;
+            if (first || record.windows.points < totals.fewest_window_points)
+                totals.fewest_window_points = record.windows.points;
+        }
     }
 
     std::vector<CellResult> results;

@@ -48,6 +48,8 @@ struct AuditTotals {
     int transients  = 0;
     int operating_points = 0;
     int cache_hits  = 0;
+    long window_points = 0;          // accepted time points inside the windows, every record
+    int fewest_window_points = 0;    // of one record
     int check_model_loads = 0;
     int check_transients  = 0;
     int failures    = 0;
