@@ -107,14 +107,15 @@ TEST(PlainDeck, ChargeAndDelayEqualTheRecord)
     const double plain_q = meas_value(log, plain_charge);
     const double plain_d = meas_value(log, plain_delay);
 
-    // Both integrate the same accepted points with the trapezoid rule, so
-    // they agree far inside the 0.5 % allowed; a factor of 2 or the other
-    // edge, whose charge has the other sign, fails.
-    std::printf("charge %.6e C plain, %.6e C TACT; delay %.4f ps plain, %.4f ps TACT\n", plain_q, record_charge,
-                plain_d * 1e12, record_delay * 1e12);
+    // Charge is held to 0.05 % and delay to 0.001 % of the record, because both
+    // integrate the same accepted points and a threshold moved by 1 % of itself
+    // already shifts the delay by about 0.5 %.
+    std::printf("charge %.6e C plain, %.6e C TACT (%+.4f %%); delay %.5f ps plain, %.5f ps TACT (%+.5f %%)\n",
+                plain_q, record_charge, (plain_q / record_charge - 1) * 100, plain_d * 1e12, record_delay * 1e12,
+                (plain_d / record_delay - 1) * 100);
     ASSERT_GT(record_charge, 0) << "a rising pin draws positive charge";
-    EXPECT_NEAR(plain_q / record_charge, 1, 0.005);
-    EXPECT_NEAR(plain_d / record_delay, 1, 0.005);
+    EXPECT_NEAR(plain_q / record_charge, 1, 0.0005);
+    EXPECT_NEAR(plain_d / record_delay, 1, 0.00001);
     fs::remove_all(folder);
 }
 
