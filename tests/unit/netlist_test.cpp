@@ -38,6 +38,14 @@ std::string netlist_error(const std::function<void()>& action)
     return "";
 }
 
+// Entries of /proc/self/fd, the iterator's own descriptor included
+std::size_t open_descriptors()
+{
+    std::size_t count = 0;
+    for ([[maybe_unused]] const auto& entry : fs::directory_iterator("/proc/self/fd")) ++count;
+    return count;
+}
+
 // Fresh output folder per test, removed afterwards
 class NetlistPrepare : public ::testing::Test {
 protected:
@@ -145,6 +153,15 @@ TEST_F(NetlistPrepare, Sky130ThroughMagic)
     const auto stamp = fs::last_write_time(inverter.path);
     prepare_netlists(kit, {cell}, out_dir.string(), TACT_SOURCE_DIR);
     EXPECT_EQ(fs::last_write_time(inverter.path), stamp);
+}
+
+TEST_F(NetlistPrepare, MagicRunLeavesNoDescriptorOpen)
+{
+    const Kit kit = load_kit_by_name(kits_dir, "sky130hd");
+    const std::size_t before = open_descriptors();
+    prepare_netlists(kit, {"sky130_fd_sc_hd__inv_1"}, out_dir.string(), TACT_SOURCE_DIR);
+    ASSERT_TRUE(fs::exists(out_dir / "sky130hd" / "magic.log")) << "Magic did not run";
+    EXPECT_EQ(open_descriptors(), before);
 }
 
 TEST_F(NetlistPrepare, Sky130MissingCellNamesLog)
