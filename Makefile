@@ -11,7 +11,21 @@ SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd
                   sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
 SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_ebufn_4
 
-.PHONY: deps build audit sample test signoff
+# Kit corners of the CI sample in audit order, one tact audit each
+SAMPLE_CORNERS = sky130hd-tt_025C_1v80 sg13g2-typ_1p20V_25C \
+                 sky130hd-ss_100C_1v60 sky130hd-ff_n40C_1v95 \
+                 sg13g2-slow_1p08V_125C sg13g2-fast_1p32V_m40C
+SAMPLE_AUDITS  = $(addprefix sample-,$(SAMPLE_CORNERS))
+
+sample-sky130hd-tt_025C_1v80 sample-sg13g2-typ_1p20V_25C:    SAMPLE_CELLS =
+sample-sky130hd-ss_100C_1v60 sample-sky130hd-ff_n40C_1v95:   SAMPLE_CELLS = $(SKY130HD_SAMPLE)
+sample-sg13g2-slow_1p08V_125C sample-sg13g2-fast_1p32V_m40C: SAMPLE_CELLS = $(SG13G2_SAMPLE)
+
+.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) test signoff
+
+# Every tact audit empties the worker folders under build/run, so two audits
+# must never run at once, even under make -j.
+.NOTPARALLEL:
 
 deps:
 	bash .ci/deps
@@ -25,12 +39,15 @@ audit: build
 	build/tact audit -j $(JOBS) --corner all
 
 # The CI sample: every cell at the typical corners, the sample at the others
-sample: build
-	build/tact audit -j $(JOBS)
-	build/tact audit -j $(JOBS) --kit sky130hd --corner ss_100C_1v60 --corner ff_n40C_1v95 \
-	    $(addprefix --cell ,$(SKY130HD_SAMPLE))
-	build/tact audit -j $(JOBS) --kit sg13g2 --corner slow_1p08V_125C --corner fast_1p32V_m40C \
-	    $(addprefix --cell ,$(SG13G2_SAMPLE))
+sample: $(SAMPLE_AUDITS)
+
+# One kit corner of the sample (make sample-KIT-CORNER)
+$(SAMPLE_AUDITS): sample-%: build
+	build/tact audit -j $(JOBS) --kit $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	    $(addprefix --cell ,$(SAMPLE_CELLS))
+
+sample-corners:
+	@echo $(SAMPLE_CORNERS)
 
 test: build
 	cd build && ctest --output-on-failure -j $(JOBS)

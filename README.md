@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 7 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `.ci/run` is the CI script. It runs `make test`, `make sample`, the corner check and `signoff run`, and prints `signoff/pending` last. `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read under `$PDK_ROOT`.
 
