@@ -5,11 +5,12 @@
 JOBS ?= $(shell nproc)
 
 # CI sample at the slow and fast corners (README Section 8). The flip-flops
-# and a221oi_1 are measured there by make audit only, because their
-# transients would take a 2-core CI run past 45 minutes.
-SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_2 \
-                  sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
-SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_ebufn_4
+# are measured there by make audit only, because their transients would
+# take a 2-core CI run past 45 minutes. The ring cells inv_1 and a221oi_1
+# are never cut.
+SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 \
+                  sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
+SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4
 
 # Kit corners of the CI sample in audit order, one tact audit each
 SAMPLE_CORNERS = sky130hd-tt_025C_1v80 sg13g2-typ_1p20V_25C \
@@ -21,7 +22,11 @@ sample-sky130hd-tt_025C_1v80 sample-sg13g2-typ_1p20V_25C:    SAMPLE_CELLS =
 sample-sky130hd-ss_100C_1v60 sample-sky130hd-ff_n40C_1v95:   SAMPLE_CELLS = $(SKY130HD_SAMPLE)
 sample-sg13g2-slow_1p08V_125C sample-sg13g2-fast_1p32V_m40C: SAMPLE_CELLS = $(SG13G2_SAMPLE)
 
-.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) test signoff
+# Pin edges whose window step is held to a run fine throughout (README Section 4.3)
+STEPS_SKY130HD = sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__nor2_8/A sky130_fd_sc_hd__ebufn_4/Z
+STEPS_SG13G2   = sg13g2_sdfrbpq_1 sg13g2_nor2_2/A sg13g2_ebufn_4/Z
+
+.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) steps test signoff
 
 # Every tact audit empties the worker folders under build/run, so two audits
 # must never run at once, even under make -j.
@@ -48,6 +53,11 @@ $(SAMPLE_AUDITS): sample-%: build
 
 sample-corners:
 	@echo $(SAMPLE_CORNERS)
+
+# Window step against the fine run at the typical corners, without the cache
+steps: build
+	build/tact steps -j $(JOBS) --kit sky130hd $(addprefix --pin ,$(STEPS_SKY130HD))
+	build/tact steps -j $(JOBS) --kit sg13g2 $(addprefix --pin ,$(STEPS_SG13G2))
 
 test: build
 	cd build && ctest --output-on-failure -j $(JOBS)

@@ -42,17 +42,23 @@
 * drivers drew under 2.4 nA and fighting ones over 147 uA.
 .param tact_off_current = 1u
 
-.options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
+* abstol is 0.1 pA and not 1 fA. With 1 fA, the femtoampere gate current
+* drawn from the source of a held side driver did not converge at some
+* breakpoints of the fine step (sky130 a221oi_1 and sdfxtp_1 at ss_100C_1v60
+* and ff_n40C_1v95), and ngspice stopped on "Timestep too small". The sense
+* currents are microamperes, so 0.1 pA leaves the charge to reltol.
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 .temp {temperature}
 
 * Fine step inside the integration windows. ngspice takes one maximum step
-* per run, so the corners of vbreak force the fine part: breakpoints every
-* tact_fine_spacing from the start of the driver edge to the end of the pin's
-* edge, estimated as tact_fine_margin times the driver's shipped delay plus
-* transition at the pin's shipped capacitance. Outside it ngspice steps on its
-* own up to tact_max_step. The spacing is 4 ps and not 1 ps, because ngspice
-* restarts at a tenth of the spacing and at first order after each breakpoint.
-* A window that ends past the breakpoints is an error.
+* per run, so the corners of the flat pulse vbreak force the fine part:
+* breakpoints every tact_fine_spacing from the start of the driver edge to the
+* end of the pin's edge, estimated as the ramp plus tact_fine_margin times the
+* driver's shipped delay plus transition at the pin's shipped capacitance.
+* Outside it ngspice steps on its own up to tact_max_step. The spacing is 4 ps
+* and not 1 ps, because ngspice restarts at a tenth of the spacing and at
+* first order after each breakpoint. A window that ends past the breakpoints
+* is an error.
 
 * Preset switch of a three-state output, closed above 0.75 V and open below 0.25 V
 .model tact_switch sw vt=0.5 vh=0.25 ron=1 roff=1T
@@ -73,7 +79,7 @@ vsupply vdd 0 {vdd}
 {loads}
 
 * Breakpoints of the fine step, set per measurement
-vbreak tact_break 0 pwl(0 0 1 0)
+vbreak tact_break 0 pulse(0 0 1 1p 1p 1p 3p 1)
 
 .save {saves}
 .end

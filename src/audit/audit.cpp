@@ -246,6 +246,11 @@ CellResult analyse_cell(const Kit& kit, const LibertyLibrary& shipped, const Kit
                 if (record.pin == pin.name && record.edge == edge) edge_records.push_back(record);
             const PinEdgeValue value = choose_value(edge_records);
             for (const auto& miss : value.holding_misses) result.miller_misses.push_back({pin.name, edge, miss});
+            if (cell.ff.present)
+                for (const auto& record : edge_records)
+                    result.states.push_back({cell.name, pin.name, record.state, edge, record.state_class,
+                                             record.windows.c_delay, record.windows.c_slew,
+                                             record.state == value.state});
 
             auto named = kit_cell.shipped.find(pin.name);
             const std::string attribute = edge_attribute(edge, named == kit_cell.shipped.end() ? "" : named->second);
@@ -526,6 +531,7 @@ CheckOutcome check_candidates(const Context& context, const std::vector<CellResu
 struct Delivery {
     std::vector<PatchCell> cells;
     std::vector<Finding> findings;
+    std::vector<StateRow> states;
     std::vector<CheckPoint> points;
 };
 
@@ -570,6 +576,7 @@ Delivery deliver(const Context& context, const std::vector<CellResult>& results,
         }
         delivery.cells.push_back(result.patch);
         delivery.findings.insert(delivery.findings.end(), result.findings.begin(), result.findings.end());
+        delivery.states.insert(delivery.states.end(), result.states.begin(), result.states.end());
         delivery.points.insert(delivery.points.end(), cell_points.begin(), cell_points.end());
     }
     if (delivery.findings.empty())
@@ -601,6 +608,7 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
         text << fmt::format("\nThe kit median misses the limit of {:g} %, so this corner is left out of the written\n"
                             "libraries while signoff/pending lists it as {}.\n",
                             kit.kit_median_limit_pct, left_out_row);
+    write_state_table(text, delivery.states);
     write_findings_csv(csv, delivery.findings);
     write_file(report / "findings.txt", text.str());
     write_file(report / "findings.csv", csv.str());

@@ -106,6 +106,7 @@ struct CellResult {
     bool ok = false;
     std::vector<Finding> findings;
     std::vector<MillerMiss> miller_misses;
+    std::vector<StateRow> states;   // flip-flops only
     PatchCell patch;
 };
 

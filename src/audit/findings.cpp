@@ -262,4 +262,25 @@ void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
                            f.shift_extrapolated ? 1 : 0, field(f.miller_note), field(f.note));
 }
 
+// ---------------------------------------------------------------------------
+// States of the flip-flops
+// ---------------------------------------------------------------------------
+void write_state_table(std::ostream& out, const std::vector<StateRow>& rows)
+{
+    if (rows.empty()) return;
+    using Align = TextTable::Align;
+    TextTable table;
+    for (const char* header : {"cell", "pin", "edge", "state", "class"}) table.column(header, Align::Left);
+    table.column("C_delay_fF", Align::Right);
+    table.column("C_slew_fF", Align::Right);
+    table.column("written", Align::Left);
+    for (const auto& row : rows)
+        table.row({row.cell, row.pin, edge_name(row.edge), row.state, class_name(row.state_class),
+                   fmt::format("{:.3f}", row.c_delay * 1e15), fmt::format("{:.3f}", row.c_slew * 1e15),
+                   row.written ? "*" : ""});
+    out << "\nEvery measured state of the flip-flop pin edges. IQ is the state stored before the edge, and\n"
+           "the state marked * gives the written value, the largest C_delay where no state switches an output.\n\n";
+    table.write(out);
+}
+
 }  // namespace tact

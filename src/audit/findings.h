@@ -70,6 +70,19 @@ CounterpartRow counterpart_row(const Counterpart& counterpart, const std::string
 
 void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians,
                          const std::vector<CounterpartRow>& counterparts);
+
+// One measured state of a flip-flop pin edge, marked where it gives the
+// written value
+struct StateRow {
+    std::string cell, pin, state;
+    Edge edge = Edge::Rise;
+    StateClass state_class = StateClass::Holding;
+    double c_delay = 0, c_slew = 0;   // farads
+    bool written = false;
+};
+
+// Every state of the flip-flop pin edges, in the order given
+void write_state_table(std::ostream& out, const std::vector<StateRow>& rows);
 void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings);
 
 }  // namespace tact

@@ -354,8 +354,10 @@ double Harness::fine_end(const std::string& pin, Edge edge, const PinState& stat
                           * second;
         require_positive(span, "driver delay plus transition");
 
+        // whole pulse periods of three breakpoints each
         const double length = timing_.ramp + timing_.fine_margin * span;
-        return edge_start(state) + std::ceil(length / timing_.fine_spacing - 1e-9) * timing_.fine_spacing;
+        const double period = 3 * timing_.fine_spacing;
+        return edge_start(state) + std::ceil(length / period - 1e-9) * period;
     } catch (const std::exception& error) {
         throw std::runtime_error(fmt::format("{}: {}", where, error.what()));
     }
@@ -499,15 +501,19 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
 
     for (const auto& output : outputs_) resistor("rload_" + lower(output), output != pin);
 
-    // breakpoints of the fine step
-    std::string corners = "0 0";
+    // Breakpoints of the fine step, from the rise, top and fall corners of a
+    // flat pulse. A PWL source with one corner per breakpoint needs an alter
+    // line of about 2000 characters, which libngspice 45 overran: it handed
+    // garbage to the shell.
+    const double spacing = timing_.fine_spacing;
+    double delay = 1;
+    long pulses = 1;
     if (!setup_.fine_throughout) {
-        const double start = edge_start(state);
-        const double end = fine_end(pin, edge, state);
-        const int count = static_cast<int>(std::lround((end - start) / timing_.fine_spacing));
-        for (int k = 0; k <= count; ++k) corners += " " + number(start + k * timing_.fine_spacing) + " 0";
+        delay = edge_start(state);
+        pulses = std::lround((fine_end(pin, edge, state) - delay) / (3 * spacing));
     }
-    out.push_back(fmt::format("alter @vbreak[pwl] = [ {} 1 0 ]", corners));
+    out.push_back(fmt::format("alter @vbreak[pulse] = [ 0 0 {0} {1} {1} {1} {2} {3} ]", number(delay), number(spacing),
+                              number(3 * spacing), pulses));
     return out;
 }
 

@@ -94,8 +94,8 @@ public:
 
     // End of the fine step of one pin edge: the driver's shipped delay plus
     // transition at the pin's largest shipped capacitance, times the margin,
-    // after the ramp, on the breakpoint spacing. The whole run in the
-    // fine-throughout comparison.
+    // after the ramp, rounded up to whole pulses of three breakpoints. The
+    // whole run in the fine-throughout comparison.
     double fine_end(const std::string& pin, Edge edge, const PinState& state) const;
     double max_step() const;
 

@@ -501,5 +501,41 @@ TEST(FindingsText, NegativeMillerPartIsExplained)
     EXPECT_TRUE(contains(explained.str(), "-0.125")) << explained.str();
 }
 
+// ---------------------------------------------------------------------------
+// States of the flip-flops
+// ---------------------------------------------------------------------------
+TEST(StateTable, EveryStateIsPrintedAndTheWrittenOneMarked)
+{
+    const std::vector<StateRow> rows = {
+        {"sky130_fd_sc_hd__sdfxtp_1", "D", "CLK=0 SCD=0 SCE=0 IQ=0", Edge::Rise, StateClass::Holding, 1.584e-15,
+         1.70e-15, false},
+        {"sky130_fd_sc_hd__sdfxtp_1", "D", "CLK=0 SCD=0 SCE=0 IQ=1", Edge::Rise, StateClass::Holding, 1.611e-15,
+         1.72e-15, true},
+    };
+    std::ostringstream out;
+    write_state_table(out, rows);
+    const std::string text = out.str();
+    std::istringstream lines(text);
+    std::string line;
+    int printed = 0;
+    while (std::getline(lines, line)) {
+        if (line.find("IQ=0") != std::string::npos) {
+            ++printed;
+            EXPECT_NE(line.find("1.584"), std::string::npos) << line;
+            EXPECT_EQ(line.find('*'), std::string::npos) << line;
+        }
+        if (line.find("IQ=1") != std::string::npos) {
+            ++printed;
+            EXPECT_NE(line.find("1.611"), std::string::npos) << line;
+            EXPECT_NE(line.find('*'), std::string::npos) << line;
+        }
+    }
+    EXPECT_EQ(printed, 2) << text;
+
+    std::ostringstream none;
+    write_state_table(none, {});
+    EXPECT_TRUE(none.str().empty());
+}
+
 }  // namespace
 }  // namespace tact

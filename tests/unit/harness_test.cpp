@@ -671,24 +671,23 @@ testing::AssertionResult has(const std::vector<std::string>& commands, const std
 // ---------------------------------------------------------------------------
 // tact_nor2 A ships 2 fF. Rising: the driver's input falls through 25 to 75 %
 // of a 50 ps ramp (25 ps), cell_rise 20.880 ps plus rise_transition 30.833 ps,
-// so 50 + 2 x 51.713 = 153.4 ps after the edge start, 156 ps on the 4 ps grid,
-// ending at 206 ps. Falling: 30 ps input, 17.630 + 25.593 ps, 136.4 ps, 140 ps,
-// ending at 190 ps.
+// so 50 + 2 x 51.713 = 153.4 ps after the edge start, 156 ps in 12 ps pulses,
+// ending at 206 ps. Falling: 30 ps input, 17.630 + 25.593 ps, 136.4 ps, 144 ps,
+// ending at 194 ps.
 TEST(HarnessFine, EndFollowsTheDriverTablesOfEachEdge)
 {
     const Harness harness = make_harness("tact_nor2");
     EXPECT_NEAR(harness.fine_end("A", Edge::Rise, nor_state(false)), 206 * ps, 1e-6 * ps);
-    EXPECT_NEAR(harness.fine_end("A", Edge::Fall, nor_state(false)), 190 * ps, 1e-6 * ps);
+    EXPECT_NEAR(harness.fine_end("A", Edge::Fall, nor_state(false)), 194 * ps, 1e-6 * ps);
     EXPECT_DOUBLE_EQ(harness.max_step(), 50 * ps);
 }
 
+// 12 pulses of 12 ps put a breakpoint every 4 ps from 50 ps to 194 ps
 TEST(HarnessFine, BreakpointsEveryFourPicosecondsFromTheEdgeStart)
 {
     const Harness harness = make_harness("tact_nor2");
-    std::string corners = "0 0";
-    for (int k = 0; k <= 35; ++k) corners += " " + spice_value(50 * ps + k * 4 * ps) + " 0";
     const auto commands = harness.commands("A", Edge::Fall, nor_state(false));
-    EXPECT_TRUE(has(commands, "alter @vbreak[pwl] = [ " + corners + " 1 0 ]"));
+    EXPECT_TRUE(has(commands, "alter @vbreak[pulse] = [ 0 0 5e-11 4e-12 4e-12 4e-12 1.2e-11 12 ]"));
 
     const auto script = harness.script("A", Edge::Fall, nor_state(false));
     EXPECT_EQ(script.back(), "tran 1e-12 1.5e-09 0 5e-11");
@@ -708,7 +707,8 @@ TEST(HarnessFine, FineThroughoutHasNoBreakpointsAndTheSmallStep)
     setup.fine_throughout = true;
     const Harness harness(setup);
     EXPECT_DOUBLE_EQ(harness.fine_end("A", Edge::Rise, nor_state(false)), 1.5e-9);
-    EXPECT_TRUE(has(harness.commands("A", Edge::Rise, nor_state(false)), "alter @vbreak[pwl] = [ 0 0 1 0 ]"));
+    EXPECT_TRUE(has(harness.commands("A", Edge::Rise, nor_state(false)),
+                    "alter @vbreak[pulse] = [ 0 0 1 4e-12 4e-12 4e-12 1.2e-11 1 ]"));
     EXPECT_EQ(harness.script("A", Edge::Rise, nor_state(false)).back(), "tran 1e-12 1.5e-09 0 1e-12");
 }
 
