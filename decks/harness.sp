@@ -15,7 +15,7 @@
 .param tact_stop        = 1.5n
 .param tact_step        = 1p
 .param tact_max_step    = 50p
-.param tact_fine_spacing = 4p
+.param tact_fine_spacing = 2p
 .param tact_fine_margin  = 2
 .param tact_hold_on     = 1
 .param tact_hold_off    = 1T
@@ -55,10 +55,11 @@
 * breakpoints every tact_fine_spacing from the start of the driver edge to the
 * end of the pin's edge, estimated as the ramp plus tact_fine_margin times the
 * driver's shipped delay plus transition at the pin's shipped capacitance.
-* Outside it ngspice steps on its own up to tact_max_step. The spacing is 4 ps
-* and not 1 ps, because ngspice restarts at a tenth of the spacing and at
-* first order after each breakpoint. A window that ends past the breakpoints
-* is an error.
+* Outside it ngspice steps on its own up to tact_max_step. A window that ends
+* past the breakpoints is an error. ngspice restarts at a tenth of the spacing
+* and at first order after each breakpoint, so a spacing of 1 ps costs more
+* points than a 1 ps maximum step. At 4 ps the charge of 13 of 26 compared pin
+* edges lay 0.10 to 0.15 % from a run at 1 ps throughout, and at 2 ps 3 did.
 
 * Preset switch of a three-state output, closed above 0.75 V and open below 0.25 V
 .model tact_switch sw vt=0.5 vh=0.25 ron=1 roff=1T

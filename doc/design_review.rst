@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -45,7 +45,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
      - Partly met. A combinational transient runs 1.5 ns and a flip-flop sequence 4.2 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``). The two flip-flops alone took 2973 s of processor time in a cold audit at the slow and fast corners, so the CI sample leaves them out there (README Section 8). The cold audit of both kits at one corner misses its 10 minutes on 2 cores and stands in ``signoff/pending``.
-     - ``bench/report.txt`` and README Table 11, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
+     - ``bench/report.txt`` and README Table 12, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
@@ -125,4 +125,39 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The 45-minute decision was taken on 4 of 14 cells and 2 faults, and the warm budget could not hold while the independent check, which never reads the cache, reruns every pin edge.
      - High
      - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy. The 45-minute decision was taken on every audited cell at every corner, and the CI sample leaves the flip-flops and a221oi_1 out of the slow and fast corners (README Section 8).
-     - ``bash bench/run`` (``bench/report.txt``, README Table 11), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
+     - ``bash bench/run`` (``bench/report.txt``, README Table 12), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
+   * - R4-1
+     - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
+     - High
+     - The plan judges way 4, the chain with the ring cells' timing library, and a ring that misses leaves its cells out of the timing library only, while the patch library keeps their pin groups. The ring is not built yet.
+     - Not built yet (``tact:part:ring``, ``tact:part:yosys_mapping``). The gate cases at -10.1 % and -9.9 % come with the ring.
+   * - R4-2
+     - ``.ci/run`` took 2542 s on 2 cores against the 2700 s rule, and the flip-flops back at the slow and fast corners would add about 800 s.
+     - High
+     - ``.ci/run`` prints the time of each part (build, unit tests, the audit of each kit corner, the corner check, each signoff configuration and the faults), and ``bash bench/run`` turns the part lines of its 2-core CI run into the budget table of ``bench/report.txt`` and README Table 12. The window step of R4-5 made the cold audit of both kits at every corner take 339 s of measurement and 132 s of check on 8 workers, against 778 s for the audit with a 1 ps step. a221oi_1 returned to the slow and fast sample. The flip-flops stay out of it while the table does not show them within 45 minutes.
+     - ``bash bench/run`` (``bench/report.txt``), README Tables 12 and 13, and ``tact:ci:sample_slow_fast`` in ``signoff/pending``.
+   * - R4-3
+     - OpenSTA 3.1 warns (1111) when the patch library and a library with whole sg13g2_inv_1 and a221oi_1 cells are read together, so signoff's liberty check would fail at every corner that lists both.
+     - High
+     - The timing library is to have its own signoff configuration per kit, and way 4 reads only the timing library. The timing library is not built yet.
+     - Not built yet (``tact:part:ring``). No configuration lists two libraries of one corner today.
+   * - R4-4
+     - The CI sample of the slow and fast corners had no a221oi_1, so the 7-stage ring would have no TACT capacitance there.
+     - Medium
+     - a221oi_1 of both kits is back in the slow and fast sample (``Makefile``, ``signoff/KIT_corners.toml``), and the Makefile states that the ring cells are never cut. The missing-figure gate case comes with the ring.
+     - ``signoff run`` of ``signoff/sky130hd_corners.toml`` and ``signoff/sg13g2_corners.toml`` in CI judges a221oi_1 at ff_n40C_1v95, slow_1p08V_125C and fast_1p32V_m40C, and the committed samples of those corners hold it. The ring's own case is not built yet (``tact:part:ring``).
+   * - R4-5
+     - Breakpoints every 1 ps inside the window cost more time points than a 1 ps maximum step, because ngspice restarts at a tenth of the spacing after each breakpoint.
+     - Low
+     - A transient steps finely only from the start of the driver edge to the end of the pin's edge, by breakpoints 4 ps apart, and ngspice's own step control up to 50 ps elsewhere. The end is estimated from the driver's shipped delay and transition at the pin's shipped capacitance, times 2, and a window that closes past it is an error. The breakpoints come from a flat pulse source, because a PWL source with one corner per breakpoint needed an alter line of about 2000 characters, which libngspice 45 overran and passed to the shell as garbage. abstol is 0.1 pA, because at 1 fA the femtoampere gate current of a held side driver did not converge at some breakpoints (sky130 a221oi_1 and sdfxtp_1 at ss_100C_1v60 and ff_n40C_1v95 stopped on "Timestep too small"). A window that holds no accepted time point is an error, and the run summary prints the window points.
+     - ``tact steps`` (``make steps``) at the typical corners, README Table 7: every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges against a run at a 1 ps step throughout. The misses stand in ``signoff/pending`` as ``tact:step:`` rows with their differences. ``HarnessFine`` tests (fine end from made-up driver tables on each edge, breakpoints, a window 1 ps past the end), ``Windows.RunWithNoPointInsideTheWindowsFails``, ``Steps`` tests.
+   * - R4-6
+     - D, SCD and SCE of both flip-flops were measured only with the stored state opposite to the read, so a state never measured could only make the written value too small.
+     - Medium
+     - Every flip-flop pin is measured with either stored state at both clock levels (``flip_flop_states`` in ``src/audit/states.cpp``). Where the read takes the stored state, Q must keep its level through the read. The findings end with a table of every state of each flip-flop pin edge and mark the written one. Over the audit of every cell at every corner, the written values of the data pins rose by at most 0.18 % (sky130 sdfxtp_1 SCE fall at ss_100C_1v60), and no kit median moved by more than 0.03 %.
+     - ``FlipFlopStates.DataPinWithTheClockLowAndHighAndEitherStoredState``, ``ShippedStates.FlipFlopDataPinsTakeBothStoredStates`` on both flip-flops, ``Choice.LargerStoredStateOfAFlipFlopDataPinIsWritten`` with unequal values in both orders, ``StateTable.EveryStateIsPrintedAndTheWrittenOneMarked``.
+   * - R4-7
+     - A random draw of ten single-line faults (seed 6151) caught 8. The plain-deck output threshold changed from ``/ 100`` to ``/ 101`` moved the delay by 0.46 % against a 0.5 % bound, and the Magic log descriptor left open after the fork changed no output.
+     - Medium
+     - The plain-deck test holds the charge to 0.05 % and the delay to 0.001 % of TACT's record, where the clean tree agrees within 0.011 % and 0.00001 %. A netlist test counts the process's open descriptors across a Magic run. The error paths of ``run_magic`` were read and close both descriptors. The draw is not repeated in CI.
+     - ``PlainDeck.ChargeAndDelayEqualTheRecord`` fails with the ``/ 101`` change (delay -0.464 %) and with the input threshold moved the same way (charge -1.07 %). ``NetlistPrepare.MagicRunLeavesNoDescriptorOpen`` fails with either close removed (7 descriptors against 6).

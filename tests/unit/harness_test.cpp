@@ -671,23 +671,23 @@ testing::AssertionResult has(const std::vector<std::string>& commands, const std
 // ---------------------------------------------------------------------------
 // tact_nor2 A ships 2 fF. Rising: the driver's input falls through 25 to 75 %
 // of a 50 ps ramp (25 ps), cell_rise 20.880 ps plus rise_transition 30.833 ps,
-// so 50 + 2 x 51.713 = 153.4 ps after the edge start, 156 ps in 12 ps pulses,
-// ending at 206 ps. Falling: 30 ps input, 17.630 + 25.593 ps, 136.4 ps, 144 ps,
-// ending at 194 ps.
+// so 50 + 2 x 51.713 = 153.4 ps after the edge start, 156 ps in 6 ps pulses,
+// ending at 206 ps. Falling: 30 ps input, 17.630 + 25.593 ps, 136.4 ps, 138 ps,
+// ending at 188 ps.
 TEST(HarnessFine, EndFollowsTheDriverTablesOfEachEdge)
 {
     const Harness harness = make_harness("tact_nor2");
     EXPECT_NEAR(harness.fine_end("A", Edge::Rise, nor_state(false)), 206 * ps, 1e-6 * ps);
-    EXPECT_NEAR(harness.fine_end("A", Edge::Fall, nor_state(false)), 194 * ps, 1e-6 * ps);
+    EXPECT_NEAR(harness.fine_end("A", Edge::Fall, nor_state(false)), 188 * ps, 1e-6 * ps);
     EXPECT_DOUBLE_EQ(harness.max_step(), 50 * ps);
 }
 
-// 12 pulses of 12 ps put a breakpoint every 4 ps from 50 ps to 194 ps
-TEST(HarnessFine, BreakpointsEveryFourPicosecondsFromTheEdgeStart)
+// 23 pulses of 6 ps put a breakpoint every 2 ps from 50 ps to 188 ps
+TEST(HarnessFine, BreakpointsEveryTwoPicosecondsFromTheEdgeStart)
 {
     const Harness harness = make_harness("tact_nor2");
     const auto commands = harness.commands("A", Edge::Fall, nor_state(false));
-    EXPECT_TRUE(has(commands, "alter @vbreak[pulse] = [ 0 0 5e-11 4e-12 4e-12 4e-12 1.2e-11 12 ]"));
+    EXPECT_TRUE(has(commands, "alter @vbreak[pulse] = [ 0 0 5e-11 2e-12 2e-12 2e-12 6e-12 23 ]"));
 
     const auto script = harness.script("A", Edge::Fall, nor_state(false));
     EXPECT_EQ(script.back(), "tran 1e-12 1.5e-09 0 5e-11");
@@ -708,7 +708,7 @@ TEST(HarnessFine, FineThroughoutHasNoBreakpointsAndTheSmallStep)
     const Harness harness(setup);
     EXPECT_DOUBLE_EQ(harness.fine_end("A", Edge::Rise, nor_state(false)), 1.5e-9);
     EXPECT_TRUE(has(harness.commands("A", Edge::Rise, nor_state(false)),
-                    "alter @vbreak[pulse] = [ 0 0 1 4e-12 4e-12 4e-12 1.2e-11 1 ]"));
+                    "alter @vbreak[pulse] = [ 0 0 1 2e-12 2e-12 2e-12 6e-12 1 ]"));
     EXPECT_EQ(harness.script("A", Edge::Rise, nor_state(false)).back(), "tran 1e-12 1.5e-09 0 1e-12");
 }
 
@@ -1100,7 +1100,7 @@ TEST_F(HarnessTimingText, ShippedTemplateParses)
     EXPECT_DOUBLE_EQ(timing.stop, 1.5e-9);
     EXPECT_DOUBLE_EQ(timing.step, 1 * ps);
     EXPECT_DOUBLE_EQ(timing.max_step, 50 * ps);
-    EXPECT_DOUBLE_EQ(timing.fine_spacing, 4 * ps);
+    EXPECT_DOUBLE_EQ(timing.fine_spacing, 2 * ps);
     EXPECT_DOUBLE_EQ(timing.fine_margin, 2);
     EXPECT_DOUBLE_EQ(timing.hold_on, 1);
     EXPECT_DOUBLE_EQ(timing.hold_off, 1e12);

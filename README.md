@@ -10,7 +10,7 @@ Table 1. Commands
 
 | Command | What it does |
 |---|---|
-| `make audit` | Measures every cell of both kits at every corner of Table 7 and writes every output of Section 3 |
+| `make audit` | Measures every cell of both kits at every corner of Table 8 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
 `tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
@@ -86,7 +86,7 @@ Table 5. State classes
 
 The driver-off current is read from operating points in which the output is held by its ideal source at each rail, at every pin level at which `three_state` is true. A driver draws at most 1 µA to count as off (`tact_off_current` in the deck). The limit was set from plain ngspice operating points of ebufn_4 with Z held at each rail, at both levels of A and every corner of both kits (sky130 extracted by `magic/extract.tcl`), which gave under 2.4 nA with the driver off and over 147 µA with it on. An output that is off before the edge is preset to a rail through a switch that opens at 25 ps, the rail it leaves where the edge enables it.
 
-A flip-flop is brought to a known state before each measurement by a clock pulse, and its states depend on the edge. The clock is measured with the output toggling (the data that the edge takes differs from the stored state) and held. A clear or preset pin is measured with either stored state, and its release leaves the state as it was. A data pin (D, SCD, SCE) is measured with the clock low, so that the master latch is transparent, and with the clock high, and its stored state is the opposite of what the read edge takes, so that the read must toggle the output. The pulse is taken with the inputs at the levels before the edge, with every clear and preset released and the fewest data pins changed that make `next_state` give the stored state. A side pin that the kit description ties (`ties = { RESET_B = 1 }` for sg13g2_sdfrbpq_1) keeps its tie level while the other pins are measured, and the tied pin is itself measured with every level of the others. The sequence times are given in Table 6.
+A flip-flop is brought to a known state before each measurement by a clock pulse, and its states depend on the edge. The clock is measured with the output toggling (the data that the edge takes differs from the stored state) and held. A clear or preset pin is measured with either stored state, and its release leaves the state as it was. A data pin (D, SCD, SCE) is measured with the clock low, so that the master latch is transparent, and with the clock high, each with either stored state. The written value is the largest C_delay over the verified states, so a stored state left out could only make it too small. Where the read edge takes the opposite of the stored state, the read must toggle the output, and where it takes the same state, the output must keep its level through the read. The pulse is taken with the inputs at the levels before the edge, with every clear and preset released and the fewest data pins changed that make `next_state` give the stored state. A side pin that the kit description ties (`ties = { RESET_B = 1 }` for sg13g2_sdfrbpq_1) keeps its tie level while the other pins are measured, and the tied pin is itself measured with every level of the others. The sequence times are given in Table 6.
 
 Table 6. Flip-flop sequence (`decks/harness.sp`)
 
@@ -100,7 +100,7 @@ Table 6. Flip-flop sequence (`decks/harness.sp`)
 | Clock rises and reads the state | 3.2 ns | `tact_read` |
 | Run ends | 4.2 ns | `tact_sequence_stop` |
 
-Every edge ramps over 50 ps. The outputs are judged as in Table 5 up to the read, and the output must also stand at the state's level when the edge starts, which verifies the stored state. After the read each output must be within 2 % of the rail that the state gives it, with a clear or preset taking the read where it is asserted. A flip-flop is measured and checked as one job per pin, because each of its transients is long.
+Every edge ramps over 50 ps. The outputs are judged as in Table 5 up to the read, and the output must also stand at the state's level when the edge starts, which verifies the stored state. After the read each output must be within 2 % of the rail that the state gives it, with a clear or preset taking the read where it is asserted. A flip-flop is measured and checked as one job per pin, because each of its transients is long. The findings end with a table of every measured state of each flip-flop pin edge, with its C_delay and C_slew, and mark the state that gives the written value.
 
 rise_capacitance and fall_capacitance are the largest C_delay over the sensitizing states of the edge, or over every state where the edge has none, and capacitance is their mean. The Miller part is the written value less the smallest C_delay over the holding states. A negative Miller part means that a holding state drew more charge than the written state. A failed sensitizing, turn-off or driver-off state stops the pin, and no value is written. A failed holding state leaves only the Miller part of its edge not defined, and TACT fails unless the edge stands in `signoff/pending` as `tact:miller:KIT/CELL/CORNER/PIN/EDGE` with its measured bump.
 
@@ -128,9 +128,9 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results
 
-Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 7 come from `build/tact audit -j 6 --corner all` on this repository (ngspice 45), over every cell of `kits/` at every corner. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
+Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 6 --corner all` on this repository (ngspice 45), over every cell of `kits/` at every corner. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
 
-Table 7. Kit medians per corner, every audited cell
+Table 8. Kit medians per corner, every audited cell
 
 | Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Worst check | Library |
 |---|---|---|---|---|---|---|---|---|
@@ -151,9 +151,9 @@ The delay shift of each pin edge is read from the driver's shipped table of its 
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path and measures nor2_8 and ebufn_4 at the typical corner. The three entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 8.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path and measures nor2_8 and ebufn_4 at the typical corner. The three entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
 
-Table 8. Planted faults
+Table 9. Planted faults
 
 | Fault | Change | Caught by | Pin |
 |---|---|---|---|
@@ -163,20 +163,20 @@ Table 8. Planted faults
 
 ## 8 CI Sample and Benchmark
 
-The CI sample is every audited cell at the typical corners and a fixed list of cells at the slow and fast corners, given in Table 9. `make sample` measures it and `.ci/run` runs it from an empty cache. `make audit` measures every cell at every corner, and Table 7 gives its figures.
+The CI sample is every audited cell at the typical corners and a fixed list of cells at the slow and fast corners, given in Table 10. `make sample` measures it and `.ci/run` runs it from an empty cache. `make audit` measures every cell at every corner, and Table 8 gives its figures.
 
-Table 9. CI sample
+Table 10. CI sample
 
 | Kit | Typical corner | Slow and fast corners |
 |---|---|---|
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | nor2_8, inv_1, mux2i_2, fa_1, ebufn_4 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_ebufn_4 |
 
-The flip-flops and a221oi_1 are left out of the slow and fast corners in CI, because `.ci/run` with them would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1). A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. With the flip-flops left out, the benchmark of Table 11 still took 2724 s for `.ci/run` on 2 cores, so a221oi_1, whose 160 transients per corner were most of the remaining sample, left it too. `.ci/run` then took 2542 s on 2 cores (Table 11), 158 s inside the 45 minutes. The margin is thin, because the measurement of the typical corners alone took 783 s in the first `.ci/run` and 930 s in the second.
+The flip-flops and a221oi_1 are left out of the slow and fast corners in CI, because `.ci/run` with them would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1). A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. With the flip-flops left out, the benchmark of Table 12 still took 2724 s for `.ci/run` on 2 cores, so a221oi_1, whose 160 transients per corner were most of the remaining sample, left it too. `.ci/run` then took 2542 s on 2 cores (Table 12), 158 s inside the 45 minutes. The margin is thin, because the measurement of the typical corners alone took 783 s in the first `.ci/run` and 930 s in the second.
 
-The kit median that CI judges at the slow and fast corners is taken over the sample, as Table 10 gives it, while the audit of every cell judges the kit median of Table 7. The sky130 sample lies below 10 % at ss_100C_1v60, but the corner stays left out, because its kit median over every cell is 10.54 %.
+The kit median that CI judges at the slow and fast corners is taken over the sample, as Table 11 gives it, while the audit of every cell judges the kit median of Table 8. The sky130 sample lies below 10 % at ss_100C_1v60, but the corner stays left out, because its kit median over every cell is 10.54 %.
 
-Table 10. Kit medians of the CI sample at the slow and fast corners
+Table 11. Kit medians of the CI sample at the slow and fast corners
 
 | Kit | Corner | Pin edges | Median | Library |
 |---|---|---|---|---|
@@ -185,9 +185,9 @@ Table 10. Kit medians of the CI sample at the slow and fast corners
 | sg13g2_stdcell | slow_1p08V_125C | 12 | 17.06 % | Written |
 | sg13g2_stdcell | fast_1p32V_m40C | 12 | 17.23 % | Written |
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 11 gives the figures of the run in `bench/report.txt` (`bash bench/run` on commit 01a02e5, which still held a221oi_1 in the sample), and the `.ci/run` figure after the cut from the same command line on commit 8a75361 (a fresh clone on cores 0 and 1 with an empty HOME). The cold and warm audits ran beside a CI run on cores 2 to 7, and the plain decks ran beside it and a flip-flop audit for part of their time. The first `.ci/run` figure shared its first 8 minutes with that flip-flop audit, and the second ran alone. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 12 gives the figures of the run in `bench/report.txt` (`bash bench/run` on commit 01a02e5, which still held a221oi_1 in the sample), and the `.ci/run` figure after the cut from the same command line on commit 8a75361 (a fresh clone on cores 0 and 1 with an empty HOME). The cold and warm audits ran beside a CI run on cores 2 to 7, and the plain decks ran beside it and a flip-flop audit for part of their time. The first `.ci/run` figure shared its first 8 minutes with that flip-flop audit, and the second ran alone. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
-Table 11. Benchmark on 2 cores
+Table 12. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
