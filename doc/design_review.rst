@@ -154,7 +154,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-6
      - D, SCD and SCE of both flip-flops were measured only with the stored state opposite to the read, so a state never measured could only make the written value too small.
      - Medium
-     - Every flip-flop pin is measured with either stored state at both clock levels (``flip_flop_states`` in ``src/audit/states.cpp``). Where the read takes the stored state, Q must keep its level through the read. The findings end with a table of every state of each flip-flop pin edge and mark the written one. Over the audit of every cell at every corner, the written values of the data pins rose by at most 0.18 % (sky130 sdfxtp_1 SCE fall at ss_100C_1v60), and no kit median moved by more than 0.03 %.
+     - Every flip-flop pin is measured with either stored state at both clock levels (``flip_flop_states`` in ``src/audit/states.cpp``). Where the read takes the stored state, Q must keep its level through the read. The findings end with a table of every state of each flip-flop pin edge and mark the written one. Over the audit of every cell at every corner, the written values of the data pins rose by at most 0.20 % (sky130 sdfxtp_1 SCE fall at ss_100C_1v60), and no kit median moved by more than 0.03 %.
      - ``FlipFlopStates.DataPinWithTheClockLowAndHighAndEitherStoredState``, ``ShippedStates.FlipFlopDataPinsTakeBothStoredStates`` on both flip-flops, ``Choice.LargerStoredStateOfAFlipFlopDataPinIsWritten`` with unequal values in both orders, ``StateTable.EveryStateIsPrintedAndTheWrittenOneMarked``.
    * - R4-7
      - A random draw of ten single-line faults (seed 6151) caught 8. The plain-deck output threshold changed from ``/ 100`` to ``/ 101`` moved the delay by 0.46 % against a 0.5 % bound, and the Magic log descriptor left open after the fork changed no output.

@@ -122,30 +122,52 @@ A cell that misses is left out of the delivered library only while `signoff/pend
 
 Each measurement record is cached in `build/cache/` under the SHA-256 of the loaded deck, every command of the measurement with its driver-off operating points, the state with its side levels, expected outputs and class, the contents of the shipped Liberty file, the model files (with every file that they include), the netlists and the OSDI files, the ngspice version and a digest of the sources in `src/engine/`, `src/measure/`, `src/liberty/` and the state enumeration, taken at build time. A job whose records are all cached starts no simulator. The independent check never reads the cache.
 
+### 4.3 Time Step
+
+A transient takes a fine step only inside its integration windows, from the start of the driver edge to the end of the pin's edge, and ngspice's own step control elsewhere, up to a maximum step of 50 ps (`tact_max_step`). ngspice has one maximum step per run, so the fine part is forced by breakpoints 2 ps apart (`tact_fine_spacing`), the rise, top and fall corners of a flat pulse source (`vbreak` in `decks/harness.sp`). The breakpoints run from the edge start for the ramp plus twice (`tact_fine_margin`) the driver's shipped delay and transition at the pin's largest shipped capacitance, in whole pulses of 6 ps. A window that closes after the last breakpoint is an error, and so is a window that holds no accepted time point. The run summary prints the time points inside the windows over every record and the fewest of one record.
+
+Three settings differ from a first reading of the method, each for a measured reason.
+
+- The spacing is 2 ps. ngspice restarts at a tenth of the spacing and at first order after each breakpoint, so a spacing of 1 ps costs more points than a 1 ps maximum step. At 4 ps the charge of 13 of the 26 pin edges of Table 7 lay 0.10 to 0.15 % from the fine run, and a 10 ps maximum step outside the windows did not bring the sg13g2_sdfrbpq_1 edges back. At 2 ps the measurement of sg13g2_sdfrbpq_1 and sg13g2_nor2_2 took 131.1 s against 116.0 s at 4 ps (4 workers, cold).
+- The breakpoints come from a pulse and not from a PWL source with one corner each. The alter line of such a PWL source runs to about 2000 characters on nor2_8, and libngspice 45 overran it and handed garbage to the shell (`sh: 1: ...: not found` on standard error).
+- abstol is 0.1 pA and not 1 fA. At 1 fA the femtoampere gate current drawn from the source of a held side driver did not converge at some breakpoints, and ngspice stopped on "Timestep too small" in 3 of 2148 transients of the audit of every cell at every corner (sky130 a221oi_1 at ss_100C_1v60 and ff_n40C_1v95, sdfxtp_1 SCE at ff_n40C_1v95). The sense currents are microamperes, so 0.1 pA leaves the charge to reltol.
+
+`tact steps --kit KIT --pin CELL/PIN` measures every state of the named pin edges twice without the cache, with the window step and with a 1 ps maximum step throughout and no breakpoints, and compares q_delay state by state. A pin edge agrees when every state lies within 0.1 %. A pin edge that misses stays in the comparison and must stand in `signoff/pending` as `tact:step:KIT/CORNER/CELL/PIN/EDGE` with its difference. `tact steps` fails on an unlisted miss, on a listed pin edge that agrees, and on a pin edge or state that is missing from either run or not verified. `make -k steps` compares every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges at the typical corners, and writes `build/report/KIT/CORNER/steps.txt`. It is run by hand and not in CI, because the fine runs of the flip-flops are long. Table 7 gives its figures (`make -k steps JOBS=8` on this repository).
+
+Table 7. Window step against a run at 1 ps throughout, largest q_delay difference over the states
+
+| Kit | Cell | Pin | Rise | Fall | Verdict |
+|---|---|---|---|---|---|
+STEP_ROWS
+
+The three misses lie between -0.121 % and -0.129 %, all on rising edges of sg13g2_sdfrbpq_1 with the written value within 0.075 % of the fine run, and stand in `signoff/pending`. The window step holds more time points inside the windows than the fine run (2567 against 1359 for the 16 states of sg13g2_sdfrbpq_1 CLK rise), because of the restarts, and far fewer outside them.
+
 ## 5 Model Loads
 
 ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients, the driver-off operating points and the wall-clock time of the measurement, and the model loads, transients and wall-clock time of the check.
 
 ## 6 Results
 
-Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 6 --corner all` on this repository (ngspice 45), over every cell of `kits/` at every corner. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
+Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 569 s on 8 cores. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
 
 Table 8. Kit medians per corner, every audited cell
 
 | Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Worst check | Library |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.06 % | 7.90 % | 10.64 % | 10 % | 1.03 % | Left out |
-| sky130_fd_sc_hd | ss_100C_1v60 | 42 | 10.54 % | 9.02 % | 12.42 % | 10 % | 0.50 % | Left out |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 42 | 9.27 % | 7.20 % | 10.60 % | 10 % | 1.95 % | Written |
-| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.84 % | 15.82 % | 17.61 % | 25 % | 0.73 % | Written |
-| sg13g2_stdcell | slow_1p08V_125C | 32 | 15.28 % | 14.50 % | 15.28 % | 25 % | 0.60 % | Written |
-| sg13g2_stdcell | fast_1p32V_m40C | 32 | 17.42 % | 16.65 % | 19.22 % | 25 % | 0.89 % | Written |
+| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.07 % | 7.88 % | 10.62 % | 10 % | 1.03 % | Left out |
+| sky130_fd_sc_hd | ss_100C_1v60 | 42 | 10.52 % | 8.99 % | 12.42 % | 10 % | 0.49 % | Left out |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 42 | 9.26 % | 7.21 % | 10.57 % | 10 % | 1.94 % | Written |
+| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.86 % | 15.86 % | 17.63 % | 25 % | 0.69 % | Written |
+| sg13g2_stdcell | slow_1p08V_125C | 32 | 15.28 % | 14.54 % | 15.28 % | 25 % | 0.53 % | Written |
+| sg13g2_stdcell | fast_1p32V_m40C | 32 | 17.50 % | 16.72 % | 19.26 % | 25 % | 0.89 % | Written |
 
-The sky130 kit median misses its limit at the typical corner by 0.06 % and at the slow corner by 0.54 %, so both corners are left out of the written libraries and stand in `signoff/pending` (Section 2). C_delay sits 8 to 16 % below the shipped value on most sky130 falling edges at these two corners. Over the six combinational and three-state cells the typical median was 9.49 % over 34 pin edges. The independent check agrees with every measured pin edge of both kits at every corner within 1.95 %, so the misses lie between the delay-equivalent capacitance and the kit's shipped values rather than in the measurement. At ff_n40C_1v95 the rising edges of nor2_8 come out above the shipped values (A +5.2 %, B +13.6 %), and the Miller part of the B rise reaches 9.8 fF there against 7.4 fF at the typical corner.
+Against the audit with a 1 ps step and one stored state (commit 2512264), the medians moved by at most 0.08 % (sg13g2 fast_1p32V_m40C, 17.42 % before). Both stored states alone change the written values of the flip-flop data pins by at most 0.20 % (sky130 sdfxtp_1 SCE fall at ss_100C_1v60), and the medians by at most 0.03 %, taken from the same records with the states whose read toggles Q only.
 
-The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF at the typical corner), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). The same pin lies +110.9 and +116.4 % off at ss_100C_1v60 and +79.1 and +83.3 % off at ff_n40C_1v95. sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling. Every input of fa_1 switches SUM in every state, so its six Miller parts are not defined.
+The sky130 kit median misses its limit at the typical corner by 0.07 % and at the slow corner by 0.52 %, so both corners are left out of the written libraries and stand in `signoff/pending` (Section 2). C_delay sits 8 to 16 % below the shipped value on most sky130 falling edges at these two corners. Over the six combinational and three-state cells the typical median was 9.49 % over 34 pin edges. The independent check agrees with every measured pin edge of both kits at every corner within 1.94 %, so the misses lie between the delay-equivalent capacitance and the kit's shipped values rather than in the measurement. At ff_n40C_1v95 the rising edges of nor2_8 come out above the shipped values (A +5.2 %, B +13.6 %), and the Miller part of the B rise reaches 9.8 fF there against 7.4 fF at the typical corner.
 
-The flip-flops are measured with the sequence of Table 6, whose 1 ns from the pin edge to the clock fall covers clock-to-Q of sdfxtp_1 at ss_100C_1v60. At the typical corners sdfxtp_1 measures 10.5 to 11.3 % below its shipped values on CLK, D and SCD and 2.7 to 4.6 % below on SCE. sg13g2_sdfrbpq_1 measures 12.6 to 21.9 % below on CLK, D, SCD and the rising SCE, 5.3 % below on the falling SCE, and 27.1 and 31.0 % below on RESET_B. The CLK rise Miller part is 0.003 fF (sky130) and 0.005 fF (sg13g2), because toggling and held states draw the same charge within the edge. Only the RESET_B fall of sg13g2_sdfrbpq_1 and the CLK rise of both have a holding state beside a sensitizing one, and every other flip-flop edge takes the largest C_delay over its states with the Miller part not defined. At the slow and fast corners sdfxtp_1 lies 5.4 to 14.5 % below its shipped values and sg13g2_sdfrbpq_1 4.2 to 31.4 % below.
+The three-state output Z of ebufn_4 is measured as an input with its driver off. sky130 ebufn_4 Z ships `capacitance` alone (5.204 fF at the typical corner), against a measured C_delay of 10.03 fF rising (+92.8 %) and 10.36 fF falling (+99.0 %). The same pin lies +111.0 and +116.4 % off at ss_100C_1v60 and +79.1 and +83.3 % off at ff_n40C_1v95. sg13g2_ebufn_4 Z ships both edges and measures 8.36 fF rising and 10.04 fF falling. Every input of fa_1 switches SUM in every state, so its six Miller parts are not defined.
+
+The flip-flops are measured with the sequence of Table 6, whose 1 ns from the pin edge to the clock fall covers clock-to-Q of sdfxtp_1 at ss_100C_1v60. At the typical corners sdfxtp_1 measures 10.5 to 11.2 % below its shipped values on CLK, D and SCD and 2.8 to 4.6 % below on SCE. sg13g2_sdfrbpq_1 measures 12.6 to 21.8 % below on CLK, D, SCD and the rising SCE, 5.2 % below on the falling SCE, and 27.1 and 31.0 % below on RESET_B. The CLK rise Miller part is 0.003 fF (sky130) and 0.004 fF (sg13g2), because toggling and held states draw the same charge within the edge. Only the RESET_B fall of sg13g2_sdfrbpq_1 and the CLK rise of both have a holding state beside a sensitizing one, and every other flip-flop edge takes the largest C_delay over its states with the Miller part not defined. At the slow and fast corners sdfxtp_1 lies 5.4 to 14.5 % below its shipped values and sg13g2_sdfrbpq_1 4.1 to 31.5 % below.
 
 The delay shift of each pin edge is read from the driver's shipped table of its own corner. One point per kit is compared with ngspice, the driver loaded by the two linear capacitors (`DelayShiftNgspice` tests). At the typical corners the table shift of nor2_8 A fall lies within 3.1 % (sky130) and 8.9 % (sg13g2) of ngspice. At ss_100C_1v60 the sky130 table gives -11.54 ps against -9.13 ps in ngspice, because the shipped inv_1 cell_fall table is 26.4 % slower than the extracted inv_1 at the shipped load (134.7 ps against 106.5 ps). Scaled by that gap the two agree within 0.1 %, so `shift_ps` at that corner carries the table gap. The comparison in picoseconds stands in `signoff/pending` as `tact:test:delay_shift/sky130hd/ss_100C_1v60`.
 
