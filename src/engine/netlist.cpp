@@ -13,6 +13,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <fcntl.h>
 #include <sys/types.h>
@@ -332,6 +333,7 @@ void extract_with_magic(const Kit& kit, const std::vector<std::string>& cells, c
         fs::path target = folder / (cell + ".spice");
         if (!fs::is_regular_file(target, error))
             throw NetlistError(target.string() + ": Magic wrote no netlist for " + cell + ", see " + log.string());
+        sort_capacitors(target.string());
     }
 }
 
@@ -347,6 +349,64 @@ void check_cell_name(const std::string& cell)
 // ---------------------------------------------------------------------------
 // Public entry points
 // ---------------------------------------------------------------------------
+void sort_capacitors(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) throw NetlistError(path + ": cannot read SPICE file");
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    in.close();
+
+    // capacitor cards with their continuation lines
+    struct Card {
+        std::string first, second, rest;
+        std::vector<std::string> continuation;
+    };
+    std::vector<Card> cards;
+    std::vector<std::string> kept;
+    size_t block = std::string::npos;
+    bool in_card = false;
+    for (size_t k = 0; k < lines.size(); ++k) {
+        const std::string& line = lines[k];
+        if (in_card && !line.empty() && line[0] == '+') {
+            cards.back().continuation.push_back(line);
+            continue;
+        }
+        in_card = false;
+        if (line.empty() || (line[0] != 'C' && line[0] != 'c')) {
+            kept.push_back(line);
+            continue;
+        }
+        std::istringstream words(line);
+        std::string name, first, second, rest;
+        words >> name >> first >> second;
+        std::getline(words, rest);
+        rest.erase(0, rest.find_first_not_of(" \t"));
+        if (second.empty() || rest.empty())
+            throw NetlistError(at_line(path, k + 1) + ": capacitor card needs two nodes and a value");
+        if (block == std::string::npos) block = kept.size();
+        if (second < first) std::swap(first, second);
+        cards.push_back({first, second, rest, {}});
+        in_card = true;
+    }
+    if (cards.empty()) return;
+
+    // nodes in either order name the same capacitor, so each card is written in node order
+    auto key = [](const Card& card) { return std::tie(card.first, card.second, card.rest, card.continuation); };
+    std::stable_sort(cards.begin(), cards.end(), [&](const Card& a, const Card& b) { return key(a) < key(b); });
+
+    std::vector<std::string> sorted;
+    for (size_t k = 0; k < cards.size(); ++k) {
+        sorted.push_back("C" + std::to_string(k) + " " + cards[k].first + " " + cards[k].second + " " + cards[k].rest);
+        sorted.insert(sorted.end(), cards[k].continuation.begin(), cards[k].continuation.end());
+    }
+    kept.insert(kept.begin() + static_cast<long>(block), sorted.begin(), sorted.end());
+
+    std::ofstream out(path, std::ios::trunc);
+    for (const auto& line : kept) out << line << "\n";
+    if (!out) throw NetlistError(path + ": cannot write the sorted netlist");
+}
+
 Subckt read_subckt(const std::string& path, const std::string& cell)
 {
     const SpiceFile file = scan_spice(path);

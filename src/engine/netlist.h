@@ -25,6 +25,13 @@ struct Subckt {
 
 Subckt read_subckt(const std::string& path, const std::string& cell);
 
+// Sorts the capacitor cards of a netlist file by their nodes and value, with
+// the nodes of each card in order, and numbers them again from C0, keeping
+// every other line in place. Magic
+// writes the parasitic capacitors of one layout in an order that changes
+// from run to run, and a new order moves ngspice's results by up to 0.03 %.
+void sort_capacitors(const std::string& path);
+
 // Writes out_dir/<kit>/<cell>.spice for every cell. source_dir is the
 // repository root, where magic/extract.tcl is found.
 std::map<std::string, Subckt> prepare_netlists(const Kit& kit, const std::vector<std::string>& cells,

@@ -181,5 +181,62 @@ TEST_F(NetlistPrepare, MissingScriptFails)
     EXPECT_NE(message.find("extract.tcl"), std::string::npos) << message;
 }
 
+// ---------------------------------------------------------------------------
+// Capacitor order
+// ---------------------------------------------------------------------------
+std::string text_of(const fs::path& path)
+{
+    std::ifstream in(path);
+    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+}
+
+// The file's own lines, from the .subckt card on
+std::string body_of(const fs::path& path)
+{
+    const std::string text = text_of(path);
+    return text.substr(text.find(".subckt"));
+}
+
+TEST(SortCapacitors, TwoOrdersGiveOneNetlist)
+{
+    const fs::path folder = fs::temp_directory_path() / ("tact_capacitors_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    for (const char* name : {"capacitors_first.spice", "capacitors_second.spice"}) {
+        fs::copy_file(cases_dir + "/" + name, folder / name, fs::copy_options::overwrite_existing);
+        sort_capacitors((folder / name).string());
+    }
+    const std::string first = body_of(folder / "capacitors_first.spice");
+    EXPECT_EQ(first, body_of(folder / "capacitors_second.spice"));
+
+    // devices stay in place, capacitors sorted by nodes and numbered again, continuation kept
+    EXPECT_EQ(first, ".subckt test_inv A Y VPWR VGND\n"
+                     "X0 Y A VGND VGND nshort w=0.65 l=0.15\n"
+                     "X1 Y A VPWR VPWR pshort w=1 l=0.15\n"
+                     "C0 A VGND 0.01932f\n"
+                     "+ m=1\n"
+                     "C1 A Y 0.21754f\n"
+                     "C2 VGND Y 0\n"
+                     "C3 VPWR Y 0.10278f\n"
+                     ".ends\n");
+    fs::remove_all(folder);
+}
+
+TEST(SortCapacitors, CardWithoutValueNamesItsLineAndKeepsTheFile)
+{
+    const fs::path folder = fs::temp_directory_path() / ("tact_capacitors_bad_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    const fs::path file = folder / "capacitors_garbled.spice";
+    fs::copy_file(cases_dir + "/capacitors_garbled.spice", file, fs::copy_options::overwrite_existing);
+    const std::string before = text_of(file);
+    try {
+        sort_capacitors(file.string());
+        ADD_FAILURE() << "a capacitor card without a value was sorted";
+    } catch (const NetlistError& error) {
+        EXPECT_NE(std::string(error.what()).find("capacitors_garbled.spice:7"), std::string::npos) << error.what();
+    }
+    EXPECT_EQ(text_of(file), before);
+    fs::remove_all(folder);
+}
+
 } // namespace
 } // namespace tact

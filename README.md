@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 8 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read under `$PDK_ROOT`.
 
@@ -44,8 +44,9 @@ Table 3. Outputs
 
 | Output | Path | Committed sample |
 |---|---|---|
-| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
+| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts and the table of every flip-flop state | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
 | Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
+| Window step against a run at 1 ps throughout, from `tact steps` (Section 4.3) | `build/report/KIT/CORNER/steps.txt` | No |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
 | Patch Liberty, not written for a corner that is left out | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
 | Candidate Liberty of every measured cell | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER.lib` | No |
@@ -144,7 +145,7 @@ The three misses lie between -0.121 % and -0.129 %, all on rising edges of sg13g
 
 ## 5 Model Loads
 
-ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients, the driver-off operating points and the wall-clock time of the measurement, and the model loads, transients and wall-clock time of the check.
+ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients, the time points inside the windows (with the fewest of one record), the driver-off operating points and the wall-clock time of the measurement, and the model loads, transients and wall-clock time of the check.
 
 ## 6 Results
 
