@@ -149,7 +149,7 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results
 
-Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 569 s on 8 cores. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
+Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 587 s on 8 cores. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
 
 Table 8. Kit medians per corner, every audited cell
 
