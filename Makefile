@@ -4,13 +4,12 @@
 # ---------------------------------------------------------------------------
 JOBS ?= $(shell nproc)
 
-# CI sample at the slow and fast corners (README Section 8). The flip-flops
-# are measured there by make audit only, because their transients would
-# take a 2-core CI run past 45 minutes. The ring cells inv_1 and a221oi_1
-# are never cut.
+# CI sample at the slow and fast corners (README Section 8): every audited
+# cell. The ring cells inv_1 and a221oi_1 are never cut.
 SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 \
-                  sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4
-SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4
+                  sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4 \
+                  sky130_fd_sc_hd__sdfxtp_1
+SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4 sg13g2_sdfrbpq_1
 
 # Kit corners of the CI sample in audit order, one tact audit each
 SAMPLE_CORNERS = sky130hd-tt_025C_1v80 sg13g2-typ_1p20V_25C \
