@@ -120,6 +120,32 @@ std::string miller_key(const Kit& kit, const std::string& cell, const std::strin
 // ---------------------------------------------------------------------------
 // Corners, cells and measurement plan
 // ---------------------------------------------------------------------------
+CellSetups prepare_cells(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
+                         const std::vector<std::string>& only_cells)
+{
+    CellSetups out;
+    out.cells = select_cells(kit, only_cells);
+    std::set<std::string> wanted = {kit.driver_cell};
+    for (const auto& cell : out.cells) wanted.insert(cell.name);
+    out.shipped = read_liberty(corner.liberty, wanted);
+    out.netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
+                                    fs::absolute(paths.build / "netlist").string(), fs::absolute(paths.root).string());
+    out.template_path = fs::absolute(paths.harness_deck()).string();
+    return out;
+}
+
+HarnessSetup CellSetups::setup_of(const Kit& kit, const KitCorner& corner, const std::string& cell) const
+{
+    HarnessSetup setup;
+    setup.kit = &kit;
+    setup.corner = &corner;
+    setup.shipped = &shipped;
+    setup.cell = cell;
+    setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
+    setup.template_path = template_path;
+    return setup;
+}
+
 std::vector<const KitCorner*> select_corners(const Kit& kit, const std::vector<std::string>& names)
 {
     std::vector<const KitCorner*> chosen;

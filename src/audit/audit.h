@@ -72,6 +72,21 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 // Cells of the kit description, or the named ones; an unknown name is an error
 std::vector<KitCell> select_cells(const Kit& kit, const std::vector<std::string>& only_cells);
 
+// Shipped Liberty and netlists of some cells and the kit's driver, for the
+// commands that build harnesses outside an audit (decks, steps). Netlist and
+// template paths are absolute, so that a deck runs from any folder.
+struct CellSetups {
+    std::vector<KitCell> cells;
+    LibertyLibrary shipped;
+    std::map<std::string, Subckt> netlists;
+    std::string template_path;
+
+    // refers to this object's library, which must outlive the setup
+    HarnessSetup setup_of(const Kit& kit, const KitCorner& corner, const std::string& cell) const;
+};
+CellSetups prepare_cells(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
+                         const std::vector<std::string>& only_cells);
+
 // Corners of the kit description in their order: none given is the first
 // (typical) one, "all" is every one, and an unknown name is an error that
 // names the kit's corners

@@ -10,7 +10,6 @@
 
 #include <fmt/format.h>
 
-#include "engine/netlist.h"
 #include "engine/text.h"
 
 namespace tact {
@@ -80,29 +79,15 @@ std::string plain_deck(const Harness& harness, const Kit& kit, const KitCorner& 
 std::vector<PlainDeck> write_plain_decks(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
                                          const std::vector<std::string>& only_cells, const fs::path& out)
 {
-    const std::vector<KitCell> cells = select_cells(kit, only_cells);
-    std::set<std::string> wanted = {kit.driver_cell};
-    for (const auto& cell : cells) wanted.insert(cell.name);
-    const LibertyLibrary shipped = read_liberty(corner.liberty, wanted);
-
-    // absolute paths, so that a deck runs from any folder
-    const auto netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
-                                           fs::absolute(paths.build / "netlist").string(),
-                                           fs::absolute(paths.root).string());
-    const std::string template_path = fs::absolute(paths.harness_deck()).string();
+    const CellSetups prepared = prepare_cells(paths, kit, corner, only_cells);
+    const LibertyLibrary& shipped = prepared.shipped;
 
     fs::create_directories(out);
     std::vector<PlainDeck> decks;
     std::ostringstream list;
-    for (const auto& kit_cell : cells) {
+    for (const auto& kit_cell : prepared.cells) {
         const LibertyCell& cell = shipped.cell(kit_cell.name);
-        HarnessSetup setup;
-        setup.kit = &kit;
-        setup.corner = &corner;
-        setup.shipped = &shipped;
-        setup.cell = cell.name;
-        setup.netlists = {{cell.name, netlists.at(cell.name)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
-        setup.template_path = template_path;
+        const HarnessSetup setup = prepared.setup_of(kit, corner, cell.name);
         const Harness harness(setup);
 
         int index = 0;

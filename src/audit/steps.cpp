@@ -13,7 +13,6 @@
 
 #include "audit/states.h"
 #include "audit/text_table.h"
-#include "engine/netlist.h"
 #include "measure/choice.h"
 
 namespace tact {
@@ -154,19 +153,13 @@ StepComparison run_step_comparison(const AuditPaths& paths, const Kit& kit, cons
     }
     std::vector<std::string> names;
     for (const auto& [name, set] : wanted) names.push_back(name);
-    const std::vector<KitCell> cells = select_cells(kit, names);
-
-    std::set<std::string> loaded = {kit.driver_cell};
-    for (const auto& cell : cells) loaded.insert(cell.name);
-    const LibertyLibrary shipped = read_liberty(corner.liberty, loaded);
-    const auto netlists = prepare_netlists(kit, std::vector<std::string>(loaded.begin(), loaded.end()),
-                                           fs::absolute(paths.build / "netlist").string(),
-                                           fs::absolute(paths.root).string());
+    const CellSetups prepared = prepare_cells(paths, kit, corner, names);
+    const LibertyLibrary& shipped = prepared.shipped;
 
     std::vector<StepPinEdge> expected;
     std::vector<Task> tasks;
     std::vector<bool> task_fine;
-    for (const auto& kit_cell : cells) {
+    for (const auto& kit_cell : prepared.cells) {
         const LibertyCell& cell = shipped.cell(kit_cell.name);
         std::set<std::string> selected = wanted.at(cell.name);
         const auto measured = measured_pins(cell);
@@ -183,13 +176,7 @@ StepComparison run_step_comparison(const AuditPaths& paths, const Kit& kit, cons
             if (selected.count(measurement.pin)) plan.push_back(measurement);
 
         for (bool fine : {false, true}) {
-            HarnessSetup setup;
-            setup.kit = &kit;
-            setup.corner = &corner;
-            setup.shipped = &shipped;
-            setup.cell = cell.name;
-            setup.netlists = {{cell.name, netlists.at(cell.name)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
-            setup.template_path = fs::absolute(paths.harness_deck()).string();
+            HarnessSetup setup = prepared.setup_of(kit, corner, cell.name);
             setup.fine_throughout = fine;
             for (auto& measurements : split_jobs(cell, plan)) {
                 Job job;
