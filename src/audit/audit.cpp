@@ -58,6 +58,21 @@ bool listed(const std::vector<PendingRow>& pending, const std::string& key)
     return std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) { return row.key == key; });
 }
 
+// Harness of one cell, with the kit's driver beside it
+HarnessSetup harness_setup(const Kit& kit, const KitCorner& corner, const LibertyLibrary& shipped,
+                           const std::map<std::string, Subckt>& netlists, const std::string& template_path,
+                           const std::string& cell)
+{
+    HarnessSetup setup;
+    setup.kit = &kit;
+    setup.corner = &corner;
+    setup.shipped = &shipped;
+    setup.cell = cell;
+    setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
+    setup.template_path = template_path;
+    return setup;
+}
+
 // One kit corner as the steps below share it
 struct Context {
     const AuditPaths& paths;
@@ -83,14 +98,7 @@ struct Context {
 
     HarnessSetup setup_of(const std::string& cell) const
     {
-        HarnessSetup setup;
-        setup.kit = &kit;
-        setup.corner = &corner;
-        setup.shipped = &shipped;
-        setup.cell = cell;
-        setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
-        setup.template_path = harness_deck;
-        return setup;
+        return harness_setup(kit, corner, shipped, netlists, harness_deck, cell);
     }
 };
 
@@ -136,14 +144,7 @@ CellSetups prepare_cells(const AuditPaths& paths, const Kit& kit, const KitCorne
 
 HarnessSetup CellSetups::setup_of(const Kit& kit, const KitCorner& corner, const std::string& cell) const
 {
-    HarnessSetup setup;
-    setup.kit = &kit;
-    setup.corner = &corner;
-    setup.shipped = &shipped;
-    setup.cell = cell;
-    setup.netlists = {{cell, netlists.at(cell)}, {kit.driver_cell, netlists.at(kit.driver_cell)}};
-    setup.template_path = template_path;
-    return setup;
+    return harness_setup(kit, corner, shipped, netlists, template_path, cell);
 }
 
 std::vector<const KitCorner*> select_corners(const Kit& kit, const std::vector<std::string>& names)
