@@ -45,7 +45,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
      - Partly met. A combinational transient runs 1.5 ns and a flip-flop sequence 4.2 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``). The two flip-flops alone took 2973 s of processor time in a cold audit at the slow and fast corners, so the CI sample leaves them out there (README Section 8). The cold audit of both kits at one corner misses its 10 minutes on 2 cores and stands in ``signoff/pending``.
-     - ``bench/report.txt`` and README Table 12, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
+     - ``bench/report.txt`` and README Table 11, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
@@ -125,7 +125,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The 45-minute decision was taken on 4 of 14 cells and 2 faults, and the warm budget could not hold while the independent check, which never reads the cache, reruns every pin edge.
      - High
      - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy. The 45-minute decision was taken on every audited cell at every corner, and the CI sample leaves the flip-flops and a221oi_1 out of the slow and fast corners (README Section 8).
-     - ``bash bench/run`` (``bench/report.txt``, README Table 12), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
+     - ``bash bench/run`` (``bench/report.txt``, README Table 11), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
    * - R4-1
      - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
      - High
@@ -134,8 +134,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-2
      - ``.ci/run`` took 2542 s on 2 cores against the 2700 s rule, and the flip-flops back at the slow and fast corners would add about 800 s.
      - High
-     - ``.ci/run`` prints the time of each part (build, unit tests, the audit of each kit corner, the corner check, each signoff configuration and the faults), and ``bash bench/run`` turns the part lines of its 2-core CI run into the budget table of ``bench/report.txt`` and README Table 12. The window step of R4-5 made the cold audit of both kits at every corner take 339 s of measurement and 132 s of check on 8 workers, against 778 s for the audit with a 1 ps step. a221oi_1 returned to the slow and fast sample. The flip-flops stay out of it while the table does not show them within 45 minutes.
-     - ``bash bench/run`` (``bench/report.txt``), README Tables 12 and 13, and ``tact:ci:sample_slow_fast`` in ``signoff/pending``.
+     - ``.ci/run`` prints the time of each part (build, unit tests, the audit of each kit corner, the corner check, each signoff configuration and the faults), and ``bash bench/run`` turns the part lines of its 2-core CI run into a budget table (``bash bench/budget``). The window step of R4-5 cut the cold audit of both kits at one corner to 416.5 s on 2 cores (810.2 s before), and ``.ci/run`` on 2 cores to 1279.1 s with a221oi_1 back and the flip-flops still out of the slow and fast sample. The flip-flops then returned there too, and ``.ci/run`` with every cell at every corner took 2165.5 s on 2 cores.
+     - ``bash bench/run`` (``bench/report.txt``) and README Tables 11 and 12. The CI sample cut is gone from ``signoff/pending``.
    * - R4-3
      - OpenSTA 3.1 warns (1111) when the patch library and a library with whole sg13g2_inv_1 and a221oi_1 cells are read together, so signoff's liberty check would fail at every corner that lists both.
      - High
@@ -144,13 +144,13 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-4
      - The CI sample of the slow and fast corners had no a221oi_1, so the 7-stage ring would have no TACT capacitance there.
      - Medium
-     - a221oi_1 of both kits is back in the slow and fast sample (``Makefile``, ``signoff/KIT_corners.toml``), and the Makefile states that the ring cells are never cut. The missing-figure gate case comes with the ring.
-     - ``signoff run`` of ``signoff/sky130hd_corners.toml`` and ``signoff/sg13g2_corners.toml`` in CI judges a221oi_1 at ff_n40C_1v95, slow_1p08V_125C and fast_1p32V_m40C, and the committed samples of those corners hold it. The ring's own case is not built yet (``tact:part:ring``).
+     - a221oi_1 and the flip-flops of both kits are back in the slow and fast sample (``Makefile``, ``signoff/KIT_corners.toml``), so every corner's sample holds every audited cell, and the Makefile states that the ring cells are never cut. The missing-figure gate case comes with the ring.
+     - ``signoff run`` of ``signoff/sky130hd_corners.toml`` and ``signoff/sg13g2_corners.toml`` in CI judges a221oi_1 and the flip-flops at ff_n40C_1v95, slow_1p08V_125C and fast_1p32V_m40C, and the committed samples of those corners hold them. The ring's own case is not built yet (``tact:part:ring``).
    * - R4-5
      - Breakpoints every 1 ps inside the window cost more time points than a 1 ps maximum step, because ngspice restarts at a tenth of the spacing after each breakpoint.
      - Low
-     - A transient steps finely only from the start of the driver edge to the end of the pin's edge, by breakpoints 4 ps apart, and ngspice's own step control up to 50 ps elsewhere. The end is estimated from the driver's shipped delay and transition at the pin's shipped capacitance, times 2, and a window that closes past it is an error. The breakpoints come from a flat pulse source, because a PWL source with one corner per breakpoint needed an alter line of about 2000 characters, which libngspice 45 overran and passed to the shell as garbage. abstol is 0.1 pA, because at 1 fA the femtoampere gate current of a held side driver did not converge at some breakpoints (sky130 a221oi_1 and sdfxtp_1 at ss_100C_1v60 and ff_n40C_1v95 stopped on "Timestep too small"). A window that holds no accepted time point is an error, and the run summary prints the window points.
-     - ``tact steps`` (``make steps``) at the typical corners, README Table 7: every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges against a run at a 1 ps step throughout. The misses stand in ``signoff/pending`` as ``tact:step:`` rows with their differences. ``HarnessFine`` tests (fine end from made-up driver tables on each edge, breakpoints, a window 1 ps past the end), ``Windows.RunWithNoPointInsideTheWindowsFails``, ``Steps`` tests.
+     - A transient steps finely only from the start of the driver edge to the end of the pin's edge, by breakpoints 2 ps apart, and by ngspice's own step control up to 50 ps elsewhere. The end is estimated from the driver's shipped delay and transition at the pin's shipped capacitance, times 2, and a window that closes past it, or holds no accepted time point, is an error. The run summary prints the window points. At 4 ps, 13 of the 26 compared pin edges lay 0.10 to 0.15 % from the fine run, so the spacing is 2 ps. The breakpoints come from a flat pulse source, because a PWL source with one corner per breakpoint needed an alter line of about 2000 characters, which libngspice 45 overran and passed to the shell. abstol is 0.1 pA, because at 1 fA the femtoampere gate current of a held side driver did not converge at some breakpoints (3 of 2148 transients stopped on "Timestep too small"). The sky130 capacitor cards are sorted after extraction, because Magic's order changed from run to run and moved results by up to 0.028 %, which a clean-clone CI caught in signoff's ``[[rebuilt]]`` check.
+     - ``make -k steps`` at the typical corners, README Table 7: every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges against a run at a 1 ps step throughout. 23 of 26 agree within 0.1 %, and three rising edges of sg13g2_sdfrbpq_1 (-0.121 to -0.129 %) stand in ``signoff/pending`` as ``tact:step:`` rows. ``HarnessFine`` tests (fine end from made-up driver tables on each edge, breakpoints, a window 1 ps past the end), ``Windows.RunWithNoPointInsideTheWindowsFails``, ``Steps`` tests, ``SortCapacitors`` tests.
    * - R4-6
      - D, SCD and SCE of both flip-flops were measured only with the stored state opposite to the read, so a state never measured could only make the written value too small.
      - Medium

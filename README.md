@@ -21,16 +21,16 @@ TACT needs these programs of the machine image: ngspice 45 with libngspice, Magi
 
 `signoff` is a tool that the project needs. It judges the written Liberty files with fresh ngspice runs (logic, liberty and arcs checks), compares the committed samples with the rebuilt ones, and holds the gate figures printed by `tact gates` to the limits of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
-signoff judges every cell of a configuration at each of its corners, so the slow and fast corners, whose CI sample holds fewer cells (Section 8), have a configuration of their own. The configurations are listed in Table 2.
+Each kit has one configuration for its typical corner and one for its slow and fast corners, and both hold every audited cell. The configurations are listed in Table 2.
 
 Table 2. Sign-off configurations
 
 | File | Kit | Cells | Built corners | Left out | Kit median limit |
 |---|---|---|---|---|---|
 | `signoff/sky130hd.toml` | sky130_fd_sc_hd | Every audited cell | None | tt_025C_1v80 | 10 % |
-| `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | CI sample, five cells | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
+| `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | Every audited cell | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
 | `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
-| `signoff/sg13g2_corners.toml` | sg13g2_stdcell | CI sample, three cells | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
+| `signoff/sg13g2_corners.toml` | sg13g2_stdcell | Every audited cell | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
@@ -52,10 +52,10 @@ Table 3. Outputs
 | Candidate Liberty of every measured cell | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER.lib` | No |
 | Measurement records | `build/records/KIT/CORNER/CELL.json` | No |
 | Record cache | `build/cache/KEY.json` | No |
-| Netlists (sky130 extracted by `magic/extract.tcl`, C only) | `build/netlist/KIT/CELL.spice` | No |
+| Netlists (sky130 extracted by `magic/extract.tcl`, C only, capacitor cards sorted) | `build/netlist/KIT/CELL.spice` | No |
 | Run folders with the deck and the ngspice log | `build/run/worker-N/` | No |
 
-The committed samples are those of the CI sample (Section 8) at every corner, so the slow and fast samples hold fewer cells than the typical ones. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
+The committed samples are those of the CI sample (Section 8) at every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
 `tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, or a written pin edge without a check point, is an error.
 
@@ -129,17 +129,31 @@ A transient takes a fine step only inside its integration windows, from the star
 
 Three settings differ from a first reading of the method, each for a measured reason.
 
-- The spacing is 2 ps. ngspice restarts at a tenth of the spacing and at first order after each breakpoint, so a spacing of 1 ps costs more points than a 1 ps maximum step. At 4 ps the charge of 13 of the 26 pin edges of Table 7 lay 0.10 to 0.15 % from the fine run, and a 10 ps maximum step outside the windows did not bring the sg13g2_sdfrbpq_1 edges back. At 2 ps the measurement of sg13g2_sdfrbpq_1 and sg13g2_nor2_2 took 131.1 s against 116.0 s at 4 ps (4 workers, cold).
+- The spacing is 2 ps. ngspice restarts at a tenth of the spacing and at first order after each breakpoint, so a spacing of 1 ps costs more points than a 1 ps maximum step. At 4 ps the charge of 13 of the 26 pin edges of Table 7 lay 0.10 to 0.15 % from the fine run (11 of sg13g2 with the pulse source, and 2 of sky130 in a run that still used a PWL source for the breakpoints), and a 10 ps maximum step outside the windows did not bring the sg13g2_sdfrbpq_1 edges back. At 2 ps the measurement of sg13g2_sdfrbpq_1 and sg13g2_nor2_2 took 131.1 s against 116.0 s at 4 ps (4 workers, cold).
 - The breakpoints come from a pulse and not from a PWL source with one corner each. The alter line of such a PWL source runs to about 2000 characters on nor2_8, and libngspice 45 overran it and handed garbage to the shell (`sh: 1: ...: not found` on standard error).
 - abstol is 0.1 pA and not 1 fA. At 1 fA the femtoampere gate current drawn from the source of a held side driver did not converge at some breakpoints, and ngspice stopped on "Timestep too small" in 3 of 2148 transients of the audit of every cell at every corner (sky130 a221oi_1 at ss_100C_1v60 and ff_n40C_1v95, sdfxtp_1 SCE at ff_n40C_1v95). The sense currents are microamperes, so 0.1 pA leaves the charge to reltol.
 
-`tact steps --kit KIT --pin CELL/PIN` measures every state of the named pin edges twice without the cache, with the window step and with a 1 ps maximum step throughout and no breakpoints, and compares q_delay state by state. A pin edge agrees when every state lies within 0.1 %. A pin edge that misses stays in the comparison and must stand in `signoff/pending` as `tact:step:KIT/CORNER/CELL/PIN/EDGE` with its difference. `tact steps` fails on an unlisted miss, on a listed pin edge that agrees, and on a pin edge or state that is missing from either run or not verified. `make -k steps` compares every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges at the typical corners, and writes `build/report/KIT/CORNER/steps.txt`. It is run by hand and not in CI, because the fine runs of the flip-flops are long. Table 7 gives its figures (`make -k steps JOBS=8` on this repository).
+The capacitor cards of every extracted sky130 netlist are sorted by their nodes and value and numbered again. Magic wrote them in an order that changed from one extraction to the next, and a new order moved ngspice's results by up to 0.028 % (all 128 records of sdfxtp_1 at tt_025C_1v80 between two clean builds), which signoff's `[[rebuilt]]` check caught on a committed sample.
+
+`tact steps --kit KIT --pin CELL/PIN` measures every state of the named pin edges twice without the cache, with the window step and with a 1 ps maximum step throughout and no breakpoints, and compares q_delay state by state. A pin edge agrees when every state lies within 0.1 %. A pin edge that misses stays in the comparison and must stand in `signoff/pending` as `tact:step:KIT/CORNER/CELL/PIN/EDGE` with its difference. `tact steps` fails on an unlisted miss, on a listed pin edge that agrees, and on a pin edge or state that is missing from either run or not verified. `make -k steps` compares every pin edge of both flip-flops, nor2_8 A, sg13g2_nor2_2 A and both ebufn_4 Z edges at the typical corners, and writes `build/report/KIT/CORNER/steps.txt`. It is run by hand and not in CI, because the fine runs of the flip-flops are long. Table 7 gives its figures (`make -k steps JOBS=2` on this repository, cores 2 and 3, exit status 0 with the three misses listed).
 
 Table 7. Window step against a run at 1 ps throughout, largest q_delay difference over the states
 
 | Kit | Cell | Pin | Rise | Fall | Verdict |
 |---|---|---|---|---|---|
-STEP_ROWS
+| sky130_fd_sc_hd | nor2_8 | A | +0.0078 % | -0.0112 % | Agrees |
+| sky130_fd_sc_hd | ebufn_4 | Z | +0.0159 % | -0.0406 % | Agrees |
+| sky130_fd_sc_hd | sdfxtp_1 | CLK | -0.0301 % | -0.0448 % | Agrees |
+| sky130_fd_sc_hd | sdfxtp_1 | D | +0.0768 % | +0.0709 % | Agrees |
+| sky130_fd_sc_hd | sdfxtp_1 | SCD | +0.0360 % | +0.0587 % | Agrees |
+| sky130_fd_sc_hd | sdfxtp_1 | SCE | +0.0282 % | -0.0449 % | Agrees |
+| sg13g2_stdcell | sg13g2_nor2_2 | A | -0.0430 % | -0.0466 % | Agrees |
+| sg13g2_stdcell | sg13g2_ebufn_4 | Z | -0.0583 % | -0.0355 % | Agrees |
+| sg13g2_stdcell | sg13g2_sdfrbpq_1 | CLK | -0.1207 % | -0.0586 % | Misses on rise |
+| sg13g2_stdcell | sg13g2_sdfrbpq_1 | D | -0.1291 % | -0.0853 % | Misses on rise |
+| sg13g2_stdcell | sg13g2_sdfrbpq_1 | RESET_B | -0.0775 % | -0.0694 % | Agrees |
+| sg13g2_stdcell | sg13g2_sdfrbpq_1 | SCD | -0.1227 % | +0.0902 % | Misses on rise |
+| sg13g2_stdcell | sg13g2_sdfrbpq_1 | SCE | -0.0539 % | -0.0786 % | Agrees |
 
 The three misses lie between -0.121 % and -0.129 %, all on rising edges of sg13g2_sdfrbpq_1 with the written value within 0.075 % of the fine run, and stand in `signoff/pending`. The window step holds more time points inside the windows than the fine run (2567 against 1359 for the 16 states of sg13g2_sdfrbpq_1 CLK rise), because of the restarts, and far fewer outside them.
 
@@ -149,7 +163,7 @@ ngspice parses the device models once per harness circuit, so a session parses t
 
 ## 6 Results
 
-Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 587 s on 8 cores. The committed findings under `reports/` hold every cell at the typical corners and the CI sample at the others (Section 8).
+Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 587 s on 8 cores. The committed findings under `reports/` hold every cell at every corner (Section 8).
 
 Table 8. Kit medians per corner, every audited cell
 
@@ -186,48 +200,66 @@ Table 9. Planted faults
 
 ## 8 CI Sample and Benchmark
 
-The CI sample is every audited cell at the typical corners and a fixed list of cells at the slow and fast corners, given in Table 10. `make sample` measures it and `.ci/run` runs it from an empty cache. `make audit` measures every cell at every corner, and Table 8 gives its figures.
+The CI sample is every audited cell of both kits at every corner, the cells of Table 10. `make sample` measures it with one `tact audit` per kit corner, and `.ci/run` runs it from an empty cache, so CI judges the kit medians of Table 8. The ring cells inv_1 and a221oi_1 are never cut from the sample, because every ring needs their capacitances at every built corner.
 
-Table 10. CI sample
+Table 10. CI sample at every corner
 
-| Kit | Typical corner | Slow and fast corners |
-|---|---|---|
-| sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | nor2_8, inv_1, mux2i_2, fa_1, ebufn_4 |
-| sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_ebufn_4 |
+| Kit | Cells |
+|---|---|
+| sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
+| sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-The flip-flops and a221oi_1 are left out of the slow and fast corners in CI, because `.ci/run` with them would pass 45 minutes on 2 cores. A cold audit of the two flip-flops alone at the slow and fast corners took 2973 s of processor time (user time of `tact audit -j 6` on cores 2 to 7 while the benchmark ran on cores 0 and 1, 679 s for sdfxtp_1 and 2294 s for sg13g2_sdfrbpq_1). A flip-flop sequence runs 4.2 ns at a 1 ps maximum step against 1.5 ns for a combinational cell, and sg13g2_sdfrbpq_1 has 128 transients per corner. With the flip-flops left out, the benchmark of Table 12 still took 2724 s for `.ci/run` on 2 cores, so a221oi_1, whose 160 transients per corner were most of the remaining sample, left it too. `.ci/run` then took 2542 s on 2 cores (Table 12), 158 s inside the 45 minutes. The margin is thin, because the measurement of the typical corners alone took 783 s in the first `.ci/run` and 930 s in the second.
+Until this change the flip-flops and a221oi_1 were left out of the slow and fast corners, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. The window step of Section 4.3 brought it to 1279.1 s on 2 cores with a221oi_1 back and the flip-flops still out, and 2165.5 s with every cell at every corner (Table 11). The cold audit of the two flip-flops at the slow and fast corners alone took 609 s on 2 cores (`tact audit -j 2` on cores 2 and 3 beside the benchmark, 204 s for sdfxtp_1 and 405 s for sg13g2_sdfrbpq_1).
 
-The kit median that CI judges at the slow and fast corners is taken over the sample, as Table 11 gives it, while the audit of every cell judges the kit median of Table 8. The sky130 sample lies below 10 % at ss_100C_1v60, but the corner stays left out, because its kit median over every cell is 10.54 %.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on this change). Its cold, warm and plain steps ran on the sources of commit 274df25. Its CI step cloned the head of the repository when it started, commit dbde7f5, whose slow and fast sample still left the flip-flops out, while the report names 274df25, the head at its end. `bench/run` now takes the commit once at its start and clones exactly it. Other work ran on cores 2 to 7 during the benchmark (a `.ci/run` on cores 4 to 7, `make -k steps` and another `.ci/run` on cores 2 and 3). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
-Table 11. Kit medians of the CI sample at the slow and fast corners
-
-| Kit | Corner | Pin edges | Median | Library |
-|---|---|---|---|---|
-| sky130_fd_sc_hd | ss_100C_1v60 | 24 | 9.88 % | Left out |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 24 | 6.41 % | Written |
-| sg13g2_stdcell | slow_1p08V_125C | 12 | 17.06 % | Written |
-| sg13g2_stdcell | fast_1p32V_m40C | 12 | 17.23 % | Written |
-
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone. Table 12 gives the figures of the run in `bench/report.txt` (`bash bench/run` on commit 01a02e5, which still held a221oi_1 in the sample), and the `.ci/run` figure after the cut from the same command line on commit 8a75361 (a fresh clone on cores 0 and 1 with an empty HOME). The cold and warm audits ran beside a CI run on cores 2 to 7, and the plain decks ran beside it and a flip-flop audit for part of their time. The first `.ci/run` figure shared its first 8 minutes with that flip-flop audit, and the second ran alone. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
-
-Table 12. Benchmark on 2 cores
+Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 274.4 s | 535.8 s | 810.2 s | 600 s |
-| Cold measurement | 198.0 s | 477.0 s | 675.0 s | |
-| Cold independent check | 72.8 s | 58.6 s | 131.4 s | |
-| Warm measurement, every record cached | 1.1 s | 0.2 s | 1.3 s | 30 s |
-| Warm independent check, which never reads the cache | 78.9 s | 50.3 s | 129.2 s | |
-| Measurement model loads and transients | 10 and 310 | 9 and 310 | 19 and 620 | |
-| Check model loads and transients | 11 and 160 | 10 and 124 | 21 and 284 | |
-| Plain ngspice decks, 2 at a time | 1830.1 s | 709.7 s | 2539.8 s | |
-| Plain decks over cold measurement | 9.24 | 1.49 | 3.76 | |
-| Largest charge difference of a plain deck from its record | 0.076 % | 0.084 % | | |
-| `.ci/run`, flip-flops left out of the slow and fast corners | | | 2724.4 s | 2700 s |
-| `.ci/run`, flip-flops and a221oi_1 left out | | | 2542 s | 2700 s |
+| Cold audit at the typical corner, whole run | 199.8 s | 216.7 s | 416.5 s | 600 s |
+| Cold measurement | 118.2 s | 196.6 s | 314.8 s | |
+| Cold independent check | 76.4 s | 19.9 s | 96.3 s | |
+| Warm measurement, every record cached | 1.4 s | 0.3 s | 1.7 s | 30 s |
+| Warm independent check, which never reads the cache | 67.4 s | 21.0 s | 88.4 s | |
+| Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
+| Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
+| Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
+| Plain ngspice decks, 2 at a time | 1332.0 s | 157.7 s | 1489.7 s | |
+| Plain decks over cold measurement | 11.27 | 0.80 | 4.73 | |
+| Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
+| `.ci/run` of commit dbde7f5, flip-flops out of the slow and fast sample | | | 1279.1 s | 2700 s |
 
-The cold audit of both kits at one corner misses its 10 minutes and stands in `signoff/pending` as `tact:bench:cold_audit`. sg13g2_sdfrbpq_1 takes most of it, because each of its 128 transients runs the 4.2 ns sequence at a 1 ps maximum step. In a trial at slow_1p08V_125C on three cores, a 5 ps maximum step measured and checked sg13g2_sdfrbpq_1 and sg13g2_nor2_2 in 195 s, while the 1 ps run was stopped unfinished after 12 minutes. The 5 ps step moved C_delay by up to 0.3 %, so it was not taken. The plain decks are slowest for sky130, where each process parses the kit's models again, so a deck takes about 12 s of processor time against 1.3 s per transient in the cold audit.
+The cold audit of both kits at one corner now takes 416.5 s against 810.2 s with a 1 ps step (commit 01a02e5), inside its 10 minutes. sg13g2_sdfrbpq_1 still takes most of the sg13g2 measurement. The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly, so its plain decks beat the audit, whose harness circuits carry a driver and a load per pin.
+
+A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall). With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
+
+The CI budget is kept as Table 12, one row per part, from the part lines of a `.ci/run` on 2 cores (cores 2 and 3) from a fresh clone of commit 274df25 with an empty HOME and the lock folder beside it, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+
+Table 12. CI budget on 2 cores, every cell at every corner
+
+| Part                                           |               Time (s) |     Share of the total |
+|------------------------------------------------|------------------------|------------------------|
+| build                                          |                  261.6 |                 12.1 % |
+| tests                                          |                   62.7 |                  2.9 % |
+| audit sky130hd tt_025C_1v80                    |                  176.1 |                  8.1 % |
+| audit sg13g2 typ_1p20V_25C                     |                  172.2 |                  8.0 % |
+| audit sky130hd ss_100C_1v60                    |                  136.9 |                  6.3 % |
+| audit sky130hd ff_n40C_1v95                    |                  147.0 |                  6.8 % |
+| audit sg13g2 slow_1p08V_125C                   |                  245.2 |                 11.3 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  252.2 |                 11.6 % |
+| corners                                        |                    0.0 |                  0.0 % |
+| signoff sky130hd                               |                    1.7 |                  0.1 % |
+| signoff sky130hd_corners                       |                   21.3 |                  1.0 % |
+| signoff sg13g2                                 |                   43.8 |                  2.0 % |
+| signoff sg13g2_corners                         |                   77.6 |                  3.6 % |
+| faults                                         |                  567.0 |                 26.2 % |
+| Outside the parts                              |                    0.2 |                  0.0 % |
+| Total, CI wall time                            |                 2165.5 |                100.0 % |
+| Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
+| Limit of CI (60 min)                           |                 3600.0 |                        |
+
+The whole run took 2165.5 s, 534.5 s inside the 2700 s of the benchmark decision, so the flip-flops are back in the slow and fast sample. It shared the machine with the end of the benchmark on cores 0 and 1 for its first 2 minutes, with two builds of TACT, and with another `.ci/run` on cores 4 to 7 for its last 21 minutes. The faults take a quarter of it, because each planted fault builds a fresh copy of TACT.
 
 ## 9 Open Items
 

@@ -13,7 +13,7 @@ Table 1. Steps
 | Cold audit | `tact --build build/bench/audit audit --kit KIT -j 2` per kit at its typical corner, from an empty build folder and cache |
 | Warm audit | The same command again, which must find every measurement record cached |
 | Plain decks | `tact decks` writes one deck per measurement of the audit's plan, and each runs as its own `ngspice -b -n` process with an empty HOME, two at a time |
-| CI | `.ci/run` in a fresh clone, run as `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`. The clone has no lock folder beside it, so signoff's lock check is not applicable there. `.ci/run` times its own parts (Section 2) |
+| CI | `.ci/run` in a fresh clone of the commit taken at the start of the benchmark, run as `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`. The clone has no lock folder beside it, so signoff's lock check is not applicable there. `.ci/run` times its own parts (Section 2) |
 
 The measurement and independent check times come from the run summary line of `tact audit`, as do the model loads and transients. The independent check never reads the cache, so the warm run repeats it in full, and only the warm measurement time is the cached figure. The ratio is the time of the plain decks over the cold measurement time. Each plain deck's charge is compared with the cold audit's record of the same measurement, and the largest difference is reported.
 
@@ -56,4 +56,4 @@ Table 4. Limits on 2 cores
 
 ## 3 Requirements
 
-The benchmark needs `taskset`, `ngspice`, `git`, `jq` and `awk`, and cores 0 and 1 free of other work. The CI step clones the committed tree, so the report marks a commit with uncommitted changes. The figures must be renewed by every change that adds cells, corners, sweeps or faults.
+The benchmark needs `taskset`, `ngspice`, `git`, `jq` and `awk`, and cores 0 and 1 free of other work. The CI step clones the commit that the benchmark takes at its start, so the report marks a commit with uncommitted changes, and a commit made while the benchmark runs reaches none of its steps. The figures must be renewed by every change that adds cells, corners, sweeps or faults.
