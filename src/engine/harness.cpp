@@ -349,9 +349,8 @@ double Harness::fine_end(const std::string& pin, Edge edge, const PinState& stat
         const double second = time_unit_seconds(shipped.time_unit);
         const Edge driver_edge = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
         const double input = ramp_transition(timing_.ramp, shipped.thresholds, driver_edge) / second;
-        const double load = capacitance;
-        const double span = (interpolate(*delay, input, load).value + interpolate(*transition, input, load).value)
-                          * second;
+        const double span = (interpolate(*delay, input, capacitance).value
+                             + interpolate(*transition, input, capacitance).value) * second;
         require_positive(span, "driver delay plus transition");
 
         // whole pulse periods of three breakpoints each
@@ -503,7 +502,7 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
 
     // Breakpoints of the fine step, from the rise, top and fall corners of a
     // flat pulse. A PWL source with one corner per breakpoint needs an alter
-    // line of about 2000 characters, which libngspice 45 overran: it handed
+    // line of about 2000 characters, and libngspice 45 overran it and handed
     // garbage to the shell.
     const double spacing = timing_.fine_spacing;
     double delay = 1;

@@ -230,6 +230,7 @@ Windows measure_windows(const Samples& pin, const Samples& current, double t_sta
                          [&] { return charge(current, w.t_start, w.t_threshold); });
     w.q_slew  = labelled(where + ", slew window",
                          [&] { return charge(current, t_first, t_second); });
+
     // time points inside the windows
     const double t_last = std::max(w.t_threshold, t_second);
     for (double t : current.time) w.points += t >= w.t_start && t <= t_last;
