@@ -44,7 +44,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
-     - Partly met. A combinational transient runs 1.5 ns and a flip-flop sequence 4.2 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``). The two flip-flops alone took 2973 s of processor time in a cold audit at the slow and fast corners, so the CI sample leaves them out there (README Section 8). The cold audit of both kits at one corner misses its 10 minutes on 2 cores and stands in ``signoff/pending``.
+     - Partly met. A combinational transient runs 1.5 ns and a flip-flop sequence 4.2 ns. One circuit is loaded per cell, a flip-flop is measured and checked as one job per pin, and the parent hands out the largest jobs first. ``bash bench/run`` times the cold and warm audit of both kits on cores 0 and 1, the same measurements as plain ngspice batch decks written by ``tact decks``, and ``.ci/run`` from a fresh clone (``bench/README.md``). The window step of R4-5 cut the cold audit of both kits at one corner to 416.5 s on 2 cores, inside its 10 minutes, and ``.ci/run`` with every cell at every corner took 2165.5 s on 2 cores, so the CI sample holds every cell at every corner (README Section 8).
      - ``bench/report.txt`` and README Table 11, and the CI wall time in each closing note. ``PlainDeck.ChargeAndDelayEqualTheRecord`` holds a plain deck to TACT's own record.
    * - DR-6
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
@@ -124,7 +124,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R3-10
      - The 45-minute decision was taken on 4 of 14 cells and 2 faults, and the warm budget could not hold while the independent check, which never reads the cache, reruns every pin edge.
      - High
-     - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy. The 45-minute decision was taken on every audited cell at every corner, and the CI sample leaves the flip-flops and a221oi_1 out of the slow and fast corners (README Section 8).
+     - The run summary of ``tact audit`` gives the wall-clock time of the measurement and of the independent check, and the warm figure of the benchmark is the measurement's. The three faults share one command line over nor2_8 and ebufn_4, so the clean copy runs one command, and the fault build goes through ccache kept outside the copy. The 45-minute decision was taken on every audited cell at every corner. The CI sample left the flip-flops and a221oi_1 out of the slow and fast corners until the window step of R4-5, and now holds every cell at every corner (README Section 8).
      - ``bash bench/run`` (``bench/report.txt``, README Table 11), rerun by every change that adds cells, corners, sweeps or faults. With every record cached the measurement took 1.3 s for both kits and the check 129.2 s. ``.ci/run`` on 2 cores took 2724.4 s with the flip-flops left out of the slow and fast corners, which led to the second cut, and 2542 s after it (commit 8a75361). ``signoff run signoff/sky130hd.toml --only faults`` on cores 0 and 1 caught 3 of 3 faults in 625 s, against 1004 s with one command line per cell and no compiler cache (76 of 108 compilations were ccache hits).
    * - R4-1
      - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
