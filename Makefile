@@ -25,7 +25,7 @@ sample-sg13g2-slow_1p08V_125C sample-sg13g2-fast_1p32V_m40C: SAMPLE_CELLS = $(SG
 STEPS_SKY130HD = sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__nor2_8/A sky130_fd_sc_hd__ebufn_4/Z
 STEPS_SG13G2   = sg13g2_sdfrbpq_1 sg13g2_nor2_2/A sg13g2_ebufn_4/Z
 
-.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) steps steps-sky130hd steps-sg13g2 test signoff
+.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) plots steps steps-sky130hd steps-sg13g2 test signoff
 
 # Every tact audit empties the worker folders under build/run, so two audits
 # must never run at once, even under make -j.
@@ -52,6 +52,14 @@ $(SAMPLE_AUDITS): sample-%: build
 
 sample-corners:
 	@echo $(SAMPLE_CORNERS)
+
+# Skew curves of every kit corner of the sample, drawn from its skew.csv
+plots:
+	@for corner in $(SAMPLE_CORNERS); do \
+	    report=build/report/$${corner%%-*}/$${corner#*-}; \
+	    gnuplot -e "csv='$$report/skew.csv'; png='$$report/skew.png'" plot/skew.gp || exit 1; \
+	    echo "$$report/skew.png"; \
+	done
 
 # Window step against the fine run at the typical corners, without the
 # cache (make -k steps runs both kits whatever the first gives)

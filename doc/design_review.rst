@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-4 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -161,3 +161,23 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - The plain-deck test holds the charge to 0.05 % and the delay to 0.001 % of TACT's record, where the clean tree agrees within 0.011 % and 0.00001 %. A netlist test counts the process's open descriptors across a Magic run. The error paths of ``run_magic`` were read and close both descriptors. The draw is not repeated in CI.
      - ``PlainDeck.ChargeAndDelayEqualTheRecord`` fails with the ``/ 101`` change (delay -0.464 %) and with the input threshold moved the same way (charge -1.07 %). ``NetlistPrepare.MagicRunLeavesNoDescriptorOpen`` fails with either close removed (7 descriptors against 6).
+   * - SW-1
+     - The single-input run with B held by an ideal source drew 0.7 % less than the skew runs with B far behind (sky130 nor2_8 A rising at tt_025C_1v80, 17.533 fF against 17.653 fF at +3 T), because a side input held by its own inv_1 moves with the coupling from the pin and Y.
+     - Medium
+     - The sweep's single-input run holds the side input at its sensitizing level through its own driver, as its skew runs do, so every Miller part is taken against the same circuit. The range written to Liberty also holds the audit's written value.
+     - The committed findings of tt_025C_1v80 give a Miller part of 0.000 fF for A rising from +1 T to +3 T. ``SkewNgspice.ZeroSkewStepAgreesWithAPlainDeck`` compares the single-input run with a plain deck in which the test holds B through its driver itself (within 0.02 %).
+   * - SW-2
+     - Near the output's own switching the skew moves at about a tenth of the side driver's offset, and a secant search that fell back to a slope of one did not place step 8 of sky130 nor2_8 A rising at tt_025C_1v80 in 8 runs (244.5 ps against 231.1 ps).
+     - Medium
+     - The search brackets the offset, doubling its step, and then takes the Illinois variant of regula falsi, with at most 16 runs per step. A search that is still undecided is an error that names the pin edge and the step.
+     - ``SkewPlacement`` tests (a skew at a tenth of the offset, a case 0.01 ps either side of the tolerance, a skew that never moves, a failed run). The sample run placed every step of both gates at every corner within 0.5 ps.
+   * - SW-3
+     - The zero-skew step of sky130 nor2_8 A rising lies on the falling side of a peak at -0.5 T, so its sign changes with the corner (+2.54 % at tt_025C_1v80, -3.25 % at ss_100C_1v60, +10.95 % at ff_n40C_1v95).
+     - Medium
+     - The gate binds at each corner whose library is written, as the specification states, and ff_n40C_1v95 holds it. The audit fails on a miss there and notes a miss at a corner that is left out. The figure of ss_100C_1v60 stands in that corner's row of ``signoff/pending``, so the corner needs the gate before it is built.
+     - Spec row ``simultaneous_switching_ff_n40C_1v95`` in ``signoff/sky130hd_corners.toml``, README Table 13. ``SkewGate`` tests (0.999 % and 1.001 %, the wrong sign, a missing figure).
+   * - SW-4
+     - With the side input held still, the sweep cannot place any step, because the side never crosses its threshold, so the planted fault ``side_edge_dropped`` gives no figure of the wrong size.
+     - Low
+     - The sweep verifies the side input's crossing and complete edge in every run and fails the pin edge when it is missing. ``tact gates`` fails on a kit with a skew sweep and no zero-skew figure, and ``tests/faults/measure.sh`` runs the gates after a failed audit, so the missing figure is named by its gate.
+     - ``[[fault]] side_edge_dropped`` in ``signoff/sky130hd.toml``, run by ``signoff run`` in CI. ``SkewGate.MissingFigureFails``.

@@ -18,6 +18,7 @@
 #include "audit/delay_shift.h"
 #include "audit/histogram.h"
 #include "audit/search.h"
+#include "audit/skew.h"
 #include "audit/states.h"
 #include "engine/cache.h"
 #include "engine/netlist.h"
@@ -414,6 +415,91 @@ std::vector<CellResult> measure_cells(const Context& context, const std::vector<
 }
 
 // ---------------------------------------------------------------------------
+// Simultaneous switching, one job per pin edge
+// ---------------------------------------------------------------------------
+std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<KitCell>& cells,
+                                     std::vector<CellResult>& results, AuditTotals& totals)
+{
+    const Kit& kit = context.kit;
+    const std::string deck = fs::absolute(context.paths.skew_deck()).string();
+    // a cell whose measurement failed has no value to set its range beside
+    std::vector<KitCell> swept_cells;
+    for (const auto& kit_cell : cells) {
+        const bool measured = std::any_of(results.begin(), results.end(),
+                                          [&](const CellResult& r) { return r.ok && r.name == kit_cell.name; });
+        if (measured && std::find(kit.skew.cells.begin(), kit.skew.cells.end(), kit_cell.name) != kit.skew.cells.end())
+            swept_cells.push_back(kit_cell);
+    }
+    if (swept_cells.empty()) return {};
+    const SkewGrid grid = read_skew_grid(read_text_file(deck), deck);
+    const std::string version = probe_ngspice_version(context.run_root);
+
+    std::vector<Task> tasks;
+    for (const auto& kit_cell : swept_cells) {
+        const LibertyCell& cell = context.shipped.cell(kit_cell.name);
+        const HarnessSetup setup = harness_setup(kit, context.corner, context.shipped, context.netlists, deck,
+                                                 cell.name);
+        const std::vector<std::string> digests = circuit_file_digests(setup);
+        for (const auto& pin : cell.inputs())
+            for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                SkewJob job;
+                job.setup = setup;
+                job.pin = pin;
+                job.side = side_input(cell, pin);
+                job.edge = edge;
+                job.state = single_input_state(cell, pin, edge, kit_cell.ties);
+                job.side_state = single_input_state(cell, job.side, edge, kit_cell.ties);
+                job.grid = grid;
+                job.label = fmt::format("{} {} {} {} {} skew", kit.name, context.corner.name, cell.name, pin,
+                                        edge_name(edge));
+                job.cache_folder = fs::absolute(context.paths.cache()).string();
+                job.ngspice_version = version;
+                job.file_digests = digests;
+                tasks.push_back({job.label, static_cast<size_t>(2 * grid.steps),
+                                 [job](const std::string& folder) { return sweep_job(job, folder); }});
+            }
+    }
+    std::vector<SkewSummary> summaries;
+    const auto swept = run_tasks(tasks, context.workers, context.run_root);
+    for (const auto& task : swept) {
+        if (!task.ok) {
+            context.fail(fmt::format("{}: {}", task.label, task.error));
+            continue;
+        }
+        try {
+            const SkewSweep sweep = task.output.at("sweep").get<SkewSweep>();
+            totals.skew_model_loads += task.output.at("model_loads").get<int>();
+            totals.skew_transients += task.output.at("transients").get<int>();
+            totals.skew_cache_hits += task.output.at("cache_hits").get<int>();
+
+            // written single-input value and the shipped one of the same pin edge
+            auto result = std::find_if(results.begin(), results.end(),
+                                       [&](const CellResult& r) { return r.ok && r.name == sweep.cell; });
+            if (result == results.end())
+                throw std::runtime_error("the cell has no measured values to set the range beside");
+            auto finding = std::find_if(result->findings.begin(), result->findings.end(), [&](const Finding& f) {
+                return f.pin == sweep.pin && f.edge == sweep.edge;
+            });
+            if (finding == result->findings.end()) throw std::runtime_error("the pin edge has no written value");
+            const SkewSummary summary =
+                summarize_sweep(sweep, grid.steps, finding->c_delay, finding->shipped, finding->shipped_attribute);
+
+            // range into the patch pin, in the library's unit
+            const double unit = context.shipped.capacitive_load_unit_farads;
+            for (auto& pin : result->patch.pins) {
+                if (pin.name != sweep.pin) continue;
+                const std::pair<double, double> range{summary.range.least / unit, summary.range.greatest / unit};
+                (sweep.edge == Edge::Rise ? pin.rise_capacitance_range : pin.fall_capacitance_range) = range;
+            }
+            summaries.push_back(summary);
+        } catch (const std::exception& error) {
+            context.fail(fmt::format("{}: {}", task.label, error.what()));
+        }
+    }
+    return summaries;
+}
+
+// ---------------------------------------------------------------------------
 // Independent check, from the candidate library as written
 // ---------------------------------------------------------------------------
 struct CheckOutcome {
@@ -615,8 +701,8 @@ Delivery deliver(const Context& context, const std::vector<CellResult>& results,
 // Outputs
 // ---------------------------------------------------------------------------
 void write_outputs(const Context& context, const Delivery& delivery, const std::vector<CheckPoint>& checked,
-                   const PatchHeader& header, const Medians& medians, bool write_library,
-                   const std::string& left_out_row)
+                   const std::vector<SkewSummary>& skews, const PatchHeader& header, const Medians& medians,
+                   bool write_library, const std::string& left_out_row)
 {
     const Kit& kit = context.kit;
     const std::string& corner = context.corner.name;
@@ -636,10 +722,24 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
                             "libraries while signoff/pending lists it as {}.\n",
                             kit.kit_median_limit_pct, left_out_row);
     write_state_table(text, delivery.states);
+    write_skew_text(text, skews);
     write_findings_csv(csv, delivery.findings);
     write_file(report / "findings.txt", text.str());
     write_file(report / "findings.csv", csv.str());
     write_file(report / "findings.json", nlohmann::json(delivery.findings).dump(1));
+
+    // skew curves, rewritten or removed with every audit of the corner
+    std::vector<SkewSweep> sweeps;
+    for (const auto& summary : skews) sweeps.push_back(summary.sweep);
+    if (skews.empty()) {
+        fs::remove(report / "skew.csv");
+        fs::remove(report / "skew.json");
+    } else {
+        std::ostringstream skew_csv;
+        write_skew_csv(skew_csv, skews);
+        write_file(report / "skew.csv", skew_csv.str());
+        write_file(report / "skew.json", nlohmann::json(sweeps).dump(1));
+    }
     std::cout << text.str() << "\n";
 
     std::vector<double> errors;
@@ -725,9 +825,14 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 
     // measurement and analysis
     const auto measure_start = std::chrono::steady_clock::now();
-    const std::vector<CellResult> results = measure_cells(context, cells, totals);
+    std::vector<CellResult> results = measure_cells(context, cells, totals);
     totals.measure_seconds += seconds_since(measure_start);
     for (const auto& problem : judge_holding_misses(kit, corner.name, results, pending)) context.fail(problem);
+
+    // simultaneous switching, whose ranges join the patch pins
+    const auto skew_start = std::chrono::steady_clock::now();
+    const std::vector<SkewSummary> skews = sweep_skews(context, cells, results, totals);
+    totals.skew_seconds += seconds_since(skew_start);
 
     // candidate library of every measured cell
     PatchHeader header;
@@ -781,7 +886,22 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
         context.fail(fmt::format("{}, which it meets, so the row {} must be removed", figure, key));
         break;
     }
-    write_outputs(context, delivery, outcome.checked, header, medians, write_library, left_out_row);
+
+    // The simultaneous switching gate binds where the corner's library is
+    // written. A failed sweep has already failed the audit.
+    std::vector<SkewSweep> sweeps;
+    for (const auto& summary : skews) sweeps.push_back(summary.sweep);
+    const std::optional<double> change = skew_figure(sweeps, kit.name, corner.name, kit.skew,
+                                                     read_skew_grid(read_text_file(paths.skew_deck().string()),
+                                                                    paths.skew_deck().string()).steps);
+    if (change && !kit.skew.predicted.empty()) {
+        const std::string miss = judge_skew_gate(kit.skew, change);
+        if (!miss.empty() && write_library) context.fail(fmt::format("{} {}: {}", kit.name, corner.name, miss));
+        if (!miss.empty() && !write_library)
+            std::cerr << fmt::format("note: {} {}: {}; the corner's library is not written, so the gate does not "
+                                     "bind\n", kit.name, corner.name, miss);
+    }
+    write_outputs(context, delivery, outcome.checked, skews, header, medians, write_library, left_out_row);
 }
 
 }  // namespace tact

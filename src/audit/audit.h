@@ -29,6 +29,7 @@ struct AuditPaths {
     std::filesystem::path kits() const { return root / "kits"; }
     std::filesystem::path harness_deck() const { return root / "decks" / "harness.sp"; }
     std::filesystem::path reference_deck() const { return root / "decks" / "reference.sp"; }
+    std::filesystem::path skew_deck() const { return root / "decks" / "skew.sp"; }
     std::filesystem::path pending() const { return root / "signoff" / "pending"; }
     std::filesystem::path cache() const { return build / "cache"; }
     std::filesystem::path report(const std::string& kit, const std::string& corner) const
@@ -57,6 +58,12 @@ struct AuditTotals {
     // wall-clock seconds, reported only
     double measure_seconds = 0;
     double check_seconds   = 0;
+
+    // skew sweeps
+    int skew_model_loads = 0;
+    int skew_transients  = 0;
+    int skew_cache_hits  = 0;
+    double skew_seconds  = 0;
 };
 
 // Measure, write the candidate library, check it independently, apply the

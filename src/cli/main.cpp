@@ -20,6 +20,7 @@
 #include "audit/decks.h"
 #include "audit/findings.h"
 #include "audit/pending.h"
+#include "audit/skew.h"
 #include "audit/steps.h"
 #include "engine/kit.h"
 #include "engine/netlist.h"
@@ -79,7 +80,34 @@ int print_gates(const Paths& paths, const std::string& kit_name, const std::stri
     std::cout << fmt::format("independent_check_points    = {}\n", check.points);
     std::cout << fmt::format("independent_check_outside   = {}\n", check.outside);
     std::cout << fmt::format("independent_check_worst_pct = {:.3f}\n", check.worst_pct);
-    return 0;
+
+    // simultaneous switching figure, where the kit description names one
+    if (kit.skew.cells.empty()) return 0;
+    const fs::path skew_file = paths.report(kit.name, corner_name) / "skew.json";
+    std::vector<SkewSweep> sweeps;
+    if (fs::exists(skew_file)) {
+        try {
+            sweeps = nlohmann::json::parse(read_file(skew_file)).get<std::vector<SkewSweep>>();
+        } catch (const std::exception& error) {
+            throw std::runtime_error(skew_file.string() + ": " + error.what());
+        }
+    }
+    const std::string deck = paths.skew_deck().string();
+    const SkewGrid grid = read_skew_grid(read_file(deck), deck);
+    std::optional<double> change;
+    try {
+        change = skew_figure(sweeps, kit.name, corner_name, kit.skew, grid.steps);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(skew_file.string() + ": " + error.what());
+    }
+    // signoff's spec row judges the figure, so only a missing one fails here
+    if (change) {
+        std::cout << fmt::format("simultaneous_switching_pct  = {:.3f}\n", *change);
+        return 0;
+    }
+    std::cout << fmt::format("error: {} {}: {} ({})\n", kit.name, corner_name, judge_skew_gate(kit.skew, change),
+                             skew_file.string());
+    return 1;
 }
 
 // ---------------------------------------------------------------------------
@@ -227,11 +255,13 @@ int main(int argc, char** argv)
         }
         std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} window points (fewest "
                                  "{}), {} driver-off operating points, {} cached records, {:.1f} s; independent check "
-                                 "{} model loads, {} transients, {:.1f} s; {} failures\n",
+                                 "{} model loads, {} transients, {:.1f} s; skew sweeps {} model loads, {} transients, {} cached "
+                                 "runs, {:.1f} s; {} failures\n",
                                  totals.model_loads, totals.transients, totals.window_points,
                                  totals.fewest_window_points, totals.operating_points, totals.cache_hits,
                                  totals.measure_seconds, totals.check_model_loads, totals.check_transients,
-                                 totals.check_seconds, totals.failures);
+                                 totals.check_seconds, totals.skew_model_loads, totals.skew_transients,
+                                 totals.skew_cache_hits, totals.skew_seconds, totals.failures);
         return totals.failures ? 1 : 0;
     } catch (const std::exception& error) {
         std::cerr << "tact: error: " << error.what() << "\n";

@@ -128,23 +128,25 @@ HarnessTiming read_harness_timing(const std::string& template_text, const std::s
     timing.hold_off   = take("tact_hold_off");
     timing.release    = take("tact_release");
     timing.off_current = take("tact_off_current");
-    timing.store         = take("tact_store");
-    timing.store_end     = take("tact_store_end");
-    timing.settle        = take("tact_settle");
-    timing.sequence_edge = take("tact_sequence_edge");
-    timing.read_low      = take("tact_read_low");
-    timing.read          = take("tact_read");
-    timing.sequence_stop = take("tact_sequence_stop");
-    const std::vector<std::pair<const char*, double>> sequence = {
-        {"tact_store", timing.store},
-        {"tact_store_end", timing.store_end},
-        {"tact_settle", timing.settle},
-        {"tact_sequence_edge", timing.sequence_edge},
-        {"tact_read_low", timing.read_low},
-        {"tact_read", timing.read},
-        {"tact_sequence_stop", timing.sequence_stop}};
-    for (size_t k = 1; k < sequence.size(); ++k)
-        if (sequence[k].second < sequence[k - 1].second + timing.ramp)
+    // flip-flop sequence: every key or none
+    const std::vector<std::pair<const char*, double*>> sequence = {
+        {"tact_store", &timing.store},
+        {"tact_store_end", &timing.store_end},
+        {"tact_settle", &timing.settle},
+        {"tact_sequence_edge", &timing.sequence_edge},
+        {"tact_read_low", &timing.read_low},
+        {"tact_read", &timing.read},
+        {"tact_sequence_stop", &timing.sequence_stop}};
+    size_t given = 0;
+    for (const auto& [key, value] : sequence) given += values.count(key);
+    if (given != 0 && given != sequence.size())
+        throw std::runtime_error(fmt::format("{}: gives {} of the {} flip-flop sequence parameters, so the sequence "
+                                             "is incomplete", path, given, sequence.size()));
+    timing.sequence = given != 0;
+    for (const auto& [key, value] : sequence)
+        if (timing.sequence) *value = take(key);
+    for (size_t k = 1; timing.sequence && k < sequence.size(); ++k)
+        if (*sequence[k].second < *sequence[k - 1].second + timing.ramp)
             throw std::runtime_error(fmt::format("{}: {} must come at least tact_ramp after {}", path,
                                                  sequence[k].first, sequence[k - 1].first));
     if (timing.release >= timing.edge_start)
@@ -418,10 +420,28 @@ std::string Harness::steps_pwl(const Steps& steps, bool inverted) const
     return out + " 1 " + volts(current) + " ]";
 }
 
-std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, const PinState& state) const
+std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, const PinState& state,
+                                           const SideEdge* side) const
 {
     if (std::find(measured_.begin(), measured_.end(), pin) == measured_.end())
         throw std::runtime_error(fmt::format("{}: {} is not a measured pin", setup_.cell, pin));
+    if (state.sequence && !timing_.sequence)
+        throw std::runtime_error(fmt::format("{} {}: {} has no flip-flop sequence for state '{}'", setup_.cell, pin,
+                                             setup_.template_path, state.text()));
+    if (side) {
+        if (state.sequence || side->pin == pin
+            || std::find(inputs_.begin(), inputs_.end(), side->pin) == inputs_.end())
+            throw std::runtime_error(fmt::format("{} {}: {} cannot switch as a side input in state '{}'",
+                                                 setup_.cell, pin, side->pin, state.text()));
+        if (!state.sides.count(side->pin))
+            throw std::runtime_error(fmt::format("{} {}: state '{}' gives no level for the side input {}",
+                                                 setup_.cell, pin, state.text(), side->pin));
+        if (!side->held && timing_.edge_start + side->offset <= 0)
+            throw std::runtime_error(fmt::format("{} {}: side input {} would start {:.4g} s before time zero, so "
+                                                 "tact_edge_start of {} is too early for this skew", setup_.cell,
+                                                 pin, side->pin, -(timing_.edge_start + side->offset),
+                                                 setup_.template_path));
+    }
 
     std::vector<std::string> out;
     auto constant = [&](const std::string& source, double level) {
@@ -450,15 +470,23 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
             constant("vdrive_" + name, level ? 0.0 : vdd_);
             continue;
         }
-        if (other == pin) {
+        if (side && side->held && other == side->pin) {
+            const double volts = state.sides.at(other) ? vdd_ : 0.0;
+            resistor("rdrive_" + name, true);
+            resistor("rhold_" + name, false);
+            constant("vdrive_" + name, vdd_ - volts);
+            constant("vhold_" + name, volts);
+            continue;
+        }
+        if (other == pin || (side && other == side->pin)) {
             // the driver inverts, so a rising pin needs a falling driver input
             const double from = edge == Edge::Rise ? vdd_ : 0.0;
             const double to = vdd_ - from;
+            const double start = timing_.edge_start + (other == pin ? 0.0 : side->offset);
             resistor("rdrive_" + name, true);
             resistor("rhold_" + name, false);
-            out.push_back(fmt::format("alter @vdrive_{}[pwl] = [ 0 {} {} {} {} {} ]", name,
-                                      number(from), number(timing_.edge_start), number(from),
-                                      number(timing_.edge_start + timing_.ramp), number(to)));
+            out.push_back(fmt::format("alter @vdrive_{}[pwl] = [ 0 {} {} {} {} {} ]", name, number(from),
+                                      number(start), number(from), number(start + timing_.ramp), number(to)));
             constant("vhold_" + name, vdd_ - from);
             continue;
         }
@@ -504,21 +532,28 @@ std::vector<std::string> Harness::commands(const std::string& pin, Edge edge, co
     // flat pulse. A PWL source with one corner per breakpoint needs an alter
     // line of about 2000 characters, and libngspice 45 overran it and handed
     // garbage to the shell.
+    // A skew run takes them over both pin edges.
     const double spacing = timing_.fine_spacing;
     double delay = 1;
     long pulses = 1;
     if (!setup_.fine_throughout) {
         delay = edge_start(state);
-        pulses = std::lround((fine_end(pin, edge, state) - delay) / (3 * spacing));
+        double end = fine_end(pin, edge, state);
+        if (side && !side->held) {
+            delay = std::min(delay, delay + side->offset);
+            end = std::max(end, fine_end(side->pin, edge, state) + side->offset);
+        }
+        pulses = std::lround(std::ceil((end - delay) / (3 * spacing) - 1e-9));
     }
     out.push_back(fmt::format("alter @vbreak[pulse] = [ 0 0 {0} {1} {1} {1} {2} {3} ]", number(delay), number(spacing),
                               number(3 * spacing), pulses));
     return out;
 }
 
-std::vector<std::string> Harness::script(const std::string& pin, Edge edge, const PinState& state) const
+std::vector<std::string> Harness::script(const std::string& pin, Edge edge, const PinState& state,
+                                         const SideEdge* side) const
 {
-    const std::vector<std::string> transient = commands(pin, edge, state);
+    const std::vector<std::string> transient = commands(pin, edge, state, side);
     std::vector<std::string> out;
 
     // driver-off currents: each output held at each rail, at every pin level
@@ -558,11 +593,12 @@ void Harness::load(Session& session) const
     session.load_circuit(deck_);
 }
 
-Record Harness::measure(Session& session, const std::string& pin, Edge edge, const PinState& state) const
+Record Harness::measure(Session& session, const std::string& pin, Edge edge, const PinState& state,
+                        const SideEdge* side) const
 {
     std::vector<OffCurrent> currents;
     OffCurrent next;
-    for (const auto& line : script(pin, edge, state)) {
+    for (const auto& line : script(pin, edge, state, side)) {
         if (line.rfind("* off ", 0) == 0) {
             std::istringstream words(line.substr(6));
             int pin_high = 0, rail_high = 0;
@@ -584,7 +620,8 @@ Record Harness::measure(Session& session, const std::string& pin, Edge edge, con
             continue;
         }
         if (line.rfind("tran ", 0) == 0)
-            return evaluate(session.transient(timing_.step, stop(state), max_step()), currents, pin, edge, state);
+            return evaluate(session.transient(timing_.step, stop(state), max_step()), currents, pin, edge, state,
+                            side);
         session.command(line);
     }
     throw std::runtime_error(fmt::format("{} {}: measurement script has no transient", setup_.cell, pin));
@@ -594,7 +631,7 @@ Record Harness::measure(Session& session, const std::string& pin, Edge edge, con
 // Evaluation
 // ---------------------------------------------------------------------------
 Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& currents, const std::string& pin,
-                         Edge edge, const PinState& state) const
+                         Edge edge, const PinState& state, const SideEdge* side) const
 {
     const Thresholds& thresholds = setup_.shipped->thresholds;
     const std::string where = fmt::format("{} {} {} {} {} state '{}'", setup_.kit->name,
@@ -609,6 +646,10 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
     record.edge = edge;
     record.state_class = state_class(state, edge);
     const double start = edge_start(state);
+
+    // outputs are judged from the earlier of the two edges of a skew run
+    const bool side_moves = side && !side->held;
+    const double outputs_from = side_moves ? std::min(start, start + side->offset) : start;
 
     // A run ends a rounding step short of its stop time, so the end is taken within it
     const double end = run.time.empty() ? measure_end(state) : std::min(measure_end(state), run.time.back());
@@ -660,6 +701,23 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         const double t_in = crossing(driver_in, thresholds.input(driver_edge) / 100 * vdd_, driver_edge, start);
         const double t_out = crossing(voltage, thresholds.output(edge) / 100 * vdd_, edge, start);
         record.driver_delay = t_out - t_in;
+
+        // side input of a skew run: its crossing, and a complete edge
+        if (side_moves) {
+            const Samples side_voltage = samples_until(run.samples(node_of(side->pin)), end);
+            record.side_pin = side->pin;
+            record.side_offset = side->offset;
+            try {
+                record.side_crossing = crossing(side_voltage, thresholds.input(edge) / 100 * vdd_, edge, outputs_from);
+            } catch (const std::exception&) {
+                throw std::runtime_error(fmt::format("side input {} does not cross its {} threshold", side->pin,
+                                                     edge_name(edge)));
+            }
+            const double side_end = value_at(side_voltage, end);
+            if (std::fabs(side_end - target) > end_band * vdd_)
+                throw std::runtime_error(fmt::format("side input {} ends at {:.4g} V, not at its rail, by {:.4g} s",
+                                                     side->pin, side_end, end));
+        }
     } catch (const std::exception& error) {
         // a driver that is on can stop the edge itself, so its current is named first
         std::string reason;
@@ -683,11 +741,11 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         const bool start_high = check.role == OutputRole::Enables ? !levels.level(!before) : levels.level(before);
         const double start_rail = start_high ? vdd_ : 0.0;
         for (size_t k = 0; k < out.time.size(); ++k)
-            if (out.time[k] >= start && out.time[k] <= end)
+            if (out.time[k] >= outputs_from && out.time[k] <= end)
                 check.max_deviation = std::max(check.max_deviation, std::fabs(out.value[k] - start_rail) / vdd_);
         check.end_offset = (value_at(out, end) - start_rail) / vdd_;
 
-        const double at_start = value_at(out, start);
+        const double at_start = value_at(out, outputs_from);
         const bool level_known = check.role != OutputRole::Off;
         if (level_known && std::fabs(at_start - start_rail) > start_band * vdd_)
             faults.push_back(fmt::format("{} starts at {:.3g} V, not at {:.3g} V", name, at_start, start_rail));
@@ -695,7 +753,7 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
         if (check.role == OutputRole::Switches || check.role == OutputRole::Enables) {
             const Edge out_edge = start_high ? Edge::Fall : Edge::Rise;
             try {
-                check.t_cross = crossing(out, thresholds.output(out_edge) / 100 * vdd_, out_edge, start);
+                check.t_cross = crossing(out, thresholds.output(out_edge) / 100 * vdd_, out_edge, outputs_from);
                 check.crossed = check.t_cross <= end;
                 if (!check.crossed)
                     faults.push_back(fmt::format("{} crosses its {} threshold only at {:.4g} s, after the read "
@@ -710,7 +768,7 @@ Record Harness::evaluate(const Transient& run, const std::vector<OffCurrent>& cu
             const Edge away = start_high ? Edge::Fall : Edge::Rise;
             const double threshold = thresholds.input(away) / 100 * vdd_;
             for (size_t k = 0; k < out.value.size(); ++k) {
-                if (out.time[k] < start || out.time[k] > end) continue;
+                if (out.time[k] < outputs_from || out.time[k] > end) continue;
                 if (start_high ? out.value[k] <= threshold : out.value[k] >= threshold) {
                     faults.push_back(fmt::format("{} crosses the input threshold of {:.3g} V at {:.4g} s in a "
                                                  "holding state (bump {:.1f} % of vdd)", name, threshold,

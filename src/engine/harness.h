@@ -33,7 +33,8 @@ struct HarnessTiming {
     double release     = 0;
     double off_current = 0;
 
-    // flip-flop sequence
+    // flip-flop sequence, absent from a template that measures no flip-flop
+    bool   sequence      = false;
     double store         = 0;
     double store_end     = 0;
     double settle        = 0;
@@ -61,6 +62,15 @@ double deck_param(const std::map<std::string, double>& values, const std::string
 std::string read_text_file(const std::string& path);
 std::string fill_placeholder(std::string text, const std::string& key, const std::string& value);
 std::string spice_value(double value);
+
+// Side input of a skew run, driven through its own inv_1. Its driver ramps
+// in the measured pin's direction, starting offset seconds after the
+// measured pin's driver, or holds the state's level where held is set.
+struct SideEdge {
+    std::string pin;
+    double offset = 0;
+    bool   held   = false;
+};
 
 struct HarnessSetup {
     const Kit* kit = nullptr;
@@ -99,22 +109,26 @@ public:
     double fine_end(const std::string& pin, Edge edge, const PinState& state) const;
     double max_step() const;
 
-    // alter commands that set up the transient of one measurement
-    std::vector<std::string> commands(const std::string& pin, Edge edge, const PinState& state) const;
+    // alter commands that set up the transient of one measurement, with a
+    // side input that switches too in a skew run
+    std::vector<std::string> commands(const std::string& pin, Edge edge, const PinState& state,
+                                      const SideEdge* side = nullptr) const;
 
     // Every command of one measurement in order: the driver-off operating
     // points ("op"), then the transient ("tran ..."). The cache key is taken
     // over this script, and measure() runs exactly it.
-    std::vector<std::string> script(const std::string& pin, Edge edge, const PinState& state) const;
+    std::vector<std::string> script(const std::string& pin, Edge edge, const PinState& state,
+                                    const SideEdge* side = nullptr) const;
 
     // load into the session once, then measure any pin, edge and state
     void load(Session& session) const;
-    Record measure(Session& session, const std::string& pin, Edge edge, const PinState& state) const;
+    Record measure(Session& session, const std::string& pin, Edge edge, const PinState& state,
+                   const SideEdge* side = nullptr) const;
 
     // Evaluate one streamed transient and the driver-off currents into a
     // record (no simulator involved)
     Record evaluate(const Transient& run, const std::vector<OffCurrent>& currents, const std::string& pin,
-                    Edge edge, const PinState& state) const;
+                    Edge edge, const PinState& state, const SideEdge* side = nullptr) const;
 
 private:
     // pin levels over a flip-flop sequence: the level at time 0, then each

@@ -293,6 +293,54 @@ void read_cells(const Reader& reader, const toml::table& root, Kit& kit)
     }
 }
 
+void read_skew(const Reader& reader, const toml::table& root, Kit& kit)
+{
+    const toml::node* node = root.get("skew");
+    if (!node) return;
+    const toml::table& skew = reader.table(*node, "skew");
+    const std::string prefix = "skew.";
+    reader.only(skew, prefix, {"cells", "figure", "predicted", "min_pct"});
+
+    const toml::node& cells_node = reader.require(skew, prefix, "cells");
+    const toml::array& cells = reader.array(cells_node, "skew.cells");
+    if (cells.empty()) reader.fail(&cells_node, "key 'skew.cells' names no cell");
+    for (std::size_t index = 0; index < cells.size(); ++index) {
+        const std::string name = reader.text(cells[index], "skew.cells[" + std::to_string(index) + "]");
+        if (std::none_of(kit.cells.begin(), kit.cells.end(), [&](const KitCell& cell) { return cell.name == name; }))
+            reader.fail(&cells[index], "skew cell '" + name + "' is not an audited [[cell]]");
+        if (std::find(kit.skew.cells.begin(), kit.skew.cells.end(), name) != kit.skew.cells.end())
+            reader.fail(&cells[index], "skew cell '" + name + "' is given twice");
+        kit.skew.cells.push_back(name);
+    }
+
+    // figure as CELL/PIN/EDGE
+    const toml::node& figure = reader.require(skew, prefix, "figure");
+    const std::string text = reader.text(figure, "skew.figure");
+    const auto first = text.find('/');
+    const auto last = text.rfind('/');
+    if (first == std::string::npos || first == last || first == 0 || last + 1 == text.size())
+        reader.fail(&figure, "key 'skew.figure' must be CELL/PIN/EDGE, not \"" + text + "\"");
+    kit.skew.figure_cell = text.substr(0, first);
+    kit.skew.figure_pin = text.substr(first + 1, last - first - 1);
+    kit.skew.figure_edge = text.substr(last + 1);
+    if (kit.skew.figure_edge != "rise" && kit.skew.figure_edge != "fall")
+        reader.fail(&figure, "key 'skew.figure' ends in '" + kit.skew.figure_edge + "', not rise or fall");
+    if (std::find(kit.skew.cells.begin(), kit.skew.cells.end(), kit.skew.figure_cell) == kit.skew.cells.end())
+        reader.fail(&figure, "key 'skew.figure' names cell '" + kit.skew.figure_cell + "', which is not swept");
+
+    // predicted sense and least size go together
+    const toml::node* predicted = skew.get("predicted");
+    const toml::node* least = skew.get("min_pct");
+    if (!predicted != !least) reader.fail(&skew, "keys 'skew.predicted' and 'skew.min_pct' must be given together");
+    if (predicted) {
+        kit.skew.predicted = reader.text(*predicted, "skew.predicted");
+        if (kit.skew.predicted != "larger" && kit.skew.predicted != "smaller")
+            reader.fail(predicted, "key 'skew.predicted' must be \"larger\" or \"smaller\"");
+        kit.skew.min_pct = reader.number(*least, "skew.min_pct");
+        if (!(kit.skew.min_pct > 0)) reader.fail(least, "key 'skew.min_pct' must be positive");
+    }
+}
+
 } // namespace
 
 // ---------------------------------------------------------------------------
@@ -328,7 +376,7 @@ Kit load_kit(const std::string& path)
 
     Reader reader(path);
     reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "kit_median_limit_pct", "liberty",
-                           "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell"});
+                           "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell", "skew"});
 
     Kit kit;
     kit.source_file = path;
@@ -358,6 +406,7 @@ Kit load_kit(const std::string& path)
     read_driver(reader, root, kit);
     read_corners(reader, root, kit);
     read_cells(reader, root, kit);
+    read_skew(reader, root, kit);
     return kit;
 }
 

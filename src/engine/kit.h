@@ -31,6 +31,16 @@ struct KitCell {
     int line = 0;
 };
 
+// Simultaneous switching sweep: the swept cells, and the pin edge whose
+// change at zero skew tact gates prints, with its predicted sense and least
+// size where the specification judges it
+struct KitSkew {
+    std::vector<std::string> cells;
+    std::string figure_cell, figure_pin, figure_edge;
+    std::string predicted;   // "larger" or "smaller", empty where only reported
+    double min_pct = 0;
+};
+
 struct Kit {
     std::string name, library, signoff_kit, counterpart_kit, lef, models, source_file;
     double kit_median_limit_pct = 0;   // the specification's limit on the kit median
@@ -40,6 +50,7 @@ struct Kit {
     std::string driver_cell, driver_input, driver_output;
     std::vector<KitCorner> corners;
     std::vector<KitCell> cells;
+    KitSkew skew;
 
     const KitCorner& corner(const std::string& name) const;
     bool is_supply(const std::string& port) const;

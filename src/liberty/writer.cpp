@@ -68,6 +68,22 @@ void check_capacitance(const std::optional<double>& value, const std::string& wh
         throw PatchLibraryError("patch library: " + what + " is " + format_value(*value) + ", expected a positive value");
 }
 
+// A range must hold the pin's own value of that edge
+void check_range(const std::optional<std::pair<double, double>>& range, const std::optional<double>& value,
+                 const std::string& what)
+{
+    if (!range) return;
+    check_capacitance(range->first, what + " least");
+    check_capacitance(range->second, what + " greatest");
+    if (range->first > range->second)
+        throw PatchLibraryError("patch library: " + what + " has its least value " + format_value(range->first) +
+                                " above its greatest " + format_value(range->second));
+    if (value && (*value < range->first || *value > range->second))
+        throw PatchLibraryError("patch library: " + what + " (" + format_value(range->first) + ", " +
+                                format_value(range->second) + ") does not hold the edge's own value " +
+                                format_value(*value));
+}
+
 void check_pin(const PatchCell& cell, const PatchPin& pin)
 {
     const std::string where = "cell " + cell.name + " pin " + pin.name;
@@ -94,7 +110,10 @@ void check_pin(const PatchCell& cell, const PatchPin& pin)
         check_capacitance(pin.capacitance, where + " capacitance");
         check_capacitance(pin.rise_capacitance, where + " rise_capacitance");
         check_capacitance(pin.fall_capacitance, where + " fall_capacitance");
-    } else if (pin.capacitance || pin.rise_capacitance || pin.fall_capacitance) {
+        check_range(pin.rise_capacitance_range, pin.rise_capacitance, where + " rise_capacitance_range");
+        check_range(pin.fall_capacitance_range, pin.fall_capacitance, where + " fall_capacitance_range");
+    } else if (pin.capacitance || pin.rise_capacitance || pin.fall_capacitance || pin.rise_capacitance_range
+               || pin.fall_capacitance_range) {
         throw PatchLibraryError("patch library: " + where + " is an output without three_state and carries a capacitance");
     }
 }
@@ -213,6 +232,12 @@ void write_pin(std::ostream& out, const PatchPin& pin)
     if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
     if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
     if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
+    if (pin.rise_capacitance_range)
+        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
+            << format_value(pin.rise_capacitance_range->second) << ");\n";
+    if (pin.fall_capacitance_range)
+        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
+            << format_value(pin.fall_capacitance_range->second) << ");\n";
     out << "    }\n";
 }
 

@@ -24,6 +24,9 @@ struct PatchPin {
     std::string name, direction, function, three_state;
     bool clock = false;
     std::optional<double> capacitance, rise_capacitance, fall_capacitance;
+
+    // least and greatest, on pins swept over skew
+    std::optional<std::pair<double, double>> rise_capacitance_range, fall_capacitance_range;
 };
 
 struct PatchCell {

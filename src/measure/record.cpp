@@ -233,6 +233,9 @@ void to_json(json& document, const Record& record)
         {"verified",       record.verified},
         {"verify_message", record.verify_message},
     };
+    if (!record.side_pin.empty())
+        document["side"] = {{"pin", record.side_pin}, {"offset", record.side_offset},
+                            {"crossing", record.side_crossing}};
 }
 
 void from_json(const json& document, Record& record)
@@ -254,6 +257,14 @@ void from_json(const json& document, Record& record)
     const auto& outputs = fields.array("outputs");
     for (std::size_t k = 0; k < outputs.size(); ++k)
         r.outputs.push_back(read_output(outputs[k], fmt::format("outputs[{}]", k)));
+
+    if (document.contains("side")) {
+        Fields side(fields.object("side"), "side");
+        r.side_pin      = side.text("pin");
+        r.side_offset   = side.number("offset");
+        r.side_crossing = side.number("crossing");
+        if (r.side_pin.empty()) throw RecordError("record: side.pin is empty");
+    }
 
     record = std::move(r);
 }

@@ -45,6 +45,14 @@ struct Record {
     std::vector<OutputCheck> outputs;
     bool        verified     = false;
     std::string verify_message;
+
+    // skew run only: the side input, its driver's offset after the measured
+    // pin's, and its input threshold crossing
+    std::string side_pin;
+    double      side_offset   = 0;
+    double      side_crossing = 0;
+
+    double skew() const { return side_crossing - windows.t_threshold; }
 };
 
 struct RecordError : std::runtime_error {

@@ -23,5 +23,10 @@ export CCACHE_NOHASHDIR=true
 rm -rf build/fault build/fault-run
 cmake -S . -B build/fault -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > build-fault.log
 cmake --build build/fault -j "$(nproc)" --target tact >> build-fault.log
-build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" "${cells[@]}" -j 2
-build/fault/tact --build build/fault-run gates --kit "$kit" --corner "$corner"
+
+# The gates run after a failed audit too, so that a figure that the audit
+# could not form is named by its gate.
+status=0
+build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" "${cells[@]}" -j 2 || status=1
+build/fault/tact --build build/fault-run gates --kit "$kit" --corner "$corner" || status=1
+exit $status

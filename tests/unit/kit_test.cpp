@@ -214,6 +214,32 @@ TEST(Kit, CounterpartKitThatIsTheKitItselfFails)
     expect_kit_error("self_counterpart.toml", {"counterpart_kit", "itself", ":12:"});
 }
 
+TEST(Kit, SkewSweepIsRead)
+{
+    const Kit kit = load_kit(cases_dir + "/skew.toml");
+    EXPECT_EQ(kit.skew.cells, (std::vector<std::string>{"sg13g2_inv_1"}));
+    EXPECT_EQ(kit.skew.figure_cell, "sg13g2_inv_1");
+    EXPECT_EQ(kit.skew.figure_pin, "A");
+    EXPECT_EQ(kit.skew.figure_edge, "fall");
+    EXPECT_EQ(kit.skew.predicted, "smaller");
+    EXPECT_EQ(kit.skew.min_pct, 2);
+
+    // no [skew] table, no sweep
+    EXPECT_TRUE(load_kit(cases_dir + "/shipped.toml").skew.cells.empty());
+}
+
+TEST(Kit, SkewCellThatIsNotAuditedFails)
+{
+    expect_kit_error("skew_unaudited.toml", {"sg13g2_nor2_2", "not an audited", ":44:"});
+}
+
+TEST(Kit, SkewFigureWithoutItsEdgeFails) { expect_kit_error("skew_figure.toml", {"CELL/PIN/EDGE", ":45:"}); }
+
+TEST(Kit, SkewSensePredictedWithoutItsLeastSizeFails)
+{
+    expect_kit_error("skew_unpaired.toml", {"skew.min_pct", "together", ":43:"});
+}
+
 TEST(Kit, MissingKitFileFails) { expect_kit_error("absent.toml", {"not found"}); }
 
 TEST(Kit, UnsetPdkRootFails)

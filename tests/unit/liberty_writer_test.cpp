@@ -16,6 +16,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace tact {
@@ -74,6 +75,8 @@ std::vector<PatchCell> sample_cells()
     nor2.area = 5.005;
     nor2.pins = {input("A", 0.0175412345, 0.0147598765), input("B", 0.0181234567, 0.0150011223),
                  output("Y", "(!A&!B)")};
+    nor2.pins[0].rise_capacitance_range = std::make_pair(0.0167554321, 0.0208512345);
+    nor2.pins[0].fall_capacitance_range = std::make_pair(0.0140951234, 0.0148301234);
 
     PatchCell sdff;
     sdff.name = "small_sdff";
@@ -298,6 +301,44 @@ TEST_F(PatchWriter, NonPositiveCapacitanceFails)
                     "rise_capacitance");
     expect_rejected([](PatchHeader&, std::vector<PatchCell>& cells) { cells[0].pins[0].rise_capacitance = -1e-3; },
                     "rise_capacitance");
+}
+
+TEST_F(PatchWriter, CapacitanceRangesOfASweptPin)
+{
+    const std::string written = text(sample_cells());
+    EXPECT_NE(written.find("      rise_capacitance_range (0.01675543, 0.02085123);\n"), std::string::npos) << written;
+    EXPECT_NE(written.find("      fall_capacitance_range (0.01409512, 0.01483012);\n"), std::string::npos) << written;
+
+    // only the swept pin carries them
+    size_t ranges = 0;
+    for (size_t at = written.find("capacitance_range ("); at != std::string::npos;
+         at = written.find("capacitance_range (", at + 1))
+        ++ranges;
+    EXPECT_EQ(ranges, 2u);
+}
+
+TEST_F(PatchWriter, RangeThatMissesItsEdgeValueFails)
+{
+    expect_rejected([](PatchHeader&, std::vector<PatchCell>& cells) {
+        cells[0].pins[0].rise_capacitance_range = std::make_pair(0.0176, 0.0209);
+    }, "does not hold the edge's own value");
+    expect_rejected([](PatchHeader&, std::vector<PatchCell>& cells) {
+        cells[0].pins[0].fall_capacitance_range = std::make_pair(0.0140, 0.0147);
+    }, "does not hold the edge's own value");
+}
+
+TEST_F(PatchWriter, RangeWithItsEndsSwappedFails)
+{
+    expect_rejected([](PatchHeader&, std::vector<PatchCell>& cells) {
+        cells[0].pins[0].fall_capacitance_range = std::make_pair(0.0148301234, 0.0140951234);
+    }, "least value 0.01483012 above its greatest");
+}
+
+TEST_F(PatchWriter, RangeOnPlainOutputFails)
+{
+    expect_rejected([](PatchHeader&, std::vector<PatchCell>& cells) {
+        cells[0].pins[2].rise_capacitance_range = std::make_pair(0.001, 0.002);
+    }, "cell small_nor2 pin Y");
 }
 
 TEST_F(PatchWriter, OutputWithoutFunctionFails)

@@ -1,0 +1,295 @@
+// ---------------------------------------------------------------------------
+// skew_test.cpp
+// Skew grid, placement, range and gate figure
+// ---------------------------------------------------------------------------
+#include "audit/skew.h"
+
+#include <cmath>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "engine/harness.h"
+#include "expect.h"
+
+namespace tact {
+namespace {
+
+const double fF = 1e-15;
+const double ps = 1e-12;
+
+SkewGrid grid13() { return {13, 3, 0.5 * ps, 16}; }
+
+// Sweep with C_delay rising from 17 fF by 0.1 fF a step
+SkewSweep sweep13()
+{
+    SkewSweep sweep;
+    sweep.kit = "sky130hd";
+    sweep.corner = "tt_025C_1v80";
+    sweep.cell = "sky130_fd_sc_hd__nor2_8";
+    sweep.pin = "A";
+    sweep.side = "B";
+    sweep.state = "B=0";
+    sweep.edge = Edge::Rise;
+    sweep.transition = 200 * ps;
+    sweep.single_c_delay = 17.5 * fF;
+    sweep.single_c_slew = 20.5 * fF;
+    for (int k = 0; k < 13; ++k)
+        sweep.points.push_back({k, (k - 6) * 100 * ps, (k - 6) * 100 * ps, (k - 6) * 100 * ps, (17 + 0.1 * k) * fF,
+                                20 * fF, 2});
+    return sweep;
+}
+
+KitSkew judged()
+{
+    KitSkew skew;
+    skew.cells = {"sky130_fd_sc_hd__nor2_8"};
+    skew.figure_cell = "sky130_fd_sc_hd__nor2_8";
+    skew.figure_pin = "A";
+    skew.figure_edge = "rise";
+    skew.predicted = "larger";
+    skew.min_pct = 1;
+    return skew;
+}
+
+// ---------------------------------------------------------------------------
+// Grid
+// ---------------------------------------------------------------------------
+TEST(SkewGrid, FirstAndLastStepsAtThreeTransitionsAndZeroInTheMiddle)
+{
+    const auto targets = skew_targets(grid13(), 231.1 * ps);
+    ASSERT_EQ(targets.size(), 13u);
+    EXPECT_DOUBLE_EQ(targets.front(), -3 * 231.1 * ps);
+    EXPECT_DOUBLE_EQ(targets.back(), 3 * 231.1 * ps);
+    EXPECT_EQ(targets[6], 0.0);
+    EXPECT_DOUBLE_EQ(targets[7] - targets[6], 0.5 * 231.1 * ps);
+}
+
+TEST(SkewGrid, ReadFromTheSkewDeck)
+{
+    const std::string path = std::string(TACT_SOURCE_DIR) + "/decks/skew.sp";
+    const SkewGrid grid = read_skew_grid(read_text_file(path), path);
+    EXPECT_EQ(grid.steps, 13);
+    EXPECT_EQ(grid.span, 3);
+    EXPECT_GT(grid.tolerance, 0);
+
+    // zero skew must be placed within one time step of the harness
+    const HarnessTiming timing = read_harness_timing(read_text_file(path), path);
+    EXPECT_LE(grid.tolerance, timing.step);
+    EXPECT_FALSE(timing.sequence);
+}
+
+TEST(SkewGrid, EvenOrMissingStepCountFails)
+{
+    const std::string even = ".param tact_skew_steps = 12\n.param tact_skew_span = 3\n"
+                             ".param tact_skew_tolerance = 0.5p\n.param tact_skew_runs = 16\n";
+    EXPECT_TRUE(contains(error_of([&] { read_skew_grid(even, "even.sp"); }), "odd"));
+    const std::string missing = ".param tact_skew_steps = 13\n.param tact_skew_tolerance = 0.5p\n"
+                                ".param tact_skew_runs = 16\n";
+    const std::string message = error_of([&] { read_skew_grid(missing, "missing.sp"); });
+    EXPECT_TRUE(contains(message, "missing.sp")) << message;
+    EXPECT_TRUE(contains(message, "tact_skew_span")) << message;
+    const std::string garbled = ".param tact_skew_steps = 13x\n";
+    EXPECT_TRUE(contains(error_of([&] { read_skew_grid(garbled, "garbled.sp"); }), "garbled.sp:1"));
+}
+
+TEST(SkewGrid, NoTransitionFails)
+{
+    EXPECT_TRUE(contains(error_of([] { skew_targets(grid13(), 0); }), "not positive"));
+}
+
+// ---------------------------------------------------------------------------
+// Placement
+// ---------------------------------------------------------------------------
+TEST(SkewPlacement, FlatSkewIsBracketedAndPlaced)
+{
+    // skew moves at a tenth of the offset past 100 ps, as near an output edge
+    int calls = 0;
+    double last = 0;
+    auto skew_of = [&](double offset) {
+        ++calls;
+        last = offset;
+        return offset < 100 * ps ? offset - 20 * ps : 80 * ps + 0.1 * (offset - 100 * ps);
+    };
+    const SkewPlacement placed = place_skew(skew_of, 85 * ps, 90 * ps, grid13());
+    EXPECT_NEAR(placed.skew, 85 * ps, 0.5 * ps);
+    EXPECT_NEAR(placed.offset, 150 * ps, 5 * ps);
+    EXPECT_EQ(placed.runs, calls);
+    EXPECT_EQ(placed.offset, last) << "the accepted run must be the last one";
+}
+
+TEST(SkewPlacement, JustPastTheToleranceTakesAnotherRun)
+{
+    auto skew_of = [](double offset) { return offset; };
+    EXPECT_EQ(place_skew(skew_of, 0, 0.49 * ps, grid13()).runs, 1);
+    EXPECT_EQ(place_skew(skew_of, 0, 0.51 * ps, grid13()).runs, 2);
+}
+
+TEST(SkewPlacement, SkewThatNeverMovesFails)
+{
+    auto skew_of = [](double) { return 10 * ps; };
+    const std::string message = error_of([&] { place_skew(skew_of, 0, 0, grid13()); });
+    EXPECT_TRUE(contains(message, "not placed")) << message;
+    EXPECT_TRUE(contains(message, "16 runs")) << message;
+}
+
+TEST(SkewPlacement, FailedRunFails)
+{
+    auto skew_of = [](double) -> double { throw std::runtime_error("side input B does not cross"); };
+    EXPECT_TRUE(contains(error_of([&] { place_skew(skew_of, 0, 0, grid13()); }), "does not cross"));
+}
+
+// ---------------------------------------------------------------------------
+// Range
+// ---------------------------------------------------------------------------
+TEST(SkewRange, UnequalValuesInBothOrdersGiveTheSameEnds)
+{
+    SkewSweep forward = sweep13();
+    forward.points[2].c_delay = 16.1 * fF;
+    forward.points[9].c_delay = 21.3 * fF;
+    SkewSweep backward = forward;
+    std::swap(backward.points[2].c_delay, backward.points[9].c_delay);
+    for (const SkewSweep* sweep : {&forward, &backward}) {
+        const SkewRange range = delay_range(*sweep, 13, 17.5 * fF);
+        EXPECT_DOUBLE_EQ(range.least, 16.1 * fF);
+        EXPECT_DOUBLE_EQ(range.greatest, 21.3 * fF);
+    }
+
+    // reversed point order
+    SkewSweep reversed = forward;
+    std::reverse(reversed.points.begin(), reversed.points.end());
+    const SkewRange range = delay_range(reversed, 13, 17.5 * fF);
+    EXPECT_DOUBLE_EQ(range.least, 16.1 * fF);
+    EXPECT_DOUBLE_EQ(range.greatest, 21.3 * fF);
+}
+
+TEST(SkewRange, WrittenValueOutsideTheStepsWidensTheRange)
+{
+    const SkewRange low = delay_range(sweep13(), 13, 16.5 * fF);
+    EXPECT_DOUBLE_EQ(low.least, 16.5 * fF);
+    EXPECT_DOUBLE_EQ(low.greatest, 18.2 * fF);
+    const SkewRange high = delay_range(sweep13(), 13, 18.7 * fF);
+    EXPECT_DOUBLE_EQ(high.least, 17 * fF);
+    EXPECT_DOUBLE_EQ(high.greatest, 18.7 * fF);
+}
+
+TEST(SkewRange, MissingOrRepeatedStepFails)
+{
+    SkewSweep missing = sweep13();
+    missing.points.erase(missing.points.begin() + 4);
+    EXPECT_TRUE(contains(error_of([&] { delay_range(missing, 13, 17.5 * fF); }), "skew step 4 is missing"));
+
+    SkewSweep repeated = sweep13();
+    repeated.points[5].step = 4;
+    EXPECT_TRUE(contains(error_of([&] { delay_range(repeated, 13, 17.5 * fF); }), "skew step 4 is given twice"));
+
+    SkewSweep extra = sweep13();
+    extra.points.push_back(extra.points.back());
+    extra.points.back().step = 13;
+    EXPECT_TRUE(contains(error_of([&] { delay_range(extra, 13, 17.5 * fF); }), "14 skew steps"));
+}
+
+// ---------------------------------------------------------------------------
+// Gate figure
+// ---------------------------------------------------------------------------
+TEST(SkewGate, ZeroSkewChangeByHand)
+{
+    // step 6 holds 17.6 fF against 17.5 fF held: +0.5714 %
+    EXPECT_NEAR(zero_skew_change_pct(sweep13(), 13), 100 * 0.1 / 17.5, 1e-9);
+}
+
+TEST(SkewGate, JustPastOnePercentFails)
+{
+    EXPECT_EQ(judge_skew_gate(judged(), 1.001), "");
+    const std::string message = judge_skew_gate(judged(), 0.999);
+    EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__nor2_8 A rise misses")) << message;
+    EXPECT_TRUE(contains(message, "+0.999 %")) << message;
+}
+
+TEST(SkewGate, WrongSignFails)
+{
+    EXPECT_NE(judge_skew_gate(judged(), -5.0), "");
+    KitSkew smaller = judged();
+    smaller.predicted = "smaller";
+    EXPECT_EQ(judge_skew_gate(smaller, -5.0), "");
+    EXPECT_NE(judge_skew_gate(smaller, 5.0), "");
+}
+
+TEST(SkewGate, MissingFigureFails)
+{
+    EXPECT_TRUE(contains(judge_skew_gate(judged(), std::nullopt), "has no zero-skew figure"));
+    KitSkew reported = judged();
+    reported.predicted.clear();
+    EXPECT_EQ(judge_skew_gate(reported, -20.0), "");
+    EXPECT_NE(judge_skew_gate(reported, std::nullopt), "");
+}
+
+TEST(SkewGate, FigureComesFromItsOwnPinEdge)
+{
+    SkewSweep other = sweep13();
+    other.pin = "B";
+    other.points[6].c_delay = 10 * fF;
+    const auto figure = skew_figure({other, sweep13()}, "sky130hd", "tt_025C_1v80", judged(), 13);
+    ASSERT_TRUE(figure.has_value());
+    EXPECT_NEAR(*figure, 100 * 0.1 / 17.5, 1e-9);
+
+    EXPECT_FALSE(skew_figure({other}, "sky130hd", "tt_025C_1v80", judged(), 13).has_value());
+    EXPECT_TRUE(contains(error_of([] { skew_figure({sweep13(), sweep13()}, "sky130hd", "tt_025C_1v80", judged(), 13); }),
+                         "given twice"));
+    EXPECT_TRUE(contains(error_of([] { skew_figure({sweep13()}, "sky130hd", "ss_100C_1v60", judged(), 13); }),
+                         "not of sky130hd at ss_100C_1v60"));
+}
+
+TEST(SkewGate, MissingZeroStepFails)
+{
+    SkewSweep sweep = sweep13();
+    sweep.points.erase(sweep.points.begin() + 6);
+    EXPECT_TRUE(contains(error_of([&] { zero_skew_change_pct(sweep, 13); }), "skew step 6 is missing"));
+}
+
+// ---------------------------------------------------------------------------
+// JSON and report
+// ---------------------------------------------------------------------------
+TEST(SkewSweepJson, RoundTripAndGarbledField)
+{
+    const nlohmann::json document = sweep13();
+    const SkewSweep back = document.get<SkewSweep>();
+    EXPECT_EQ(back.pin, "A");
+    EXPECT_EQ(back.edge, Edge::Rise);
+    ASSERT_EQ(back.points.size(), 13u);
+    EXPECT_DOUBLE_EQ(back.points[12].c_delay, 18.2 * fF);
+
+    nlohmann::json garbled = document;
+    garbled["points"][3]["c_delay"] = "17.3";
+    EXPECT_TRUE(contains(error_of([&] { garbled.get<SkewSweep>(); }), "c_delay"));
+    nlohmann::json missing = document;
+    missing.erase("transition");
+    EXPECT_TRUE(contains(error_of([&] { missing.get<SkewSweep>(); }), "transition"));
+}
+
+TEST(SkewReport, ShippedValueOutsideTheRangeIsFlagged)
+{
+    const SkewSummary inside = summarize_sweep(sweep13(), 13, 17.5 * fF, 17.9 * fF, "rise_capacitance");
+    EXPECT_FALSE(inside.flagged());
+    const SkewSummary above = summarize_sweep(sweep13(), 13, 17.5 * fF, 18.21 * fF, "rise_capacitance");
+    EXPECT_TRUE(above.flagged());
+    const SkewSummary below = summarize_sweep(sweep13(), 13, 17.5 * fF, 16.99 * fF, "rise_capacitance");
+    EXPECT_TRUE(below.flagged());
+
+    std::ostringstream text;
+    write_skew_text(text, {inside, above});
+    EXPECT_TRUE(contains(text.str(), "1 of 2 swept pin edges flagged")) << text.str();
+    EXPECT_TRUE(contains(text.str(), "outside")) << text.str();
+
+    std::ostringstream csv;
+    write_skew_csv(csv, {inside});
+    std::istringstream lines(csv.str());
+    std::string header, first;
+    std::getline(lines, header);
+    std::getline(lines, first);
+    EXPECT_EQ(first.rfind("sky130hd,tt_025C_1v80,sky130_fd_sc_hd__nor2_8,A,B,rise,0,-600.000,-600.000,-3.0000,200.000,"
+                          "17.00000,", 0), 0u) << first;
+}
+
+}  // namespace
+}  // namespace tact

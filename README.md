@@ -13,9 +13,9 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 8 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make plots` draws the skew curves of every kit corner of the sample with gnuplot (Section 9). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
-TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. The process kits are read under `$PDK_ROOT`.
+TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. gnuplot is installed with the Debian packages. The process kits are read under `$PDK_ROOT`.
 
 ## 2 Sign-off
 
@@ -44,11 +44,13 @@ Table 3. Outputs
 
 | Output | Path | Committed sample |
 |---|---|---|
-| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts and the table of every flip-flop state | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
+| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts, the table of every flip-flop state and the tables of the skew sweep | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
 | Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
 | Window step against a run at 1 ps throughout, from `tact steps` (Section 4.3) | `build/report/KIT/CORNER/steps.txt` | No |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
-| Patch Liberty, not written for a corner that is left out | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
+| Skew curves of the two-input gates, every step of every pin edge (Section 9) | `build/report/KIT/CORNER/skew.csv`, `.json` | No |
+| Plot of the skew curves, drawn by `plot/skew.gp` | `build/report/KIT/CORNER/skew.png` | No |
+| Patch Liberty, with `rise_capacitance_range` and `fall_capacitance_range` on the pins swept over skew, not written for a corner that is left out | `build/lib/KIT/CORNER/tact_KIT_CORNER.lib` | `liberty/tact_KIT_CORNER.lib` |
 | Candidate Liberty of every measured cell | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER.lib` | No |
 | Measurement records | `build/records/KIT/CORNER/CELL.json` | No |
 | Record cache | `build/cache/KEY.json` | No |
@@ -57,7 +59,7 @@ Table 3. Outputs
 
 The committed samples are those of the CI sample (Section 8) at every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
-`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, or a written pin edge without a check point, is an error.
+`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error.
 
 Table 4. Gate figures
 
@@ -67,6 +69,7 @@ Table 4. Gate figures
 | `kit_median_rise_pct`, `kit_median_fall_pct` | The same per edge | Reported |
 | `independent_check_outside` | Written pin edges outside 5 % or 0.1 fF of the reference capacitor | 0 |
 | `independent_check_worst_pct` | Largest difference from the reference capacitor | Reported |
+| `simultaneous_switching_pct` | C_delay of nor2_8 A (sg13g2_nor2_2 A) with both inputs rising at zero skew, less the value with B held low, over the latter | At least +1 % sky130_fd_sc_hd where the corner's library is written, reported for sg13g2_stdcell |
 
 ## 4 Method
 
@@ -188,7 +191,7 @@ The delay shift of each pin edge is read from the driver's shipped table of its 
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path and measures nor2_8 and ebufn_4 at the typical corner. The three entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of nor2_8, and runs `tact gates`. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
 
 Table 9. Planted faults
 
@@ -197,6 +200,7 @@ Table 9. Planted faults
 | `rise_fall_swapped` | The Liberty record writer exchanges the rise and fall values of the candidate library | Independent check from the written Liberty | nor2_8 B, whose edges differ most (18.07 fF rising, 14.62 fF falling) |
 | `miller_dropped` | A sensitizing state is simulated at its holding levels | State verification | nor2_8 A |
 | `three_state_enabled` | The side levels of a measured three-state output are inverted after the driver-off filter, so TE_B is held low | Driver-off verification (Z draws 243 µA held at 0 V) | ebufn_4 Z |
+| `side_edge_dropped` | The side input of a skew run is held at its state's level through its driver instead of ramping | Simultaneous switching gate, on the zero-skew figure that the sweep cannot form, because the side input never crosses its threshold | nor2_8 A |
 
 ## 8 CI Sample and Benchmark
 
@@ -261,6 +265,52 @@ Table 12. CI budget on 2 cores, every cell at every corner
 
 The whole run took 2165.5 s, 534.5 s inside the 2700 s of the benchmark decision, so the flip-flops are back in the slow and fast sample. It shared the machine with the end of the benchmark on cores 0 and 1 for its first 2 minutes, with two builds of TACT, and with another `.ci/run` on cores 4 to 7 for its last 21 minutes. The faults take a quarter of it, because each planted fault builds a fresh copy of TACT.
 
-## 9 Open Items
+## 9 Simultaneous Switching
+
+A Liberty pin capacitance is measured with one input switching, while in a circuit the other input of a two-input gate often switches at nearly the same time, which changes the Miller part. The two-input gates named under `[skew]` in the kit descriptions (nor2_8 and sg13g2_nor2_2) are therefore swept over skew with the side input switching in the same direction as the measured pin. The skew deck template (`decks/skew.sp`) holds the harness circuit, so the side input is driven by its own inv_1 through its own sense source, and both edges have the same shape. The measured edge starts at 1.2 ns, so that the side edge of the most negative skew still starts after time zero.
+
+The skew is the side input's crossing of the input threshold less the measured pin's. It is stepped from minus to plus three driver transitions T in 13 steps, where T is the measured pin's 20 to 80 % transition in its single-input run. Each step is placed by moving the start of the side driver's ramp until the skew lies within 0.5 ps of the step (`tact_skew_tolerance`, half the 1 ps time step), in at most 16 transients (`tact_skew_runs`). The search brackets the offset and then takes the Illinois variant of regula falsi, because near the output's own switching the skew moves at about a tenth of the offset (sky130 nor2_8 A rising at +1 T). A step that is not placed is an error that names the pin edge and the step. The fine step of Section 4.3 covers both pin edges, and every run verifies the side input's crossing and its complete edge as well as the outputs, which are judged from the earlier of the two edges. Each run is cached like a measurement record.
+
+Each pin edge also has a single-input run in the same deck, with the side input held at its sensitizing level through its own driver. The Miller part of a step is its C_delay or C_slew less that of the single-input run. The audit holds a side input by an ideal source instead, and on sky130 nor2_8 A rising at tt_025C_1v80 that run drew 0.7 % less, so the sweep's single-input run holds the side as its skew runs do.
+
+The least and greatest C_delay over the 13 steps and the written single-input value of the audit go into the patch library as `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA applies to min and max analysis. A pin edge is flagged in the findings when its shipped value lies outside that range. The findings end with a table of every step and a table of the ranges, `skew.csv` and `skew.json` hold the curves, and `make plots` draws them with `plot/skew.gp`. A sweep that fails leaves its pin edges without a range, fails the audit, and leaves `tact gates` without a figure.
+
+The gate judges sky130 nor2_8 A with both inputs rising. The circuit argument of the specification predicts a larger C_delay at zero skew than with B held low, because B's pull-down discharges Y within A's edge, and the gate asks for at least +1 % (`predicted` and `min_pct` under `[skew]` in `kits/sky130hd.toml`). It binds at each corner whose library is written, where `signoff/sky130hd_corners.toml` holds it in a spec row and the audit fails on a miss. At a corner that is left out by its kit median, the audit notes a miss and the figure is reported. sg13g2_nor2_2 A rising gives the same figure, reported and not judged.
+
+Table 13 gives the gate figure at every corner, from the sample run of this change (`make sample JOBS=8`).
+
+Table 13. Zero-skew change of C_delay, A rising with B rising, against B held low
+
+| Kit | Corner | Single-input C_delay | Zero skew | Change | Gate |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 17.653 fF | 18.102 fF | +2.54 % | Not bound, library left out |
+| sky130_fd_sc_hd | ss_100C_1v60 | 16.718 fF | 16.176 fF | -3.25 % | Not bound, library left out, misses |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 19.028 fF | 21.111 fF | +10.95 % | Holds |
+| sg13g2_stdcell | typ_1p20V_25C | 4.755 fF | 4.234 fF | -10.95 % | Reported |
+| sg13g2_stdcell | slow_1p08V_125C | 4.493 fF | 3.989 fF | -11.23 % | Reported |
+| sg13g2_stdcell | fast_1p32V_m40C | 5.055 fF | 4.591 fF | -9.19 % | Reported |
+
+The sky130 curve of A rising has a peak between -1 T and -0.5 T, where B leads (+18.9 % at -0.5 T at tt_025C_1v80, +21.1 % at ss_100C_1v60), and zero skew lies on its falling side, so the sign at zero skew changes with the corner. The pre-study value of the specification (20.40 fF against 17.54 fF at tt) lies near that peak. At ss_100C_1v60 the zero-skew figure has the sign opposite to the prediction, and the row of that corner in `signoff/pending` says that the gate must be met there before the corner is built. sg13g2_nor2_2 gives a smaller C_delay at zero skew at every corner, the sign that the argument's second effect (B's series pull-up turning off) would give. The two effects were not separated in a run.
+
+Table 14 gives the range of every swept pin edge at the typical corners.
+
+Table 14. Range of C_delay over skew at the typical corners
+
+| Kit | Pin edge | T | Single input | Zero skew | Least | Greatest | Shipped | Flag |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | nor2_8 A rise | 231.5 ps | 17.653 fF | 18.102 fF | 16.757 fF | 20.851 fF | 17.855 fF | Inside |
+| sky130_fd_sc_hd | nor2_8 A fall | 76.2 ps | 14.725 fF | 14.499 fF | 14.095 fF | 14.830 fF | 16.099 fF | Outside |
+| sky130_fd_sc_hd | nor2_8 B rise | 241.4 ps | 18.100 fF | 18.872 fF | 11.088 fF | 24.229 fF | 18.032 fF | Inside |
+| sky130_fd_sc_hd | nor2_8 B fall | 71.8 ps | 14.617 fF | 13.600 fF | 13.600 fF | 14.701 fF | 15.685 fF | Outside |
+| sg13g2_stdcell | sg13g2_nor2_2 A rise | 29.3 ps | 4.755 fF | 4.234 fF | 4.234 fF | 6.631 fF | 5.758 fF | Inside |
+| sg13g2_stdcell | sg13g2_nor2_2 A fall | 21.6 ps | 4.484 fF | 4.154 fF | 3.751 fF | 4.658 fF | 5.849 fF | Outside |
+| sg13g2_stdcell | sg13g2_nor2_2 B rise | 34.3 ps | 4.330 fF | 3.686 fF | 3.686 fF | 9.878 fF | 5.751 fF | Inside |
+| sg13g2_stdcell | sg13g2_nor2_2 B fall | 18.9 ps | 4.354 fF | 3.606 fF | 3.606 fF | 4.797 fF | 5.458 fF | Outside |
+
+The falling edges of both gates lie below their shipped values over the whole sweep, so the shipped values cannot be reached by any skew of the same-direction side input. The rising edges span their shipped values, widest on B, whose C_delay with A leading reaches 24.2 fF at -0.5 T (sky130) and 9.9 fF at -2 T (sg13g2).
+
+The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice batch decks, the single-input run and the zero-skew run, in which the test writes the side input's ramp, hold path and breakpoints itself from the edge's name (`SkewNgspice.ZeroSkewStepAgreesWithAPlainDeck`). C_delay agrees within 0.02 %, the skew within 0.01 ps and the change within 0.02 points.
+
+## 10 Open Items
 
 Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it. No release is cut while the list holds a row.
