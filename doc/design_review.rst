@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-4 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-5 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -35,12 +35,12 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - With rise and fall swapped in the record writer, each record keeps its own charge and driver delay, so a check from records passes.
      - High
      - The independent check starts from the candidate Liberty as written and reruns the harness without the cache, with the edge set from the edge's name, against a separate reference circuit. Records also carry the measured direction of the pin step, and a record whose direction differs from its edge name is an error.
-     - Planted fault ``rise_fall_swapped`` in ``signoff/sky130hd.toml``, caught on nor2_8 B by the independent check. The ``Direction`` tests of ``record_test.cpp`` and ``measure_windows`` refusing a step against its edge.
+     - Planted fault ``rise_fall_swapped`` in ``signoff/sky130hd.toml``, caught on ebufn_4 TE_B by the independent check. The patch writer stops nor2_8 before the check, because its swapped rise value of A lies outside the rise_capacitance_range of the skew sweep (SW-5). The ``Direction`` tests of ``record_test.cpp`` and ``measure_windows`` refusing a step against its edge.
    * - DR-4
      - Planted faults would run the unpatched binary from a copied build folder.
      - High
      - Each ``[[fault]]`` builds a fresh ``tact`` by relative path (``cmake -S . -B build/fault``) and measures nor2_8 and ebufn_4 at the typical corner into ``build/fault-run``. The three entries share this command line, so the clean copy runs it once, and the build goes through ccache with its cache outside the copy.
-     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, each caught on its nor2_8 pin, and ``three_state_enabled``, caught on ebufn_4 Z by the driver-off current. The side input edge fault is not built yet.
+     - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, ``miller_dropped`` caught on nor2_8 A, ``rise_fall_swapped`` on ebufn_4 TE_B, ``three_state_enabled`` caught on ebufn_4 Z by the driver-off current, and ``side_edge_dropped`` caught on nor2_8 A by the simultaneous switching gate (SW-4).
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
      - High
@@ -181,3 +181,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Low
      - The sweep verifies the side input's crossing and complete edge in every run and fails the pin edge when it is missing. ``tact gates`` fails on a kit with a skew sweep and no zero-skew figure, and ``tests/faults/measure.sh`` runs the gates after a failed audit, so the missing figure is named by its gate.
      - ``[[fault]] side_edge_dropped`` in ``signoff/sky130hd.toml``, run by ``signoff run`` in CI. ``SkewGate.MissingFigureFails``.
+   * - SW-5
+     - With the ranges in the patch library, ``rise_fall_swapped`` made the writer refuse the whole candidate library, because the swapped rise value of nor2_8 A (14.73 fF) lies outside its rise_capacitance_range. The audit stopped before the independent check, and the fault entry, which expected the check on nor2_8 B, failed in the first clean-clone CI of the sweep.
+     - Medium
+     - The writer's check of one cell is run per cell before the candidate library is written (``check_patch_cell``). A cell that fails it fails alone, and the other cells go on to the check. The range check itself stays. The fault entry now names ebufn_4 TE_B, whose edges differ most among the cells that reach the check (7.58 fF rising, 5.06 fF falling).
+     - ``[[fault]] rise_fall_swapped`` in ``signoff/sky130hd.toml``, run by ``signoff run`` in CI. On a scratch copy with the patch, ``tests/faults/measure.sh`` printed the writer's error for nor2_8 A and independent check misses on ebufn_4 A and TE_B (TE_B -33.2 % rising, +49.2 % falling).

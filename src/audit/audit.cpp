@@ -840,9 +840,18 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     header.generator_command = context.command;
     header.shipped = &shipped;
     header.corner = corner.name;
+    // a cell that the library cannot hold fails alone, and the others go on
     std::vector<PatchCell> candidates;
-    for (const auto& result : results)
-        if (result.ok) candidates.push_back(result.patch);
+    for (auto& result : results) {
+        if (!result.ok) continue;
+        try {
+            check_patch_cell(result.patch);
+            candidates.push_back(result.patch);
+        } catch (const PatchLibraryError& error) {
+            context.fail(fmt::format("{} {}: {}", kit.name, corner.name, error.what()));
+            result.ok = false;
+        }
+    }
     if (candidates.empty()) throw std::runtime_error(fmt::format("{} {}: no cell was measured", kit.name, corner.name));
     const fs::path candidate_path = paths.candidate(kit.name, corner.name);
     write_patch_liberty(candidate_path.string(), header, candidates);

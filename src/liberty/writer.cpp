@@ -118,7 +118,9 @@ void check_pin(const PatchCell& cell, const PatchPin& pin)
     }
 }
 
-void check_cell(const PatchCell& cell)
+}  // namespace
+
+void check_patch_cell(const PatchCell& cell)
 {
     check_text(cell.name, "cell name");
     if (!std::isfinite(cell.area) || cell.area <= 0)
@@ -143,6 +145,8 @@ void check_cell(const PatchCell& cell)
         if (!cell.ff.preset.empty()) check_function(cell.ff.preset, where + " preset");
     }
 }
+
+namespace {
 
 const LibertyLibrary::OperatingConditions& corner_conditions(const PatchHeader& header)
 {
@@ -278,7 +282,7 @@ void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std
     std::vector<const PatchCell*> sorted;
     std::set<std::string> names;
     for (const PatchCell& cell : cells) {
-        check_cell(cell);
+        check_patch_cell(cell);
         if (!names.insert(cell.name).second)
             throw PatchLibraryError("patch library: cell " + cell.name + " is listed twice");
         sorted.push_back(&cell);

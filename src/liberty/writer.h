@@ -45,6 +45,10 @@ struct PatchHeader {
     std::string corner;
 };
 
+// Throws PatchLibraryError naming the cell and pin of the first value that
+// the patch library cannot hold
+void check_patch_cell(const PatchCell& cell);
+
 void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std::vector<PatchCell>& cells);
 
 // Creates the parent folders

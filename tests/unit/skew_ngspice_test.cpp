@@ -142,9 +142,14 @@ TEST(SkewNgspice, ZeroSkewStepAgreesWithAPlainDeck)
     const Measurement measurement{"A", Edge::Rise, job.state};
     const std::string base = plain_deck(harness, kit, corner, cell, shipped.thresholds, measurement);
     const std::vector<std::string> side_driven = {"alter rdrive_b = 1", "alter rhold_b = 1e12"};
+    const double lower = shipped.thresholds.slew_lower(Edge::Rise) / 100 * vdd;
+    const double upper = shipped.thresholds.slew_upper(Edge::Rise) / 100 * vdd;
     const std::vector<std::string> measures = {
         fmt::format("meas tran v_start find v(pin_a) at={}", spice_value(start)),
-        fmt::format("meas tran t_side when v(pin_b)={} rise=1", spice_value(vdd / 2))};
+        fmt::format("meas tran t_side when v(pin_b)={} rise=1", spice_value(vdd / 2)),
+        fmt::format("meas tran t_lower when v(pin_a)={} rise=1 td={}", spice_value(lower), spice_value(start)),
+        fmt::format("meas tran t_upper when v(pin_a)={} rise=1 td={}", spice_value(upper), spice_value(start)),
+        "meas tran q_slew integ i(vsense_a) from=$&t_lower to=$&t_upper"};
 
     std::vector<std::string> held = side_driven;
     held.push_back(fmt::format("alter @vdrive_b[pwl] = [ 0 {0} 1 {0} ]", spice_value(vdd)));
@@ -172,6 +177,8 @@ TEST(SkewNgspice, ZeroSkewStepAgreesWithAPlainDeck)
     const double plain_zero = capacitance(zero_log);
     const double plain_skew = meas_value(zero_log, "t_side") - meas_value(zero_log, "t_threshold");
     const double plain_change = 100 * (plain_zero - plain_single) / plain_single;
+    const double plain_transition = meas_value(single_log, "t_upper") - meas_value(single_log, "t_lower");
+    const double plain_slew = meas_value(zero_log, "q_slew") / (upper - lower);
     const double change = zero_skew_change_pct(sweep, grid.steps);
 
     // C_delay to 0.3 %, skew to 0.5 ps and the change to 0.3 points, well
@@ -184,6 +191,12 @@ TEST(SkewNgspice, ZeroSkewStepAgreesWithAPlainDeck)
     EXPECT_NEAR(plain_zero / zero.c_delay, 1, 0.003);
     EXPECT_NEAR(plain_skew, zero.skew, 0.5e-12);
     EXPECT_NEAR(plain_change, change, 0.3);
+
+    // C_slew of the zero step and the transition that sets the grid
+    std::printf("zero skew C_slew %.4f fF plain, %.4f fF TACT; transition %.3f ps plain, %.3f ps TACT\n",
+                plain_slew * 1e15, zero.c_slew * 1e15, plain_transition * 1e12, sweep.transition * 1e12);
+    EXPECT_NEAR(plain_slew / zero.c_slew, 1, 0.003);
+    EXPECT_NEAR(plain_transition / sweep.transition, 1, 0.003);
     fs::remove_all(folder);
 }
 

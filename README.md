@@ -193,11 +193,13 @@ The delay shift of each pin edge is read from the driver's shipped table of its 
 
 Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of nor2_8, and runs `tact gates`. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
 
+A cell whose pin values the patch library cannot hold fails alone, and the audit goes on with the others. Under `rise_fall_swapped` the patch writer stops nor2_8 first, because the swapped rise value of A (14.73 fF) lies outside its rise_capacitance_range, so the independent check catches the fault on ebufn_4, the other cell of the command.
+
 Table 9. Planted faults
 
 | Fault | Change | Caught by | Pin |
 |---|---|---|---|
-| `rise_fall_swapped` | The Liberty record writer exchanges the rise and fall values of the candidate library | Independent check from the written Liberty | nor2_8 B, whose edges differ most (18.07 fF rising, 14.62 fF falling) |
+| `rise_fall_swapped` | The Liberty record writer exchanges the rise and fall values of the candidate library | Independent check from the written Liberty | ebufn_4 TE_B, whose edges differ most among the cells that reach the check (7.58 fF rising, 5.06 fF falling, +49.2 % from the reference capacitor) |
 | `miller_dropped` | A sensitizing state is simulated at its holding levels | State verification | nor2_8 A |
 | `three_state_enabled` | The side levels of a measured three-state output are inverted after the driver-off filter, so TE_B is held low | Driver-off verification (Z draws 243 µA held at 0 V) | ebufn_4 Z |
 | `side_edge_dropped` | The side input of a skew run is held at its state's level through its driver instead of ramping | Simultaneous switching gate, on the zero-skew figure that the sweep cannot form, because the side input never crosses its threshold | nor2_8 A |
@@ -309,7 +311,7 @@ Table 14. Range of C_delay over skew at the typical corners
 
 The falling edges of both gates lie below their shipped values over the whole sweep, so the shipped values cannot be reached by any skew of the same-direction side input. The rising edges span their shipped values, widest on B, whose C_delay with A leading reaches 24.2 fF at -0.5 T (sky130) and 9.9 fF at -2 T (sg13g2).
 
-The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice batch decks, the single-input run and the zero-skew run, in which the test writes the side input's ramp, hold path and breakpoints itself from the edge's name (`SkewNgspice.ZeroSkewStepAgreesWithAPlainDeck`). C_delay agrees within 0.02 %, the skew within 0.01 ps and the change within 0.02 points.
+The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice batch decks, the single-input run and the zero-skew run, in which the test writes the side input's ramp, hold path and breakpoints itself from the edge's name (`SkewNgspice.ZeroSkewStepAgreesWithAPlainDeck`). C_delay agrees within 0.02 %, C_slew within 0.01 %, the transition T within 0.01 %, the skew within 0.01 ps and the change within 0.02 points.
 
 ## 10 Open Items
 
