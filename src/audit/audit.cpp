@@ -422,6 +422,7 @@ std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<K
 {
     const Kit& kit = context.kit;
     const std::string deck = fs::absolute(context.paths.skew_deck()).string();
+
     // a cell whose measurement failed has no value to set its range beside
     std::vector<KitCell> swept_cells;
     for (const auto& kit_cell : cells) {
@@ -898,11 +899,11 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
 
     // The simultaneous switching gate binds where the corner's library is
     // written. A failed sweep has already failed the audit.
-    std::vector<SkewSweep> sweeps;
-    for (const auto& summary : skews) sweeps.push_back(summary.sweep);
-    const std::optional<double> change = skew_figure(sweeps, kit.name, corner.name, kit.skew,
-                                                     read_skew_grid(read_text_file(paths.skew_deck().string()),
-                                                                    paths.skew_deck().string()).steps);
+    std::optional<double> change;
+    for (const auto& summary : skews)
+        if (summary.sweep.cell == kit.skew.figure_cell && summary.sweep.pin == kit.skew.figure_pin
+            && edge_name(summary.sweep.edge) == kit.skew.figure_edge)
+            change = summary.zero_change_pct;
     if (change && !kit.skew.predicted.empty()) {
         const std::string miss = judge_skew_gate(kit.skew, change);
         if (!miss.empty() && write_library) context.fail(fmt::format("{} {}: {}", kit.name, corner.name, miss));
