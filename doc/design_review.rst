@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-5 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -186,3 +186,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - The writer's check of one cell is run per cell before the candidate library is written (``check_patch_cell``). A cell that fails it fails alone, and the other cells go on to the check. The range check itself stays. The fault entry now names ebufn_4 TE_B, whose edges differ most among the cells that reach the check (7.58 fF rising, 5.06 fF falling).
      - ``[[fault]] rise_fall_swapped`` in ``signoff/sky130hd.toml``, run by ``signoff run`` in CI. On a scratch copy with the patch, ``tests/faults/measure.sh`` printed the writer's error for nor2_8 A and independent check misses on ebufn_4 A and TE_B (TE_B -33.2 % rising, +49.2 % falling).
+   * - SW-6
+     - With the skew sweeps at every corner and in three of the five fault copies, ``.ci/run`` took 3201.8 s on 2 cores, inside the 3600 s of CI but past the 2700 s of the benchmark decision.
+     - Medium
+     - Not fixed in this change. The row ``tact:bench:ci_budget`` in ``signoff/pending`` holds the figure, and no cell, corner or part is added to CI until a benchmark shows the run within 2700 s. The sweep jobs run in a batch of their own after the measurement, and a sky130 nor2_8 rising step takes 2.1 transients whose breakpoints span both pin edges, so both are places to cut.
+     - ``bash bench/run`` on commit a3aaee2 (``bench/report.txt``, README Tables 11 and 12). The benchmark's CI run shared the machine with another ``.ci/run`` for its first 22 minutes.

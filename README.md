@@ -215,57 +215,61 @@ Table 10. CI sample at every corner
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-Until this change the flip-flops and a221oi_1 were left out of the slow and fast corners, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. The window step of Section 4.3 brought it to 1279.1 s on 2 cores with a221oi_1 back and the flip-flops still out, and 2165.5 s with every cell at every corner (Table 11). The cold audit of the two flip-flops at the slow and fast corners alone took 609 s on 2 cores (`tact audit -j 2` on cores 2 and 3 beside the benchmark, 204 s for sdfxtp_1 and 405 s for sg13g2_sdfrbpq_1).
+The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner. The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), and with the skew sweep it takes 3201.8 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on this change). Its cold, warm and plain steps ran on the sources of commit 274df25. Its CI step cloned the head of the repository when it started, commit dbde7f5, whose slow and fast sample still left the flip-flops out, while the report names 274df25, the head at its end. `bench/run` now takes the commit once at its start and clones exactly it. Other work ran on cores 2 to 7 during the benchmark (a `.ci/run` on cores 4 to 7, `make -k steps` and another `.ci/run` on cores 2 and 3). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit a3aaee2, which differs from the head of this change only in how the audit takes the gate figure from its sweeps). Other work ran on cores 2 to 7 during it: a `.ci/run` of the same commit during the cold and warm audits and most of the plain decks, a test build and an audit of one corner, and a `.ci/run` of the head commit during the last plain decks and the first 22 minutes of the benchmark's own CI run. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 199.8 s | 216.7 s | 416.5 s | 600 s |
-| Cold measurement | 118.2 s | 196.6 s | 314.8 s | |
-| Cold independent check | 76.4 s | 19.9 s | 96.3 s | |
+| Cold audit at the typical corner, whole run | 245.4 s | 228.6 s | 474.0 s | 600 s |
+| Cold measurement | 117.9 s | 194.4 s | 312.3 s | |
+| Cold independent check | 63.2 s | 23.9 s | 87.1 s | |
+| Cold skew sweeps | 58.3 s | 10.0 s | 68.3 s | |
 | Warm measurement, every record cached | 1.4 s | 0.3 s | 1.7 s | 30 s |
-| Warm independent check, which never reads the cache | 67.4 s | 21.0 s | 88.4 s | |
+| Warm skew sweeps, every run cached | 0.2 s | 0.1 s | 0.3 s | |
+| Warm independent check, which never reads the cache | 54.4 s | 19.2 s | 73.6 s | |
 | Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
 | Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
 | Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
-| Plain ngspice decks, 2 at a time | 1332.0 s | 157.7 s | 1489.7 s | |
-| Plain decks over cold measurement | 11.27 | 0.80 | 4.73 | |
+| Skew sweep model loads and transients | 4 and 116 | 4 and 95 | 8 and 211 | |
+| Plain ngspice decks, 2 at a time | 1575.4 s | 263.3 s | 1838.7 s | |
+| Plain decks over cold measurement | 13.36 | 1.35 | 5.89 | |
 | Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
-| `.ci/run` of commit dbde7f5, flip-flops out of the slow and fast sample | | | 1279.1 s | 2700 s |
+| `.ci/run` of commit a3aaee2, every cell at every corner with the skew sweeps | | | 3201.8 s | 2700 s |
 
-The cold audit of both kits at one corner now takes 416.5 s against 810.2 s with a 1 ps step (commit 01a02e5), inside its 10 minutes. sg13g2_sdfrbpq_1 still takes most of the sg13g2 measurement. The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly, so its plain decks beat the audit, whose harness circuits carry a driver and a load per pin.
+The cold audit of both kits at one corner takes 474.0 s, inside its 10 minutes, of which the skew sweeps take 68.3 s. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them, and a step takes 2.1 runs on average (116 transients for 52 steps and 8 single-input runs at tt_025C_1v80). The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly.
 
-A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall). With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
+A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records in the run of commit 274df25, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall), and the largest differences are the same in this run. With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
 
-The CI budget is kept as Table 12, one row per part, from the part lines of a `.ci/run` on 2 cores (cores 2 and 3) from a fresh clone of commit 274df25 with an empty HOME and the lock folder beside it, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit a3aaee2 with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
 
-Table 12. CI budget on 2 cores, every cell at every corner
+Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps
 
 | Part                                           |               Time (s) |     Share of the total |
 |------------------------------------------------|------------------------|------------------------|
-| build                                          |                  261.6 |                 12.1 % |
-| tests                                          |                   62.7 |                  2.9 % |
-| audit sky130hd tt_025C_1v80                    |                  176.1 |                  8.1 % |
-| audit sg13g2 typ_1p20V_25C                     |                  172.2 |                  8.0 % |
-| audit sky130hd ss_100C_1v60                    |                  136.9 |                  6.3 % |
-| audit sky130hd ff_n40C_1v95                    |                  147.0 |                  6.8 % |
-| audit sg13g2 slow_1p08V_125C                   |                  245.2 |                 11.3 % |
-| audit sg13g2 fast_1p32V_m40C                   |                  252.2 |                 11.6 % |
-| corners                                        |                    0.0 |                  0.0 % |
-| signoff sky130hd                               |                    1.7 |                  0.1 % |
-| signoff sky130hd_corners                       |                   21.3 |                  1.0 % |
-| signoff sg13g2                                 |                   43.8 |                  2.0 % |
-| signoff sg13g2_corners                         |                   77.6 |                  3.6 % |
-| faults                                         |                  567.0 |                 26.2 % |
-| Outside the parts                              |                    0.2 |                  0.0 % |
-| Total, CI wall time                            |                 2165.5 |                100.0 % |
+| build                                          |                  468.8 |                 14.6 % |
+| tests                                          |                  103.2 |                  3.2 % |
+| audit sky130hd tt_025C_1v80                    |                  273.1 |                  8.5 % |
+| audit sg13g2 typ_1p20V_25C                     |                  274.2 |                  8.6 % |
+| audit sky130hd ss_100C_1v60                    |                  279.9 |                  8.7 % |
+| audit sky130hd ff_n40C_1v95                    |                  262.5 |                  8.2 % |
+| audit sg13g2 slow_1p08V_125C                   |                  302.1 |                  9.4 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  270.5 |                  8.4 % |
+| plots                                          |                    1.3 |                  0.0 % |
+| corners                                        |                    0.1 |                  0.0 % |
+| signoff sky130hd                               |                    2.1 |                  0.1 % |
+| signoff sky130hd_corners                       |                   18.7 |                  0.6 % |
+| signoff sg13g2                                 |                   33.7 |                  1.1 % |
+| signoff sg13g2_corners                         |                   60.5 |                  1.9 % |
+| faults                                         |                  851.0 |                 26.6 % |
+| Outside the parts                              |                    0.1 |                  0.0 % |
+| Total, CI wall time                            |                 3201.8 |                100.0 % |
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 2165.5 s, 534.5 s inside the 2700 s of the benchmark decision, so the flip-flops are back in the slow and fast sample. It shared the machine with the end of the benchmark on cores 0 and 1 for its first 2 minutes, with two builds of TACT, and with another `.ci/run` on cores 4 to 7 for its last 21 minutes. The faults take a quarter of it, because each planted fault builds a fresh copy of TACT.
+The whole run took 3201.8 s, inside the 60 minutes of CI but 501.8 s past the 2700 s of the benchmark decision, so no cell, corner or part is added to CI until a benchmark shows it back inside, and `signoff/pending` lists this as `tact:bench:ci_budget`. Its first 22 minutes shared the machine with a `.ci/run` on cores 2 to 7, and in them the build took 468.8 s against 261.6 s in the run of commit 274df25, and each audit of a typical corner about 100 s more, of which the skew sweeps account for 58.3 s (sky130) and 10.0 s (sg13g2) in the benchmark's own cold audit. The four faults now take 851.0 s, because five copies (the clean one and four patched ones) measure nor2_8 and ebufn_4 at tt_025C_1v80, and three of them also run the full skew sweep of nor2_8.
 
 ## 9 Simultaneous Switching
 
