@@ -89,6 +89,7 @@ struct Context {
     std::vector<Counterpart> counterparts;
     std::string other_library;
     std::string command;   // the tact command that writes this kit and corner
+    std::string ngspice_version;
 
     const KitCell& kit_cell(const std::string& name) const
     {
@@ -344,7 +345,7 @@ std::vector<CellResult> measure_cells(const Context& context, const std::vector<
                                       AuditTotals& totals)
 {
     const Kit& kit = context.kit;
-    const std::string version = probe_ngspice_version(context.run_root);
+    const std::string& version = context.ngspice_version;
     std::vector<Task> tasks;
     std::vector<size_t> task_cell;
     for (size_t k = 0; k < cells.size(); ++k) {
@@ -433,7 +434,6 @@ std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<K
     }
     if (swept_cells.empty()) return {};
     const SkewGrid grid = read_skew_grid(read_text_file(deck), deck);
-    const std::string version = probe_ngspice_version(context.run_root);
 
     std::vector<Task> tasks;
     for (const auto& kit_cell : swept_cells) {
@@ -454,7 +454,7 @@ std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<K
                 job.label = fmt::format("{} {} {} {} {} skew", kit.name, context.corner.name, cell.name, pin,
                                         edge_name(edge));
                 job.cache_folder = fs::absolute(context.paths.cache()).string();
-                job.ngspice_version = version;
+                job.ngspice_version = context.ngspice_version;
                 job.file_digests = digests;
                 tasks.push_back({job.label, static_cast<size_t>(2 * grid.steps),
                                  [job](const std::string& folder) { return sweep_job(job, folder); }});
@@ -806,7 +806,7 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     const std::string harness_deck = fs::absolute(paths.harness_deck()).string();
 
     Context context{paths, kit, corner, shipped, {}, harness_deck, {}, (paths.build / "run").string(),
-                    workers, {}, {}, {}, {}};
+                    workers, {}, {}, {}, {}, {}};
 
     // counterparts, matched before any measurement
     const Kit other_kit = load_counterpart_kit(kit);
@@ -817,6 +817,7 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     context.netlists = prepare_netlists(kit, std::vector<std::string>(wanted.begin(), wanted.end()),
                                         (paths.build / "netlist").string(), paths.root.string());
     context.timing = read_harness_timing(read_text_file(harness_deck), harness_deck);
+    context.ngspice_version = probe_ngspice_version(context.run_root);
     context.command = fmt::format("tact audit --kit {} --corner {}", kit.name, corner.name);
     for (const auto& cell : only_cells) context.command += " --cell " + cell;
     context.fail = [&](const std::string& message) {
@@ -901,9 +902,7 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     // written. A failed sweep has already failed the audit.
     std::optional<double> change;
     for (const auto& summary : skews)
-        if (summary.sweep.cell == kit.skew.figure_cell && summary.sweep.pin == kit.skew.figure_pin
-            && edge_name(summary.sweep.edge) == kit.skew.figure_edge)
-            change = summary.zero_change_pct;
+        if (is_skew_figure(kit.skew, summary.sweep)) change = summary.zero_change_pct;
     if (change && !kit.skew.predicted.empty()) {
         const std::string miss = judge_skew_gate(kit.skew, change);
         if (!miss.empty() && write_library) context.fail(fmt::format("{} {}: {}", kit.name, corner.name, miss));

@@ -267,6 +267,11 @@ double zero_skew_change_pct(const SkewSweep& sweep, int steps)
     return 100 * (zero.c_delay - sweep.single_c_delay) / sweep.single_c_delay;
 }
 
+bool is_skew_figure(const KitSkew& skew, const SkewSweep& sweep)
+{
+    return sweep.cell == skew.figure_cell && sweep.pin == skew.figure_pin && edge_name(sweep.edge) == skew.figure_edge;
+}
+
 std::optional<double> skew_figure(const std::vector<SkewSweep>& sweeps, const std::string& kit,
                                   const std::string& corner, const KitSkew& skew, int steps)
 {
@@ -276,9 +281,7 @@ std::optional<double> skew_figure(const std::vector<SkewSweep>& sweeps, const st
             throw std::runtime_error(fmt::format("skew sweep of {} {} {} is of {} at {}, not of {} at {}", sweep.cell,
                                                  sweep.pin, edge_name(sweep.edge), sweep.kit, sweep.corner, kit,
                                                  corner));
-        if (sweep.cell != skew.figure_cell || sweep.pin != skew.figure_pin
-            || edge_name(sweep.edge) != skew.figure_edge)
-            continue;
+        if (!is_skew_figure(skew, sweep)) continue;
         if (figure)
             throw std::runtime_error(fmt::format("skew sweep of {} {} {} is given twice", sweep.cell, sweep.pin,
                                                  edge_name(sweep.edge)));

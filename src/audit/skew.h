@@ -91,6 +91,9 @@ SkewRange delay_range(const SkewSweep& sweep, int steps, double written);
 // C_delay at zero skew against the single-input run, in percent
 double zero_skew_change_pct(const SkewSweep& sweep, int steps);
 
+// The sweep of the pin edge whose zero-skew change is the kit's figure
+bool is_skew_figure(const KitSkew& skew, const SkewSweep& sweep);
+
 // Zero-skew change of the kit's figure pin edge, none where no sweep of it
 // is given; a sweep of another kit or corner, or one given twice, is an error
 std::optional<double> skew_figure(const std::vector<SkewSweep>& sweeps, const std::string& kit,

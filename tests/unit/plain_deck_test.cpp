@@ -8,7 +8,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <regex>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -16,6 +15,7 @@
 
 #include <gtest/gtest.h>
 
+#include "batch_run.h"
 #include "child_process.h"
 #include "engine/netlist.h"
 
@@ -23,30 +23,6 @@ namespace tact {
 namespace {
 
 namespace fs = std::filesystem;
-
-std::string program_path(const std::string& name)
-{
-    FILE* pipe = ::popen(("command -v " + name).c_str(), "r");
-    if (!pipe) return {};
-    char buffer[4096] = {};
-    std::string text;
-    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
-    ::pclose(pipe);
-    while (!text.empty() && (text.back() == '\n' || text.back() == ' ')) text.pop_back();
-    return text;
-}
-
-// value of one meas result in an ngspice log ("q_delay = 1.2e-15 from= ...")
-double meas_value(const std::string& log, const std::string& name)
-{
-    const std::regex pattern("^\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)");
-    std::istringstream lines(log);
-    std::string line;
-    std::smatch match;
-    while (std::getline(lines, line))
-        if (std::regex_search(line, match, pattern)) return std::stod(match[1].str());
-    throw std::runtime_error("ngspice printed no " + name + "\n" + log);
-}
 
 // sg13g2_inv_1 A rising at the typical corner: small, and it loads PSP
 // through pre_osdi, which is the part of a plain deck most easily wrong

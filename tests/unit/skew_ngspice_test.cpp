@@ -9,7 +9,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <regex>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -21,33 +20,12 @@
 #include "engine/netlist.h"
 #include "engine/worker.h"
 
+#include "batch_run.h"
+
 namespace tact {
 namespace {
 
 namespace fs = std::filesystem;
-
-std::string program_path(const std::string& name)
-{
-    FILE* pipe = ::popen(("command -v " + name).c_str(), "r");
-    if (!pipe) return {};
-    char buffer[4096] = {};
-    std::string text;
-    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
-    ::pclose(pipe);
-    while (!text.empty() && (text.back() == '\n' || text.back() == ' ')) text.pop_back();
-    return text;
-}
-
-double meas_value(const std::string& log, const std::string& name)
-{
-    const std::regex pattern("^\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)");
-    std::istringstream lines(log);
-    std::string line;
-    std::smatch match;
-    while (std::getline(lines, line))
-        if (std::regex_search(line, match, pattern)) return std::stod(match[1].str());
-    throw std::runtime_error("ngspice printed no " + name + "\n" + log);
-}
 
 // Plain deck of the single-input measurement with lines put in before its
 // transient and meas lines put in before its end
