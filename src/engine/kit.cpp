@@ -341,6 +341,61 @@ void read_skew(const Reader& reader, const toml::table& root, Kit& kit)
     }
 }
 
+void read_rings(const Reader& reader, const toml::table& root, Kit& kit)
+{
+    const toml::node* node = root.get("ring");
+    if (!node) return;
+    const toml::array& rings = reader.array(*node, "ring");
+    for (std::size_t index = 0; index < rings.size(); ++index) {
+        const std::string prefix = "ring[" + std::to_string(index) + "].";
+        const toml::table& entry = reader.table(rings[index], "ring[" + std::to_string(index) + "]");
+        reader.only(entry, prefix, {"name", "cell", "input", "output", "stages", "ties"});
+
+        KitRing ring;
+        ring.line = static_cast<int>(entry.source().begin.line);
+        const toml::node& name = reader.require(entry, prefix, "name");
+        ring.name = reader.text(name, prefix + "name");
+        for (const KitRing& other : kit.rings)
+            if (other.name == ring.name) reader.fail(&name, "ring '" + ring.name + "' is given twice");
+
+        const toml::node& cell = reader.require(entry, prefix, "cell");
+        ring.cell = reader.text(cell, prefix + "cell");
+        if (std::none_of(kit.cells.begin(), kit.cells.end(), [&](const KitCell& c) { return c.name == ring.cell; }))
+            reader.fail(&cell, "ring cell '" + ring.cell + "' is not an audited [[cell]]");
+        ring.input = reader.text(reader.require(entry, prefix, "input"), prefix + "input");
+        ring.output = reader.text(reader.require(entry, prefix, "output"), prefix + "output");
+
+        // an odd count of inverting stages oscillates
+        const toml::node& stages = reader.require(entry, prefix, "stages");
+        const auto* count = stages.as_integer();
+        if (!count || count->get() < 3 || count->get() % 2 == 0)
+            reader.fail(&stages, "key '" + prefix + "stages' must be an odd whole number of at least 3");
+        ring.stages = static_cast<int>(count->get());
+
+        if (const toml::node* ties = entry.get("ties")) {
+            for (auto&& [pin, level] : reader.table(*ties, prefix + "ties")) {
+                const std::string key = prefix + "ties." + std::string(pin.str());
+                const auto* value = level.as_integer();
+                if (!value || (value->get() != 0 && value->get() != 1))
+                    reader.fail(&level, "key '" + key + "' must be 0 or 1");
+                if (std::string(pin.str()) == ring.input || std::string(pin.str()) == ring.output)
+                    reader.fail(&level, "key '" + key + "' ties the ring's own input or output");
+                ring.ties[std::string(pin.str())] = value->get() == 1;
+            }
+        }
+        kit.rings.push_back(ring);
+    }
+
+    if (const toml::node* variants = root.get("ring_variants")) {
+        const toml::table& table = reader.table(*variants, "ring_variants");
+        reader.only(table, "ring_variants.", {"schematic", "discrete_models"});
+        if (table.get("schematic")) kit.ring_variants.schematic = reader.file_key(table, "ring_variants.", "schematic");
+        if (table.get("discrete_models"))
+            kit.ring_variants.discrete_models = reader.file_key(table, "ring_variants.", "discrete_models");
+        if (kit.rings.empty()) reader.fail(variants, "[ring_variants] is given, but the kit has no [[ring]]");
+    }
+}
+
 } // namespace
 
 // ---------------------------------------------------------------------------
@@ -376,7 +431,8 @@ Kit load_kit(const std::string& path)
 
     Reader reader(path);
     reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "kit_median_limit_pct", "liberty",
-                           "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell", "skew"});
+                           "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell", "skew", "ring",
+                           "ring_variants"});
 
     Kit kit;
     kit.source_file = path;
@@ -407,6 +463,7 @@ Kit load_kit(const std::string& path)
     read_corners(reader, root, kit);
     read_cells(reader, root, kit);
     read_skew(reader, root, kit);
+    read_rings(reader, root, kit);
     return kit;
 }
 

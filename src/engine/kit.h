@@ -41,6 +41,21 @@ struct KitSkew {
     double min_pct = 0;
 };
 
+// Ring oscillator of the correlation: stages of one cell, input to output,
+// with the cell's other inputs tied. schematic and discrete_models give the
+// extra transistor-level runs of a kit that has them.
+struct KitRing {
+    std::string name, cell, input, output;
+    int stages = 0;
+    std::map<std::string, bool> ties;
+    int line = 0;
+};
+
+struct KitRingVariants {
+    std::string schematic;         // the kit's schematic netlist of every cell
+    std::string discrete_models;   // the kit's discrete-bin model library
+};
+
 struct Kit {
     std::string name, library, signoff_kit, counterpart_kit, lef, models, source_file;
     double kit_median_limit_pct = 0;   // the specification's limit on the kit median
@@ -51,6 +66,8 @@ struct Kit {
     std::vector<KitCorner> corners;
     std::vector<KitCell> cells;
     KitSkew skew;
+    std::vector<KitRing> rings;
+    KitRingVariants ring_variants;
 
     const KitCorner& corner(const std::string& name) const;
     bool is_supply(const std::string& port) const;
