@@ -25,7 +25,7 @@ sample-sg13g2-slow_1p08V_125C sample-sg13g2-fast_1p32V_m40C: SAMPLE_CELLS = $(SG
 STEPS_SKY130HD = sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__nor2_8/A sky130_fd_sc_hd__ebufn_4/Z
 STEPS_SG13G2   = sg13g2_sdfrbpq_1 sg13g2_nor2_2/A sg13g2_ebufn_4/Z
 
-.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) plots steps steps-sky130hd steps-sg13g2 test signoff
+.PHONY: deps build audit sample sample-corners $(SAMPLE_AUDITS) ring plots steps steps-sky130hd steps-sg13g2 test signoff
 
 # Every tact audit empties the worker folders under build/run, so two audits
 # must never run at once, even under make -j.
@@ -42,8 +42,9 @@ build: deps
 audit: build
 	build/tact audit -j $(JOBS) --corner all
 
-# The CI sample: every cell at the typical corners, the sample at the others
-sample: $(SAMPLE_AUDITS)
+# The CI sample: every cell at the typical corners, the sample at the others,
+# then the rings at every corner
+sample: $(SAMPLE_AUDITS) ring
 
 # One kit corner of the sample (make sample-KIT-CORNER)
 $(SAMPLE_AUDITS): sample-%: build
@@ -53,6 +54,13 @@ $(SAMPLE_AUDITS): sample-%: build
 sample-corners:
 	@echo $(SAMPLE_CORNERS)
 
+# Ring correlation at every audited corner of both kits. The measured file
+# holds made-up frequencies for the tests, and the report says so.
+RING_MEASURED = tests/cases/ring/measured.csv
+
+ring: build
+	build/tact ring -j $(JOBS) --measured $(RING_MEASURED)
+
 # Skew curves of every kit corner of the sample, drawn from its skew.csv
 plots:
 	@for corner in $(SAMPLE_CORNERS); do \
@@ -60,6 +68,8 @@ plots:
 	    gnuplot -e "csv='$$report/skew.csv'; png='$$report/skew.png'" plot/skew.gp || exit 1; \
 	    echo "$$report/skew.png"; \
 	done
+	gnuplot -e "csv='build/report/ring.csv'; png='build/report/ring.png'" plot/ring.gp
+	@echo build/report/ring.png
 
 # Window step against the fine run at the typical corners, without the
 # cache (make -k steps runs both kits whatever the first gives)

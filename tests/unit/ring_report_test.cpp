@@ -1,0 +1,249 @@
+// ---------------------------------------------------------------------------
+// ring_report_test.cpp
+// Ring attribution, measured frequencies and report
+// ---------------------------------------------------------------------------
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "ring/report.h"
+
+namespace fs = std::filesystem;
+using namespace tact;
+
+namespace {
+
+const fs::path cases = fs::path(TACT_CASES_DIR) / "ring";
+
+// way 1 1000 ps, way 2 900 ps, way 3 850 ps, 11 stages
+RingRow hand_row()
+{
+    RingRow row;
+    row.kit = "sky130hd";
+    row.library = "sky130_fd_sc_hd";
+    row.corner = "tt_025C_1v80";
+    row.ring = "inv_1";
+    row.cell = "sky130_fd_sc_hd__inv_1";
+    row.stages = 11;
+    row.way1 = 1000e-12;
+    row.way2 = 900e-12;
+    row.way3 = 850e-12;
+    row.rise = {20e-12, 2e-15, 30e-12, 28e-12, 21e-12, 32e-12, 30e-12};
+    row.fall = {18e-12, 2e-15, 20e-12, 21e-12, 19e-12, 22e-12, 22.5e-12};
+    return row;
+}
+
+std::vector<RingRow> report_rows()
+{
+    std::vector<RingRow> rows;
+    for (const char* kit : {"sky130hd", "sg13g2"})
+        for (const char* ring : {"inv_1", "a221oi_1"}) {
+            RingRow row = hand_row();
+            row.kit = kit;
+            row.ring = ring;
+            row.stages = std::string(ring) == "inv_1" ? 11 : 7;
+            row.corner = std::string(kit) == "sky130hd" ? "tt_025C_1v80" : "typ_1p20V_25C";
+            rows.push_back(row);
+        }
+    return rows;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Attribution
+// ---------------------------------------------------------------------------
+TEST(RingAttribution, AgreesWithAHandCalculation)
+{
+    const Attribution parts = attribute(hand_row());
+
+    // way 3 -15 %, capacitance -5 %, table 11 * (2 - 1) ps = +1.1 %,
+    // waveform -11 * (2 - 0.5) ps = -1.65 %, residue -15 + 5 - 1.1 + 1.65
+    EXPECT_NEAR(parts.way2_error, -0.10, 1e-12);
+    EXPECT_NEAR(parts.way3_error, -0.15, 1e-12);
+    EXPECT_NEAR(parts.capacitance, -0.05, 1e-12);
+    EXPECT_NEAR(parts.table, 0.011, 1e-12);
+    EXPECT_NEAR(parts.waveform, -0.0165, 1e-12);
+    EXPECT_NEAR(parts.residue, -0.0945, 1e-12);
+    EXPECT_FALSE(parts.extraction);
+    EXPECT_FALSE(parts.model_set);
+}
+
+TEST(RingAttribution, SlowerTableAddsAndSlowerRingStageSubtracts)
+{
+    RingRow row = hand_row();
+    row.rise.table_delay = 40e-12;   // table 12 ps slower than the ramp run
+    row.fall.table_delay = 21e-12;
+    row.rise.ring_delay = 30e-12;    // ring stage as fast as its ramp copy
+    row.fall.ring_delay = 24.5e-12;  // ring stage 2 ps slower
+    const Attribution parts = attribute(row);
+    EXPECT_NEAR(parts.table, 11 * 12e-12 / 1000e-12, 1e-12);
+    EXPECT_NEAR(parts.waveform, -11 * 2e-12 / 1000e-12, 1e-12);
+}
+
+TEST(RingAttribution, ExtractionAndModelSetAgainstWayOne)
+{
+    RingRow row = hand_row();
+    row.schematic = 950e-12;
+    row.discrete = 1020e-12;
+    const Attribution parts = attribute(row);
+    ASSERT_TRUE(parts.extraction && parts.model_set);
+    EXPECT_NEAR(*parts.extraction, 0.05, 1e-12);
+    EXPECT_NEAR(*parts.model_set, -0.02, 1e-12);
+}
+
+TEST(RingAttribution, MissingPeriodFails)
+{
+    RingRow row = hand_row();
+    row.way3 = 0;
+    EXPECT_THROW(attribute(row), std::runtime_error);
+    row = hand_row();
+    row.way1 = std::nan("");
+    EXPECT_THROW(attribute(row), std::runtime_error);
+    row = hand_row();
+    row.discrete = -1e-12;
+    EXPECT_THROW(attribute(row), std::runtime_error);
+}
+
+TEST(RingRowJson, RoundTrip)
+{
+    RingRow row = hand_row();
+    row.schematic = 950e-12;
+    const RingRow back = nlohmann::json(row).get<RingRow>();
+    EXPECT_EQ(back.kit, row.kit);
+    EXPECT_EQ(back.stages, row.stages);
+    EXPECT_DOUBLE_EQ(back.way3, row.way3);
+    ASSERT_TRUE(back.schematic);
+    EXPECT_FALSE(back.discrete);
+    EXPECT_DOUBLE_EQ(back.fall.waveform_delay, row.fall.waveform_delay);
+}
+
+// ---------------------------------------------------------------------------
+// Measured frequencies
+// ---------------------------------------------------------------------------
+TEST(RingMeasured, ReadsTheMadeUpFile)
+{
+    const MeasuredFile file = read_measured((cases / "measured.csv").string());
+    EXPECT_NE(file.source.find("not silicon data"), std::string::npos);
+    ASSERT_EQ(file.rows.size(), 4u);
+    EXPECT_EQ(file.rows[1].ring, "a221oi_1");
+    EXPECT_EQ(file.rows[1].stages, 7);
+    EXPECT_EQ(file.rows[1].line, 4);
+    EXPECT_NO_THROW(match_measured(file, report_rows()));
+}
+
+namespace {
+
+std::string failure_of(const std::function<void()>& work)
+{
+    try {
+        work();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(RingMeasured, GarbledRowNamesTheLine)
+{
+    const std::string path = (cases / "measured_garbled.csv").string();
+    EXPECT_EQ(failure_of([&] { read_measured(path); }).find(path + ":4:"), 0u);
+}
+
+TEST(RingMeasured, UnknownKitNamesTheLine)
+{
+    const std::string path = (cases / "measured_nokit.csv").string();
+    const MeasuredFile file = read_measured(path);
+    const std::string message = failure_of([&] { match_measured(file, report_rows()); });
+    EXPECT_EQ(message.find(path + ":4:"), 0u) << message;
+    EXPECT_NE(message.find("nokit"), std::string::npos);
+}
+
+TEST(RingMeasured, RingNotInTheReportNamesTheLine)
+{
+    const std::string path = (cases / "measured_unknown_ring.csv").string();
+    const MeasuredFile file = read_measured(path);
+    EXPECT_EQ(failure_of([&] { match_measured(file, report_rows()); }).find(path + ":4:"), 0u);
+}
+
+TEST(RingMeasured, OtherStageCountFails)
+{
+    MeasuredFile file = read_measured((cases / "measured.csv").string());
+    file.rows[0].stages = 13;
+    EXPECT_NE(failure_of([&] { match_measured(file, report_rows()); }).find(":3:"), std::string::npos);
+}
+
+TEST(RingMeasured, MissingSourceOrFileFails)
+{
+    EXPECT_NE(failure_of([&] { read_measured((cases / "measured_no_source.csv").string()); }).find("source"),
+              std::string::npos);
+    EXPECT_THROW(read_measured((cases / "absent.csv").string()), std::runtime_error);
+}
+
+TEST(RingMeasured, BadValuesFail)
+{
+    const fs::path folder = fs::temp_directory_path() / "tact_ring_measured";
+    fs::create_directories(folder);
+    const std::string head = "# source: made-up values for the tests of tact ring, not silicon data\n"
+                             "kit,ring,stages,corner,frequency_mhz\n";
+    for (const char* body : {"sky130hd,inv_1,11,tt_025C_1v80,0\n", "sky130hd,inv_1,11,tt_025C_1v80,-5\n",
+                                    "sky130hd,inv_1,11,tt_025C_1v80,12x\n", "sky130hd,inv_1,eleven,tt_025C_1v80,1\n",
+                                    "sky130hd,,11,tt_025C_1v80,1\n",
+                                    "sky130hd,inv_1,11,tt_025C_1v80,1\nsky130hd,inv_1,11,tt_025C_1v80,2\n",
+                                    "sky130hd,inv_1,11,tt_025C_1v80,1,7\n"}) {
+        const fs::path path = folder / "bad.csv";
+        std::ofstream(path) << head << body;
+        EXPECT_NE(failure_of([&] { read_measured(path.string()); }).find(path.string() + ":"), std::string::npos)
+            << body;
+    }
+    const fs::path header_only = folder / "header.csv";
+    std::ofstream(header_only) << head;
+    EXPECT_THROW(read_measured(header_only.string()), std::runtime_error);
+    fs::remove_all(folder);
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+TEST(RingReport, FirstLinesStateTheSourceOfTheMeasuredFile)
+{
+    const auto measured = read_measured((cases / "measured.csv").string());
+    std::ostringstream text;
+    write_ring_text(text, "tact ring", report_rows(), measured);
+    std::istringstream lines(text.str());
+    std::string first, second, third;
+    std::getline(lines, first);
+    std::getline(lines, second);
+    std::getline(lines, third);
+    EXPECT_EQ(first, "Generated by: tact ring");
+    EXPECT_NE(third.find("not silicon data"), std::string::npos);
+
+    // 1200 MHz is 833.3 ps, and way 1 is 1000 ps
+    EXPECT_NE(text.str().find("833.3"), std::string::npos);
+    EXPECT_NE(text.str().find("+20.00"), std::string::npos);
+}
+
+TEST(RingReport, CsvHoldsEveryRingWithItsMeasuredFrequency)
+{
+    const auto measured = read_measured((cases / "measured.csv").string());
+    std::ostringstream csv;
+    write_ring_csv(csv, report_rows(), measured);
+    std::istringstream lines(csv.str());
+    std::string line;
+    int count = 0;
+    std::getline(lines, line);
+    EXPECT_EQ(line.rfind("kit,ring,stages,corner,", 0), 0u);
+    while (std::getline(lines, line)) {
+        ++count;
+        EXPECT_EQ(std::count(line.begin(), line.end(), ','), 19) << line;
+    }
+    EXPECT_EQ(count, 4);
+    EXPECT_NE(csv.str().find("sky130hd,inv_1,11,tt_025C_1v80,written,1000.00,900.00,850.00,-10.000,-15.000,-5.000,"
+                             "1.100,-1.650,-9.450,,,,,1200.000,833.33"),
+              std::string::npos)
+        << csv.str();
+}
