@@ -692,6 +692,11 @@ private:
                 if (attribute == "timing") result.timings.push_back(timing(child));
                 return;
             }
+            if (child.kind == NodeKind::Complex) {
+                if (attribute == "rise_capacitance_range") result.rise_capacitance_range = range(child);
+                else if (attribute == "fall_capacitance_range") result.fall_capacitance_range = range(child);
+                return;
+            }
             if (child.kind != NodeKind::Simple) return;
             if (attribute == "direction") result.direction = text(child);
             else if (attribute == "function") result.function = text(child);
@@ -701,6 +706,13 @@ private:
             else if (attribute == "fall_capacitance") result.fall_capacitance = simple_number(child);
         });
         return result;
+    }
+
+    std::pair<double, double> range(const Node& node) const
+    {
+        if (node.arg_count != 2)
+            fail(document_.path, node.line, "'" + std::string(node.name) + "' needs two numbers");
+        return {number(document_, node, document_.arg(node, 0)), number(document_, node, document_.arg(node, 1))};
     }
 
     LibertyTiming timing(const Node& node) const

@@ -11,6 +11,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace tact {
@@ -37,6 +38,7 @@ struct LibertyTiming {
 struct LibertyPin {
     std::string name, direction, function, three_state;
     std::optional<double> capacitance, rise_capacitance, fall_capacitance;
+    std::optional<std::pair<double, double>> rise_capacitance_range, fall_capacitance_range;   // least, greatest
     std::vector<LibertyTiming> timings;
     int line = 0;
 };

@@ -1,0 +1,441 @@
+// ---------------------------------------------------------------------------
+// ring_chain_test.cpp
+// Opened ring chains in OpenSTA, ways 2 and 3
+// ---------------------------------------------------------------------------
+#include "ring/chain.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include <fmt/format.h>
+#include <unistd.h>
+
+#include "engine/kit.h"
+#include "expect.h"
+
+namespace tact {
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string kits_dir = std::string(TACT_SOURCE_DIR) + "/kits";
+const std::string typical = "typ_1p20V_25C";
+
+std::string case_path(const std::string& name) { return std::string(TACT_CASES_DIR) + "/ring/" + name; }
+
+std::string read_file(const fs::path& path)
+{
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+class ScratchFolder {
+public:
+    ScratchFolder() : path_(fs::temp_directory_path() / ("tact_ring_chain_" + std::to_string(::getpid())))
+    {
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+    ~ScratchFolder() { fs::remove_all(path_); }
+
+    const fs::path& path() const { return path_; }
+
+private:
+    fs::path path_;
+};
+
+// One attribute of one pin, read straight from the Liberty text
+double pin_attribute(const std::string& path, const std::string& cell, const std::string& pin,
+                     const std::string& attribute, int position = 0)
+{
+    const std::string text = read_file(path);
+    const std::regex cell_pattern("cell \\(\"?" + cell + "\"?\\)");
+    std::smatch match;
+    if (!std::regex_search(text, match, cell_pattern)) throw std::runtime_error(path + ": no cell " + cell);
+    const std::string rest = match.suffix();
+    const std::regex pin_pattern("pin \\(\"?" + pin + "\"?\\) \\{([^}]*)\\}");
+    if (!std::regex_search(rest, match, pin_pattern)) throw std::runtime_error(path + ": no pin " + pin);
+    const std::string body = match[1];
+    const std::regex value_pattern("\\b" + attribute + " (?:: |\\()([0-9.eE+-]+)(?:, ([0-9.eE+-]+))?");
+    if (!std::regex_search(body, match, value_pattern))
+        throw std::runtime_error(path + ": pin " + pin + " has no " + attribute);
+    return std::stod(match[1 + position]);
+}
+
+// Arrival and slew per pin and edge from a hand-written OpenSTA run, in ps
+struct HandFigures {
+    std::map<std::string, double> arrival, slew;   // key "PIN EDGE"
+};
+
+HandFigures hand_inverter_chain(const fs::path& folder, const std::string& liberty, int stages,
+                                double rise_transition_ps, double fall_transition_ps)
+{
+    std::string verilog = "module hand (a, z);\n  input a;\n  output z;\n";
+    for (int k = 1; k < stages; ++k) verilog += fmt::format("  wire w{};\n", k);
+    for (int k = 1; k <= stages; ++k) {
+        const std::string in = k == 1 ? "a" : fmt::format("w{}", k - 1);
+        const std::string out = k == stages ? "z" : fmt::format("w{}", k);
+        verilog += fmt::format("  sg13g2_inv_1 i{} (.A({}), .Y({}));\n", k, in, out);
+    }
+    verilog += "  sg13g2_inv_1 tail (.A(z), .Y());\nendmodule\n";
+    std::ofstream(folder / "hand.v") << verilog;
+
+    std::string tcl;
+    tcl += "read_liberty {" + liberty + "}\n";
+    tcl += "read_verilog {" + (folder / "hand.v").string() + "}\n";
+    tcl += "link_design hand\n";
+    tcl += "set_input_delay 0 [get_ports a]\n";
+    tcl += fmt::format("set_input_transition -rise {:.9f} [get_ports a]\n", rise_transition_ps * 1e-3);
+    tcl += fmt::format("set_input_transition -fall {:.9f} [get_ports a]\n", fall_transition_ps * 1e-3);
+    tcl += "report_checks -unconstrained > /dev/null\n";
+    tcl += fmt::format("for {{set k 1}} {{$k <= {}}} {{incr k}} {{\n", stages);
+    tcl += "  set vertex [lindex [sta::Pin_vertices [get_pins i$k/Y]] 0]\n";
+    tcl += "  foreach edge {rise fall} {\n";
+    tcl += "    set path [sta::vertex_worst_arrival_path_rf $vertex $edge max]\n";
+    tcl += "    puts \"hand i$k $edge [$path arrival] [$vertex slew $edge max]\"\n";
+    tcl += "  }\n}\n";
+    std::ofstream(folder / "hand.tcl") << tcl;
+
+    const fs::path log = folder / "hand.log";
+    const std::string command = "sta -no_init -no_splash -exit '" + (folder / "hand.tcl").string() + "' > '" +
+                                log.string() + "' 2>&1";
+    const int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error("hand-written sta run failed:\n" + read_file(log));
+
+    HandFigures figures;
+    std::istringstream lines(read_file(log));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string tag, instance, edge;
+        double arrival = 0, slew = 0;
+        if (!(words >> tag >> instance >> edge >> arrival >> slew) || tag != "hand") continue;
+        figures.arrival[instance + " " + edge] = arrival * 1e12;
+        figures.slew[instance + " " + edge] = slew * 1e12;
+    }
+    return figures;
+}
+
+const ChainResult& ring_of(const std::vector<ChainResult>& results, const std::string& name)
+{
+    for (const ChainResult& result : results)
+        if (result.ring == name) return result;
+    throw std::runtime_error("no ring " + name);
+}
+
+// A kit with one 3-stage inverter ring, for the output parser
+Kit small_kit()
+{
+    Kit kit;
+    kit.name = "small";
+    kit.source_file = "small.toml";
+    KitRing ring;
+    ring.name = "inv_1";
+    ring.cell = "sg13g2_inv_1";
+    ring.input = "A";
+    ring.output = "Y";
+    ring.stages = 3;
+    kit.rings.push_back(ring);
+    return kit;
+}
+
+// ---------------------------------------------------------------------------
+// Netlist
+// ---------------------------------------------------------------------------
+TEST(RingChainNetlist, ChainsLoadAndTies)
+{
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string text = chain_netlist(kit);
+
+    EXPECT_TRUE(contains(text, "sg13g2_inv_1 inv_1_s1 (.A(inv_1_in), .Y(inv_1_n1));"));
+    EXPECT_TRUE(contains(text, "sg13g2_inv_1 inv_1_s11 (.A(inv_1_n10), .Y(inv_1_out));"));
+    EXPECT_TRUE(contains(text, "sg13g2_inv_1 inv_1_load (.A(inv_1_out), .Y());"));
+    EXPECT_FALSE(contains(text, "inv_1_s12"));
+    EXPECT_TRUE(contains(text, "sg13g2_a221oi_1 a221oi_1_s7 (.A1(a221oi_1_n6), .A2(tie_one), .B1(tie_zero), "
+                               ".B2(tie_zero), .C1(tie_zero), .Y(a221oi_1_out));"));
+    EXPECT_TRUE(contains(text, "input inv_1_in, a221oi_1_in, tie_one, tie_zero;"));
+}
+
+TEST(RingChainNetlist, EvenStageCountFails)
+{
+    Kit kit = small_kit();
+    kit.rings[0].stages = 4;
+    EXPECT_TRUE(contains(error_of([&] { chain_netlist(kit); }), "odd number of stages"));
+}
+
+// ---------------------------------------------------------------------------
+// Liberty capacitance ranges
+// ---------------------------------------------------------------------------
+TEST(RingChainLiberty, ReadsCapacitanceRanges)
+{
+    const LibertyLibrary library = read_liberty(case_path("range.lib"));
+    const LibertyPin* a = library.cell("c1").pin("A");
+    ASSERT_TRUE(a->rise_capacitance_range && a->fall_capacitance_range);
+    EXPECT_DOUBLE_EQ(a->rise_capacitance_range->first, 0.0017);
+    EXPECT_DOUBLE_EQ(a->rise_capacitance_range->second, 0.0025);
+    EXPECT_DOUBLE_EQ(a->fall_capacitance_range->first, 0.0016);
+    EXPECT_DOUBLE_EQ(a->fall_capacitance_range->second, 0.0024);
+    EXPECT_FALSE(library.cell("c1").pin("B")->rise_capacitance_range);
+
+    // The greater end of a range, else the edge value, else the pin value
+    const LibertyPin* b = library.cell("c1").pin("B");
+    EXPECT_NEAR(sta_max_capacitance_ff(library, *a, Edge::Rise), 2.5, 1e-9);
+    EXPECT_NEAR(sta_max_capacitance_ff(library, *a, Edge::Fall), 2.4, 1e-9);
+    EXPECT_NEAR(sta_max_capacitance_ff(library, *b, Edge::Rise), 3.1, 1e-9);
+    EXPECT_NEAR(sta_max_capacitance_ff(library, *b, Edge::Fall), 3.0, 1e-9);
+}
+
+TEST(RingChainLiberty, RangeWithOneNumberFails)
+{
+    const std::string message = error_of([] { read_liberty(case_path("bad_range.lib")); });
+    EXPECT_TRUE(contains(message, "bad_range.lib:20")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Output parser
+// ---------------------------------------------------------------------------
+TEST(RingChainOutput, ParsesEveryFigure)
+{
+    const std::string text = read_file(case_path("three_stage.log"));
+    const std::vector<ChainResult> results = parse_chain_output(text, "three_stage.log", small_kit(), "c", 2);
+    ASSERT_EQ(results.size(), 1u);
+    const ChainResult& ring = results[0];
+    EXPECT_DOUBLE_EQ(ring.period_ps, 68.0);
+    EXPECT_EQ(ring.iterations, 3);
+    EXPECT_DOUBLE_EQ(ring.rise.arrival_ps, 33.0);
+    EXPECT_DOUBLE_EQ(ring.fall.input_transition_ps, 18.0);
+    EXPECT_DOUBLE_EQ(ring.stage(2, Edge::Rise).load_ff, 3.1);
+    EXPECT_DOUBLE_EQ(ring.stage(2, Edge::Fall).input_transition_ps, 21.0);
+    EXPECT_DOUBLE_EQ(ring.stage(3, Edge::Rise).delay_ps, 12.0);
+}
+
+TEST(RingChainOutput, BrokenOutputFails)
+{
+    const std::string good = read_file(case_path("three_stage.log"));
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    struct Case {
+        std::string text, message;
+    };
+    const std::vector<Case> cases = {
+        {replaced("12.000000 18.000000 21.000000 3.100000 22.000000", "12.0x 18.0 21.0 3.1 22.0"),
+         "three_stage.log:4: '12.0x' is not a number"},
+        {replaced("tact_ring launch inv_1 rise 33.000000 21.000000\n", "tact_ring launch inv_1 rise 33.0\n"),
+         "three_stage.log:6: garbled line"},
+        {replaced("tact_ring stage inv_1 fall 3 fall rise 12.000000 18.000000 21.000000 3.100000 35.000000\n", ""),
+         "fall launch has 2 of 3 stages"},
+        {replaced("tact_ring ring inv_1 68.000000 3\n", ""), "no period for ring inv_1"},
+        {replaced("tact_ring done\n", ""), "before 'tact_ring done'"},
+        {replaced("tact_ring arc inv_1 -", "tact_ring arcs inv_1 -"), "unknown result 'arcs'"},
+        {replaced("tact_ring ring inv_1 68.000000", "tact_ring ring inv_1 67.000000"), "not the sum"},
+        {replaced("tact_ring arc inv_1 -", "tact_ring arc nor2_1 -"), "'nor2_1' is not a ring"},
+        {"", "before 'tact_ring done'"},
+    };
+    for (const Case& entry : cases) {
+        const std::string message =
+            error_of([&] { parse_chain_output(entry.text, "three_stage.log", small_kit(), "c", 2); });
+        EXPECT_TRUE(contains(message, entry.message)) << message;
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Runner failures
+// ---------------------------------------------------------------------------
+TEST(RingChainRun, StaMissingFromPathFails)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
+    fs::create_directories(scratch.path() / "empty");
+    ::setenv("PATH", (scratch.path() / "empty").c_str(), 1);
+    const std::string message = error_of([&] { run_chains_shipped(kit, typical, scratch.path() / "way2"); });
+    ::setenv("PATH", saved.c_str(), 1);
+    EXPECT_TRUE(contains(message, "sta not found on PATH")) << message;
+}
+
+TEST(RingChainRun, ScriptErrorFails)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    ChainOptions options;
+    options.script = case_path("fails.tcl");
+    const std::string message = error_of([&] { run_chains_shipped(kit, typical, scratch.path(), options); });
+    EXPECT_TRUE(contains(message, "way2.log:1: sta exited with status 1")) << message;
+    EXPECT_TRUE(contains(message, "made-up failure")) << message;
+}
+
+TEST(RingChainRun, GarbledResultFails)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    ChainOptions options;
+    options.script = case_path("garbled.tcl");
+    const std::string message = error_of([&] { run_chains_shipped(kit, typical, scratch.path(), options); });
+    EXPECT_TRUE(contains(message, "way2.log:2: '25.9x' is not a number")) << message;
+}
+
+TEST(RingChainRun, MissingLoadScriptFails)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string message = error_of([&] { run_chains_tact(kit, typical, scratch.path()); });
+    EXPECT_TRUE(contains(message, "loads_rise.tcl: load script not found")) << message;
+}
+
+// The first pass starts from a step, so one pass never converges and two do
+TEST(RingChainRun, IterationLimit)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    ChainOptions options;
+    options.iterations = 1;
+    const std::string message = error_of([&] { run_chains_shipped(kit, typical, scratch.path(), options); });
+    EXPECT_TRUE(contains(message, "ring inv_1 at typ_1p20V_25C: input transition did not converge in 1 iterations"))
+        << message;
+
+    options.iterations = 2;
+    const std::vector<ChainResult> results = run_chains_shipped(kit, typical, scratch.path(), options);
+    EXPECT_EQ(ring_of(results, "inv_1").iterations, 2);
+}
+
+// ---------------------------------------------------------------------------
+// Way 2
+// ---------------------------------------------------------------------------
+TEST(RingChainWay2, MatchesHandWrittenRun)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::vector<ChainResult> results = run_chains_shipped(kit, typical, scratch.path() / "way2");
+    const ChainResult& ring = ring_of(results, "inv_1");
+    ASSERT_EQ(ring.rise.stages.size(), 11u);
+
+    // Converged: the edge leaving the last stage re-enters the first within 1 %
+    for (Edge launch : {Edge::Rise, Edge::Fall}) {
+        const ChainStage& last = ring.launch(launch).stages.back();
+        const double entering = ring.launch(last.output_edge).input_transition_ps;
+        EXPECT_LT(std::abs(last.output_transition_ps - entering), 0.01 * entering);
+    }
+
+    const HandFigures hand = hand_inverter_chain(scratch.path(), kit.corner(typical).liberty, 11,
+                                                 ring.rise.input_transition_ps, ring.fall.input_transition_ps);
+    ASSERT_EQ(hand.arrival.size(), 22u);
+    for (Edge launch : {Edge::Rise, Edge::Fall}) {
+        for (const ChainStage& stage : ring.launch(launch).stages) {
+            const std::string key = fmt::format("i{} {}", stage.index, edge_name(stage.output_edge));
+            EXPECT_NEAR(stage.arrival_ps, hand.arrival.at(key), 1e-3) << key;
+            EXPECT_NEAR(stage.output_transition_ps, hand.slew.at(key), 1e-3) << key;
+        }
+    }
+    EXPECT_NEAR(ring.period_ps, hand.arrival.at("i11 fall") + hand.arrival.at("i11 rise"), 2e-3);
+}
+
+// sg13g2 a221oi_1 has one A1 arc per side state
+TEST(RingChainWay2, SelectsSideStateArc)
+{
+    ScratchFolder scratch;
+    const Kit sg13g2 = load_kit_by_name(kits_dir, "sg13g2");
+    const std::vector<ChainResult> results = run_chains_shipped(sg13g2, typical, scratch.path() / "sg13g2");
+    EXPECT_EQ(ring_of(results, "a221oi_1").arc_condition, "((A2*!B1)*!B2)*!C1");
+    EXPECT_EQ(ring_of(results, "inv_1").arc_condition, "");
+
+    const Kit sky130 = load_kit_by_name(kits_dir, "sky130hd");
+    const std::vector<ChainResult> sky = run_chains_shipped(sky130, "tt_025C_1v80", scratch.path() / "sky130");
+    EXPECT_EQ(ring_of(sky, "a221oi_1").arc_condition, "");
+    EXPECT_EQ(ring_of(sky, "a221oi_1").rise.stages.size(), 7u);
+}
+
+// ---------------------------------------------------------------------------
+// Way 3 loads
+// ---------------------------------------------------------------------------
+// sg13g2_inv_1 A ships capacitance ranges. Without set_load a max analysis
+// takes the greater end of the edge's range; with the generated set_load the
+// net carries TACT's capacitance of the edge.
+TEST(RingChainWay3, LoadOfOneNetBothEdges)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string shipped = kit.corner(typical).liberty;
+    const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C.lib";
+    const double tolerance_ff = 1e-4;
+
+    // Hand calculation from the files, pF to fF
+    std::map<Edge, double> shipped_end, shipped_other_end, shipped_value, tact_value;
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const std::string name = edge_name(edge);
+        shipped_other_end[edge] = 1e3 * pin_attribute(shipped, "sg13g2_inv_1", "A", name + "_capacitance_range", 0);
+        shipped_end[edge] = 1e3 * pin_attribute(shipped, "sg13g2_inv_1", "A", name + "_capacitance_range", 1);
+        shipped_value[edge] = 1e3 * pin_attribute(shipped, "sg13g2_inv_1", "A", name + "_capacitance");
+        tact_value[edge] = 1e3 * pin_attribute(tact, "sg13g2_inv_1", "A", name + "_capacitance");
+        ASSERT_GT(std::abs(shipped_end[edge] - shipped_other_end[edge]), 10 * tolerance_ff);
+        ASSERT_GT(std::abs(shipped_end[edge] - shipped_value[edge]), 10 * tolerance_ff);
+        ASSERT_GT(std::abs(shipped_end[edge] - tact_value[edge]), 10 * tolerance_ff);
+    }
+
+    // Net inv_1_n1 falls in the rising launch and rises in the falling one
+    const std::vector<ChainNetLoad> loads = chain_net_loads(kit, read_liberty(shipped), read_liberty(tact));
+    int checked = 0;
+    for (const ChainNetLoad& load : loads) {
+        if (load.net != "inv_1_n1") continue;
+        ++checked;
+        EXPECT_EQ(load.edge, load.launch == Edge::Rise ? Edge::Fall : Edge::Rise);
+        EXPECT_NEAR(load.shipped_ff, shipped_end[load.edge], tolerance_ff);
+        EXPECT_NEAR(load.tact_ff, tact_value[load.edge], tolerance_ff);
+        EXPECT_NEAR(load.value_ff, tact_value[load.edge], tolerance_ff);
+
+        // The mean correction of earlier OpenSTA releases would give another value
+        const double mean = (shipped_end[Edge::Rise] + shipped_end[Edge::Fall]) / 2;
+        EXPECT_GT(std::abs(tact_value[load.edge] + mean - shipped_end[load.edge] - load.value_ff), 10 * tolerance_ff);
+    }
+    EXPECT_EQ(checked, 2);
+
+    // Through OpenSTA, shipped and with the scripts
+    const std::vector<ChainResult> way2 = run_chains_shipped(kit, typical, scratch.path());
+    write_load_scripts(kit, kit.corner(typical), tact, scratch.path(), "ring_chain_test");
+    const std::vector<ChainResult> way3 = run_chains_tact(kit, typical, scratch.path());
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        EXPECT_NEAR(ring_of(way2, "inv_1").stage(1, edge).load_ff, shipped_end[edge], tolerance_ff);
+        EXPECT_NEAR(ring_of(way3, "inv_1").stage(1, edge).load_ff, tact_value[edge], tolerance_ff);
+        EXPECT_NEAR(ring_of(way3, "inv_1").stage(11, edge).load_ff, tact_value[edge], tolerance_ff);
+    }
+
+    const std::string script = read_file(scratch.path() / "loads_rise.tcl");
+    EXPECT_EQ(script.rfind("# Generated by: ring_chain_test\n", 0), 0u);
+    EXPECT_TRUE(contains(script, fmt::format("set_load -subtract_pin_load {:.6f} [get_nets inv_1_n1]",
+                                             tact_value[Edge::Fall])));
+    EXPECT_TRUE(contains(script, "[get_nets a221oi_1_out]"));
+}
+
+// The input transition of the third way is the edge that re-enters the first
+// stage, which the other launch produces
+TEST(RingChainWay3, ConvergesAcrossPasses)
+{
+    ScratchFolder scratch;
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C.lib";
+    write_load_scripts(kit, kit.corner(typical), tact, scratch.path(), "ring_chain_test");
+    const std::vector<ChainResult> results = run_chains_tact(kit, typical, scratch.path());
+    for (const ChainResult& ring : results) {
+        for (Edge launch : {Edge::Rise, Edge::Fall}) {
+            const ChainStage& last = ring.launch(launch).stages.back();
+            const double entering = ring.launch(last.output_edge).input_transition_ps;
+            EXPECT_LT(std::abs(last.output_transition_ps - entering), 0.01 * entering) << ring.ring;
+            EXPECT_DOUBLE_EQ(ring.launch(launch).stages.front().input_transition_ps,
+                             ring.launch(launch).input_transition_ps);
+        }
+    }
+}
+
+}  // namespace
+}  // namespace tact
