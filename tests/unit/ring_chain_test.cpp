@@ -205,8 +205,8 @@ TEST(RingChainLiberty, RangeWithOneNumberFails)
 // ---------------------------------------------------------------------------
 TEST(RingChainOutput, ParsesEveryFigure)
 {
-    const std::string text = read_file(case_path("three_stage.log"));
-    const std::vector<ChainResult> results = parse_chain_output(text, "three_stage.log", small_kit(), "c", 2);
+    const std::string text = read_file(case_path("three_stage_output.txt"));
+    const std::vector<ChainResult> results = parse_chain_output(text, "three_stage_output.txt", small_kit(), "c", 2);
     ASSERT_EQ(results.size(), 1u);
     const ChainResult& ring = results[0];
     EXPECT_DOUBLE_EQ(ring.period_ps, 68.0);
@@ -220,7 +220,7 @@ TEST(RingChainOutput, ParsesEveryFigure)
 
 TEST(RingChainOutput, BrokenOutputFails)
 {
-    const std::string good = read_file(case_path("three_stage.log"));
+    const std::string good = read_file(case_path("three_stage_output.txt"));
     auto replaced = [&](const std::string& from, const std::string& to) {
         std::string text = good;
         text.replace(text.find(from), from.size(), to);
@@ -231,9 +231,9 @@ TEST(RingChainOutput, BrokenOutputFails)
     };
     const std::vector<Case> cases = {
         {replaced("12.000000 18.000000 21.000000 3.100000 22.000000", "12.0x 18.0 21.0 3.1 22.0"),
-         "three_stage.log:4: '12.0x' is not a number"},
+         "three_stage_output.txt:4: '12.0x' is not a number"},
         {replaced("tact_ring launch inv_1 rise 33.000000 21.000000\n", "tact_ring launch inv_1 rise 33.0\n"),
-         "three_stage.log:6: garbled line"},
+         "three_stage_output.txt:6: garbled line"},
         {replaced("tact_ring stage inv_1 fall 3 fall rise 12.000000 18.000000 21.000000 3.100000 35.000000\n", ""),
          "fall launch has 2 of 3 stages"},
         {replaced("tact_ring ring inv_1 68.000000 3\n", ""), "no period for ring inv_1"},
@@ -245,7 +245,7 @@ TEST(RingChainOutput, BrokenOutputFails)
     };
     for (const Case& entry : cases) {
         const std::string message =
-            error_of([&] { parse_chain_output(entry.text, "three_stage.log", small_kit(), "c", 2); });
+            error_of([&] { parse_chain_output(entry.text, "three_stage_output.txt", small_kit(), "c", 2); });
         EXPECT_TRUE(contains(message, entry.message)) << message;
     }
 }
