@@ -29,6 +29,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "measure/choice.h"
+#include "ring/correlate.h"
 
 namespace fs = std::filesystem;
 using namespace tact;
@@ -209,6 +210,14 @@ int main(int argc, char** argv)
     steps->add_option("--pin", step_pins, "CELL/PIN, or CELL for every measured pin")->required();
     steps->add_option("-j,--jobs", workers, "worker processes")->check(CLI::PositiveNumber);
 
+    RingOptions ring_options;
+    std::string ring_measured;
+    auto* ring = app.add_subcommand("ring", "time the rings three ways at every audited corner and write the ring report");
+    ring->add_option("--kit", ring_options.kits, "kit names; default: both kits");
+    ring->add_option("--corner", ring_options.corners, "corner names; default: every corner of each kit");
+    ring->add_option("--measured", ring_measured, "CSV of measured frequencies (kit,ring,stages,corner,frequency_mhz)");
+    ring->add_option("-j,--jobs", workers, "worker processes")->check(CLI::PositiveNumber);
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -223,6 +232,12 @@ int main(int argc, char** argv)
             const auto written = write_plain_decks(paths, kit, chosen, deck_cells, deck_folder);
             std::cout << fmt::format("{} decks of {} {} in {}\n", written.size(), kit.name, chosen.name, deck_folder);
             return 0;
+        }
+
+        if (*ring) {
+            ring_options.workers = workers;
+            if (!ring_measured.empty()) ring_options.measured = ring_measured;
+            return correlate_rings(paths, ring_options) == 0 ? 0 : 1;
         }
 
         if (*steps) {
