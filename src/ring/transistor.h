@@ -1,0 +1,153 @@
+// ---------------------------------------------------------------------------
+// transistor.h
+// Ring oscillators and ramp-driven ring stages in ngspice
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "engine/kit.h"
+#include "engine/netlist.h"
+#include "engine/session.h"
+#include "measure/edge.h"
+#include "measure/waveform.h"
+
+namespace tact {
+
+// ---------------------------------------------------------------------------
+// Period
+// ---------------------------------------------------------------------------
+// The period is taken between these rising crossings, counted from one
+constexpr int ring_first_crossing = 6;
+constexpr int ring_last_crossing  = 11;
+
+// Times at which samples cross level in the direction of edge, in order
+std::vector<double> level_crossings(const Samples& samples, double level, Edge edge);
+
+// (t11 - t6) / 5 of the rising crossings at level. Fewer than 11 crossings
+// is an error naming the ring and corner.
+double ring_period(const Samples& node, double level, const std::string& ring, const std::string& corner);
+
+// ---------------------------------------------------------------------------
+// Set-up
+// ---------------------------------------------------------------------------
+// Audit: the audit's netlists and the kit's models. Schematic: the kit's
+// schematic netlist with the same models. DiscreteModels: the audit's
+// netlists with the kit's discrete-bin models.
+enum class RingVariant { Audit, Schematic, DiscreteModels };
+
+const char* variant_name(RingVariant variant);
+
+struct RingSetup {
+    const Kit* kit = nullptr;
+    const KitCorner* corner = nullptr;
+    Thresholds thresholds;               // from the corner's Liberty header
+    double slew_derate = 0;              // slew_derate_from_library of that header
+    RingVariant variant = RingVariant::Audit;
+
+    // Subckt of every ring cell: prepare_netlists for Audit and
+    // DiscreteModels, schematic_netlists for Schematic
+    std::map<std::string, Subckt> netlists;
+
+    std::string ring_template;           // decks/ring.sp
+    std::string stage_template;          // decks/ring_stage.sp
+};
+
+// slew_derate_from_library of a Liberty header. A header without it is an
+// error naming the file.
+double read_slew_derate(const std::string& liberty_path);
+
+// Ring cells' subckts in the kit's schematic netlist
+std::map<std::string, Subckt> schematic_netlists(const Kit& kit);
+
+// Every ring cell of the kit once, in ring order
+std::vector<std::string> ring_cells(const Kit& kit);
+
+// ---------------------------------------------------------------------------
+// Way 1
+// ---------------------------------------------------------------------------
+// One output edge of the measured stage, averaged over the cycles between
+// the 6th and 11th rising crossings. Transitions are threshold-to-threshold
+// times (20 % to 80 % in both kits), not divided by the slew derate.
+struct StageEdge {
+    double delay             = 0;
+    double input_transition  = 0;
+    double output_transition = 0;
+    int    cycles            = 0;
+};
+
+struct RingResult {
+    std::string ring, cell;
+    int    stages           = 0;
+    int    measured_stage   = 0;   // stage k drives ring node k + 1 from node k
+    double period           = 0;
+    int    rising_crossings = 0;   // of ring node 0 at vdd/2
+    StageEdge rise, fall;          // by the stage's output edge
+
+    const StageEdge& edge(Edge output_edge) const { return output_edge == Edge::Rise ? rise : fall; }
+};
+
+struct RingRun {
+    std::string kit, corner;
+    RingVariant variant = RingVariant::Audit;
+    std::vector<RingResult> rings;   // in the kit's ring order
+    double load_seconds      = 0;
+    double transient_seconds = 0;
+    size_t time_points       = 0;
+};
+
+// ring deck with every placeholder filled, title line first
+std::vector<std::string> ring_deck(const RingSetup& setup);
+
+// Loads the ring deck into the session and runs its one transient
+RingRun run_rings(Session& session, const RingSetup& setup);
+
+// Evaluates one streamed ring transient (no simulator involved)
+std::vector<RingResult> evaluate_rings(const RingSetup& setup, const Transient& run);
+
+// ---------------------------------------------------------------------------
+// Ramp-driven stages
+// ---------------------------------------------------------------------------
+// Table gap: the ring cell, tied as in the ring, driven at its ring input by
+// a linear ramp whose Liberty transition is given (the full ramp follows from
+// the slew thresholds and derate), loaded by a linear capacitor.
+struct TableCase {
+    std::string ring;
+    Edge   output_edge = Edge::Rise;
+    double transition  = 0;   // Liberty transition of the input, seconds
+    double load        = 0;   // farads
+};
+
+// Waveform gap: the same cell driven by a linear ramp with the given
+// threshold-to-threshold time, loaded as a ring stage is (the next stage's
+// cell, itself loaded by one more stage)
+struct WaveformCase {
+    std::string ring;
+    Edge   output_edge = Edge::Rise;
+    double input_transition = 0;   // seconds between the slew thresholds
+};
+
+// delay from input to output delay threshold; output_transition is the
+// Liberty transition (threshold time divided by the slew derate)
+struct StageResult {
+    double delay             = 0;
+    double output_transition = 0;
+};
+
+struct StageRuns {
+    std::vector<StageResult> table;      // in the order of the table cases
+    std::vector<StageResult> waveform;   // in the order of the waveform cases
+    double load_seconds      = 0;
+    double transient_seconds = 0;
+};
+
+std::vector<std::string> stage_deck(const RingSetup& setup, const std::vector<TableCase>& table,
+                                    const std::vector<WaveformCase>& waveform);
+
+// Every case in one circuit, one model load and one transient
+StageRuns run_stages(Session& session, const RingSetup& setup, const std::vector<TableCase>& table,
+                     const std::vector<WaveformCase>& waveform);
+
+}  // namespace tact

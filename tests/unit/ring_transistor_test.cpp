@@ -1,0 +1,270 @@
+// ---------------------------------------------------------------------------
+// ring_transistor_test.cpp
+// Rings and ramp-driven stages against plain batch decks
+// ---------------------------------------------------------------------------
+#include "ring/transistor.h"
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "engine/harness.h"
+#include "liberty/reader.h"
+#include "liberty/table.h"
+
+#include "batch_run.h"
+#include "child_process.h"
+
+namespace tact {
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string cases_dir = std::string(TACT_CASES_DIR) + "/ring";
+
+std::string run_batch(const fs::path& folder, const std::string& name, const std::string& deck)
+{
+    const std::string ngspice = program_path("ngspice");
+    if (ngspice.empty()) throw std::runtime_error("ngspice is not on PATH, so the plain deck cannot run");
+    fs::create_directories(folder / "home");
+    const fs::path deck_path = folder / (name + ".sp");
+    const fs::path log_path = folder / (name + ".log");
+    std::ofstream(deck_path) << deck;
+    const std::string command = fmt::format("cd '{}' && env HOME='{}' '{}' -b -n '{}' > '{}' 2>&1", folder.string(),
+                                            (folder / "home").string(), ngspice, deck_path.string(),
+                                            log_path.string());
+    const int status = std::system(command.c_str());
+    std::ifstream in(log_path);
+    const std::string log((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    if (status != 0) throw std::runtime_error("ngspice failed on " + deck_path.string() + "\n" + log);
+    return log;
+}
+
+// number after "key " in a child's report
+double reported(const std::string& text, const std::string& key)
+{
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(key + " ", 0) == 0) return std::stod(line.substr(key.size() + 1));
+    throw std::runtime_error("child reported no " + key + "\n" + text);
+}
+
+struct Fixture {
+    Kit kit;
+    const KitCorner* corner = nullptr;
+    RingSetup setup;
+    fs::path folder;
+};
+
+// sg13g2 at the typical corner with the audit's netlists, filled in place
+// because the set-up points into the kit
+void sg13g2_typical(Fixture& fixture, const std::string& label)
+{
+    fixture.kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
+    fixture.corner = &fixture.kit.corner("typ_1p20V_25C");
+    fixture.folder = fs::temp_directory_path() / fmt::format("tact_ring_{}_{}", label, ::getpid());
+    fs::remove_all(fixture.folder);
+    fs::create_directories(fixture.folder / "run");
+
+    const std::vector<std::string> cells = ring_cells(fixture.kit);
+    RingSetup& setup = fixture.setup;
+    setup.kit = &fixture.kit;
+    setup.corner = fixture.corner;
+    setup.thresholds = read_liberty(fixture.corner->liberty, {cells.begin(), cells.end()}).thresholds;
+    setup.slew_derate = read_slew_derate(fixture.corner->liberty);
+    setup.netlists = prepare_netlists(fixture.kit, cells, (fixture.folder / "netlist").string(), TACT_SOURCE_DIR);
+    setup.ring_template = std::string(TACT_SOURCE_DIR) + "/decks/ring.sp";
+    setup.stage_template = std::string(TACT_SOURCE_DIR) + "/decks/ring_stage.sp";
+}
+
+// Header lines of a plain deck, written here rather than taken from the templates
+std::string plain_header(const Fixture& fixture, const std::string& title, const std::string& cell)
+{
+    std::string deck = title + "\n";
+    deck += ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17\n";
+    deck += fmt::format(".temp {}\n", spice_value(fixture.corner->temperature));
+    deck += fmt::format(".lib \"{}\" {}\n", fixture.kit.models, fixture.corner->section);
+    deck += fmt::format(".include \"{}\"\n", fixture.setup.netlists.at(cell).path);
+    deck += fmt::format("vsupply vdd 0 {}\n", spice_value(fixture.corner->vdd));
+    return deck;
+}
+
+std::string plain_control(const Fixture& fixture, const std::string& tran, const std::vector<std::string>& measures)
+{
+    std::string deck = ".control\nset num_threads=1\n";
+    for (const auto& library : fixture.kit.osdi) deck += "pre_osdi " + library + "\n";
+    deck += tran + "\n";
+    for (const auto& line : measures) deck += line + "\n";
+    return deck + "quit\n.endc\n.end\n";
+}
+
+// ---------------------------------------------------------------------------
+// Slew derate
+// ---------------------------------------------------------------------------
+TEST(RingSlewDerate, ReadFromTheHeader)
+{
+    EXPECT_DOUBLE_EQ(read_slew_derate(cases_dir + "/derate_half.lib"), 0.5);
+    EXPECT_THROW(read_slew_derate(cases_dir + "/derate_missing.lib"), std::runtime_error);
+    EXPECT_THROW(read_slew_derate(cases_dir + "/derate_above_one.lib"), std::runtime_error);
+    EXPECT_THROW(read_slew_derate(cases_dir + "/no_such_file.lib"), std::runtime_error);
+    try {
+        read_slew_derate(cases_dir + "/derate_garbled.lib");
+        FAIL() << "a garbled slew_derate_from_library was read";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("derate_garbled.lib:3"), std::string::npos) << error.what();
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Evaluation without a simulator
+// ---------------------------------------------------------------------------
+TEST(RingEvaluation, StillRingFailsWithItsNameAndCorner)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture, "still");
+    Transient run;
+    for (int k = 0; k < 200; ++k) run.time.push_back(k * 1e-12);
+    for (const auto& ring : fixture.kit.rings)
+        for (int stage = 0; stage < ring.stages; ++stage)
+            run.vectors[fmt::format("ring_{}_{}", ring.name, stage)] = std::vector<double>(200, stage % 2 ? 1.2 : 0);
+    try {
+        evaluate_rings(fixture.setup, run);
+        FAIL() << "a still ring gave a period";
+    } catch (const MeasureError& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("inv_1"), std::string::npos) << message;
+        EXPECT_NE(message.find("typ_1p20V_25C"), std::string::npos) << message;
+    }
+    fs::remove_all(fixture.folder);
+}
+
+// ---------------------------------------------------------------------------
+// Table gap against a plain deck
+// ---------------------------------------------------------------------------
+// sg13g2_a221oi_1 output rising into 4 fF from a 30 ps falling ramp on A1.
+// The plain deck writes the cell's port order (Y A1 A2 B1 B2 C1 VDD VSS)
+// and ties by hand, so a tie on the wrong pin would miss it.
+TEST(RingStages, TableGapAgreesWithAPlainDeck)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture, "table");
+    const TableCase item{"a221oi_1", Edge::Rise, 30e-12, 4e-15};
+
+    const auto [status, text] = simulate_in_child(
+        [&](Session& session) {
+            const StageRuns runs = run_stages(session, fixture.setup, {item}, {});
+            return fmt::format("delay {:.12g}\ntransition {:.12g}\n", runs.table.at(0).delay,
+                               runs.table.at(0).output_transition);
+        },
+        fixture.folder / "run");
+    ASSERT_EQ(status, 0) << text;
+    const double delay = reported(text, "delay");
+
+    // input ramp from the header's thresholds and derate
+    const Thresholds& thresholds = fixture.setup.thresholds;
+    const double vdd = fixture.corner->vdd;
+    const double ramp = item.transition * fixture.setup.slew_derate * 100
+                        / (thresholds.slew_upper_fall - thresholds.slew_lower_fall);
+    const std::string template_path = fixture.setup.stage_template;
+    const auto params = read_deck_params(read_text_file(template_path), template_path);
+    const double start = deck_param(params, "tact_stage_start", template_path);
+    const double stop = start + ramp + deck_param(params, "tact_stage_settle", template_path);
+
+    std::string deck = plain_header(fixture, "* plain table gap", "sg13g2_a221oi_1");
+    deck += fmt::format("vin in 0 pwl(0 {0} {1} {0} {2} 0)\n", spice_value(vdd), spice_value(start),
+                        spice_value(start + ramp));
+    deck += "xcell out in vdd 0 0 0 vdd 0 sg13g2_a221oi_1\n";
+    deck += fmt::format("cload out 0 {}\n", spice_value(item.load));
+    const std::string tran =
+        fmt::format("tran {} {} 0 {}", spice_value(deck_param(params, "tact_stage_step", template_path)),
+                    spice_value(stop), spice_value(deck_param(params, "tact_stage_max_step", template_path)));
+    deck += plain_control(
+        fixture, tran,
+        {fmt::format("meas tran plain_delay trig v(in) val={} fall=1 targ v(out) val={} rise=1",
+                     spice_value(thresholds.input_fall / 100 * vdd), spice_value(thresholds.output_rise / 100 * vdd))});
+    const double plain = meas_value(run_batch(fixture.folder, "table", deck), "plain_delay");
+
+    std::printf("a221oi_1 A1 fall to Y rise, 30 ps into 4 fF: %.4f ps plain, %.4f ps TACT\n", plain * 1e12,
+                delay * 1e12);
+    EXPECT_NEAR(delay / plain, 1, 0.001);
+    fs::remove_all(fixture.folder);
+}
+
+// ---------------------------------------------------------------------------
+// Way 1 against a plain deck
+// ---------------------------------------------------------------------------
+// The ring template's stop covers the slow corner, which takes minutes in
+// sg13g2, so the test runs a copy whose sg13g2 stop is cut to 17 ns. That
+// holds the 11th rising crossing of a221oi_1 at the typical corner (near
+// 15 ns), and a run that missed it would fail.
+std::string shortened_template(const std::string& template_path, const fs::path& folder)
+{
+    std::string text = read_text_file(template_path);
+    const std::regex stop_line(R"(\.param tact_ring_stop_sg13g2\s*=\s*\S+)");
+    if (!std::regex_search(text, stop_line)) throw std::runtime_error(template_path + ": no sg13g2 stop");
+    text = std::regex_replace(text, stop_line, ".param tact_ring_stop_sg13g2 = 17n");
+    const fs::path path = folder / "ring_typical.sp";
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+// The plain deck holds the inv_1 ring alone (port order Y A VDD VSS), started
+// from the same alternating levels, and stops after its 11th rising crossing.
+TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture, "way1");
+    fixture.setup.ring_template = shortened_template(fixture.setup.ring_template, fixture.folder);
+
+    const auto [status, text] = simulate_in_child(
+        [&](Session& session) {
+            const RingRun run = run_rings(session, fixture.setup);
+            std::string report;
+            for (const auto& ring : run.rings)
+                report += fmt::format("{}_period {:.12g}\n{}_crossings {}\n", ring.ring, ring.period, ring.ring,
+                                      ring.rising_crossings);
+            return report;
+        },
+        fixture.folder / "run");
+    ASSERT_EQ(status, 0) << text;
+    for (const auto& ring : fixture.kit.rings) {
+        EXPECT_GE(reported(text, ring.name + "_crossings"), ring_last_crossing) << ring.name;
+        EXPECT_GT(reported(text, ring.name + "_period"), 0) << ring.name;
+    }
+    const double period = reported(text, "inv_1_period");
+
+    const double vdd = fixture.corner->vdd;
+    const std::string template_path = fixture.setup.ring_template;
+    const auto params = read_deck_params(read_text_file(template_path), template_path);
+    std::string deck = plain_header(fixture, "* plain inv_1 ring", "sg13g2_inv_1");
+    std::string initial = ".ic";
+    for (int k = 0; k < 11; ++k) {
+        deck += fmt::format("x{} n{} n{} vdd 0 sg13g2_inv_1\n", k, (k + 1) % 11, k);
+        initial += fmt::format(" v(n{})={}", k, k % 2 ? spice_value(vdd) : "0");
+    }
+    deck += initial + "\n";
+    const std::string tran =
+        fmt::format("tran {} 8n 0 {}", spice_value(deck_param(params, "tact_ring_step", template_path)),
+                    spice_value(deck_param(params, "tact_ring_max_step", template_path)));
+    const std::string level = spice_value(vdd / 2);
+    deck += plain_control(fixture, tran,
+                          {fmt::format("meas tran t_first when v(n0)={} rise=6", level),
+                           fmt::format("meas tran t_last when v(n0)={} rise=11", level)});
+    const std::string log = run_batch(fixture.folder, "ring", deck);
+    const double plain = (meas_value(log, "t_last") - meas_value(log, "t_first")) / 5;
+
+    std::printf("sg13g2 inv_1 ring at typ_1p20V_25C: %.3f ps plain, %.3f ps TACT\n", plain * 1e12, period * 1e12);
+    EXPECT_NEAR(period / plain, 1, 0.001);
+    fs::remove_all(fixture.folder);
+}
+
+}  // namespace
+}  // namespace tact
