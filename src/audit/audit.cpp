@@ -90,6 +90,7 @@ struct Context {
     std::string other_library;
     std::string command;   // the tact command that writes this kit and corner
     std::string ngspice_version;
+    SkewScope skew_scope = SkewScope::All;
 
     const KitCell& kit_cell(const std::string& name) const
     {
@@ -443,6 +444,9 @@ std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<K
         const std::vector<std::string> digests = circuit_file_digests(setup);
         for (const auto& pin : cell.inputs())
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                const bool figure = cell.name == kit.skew.figure_cell && pin == kit.skew.figure_pin &&
+                                    edge_name(edge) == kit.skew.figure_edge;
+                if (context.skew_scope == SkewScope::Figure && !figure) continue;
                 SkewJob job;
                 job.setup = setup;
                 job.pin = pin;
@@ -794,7 +798,7 @@ CornerVerdict judge_corner(double median_pct, double limit_pct, bool whole_kit, 
 // ---------------------------------------------------------------------------
 void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
                       const std::vector<std::string>& only_cells, int workers,
-                      const std::vector<PendingRow>& pending, AuditTotals& totals)
+                      const std::vector<PendingRow>& pending, AuditTotals& totals, SkewScope skew_scope)
 {
     std::cerr << fmt::format("== {} {}\n", kit.name, corner.name);
 
@@ -820,6 +824,8 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
     context.ngspice_version = probe_ngspice_version(context.run_root);
     context.command = fmt::format("tact audit --kit {} --corner {}", kit.name, corner.name);
     for (const auto& cell : only_cells) context.command += " --cell " + cell;
+    context.skew_scope = skew_scope;
+    if (skew_scope == SkewScope::Figure) context.command += " --skew figure";
     context.fail = [&](const std::string& message) {
         std::cerr << "error: " << message << "\n";
         ++totals.failures;

@@ -66,12 +66,17 @@ struct AuditTotals {
     double skew_seconds  = 0;
 };
 
+// Pin edges swept over skew: every pin edge of the kit's skew cells, or the
+// gate figure's alone
+enum class SkewScope { All, Figure };
+
 // Measure, write the candidate library, check it independently, apply the
 // pending rows and write the delivered library and reports. Failures are
 // printed and counted in totals; the cells concerned are not written.
 void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& corner,
                       const std::vector<std::string>& only_cells, int workers,
-                      const std::vector<PendingRow>& pending, AuditTotals& totals);
+                      const std::vector<PendingRow>& pending, AuditTotals& totals,
+                      SkewScope skew_scope = SkewScope::All);
 
 // ---------------------------------------------------------------------------
 // Steps of the audit

@@ -57,8 +57,20 @@ std::vector<double> skew_targets(const SkewGrid& grid, double transition)
     return targets;
 }
 
+double first_skew_offset(const std::vector<SkewPlacement>& placed, double target, double lead)
+{
+    if (placed.empty()) return target + lead;
+    const double last = placed.back().offset - placed.back().skew;
+    if (placed.size() == 1) return target + last;
+
+    // The lead is carried on by half of its last change. A whole change
+    // overshoots where the lead turns, as on sky130 nor2_8 near zero skew.
+    const SkewPlacement& earlier = placed[placed.size() - 2];
+    return target + last + (last - (earlier.offset - earlier.skew)) / 2;
+}
+
 SkewPlacement place_skew(const std::function<double(double)>& skew_of, double target, double first_offset,
-                         const SkewGrid& grid)
+                         const SkewGrid& grid, const std::optional<SkewPlacement>& before)
 {
     int runs = 0;
     auto miss_at = [&](double offset) {
@@ -74,23 +86,39 @@ SkewPlacement place_skew(const std::function<double(double)>& skew_of, double ta
     double low_miss = miss_at(low);
     if (std::fabs(low_miss) <= grid.tolerance) return {low, target + low_miss, runs};
 
-    // Bracket, stepping against the miss as if the skew moved one for one
-    // with the offset, and doubling the step while the sign holds. Near a
-    // skew at which the output switches, the side's own delay shrinks as it
-    // starts later and the skew moves at a tenth of the offset.
-    double step = -low_miss;
-    double high = low + step;
-    double high_miss = miss_at(high);
-    while ((high_miss > 0) == (low_miss > 0)) {
-        if (std::fabs(high_miss) <= grid.tolerance) return {high, target + high_miss, runs};
-        if (runs >= grid.runs) throw undecided(fmt::format("no bracket, last skew {:.3f} ps", (target + high_miss) * 1e12));
-        low = high;
-        low_miss = high_miss;
-        step *= 2;
+    // A first run past the target is bracketed by the step before
+    double high = 0;
+    double high_miss = 0;
+    const double before_miss = before ? before->skew - target : 0;
+    if (before && before->offset != low && (before_miss > 0) != (low_miss > 0)) {
+        high = before->offset;
+        high_miss = before_miss;
+    } else {
+        // Bracket, stepping against the miss at the slope from the step
+        // before and doubling the step while the sign holds. Near a skew at
+        // which the output switches, the side's own delay shrinks as it
+        // starts later and the skew moves at a tenth of the offset, so the
+        // slope is held between 0.1 and 10.
+        double slope = 1;
+        if (before && before->offset != low) {
+            const double measured = (target + low_miss - before->skew) / (low - before->offset);
+            if (measured > 0) slope = std::clamp(measured, 0.1, 10.0);
+        }
+        double step = -low_miss / slope;
         high = low + step;
         high_miss = miss_at(high);
+        while ((high_miss > 0) == (low_miss > 0)) {
+            if (std::fabs(high_miss) <= grid.tolerance) return {high, target + high_miss, runs};
+            if (runs >= grid.runs)
+                throw undecided(fmt::format("no bracket, last skew {:.3f} ps", (target + high_miss) * 1e12));
+            low = high;
+            low_miss = high_miss;
+            step *= 2;
+            high = low + step;
+            high_miss = miss_at(high);
+        }
+        if (std::fabs(high_miss) <= grid.tolerance) return {high, target + high_miss, runs};
     }
-    if (std::fabs(high_miss) <= grid.tolerance) return {high, target + high_miss, runs};
 
     // Illinois variant of regula falsi inside the bracket
     int kept = 0;
@@ -383,10 +411,11 @@ nlohmann::json sweep_job(const SkewJob& job, const std::string& run_folder)
     sweep.single_c_slew = single.windows.c_slew;
 
     // Both single-input runs start their drivers together, so their crossings
-    // give the offset of zero skew. Each later step starts from the offset
-    // less skew of the step before.
+    // give the offset of zero skew. Later steps start from the leads of the
+    // steps before.
     const std::vector<double> targets = skew_targets(job.grid, sweep.transition);
-    double lead = single.windows.t_threshold - side_single.windows.t_threshold;
+    const double lead = single.windows.t_threshold - side_single.windows.t_threshold;
+    std::vector<SkewPlacement> placed_steps;
     for (size_t k = 0; k < targets.size(); ++k) {
         Record last;
         auto skew_of = [&](double offset) {
@@ -398,7 +427,10 @@ nlohmann::json sweep_job(const SkewJob& job, const std::string& run_folder)
         };
         SkewPlacement placed;
         try {
-            placed = place_skew(skew_of, targets[k], targets[k] + lead, job.grid);
+            std::optional<SkewPlacement> before;
+            if (!placed_steps.empty()) before = placed_steps.back();
+            placed = place_skew(skew_of, targets[k], first_skew_offset(placed_steps, targets[k], lead), job.grid,
+                                before);
         } catch (const std::exception& error) {
             throw std::runtime_error(fmt::format("{}: skew step {}: {}", job.label, k, error.what()));
         }
@@ -411,7 +443,7 @@ nlohmann::json sweep_job(const SkewJob& job, const std::string& run_folder)
         point.c_slew = last.windows.c_slew;
         point.runs = placed.runs;
         sweep.points.push_back(point);
-        lead = placed.offset - placed.skew;
+        placed_steps.push_back(placed);
     }
 
     return {{"sweep", sweep},

@@ -35,15 +35,21 @@ std::vector<double> skew_targets(const SkewGrid& grid, double transition);
 
 // Side driver offset that gives the wanted skew. skew_of runs one transient
 // at an offset and returns its skew, and the last call is the accepted run.
-// A search that is still short of the tolerance after grid.runs runs is an
-// error.
+// The placed step before, where given, sets the first step of the search and
+// closes the bracket when the first run passes the target. A search that is
+// still short of the tolerance after grid.runs runs is an error.
 struct SkewPlacement {
     double offset = 0;
     double skew   = 0;
     int    runs   = 0;
 };
 SkewPlacement place_skew(const std::function<double(double)>& skew_of, double target, double first_offset,
-                         const SkewGrid& grid);
+                         const SkewGrid& grid, const std::optional<SkewPlacement>& before = {});
+
+// First offset of a step from the steps placed before it, in sweep order.
+// With none placed it is the target plus the lead (offset less skew) of the
+// single-input runs.
+double first_skew_offset(const std::vector<SkewPlacement>& placed, double target, double lead);
 
 // ---------------------------------------------------------------------------
 // Sweep of one pin edge

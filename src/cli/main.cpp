@@ -181,6 +181,10 @@ int main(int argc, char** argv)
                       "corner");
     audit->add_option("--cell", cells, "only these cells");
     audit->add_option("-j,--jobs", workers, "worker processes")->check(CLI::PositiveNumber);
+    std::string skew_scope = "all";
+    audit->add_option("--skew", skew_scope,
+                      "pin edges swept over skew: all, or figure for the gate figure's pin edge alone")
+        ->check(CLI::IsMember({"all", "figure"}));
 
     std::string gate_kit, gate_corner;
     auto* gates = app.add_subcommand("gates", "print the gate figures of one kit and corner");
@@ -251,7 +255,8 @@ int main(int argc, char** argv)
         for (const auto& name : kits) {
             const Kit kit = load_kit_by_name(paths.kits().string(), name);
             for (const KitCorner* chosen : select_corners(kit, corner_names))
-                audit_kit_corner(paths, kit, *chosen, cells, workers, pending_rows, totals);
+                audit_kit_corner(paths, kit, *chosen, cells, workers, pending_rows, totals,
+                                 skew_scope == "figure" ? SkewScope::Figure : SkewScope::All);
         }
         std::cerr << fmt::format("run summary: measurement {} model loads, {} transients, {} window points (fewest "
                                  "{}), {} driver-off operating points, {} cached records, {:.1f} s; independent check "

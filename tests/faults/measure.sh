@@ -25,8 +25,9 @@ cmake -S . -B build/fault -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > build-fault.log
 cmake --build build/fault -j "$(nproc)" --target tact >> build-fault.log
 
 # The gates run after a failed audit too, so that a figure that the audit
-# could not form is named by its gate.
+# could not form is named by its gate. Only the gate figure's pin edge is
+# swept, because no fault is judged on the others.
 status=0
-build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" "${cells[@]}" -j 2 || status=1
+build/fault/tact --build build/fault-run audit --kit "$kit" --corner "$corner" "${cells[@]}" --skew figure -j 2 || status=1
 build/fault/tact --build build/fault-run gates --kit "$kit" --corner "$corner" || status=1
 exit $status

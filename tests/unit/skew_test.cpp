@@ -5,6 +5,8 @@
 #include "audit/skew.h"
 
 #include <cmath>
+#include <functional>
+#include <optional>
 #include <sstream>
 
 #include <gtest/gtest.h>
@@ -137,6 +139,92 @@ TEST(SkewPlacement, FailedRunFails)
 {
     auto skew_of = [](double) -> double { throw std::runtime_error("side input B does not cross"); };
     EXPECT_TRUE(contains(error_of([&] { place_skew(skew_of, 0, 0, grid13()); }), "does not cross"));
+}
+
+// Every step of the grid from -600 to +600 ps in order, each from the guess
+// of the steps before, with the runs of each
+std::vector<SkewPlacement> sweep_in_order(const std::function<double(double)>& skew_of, double lead)
+{
+    std::vector<SkewPlacement> placed;
+    for (int k = 0; k < 13; ++k) {
+        const double target = (k - 6) * 100 * ps;
+        int calls = 0;
+        double last = 0;
+        auto counted = [&](double offset) {
+            ++calls;
+            last = offset;
+            return skew_of(offset);
+        };
+        std::optional<SkewPlacement> before;
+        if (!placed.empty()) before = placed.back();
+        const SkewPlacement step =
+            place_skew(counted, target, first_skew_offset(placed, target, lead), grid13(), before);
+        EXPECT_NEAR(step.skew, target, 0.5 * ps) << "step " << k;
+        EXPECT_EQ(step.offset, last) << "step " << k << ": the accepted run must be the last one";
+        EXPECT_EQ(step.runs, calls) << "step " << k;
+        placed.push_back(step);
+    }
+    return placed;
+}
+
+TEST(SkewGuess, FirstStepFromTheSingleInputLeadThenFromThePlacedSteps)
+{
+    EXPECT_DOUBLE_EQ(first_skew_offset({}, 100 * ps, 7 * ps), 107 * ps);
+    EXPECT_DOUBLE_EQ(first_skew_offset({{-90 * ps, -100 * ps, 2}}, 0, 7 * ps), 10 * ps);
+    EXPECT_DOUBLE_EQ(first_skew_offset({{-200 * ps, -200 * ps, 1}, {-90 * ps, -100 * ps, 2}}, 0, 7 * ps), 15 * ps);
+}
+
+TEST(SkewGuess, UnequalLeadsInBothOrdersMoveOnByHalfTheChange)
+{
+    const std::vector<SkewPlacement> rising = {{-196 * ps, -200 * ps, 1}, {-90 * ps, -100 * ps, 1}};
+    const std::vector<SkewPlacement> falling = {{-190 * ps, -200 * ps, 1}, {-96 * ps, -100 * ps, 1}};
+    EXPECT_NEAR(first_skew_offset(rising, 0, 0), 13 * ps, 1e-6 * ps);
+    EXPECT_NEAR(first_skew_offset(falling, 0, 0), 1 * ps, 1e-6 * ps);
+}
+
+TEST(SkewGuess, DriftingLeadLandsAtOnce)
+{
+    // The lead drifts by 0.6 ps a step, which one for one would miss by
+    auto skew_of = [](double offset) { return 0.994 * offset - 3 * ps; };
+    const double lead = (-600 * ps + 3 * ps) / 0.994 + 600 * ps;
+    const auto placed = sweep_in_order(skew_of, lead);
+    EXPECT_EQ(placed[0].runs, 1);
+    EXPECT_EQ(placed[1].runs, 2);
+    for (int k = 2; k < 13; ++k) EXPECT_EQ(placed[k].runs, 1) << "step " << k;
+}
+
+TEST(SkewGuess, FirstRunPastTheTargetIsBracketedByTheStepBefore)
+{
+    auto skew_of = [](double offset) { return 1.5 * offset; };
+    const SkewPlacement placed = place_skew(skew_of, 100 * ps, 100 * ps, grid13(), SkewPlacement{0, 0, 1});
+    EXPECT_NEAR(placed.skew, 100 * ps, 0.5 * ps);
+    EXPECT_EQ(placed.runs, 2);
+}
+
+TEST(SkewGuess, FirstRunShortOfTheTargetStillBrackets)
+{
+    // the step before lies on the same side, and the skew flattens past 100 ps
+    auto skew_of = [](double offset) {
+        return offset < 100 * ps ? offset - 20 * ps : 80 * ps + 0.1 * (offset - 100 * ps);
+    };
+    const SkewPlacement placed = place_skew(skew_of, 85 * ps, 90 * ps, grid13(), SkewPlacement{0, -20 * ps, 1});
+    EXPECT_NEAR(placed.skew, 85 * ps, 0.5 * ps);
+    EXPECT_GE(placed.runs, 4);
+}
+
+TEST(SkewGuess, UnequalSlopesInBothOrdersArePlaced)
+{
+    auto steep_then_flat = [](double offset) { return offset < 0 ? 1.7 * offset : 0.4 * offset; };
+    auto flat_then_steep = [](double offset) { return offset < 0 ? 0.4 * offset : 1.7 * offset; };
+    for (const auto& placed : {sweep_in_order(steep_then_flat, 600 * ps - 600 * ps / 1.7),
+                               sweep_in_order(flat_then_steep, 600 * ps - 600 * ps / 0.4)}) {
+        int runs = 0;
+        for (size_t k = 1; k < placed.size(); ++k) {
+            EXPECT_GT(placed[k].offset, placed[k - 1].offset);
+            runs += placed[k].runs;
+        }
+        EXPECT_LE(runs, 12 * 4);
+    }
 }
 
 // ---------------------------------------------------------------------------
