@@ -253,6 +253,17 @@ double edge_transition(const Samples& node, Edge edge, double middle, const Thre
 
 Edge other(Edge edge) { return edge == Edge::Rise ? Edge::Fall : Edge::Rise; }
 
+// rings of the circuit, in the kit's order
+std::vector<KitRing> circuit_rings(const RingSetup& setup)
+{
+    std::vector<KitRing> rings;
+    for (const auto& ring : setup.kit->rings)
+        if (setup.only_ring.empty() || ring.name == setup.only_ring) rings.push_back(ring);
+    if (rings.empty())
+        throw std::runtime_error(fmt::format("{}: the kit has no ring {}", setup.kit->source_file, setup.only_ring));
+    return rings;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -268,7 +279,7 @@ std::vector<std::string> ring_deck(const RingSetup& setup)
     // stage and node 0 disagree, and that conflict starts the ring.
     std::string rings, initial;
     std::set<std::string> saves;
-    for (const auto& ring : kit.rings) {
+    for (const auto& ring : circuit_rings(setup)) {
         if (ring.stages < 3 || ring.stages % 2 == 0)
             throw std::runtime_error(fmt::format("{}:{}: ring {} needs an odd number of 3 or more stages",
                                                  kit.source_file, ring.line, ring.name));
@@ -294,8 +305,9 @@ std::vector<std::string> ring_deck(const RingSetup& setup)
     text = fill_placeholder(text, "rings", rings);
     text = fill_placeholder(text, "initial", initial);
     text = fill_placeholder(text, "saves", save_list);
-    return deck_lines(
-        fmt::format("* TACT rings {} {} {}", kit.name, setup.corner->name, variant_name(setup.variant)), text);
+    return deck_lines(fmt::format("* TACT rings {} {} {}{}", kit.name, setup.corner->name, variant_name(setup.variant),
+                                  setup.only_ring.empty() ? "" : " " + setup.only_ring),
+                      text);
 }
 
 std::vector<RingResult> evaluate_rings(const RingSetup& setup, const Transient& run)
@@ -306,7 +318,7 @@ std::vector<RingResult> evaluate_rings(const RingSetup& setup, const Transient& 
     const Thresholds& thresholds = setup.thresholds;
 
     std::vector<RingResult> results;
-    for (const auto& ring : setup.kit->rings) {
+    for (const auto& ring : circuit_rings(setup)) {
         RingResult result;
         result.ring = ring.name;
         result.cell = ring.cell;
@@ -368,7 +380,9 @@ RingRun run_rings(Session& session, const RingSetup& setup)
     const auto params = read_deck_params(read_text_file(setup.ring_template), setup.ring_template);
     auto take = [&](const std::string& key) { return deck_param(params, key, setup.ring_template); };
     const double step = take("tact_ring_step");
-    const double stop = take("tact_ring_stop_" + setup.kit->name);
+    double stop = 0;
+    for (const auto& ring : circuit_rings(setup))
+        stop = std::max(stop, take(lower("tact_ring_stop_" + setup.kit->name + "_" + ring.name)));
     const double max_step = take("tact_ring_max_step");
 
     RingRun out;

@@ -47,6 +47,10 @@ struct RingSetup {
     double slew_derate = 0;              // slew_derate_from_library of that header
     RingVariant variant = RingVariant::Audit;
 
+    // One ring of the kit in the circuit, or every ring where empty. A ring
+    // alone runs to its own stop, free of the faster ring's time steps.
+    std::string only_ring;
+
     // Subckt of every ring cell: prepare_netlists for Audit and
     // DiscreteModels, schematic_netlists for Schematic
     std::map<std::string, Subckt> netlists;

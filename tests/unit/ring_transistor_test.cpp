@@ -7,7 +7,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <regex>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -86,10 +85,11 @@ void sg13g2_typical(Fixture& fixture, const std::string& label)
 }
 
 // Header lines of a plain deck, written here rather than taken from the templates
-std::string plain_header(const Fixture& fixture, const std::string& title, const std::string& cell)
+std::string plain_header(const Fixture& fixture, const std::string& title, const std::string& cell,
+                         const std::string& reltol = "1e-4")
 {
     std::string deck = title + "\n";
-    deck += ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17\n";
+    deck += ".options method=gear reltol=" + reltol + " abstol=1e-13 vntol=1e-7 chgtol=1e-17\n";
     deck += fmt::format(".temp {}\n", spice_value(fixture.corner->temperature));
     deck += fmt::format(".lib \"{}\" {}\n", fixture.kit.models, fixture.corner->section);
     deck += fmt::format(".include \"{}\"\n", fixture.setup.netlists.at(cell).path);
@@ -198,31 +198,14 @@ TEST(RingStages, TableGapAgreesWithAPlainDeck)
     fs::remove_all(fixture.folder);
 }
 
-// ---------------------------------------------------------------------------
-// Way 1 against a plain deck
-// ---------------------------------------------------------------------------
-// The ring template's stop covers the slow corner, which takes minutes in
-// sg13g2, so the test runs a copy whose sg13g2 stop is cut to 17 ns. That
-// holds the 11th rising crossing of a221oi_1 at the typical corner (near
-// 15 ns), and a run that missed it would fail.
-std::string shortened_template(const std::string& template_path, const fs::path& folder)
-{
-    std::string text = read_text_file(template_path);
-    const std::regex stop_line(R"(\.param tact_ring_stop_sg13g2\s*=\s*\S+)");
-    if (!std::regex_search(text, stop_line)) throw std::runtime_error(template_path + ": no sg13g2 stop");
-    text = std::regex_replace(text, stop_line, ".param tact_ring_stop_sg13g2 = 17n");
-    const fs::path path = folder / "ring_typical.sp";
-    std::ofstream(path) << text;
-    return path.string();
-}
-
-// The plain deck holds the inv_1 ring alone (port order Y A VDD VSS), started
-// from the same alternating levels, and stops after its 11th rising crossing.
+// The inv_1 ring runs alone, as in the audit, and the plain deck holds the
+// same ring (port order Y A VDD VSS), started from the same alternating
+// levels, with the ring deck's options, stopped after its 11th rising crossing.
 TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
 {
     Fixture fixture;
     sg13g2_typical(fixture, "way1");
-    fixture.setup.ring_template = shortened_template(fixture.setup.ring_template, fixture.folder);
+    fixture.setup.only_ring = "inv_1";
 
     const auto [status, text] = simulate_in_child(
         [&](Session& session) {
@@ -235,16 +218,13 @@ TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
         },
         fixture.folder / "run");
     ASSERT_EQ(status, 0) << text;
-    for (const auto& ring : fixture.kit.rings) {
-        EXPECT_GE(reported(text, ring.name + "_crossings"), ring_last_crossing) << ring.name;
-        EXPECT_GT(reported(text, ring.name + "_period"), 0) << ring.name;
-    }
+    EXPECT_GE(reported(text, "inv_1_crossings"), ring_last_crossing);
     const double period = reported(text, "inv_1_period");
 
     const double vdd = fixture.corner->vdd;
     const std::string template_path = fixture.setup.ring_template;
     const auto params = read_deck_params(read_text_file(template_path), template_path);
-    std::string deck = plain_header(fixture, "* plain inv_1 ring", "sg13g2_inv_1");
+    std::string deck = plain_header(fixture, "* plain inv_1 ring", "sg13g2_inv_1", "1e-3");
     std::string initial = ".ic";
     for (int k = 0; k < 11; ++k) {
         deck += fmt::format("x{} n{} n{} vdd 0 sg13g2_inv_1\n", k, (k + 1) % 11, k);
