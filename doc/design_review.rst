@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -50,7 +50,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
      - The ring part is not built yet, and its report is to print the table gap beside each way 3 error. The same kind of gap shows in the delay shift: at sky130 ss_100C_1v60 the shipped inv_1 cell_fall table is 26.4 % slower than the extracted inv_1 at the shipped load, so the table shift of nor2_8 A fall is 1.263 times ngspice's, while the shift scaled by the gap agrees within 0.1 %.
-     - ``DelayShiftNgspice.Sky130Nor2FallingPinEdgeAtTheSlowCorner`` compares the scaled shift, and the shift in picoseconds stands in ``signoff/pending`` (``tact:test:delay_shift/sky130hd/ss_100C_1v60``). The ring is not built yet (``tact:part:ring``).
+     - ``DelayShiftNgspice.Sky130Nor2FallingPinEdgeAtTheSlowCorner`` compares the scaled shift, and the shift in picoseconds stands in ``signoff/pending`` (``tact:test:delay_shift/sky130hd/ss_100C_1v60``). The ring report prints the table gap of every ring beside its way-3 error (README Section 10). At slow_1p08V_125C the sg13g2 inv_1 table gap is +3.56 % of way 1 and way 3 is -13.77 %. Way 4 is not built yet (``tact:part:ring``).
    * - DR-7
      - Corners kept in the locked file only once built would need a locked edit, and an unbuilt corner had no failing item.
      - Medium
@@ -129,8 +129,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-1
      - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
      - High
-     - The plan judges way 4, the chain with the ring cells' timing library, and a ring that misses leaves its cells out of the timing library only, while the patch library keeps their pin groups. The ring is not built yet.
-     - Not built yet (``tact:part:ring``, ``tact:part:yosys_mapping``). The gate cases at -10.1 % and -9.9 % come with the ring.
+     - The plan judges way 4, the chain with the ring cells' timing library, and a ring that misses leaves its cells out of the timing library only, while the patch library keeps their pin groups. Ways 1 to 3 are built, and way 3 of the sg13g2 inv_1 ring at typ_1p20V_25C is -11.07 % (``reports/ring.txt``). Way 4 and its gate are not built yet.
+     - Way 4 is not built yet (``tact:part:ring``, ``tact:part:yosys_mapping``). The gate cases at -10.1 % and -9.9 % come with it.
    * - R4-2
      - ``.ci/run`` took 2542 s on 2 cores against the 2700 s rule, and the flip-flops back at the slow and fast corners would add about 800 s.
      - High
@@ -145,7 +145,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The CI sample of the slow and fast corners had no a221oi_1, so the 7-stage ring would have no TACT capacitance there.
      - Medium
      - a221oi_1 and the flip-flops of both kits are back in the slow and fast sample (``Makefile``, ``signoff/KIT_corners.toml``), so every corner's sample holds every audited cell, and the Makefile states that the ring cells are never cut. The missing-figure gate case comes with the ring.
-     - ``signoff run`` of ``signoff/sky130hd_corners.toml`` and ``signoff/sg13g2_corners.toml`` in CI judges a221oi_1 and the flip-flops at ff_n40C_1v95, slow_1p08V_125C and fast_1p32V_m40C, and the committed samples of those corners hold them. The ring's own case is not built yet (``tact:part:ring``).
+     - ``signoff run`` of ``signoff/sky130hd_corners.toml`` and ``signoff/sg13g2_corners.toml`` in CI judges a221oi_1 and the flip-flops at ff_n40C_1v95, slow_1p08V_125C and fast_1p32V_m40C, and the committed samples of those corners hold them. ``tact ring`` fails where a corner's TACT Liberty lacks a ring cell (``RingLibraryChoice``), and ``make ring`` in CI times both rings at every corner. The gate's missing-figure case comes with way 4 (``tact:part:ring``).
    * - R4-5
      - Breakpoints every 1 ps inside the window cost more time points than a 1 ps maximum step, because ngspice restarts at a tenth of the spacing after each breakpoint.
      - Low
@@ -191,3 +191,34 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - Not fixed in this change. The row ``tact:bench:ci_budget`` in ``signoff/pending`` holds the figure, and no cell, corner or part is added to CI until a benchmark shows the run within 2700 s. The sweep jobs run in a batch of their own after the measurement, and a sky130 nor2_8 rising step takes 2.1 transients whose breakpoints span both pin edges, so both are places to cut.
      - ``bash bench/run`` on commit a3aaee2 (``bench/report.txt``, README Tables 11 and 12). The benchmark's CI run shared the machine with another ``.ci/run`` for its first 22 minutes.
+
+   * - R3-11
+     - Ring load arithmetic on sg13g2: OpenSTA was taken to subtract the range end of the analysis from a ``set_load -subtract_pin_load`` value, so a sky130 test net, which has no range, would hide a wrong end.
+     - Medium
+     - Runs of OpenSTA 3.1 on this machine show that ``set_load -subtract_pin_load`` sets the net's whole load for both edges and both analyses and subtracts nothing, so the load scripts carry TACT's capacitance with no correction. Without ``set_load``, a max analysis takes the top end of the pin's range. The TACT Architecture (Section 3.7) describes the subtraction, which the older OpenSTA source held, and is not changed here. README Section 10 states the behaviour.
+     - ``RingChainWay3.LoadOfOneNetBothEdges`` on sg13g2 inv_1 A at typ_1p20V_25C, for both launch edges, against values read from the shipped Liberty at run time: the way-2 load equals the top end of the range, the way-3 load equals TACT's value, and the mean formula gives another value, so a return of the old behaviour fails it.
+   * - RG-1
+     - OpenSTA 3.1 takes a pin's slew as the worst over every arc into the output, also the arcs from tied pins and the ``when`` arcs that case analysis rules out. The rising slew of a sg13g2_a221oi_1 stage came out at 108.4 ps against 72.3 ps for the selected arc.
+     - High
+     - ``sta/ring_chain.tcl`` disables every arc into a stage output but the one from the ring input, fails unless exactly one remains in each stage and the stages agree, and prints the chosen ``when`` condition.
+     - ``RingChainWay2.SelectsSideStateArc`` (sg13g2 gives A2 high and B1, B2 and C1 low, sky130 an arc without a condition) and ``RingChainWay2.MatchesHandWrittenRun``.
+   * - RG-2
+     - A second circuit loaded into one ngspice process parsed the sky130 models in 27 to 30 s instead of 8 to 10 s, and the discrete-bin models in 81 s instead of 34 s.
+     - Medium
+     - Each way-1 run and each set of ramp-driven stages runs in a fresh worker process.
+     - ``tact ring`` in CI. The cause in ngspice was not traced.
+   * - RG-3
+     - With both rings in one circuit, the inv_1 edges set the time steps for the whole a221oi_1 run, and the ring runs took 948 s of worker time for both kits at every corner.
+     - Medium
+     - Each ring runs in a circuit of its own to its own stop, at ngspice's default reltol of 1e-3. The sky130 discrete-bin run keeps both rings, because its models take about 34 s to load. The worker time fell to 674 s. Against the first runs the periods moved by 0.21 % at most (sg13g2 inv_1 at fast_1p32V_m40C) and by 0.03 % or less at the typical corners.
+     - ``RingWayOne.TypicalSg13g2AgreesWithAPlainDeck`` compares the inv_1 ring run alone with a plain ngspice deck at the same options within 0.1 %.
+   * - RG-4
+     - The period of the sky130 ring of the schematic netlist is 28 to 39 % shorter than that of the extracted ring, and the discrete-bin models make it 19 % longer at ss_100C_1v60 and 25 % shorter at ff_n40C_1v95 than the combined models.
+     - Medium
+     - Printed as the extraction and model-set parts of the attribution, beside and not inside the residue (README Section 10). Way 1 keeps the audit's extracted netlist and combined models.
+     - ``tact ring`` in CI and ``reports/ring.txt``. The variant runs are not compared with a second simulation.
+   * - RG-5
+     - The rings add a part to CI while ``tact:bench:ci_budget`` holds. The issue of the ring correlation asks CI to run every ring at every corner.
+     - High
+     - The fault command sweeps only the gate figure's pin edge (``--skew figure``), which gives the same figure, and the skew placement's first guess follows the previous steps. The rings run in CI as the part ``rings``, and the benchmark was rerun (README Section 8).
+     - ``bash bench/run`` and README Tables 11 and 12. The budget row stays in ``signoff/pending`` while the 2-core run is above 2700 s.

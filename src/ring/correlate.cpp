@@ -146,7 +146,7 @@ RingCapacitances ring_capacitances(const AuditPaths& paths, const Kit& kit, cons
     for (const auto& ring : kit.rings) cells.insert(ring.cell);
 
     auto holds_every_ring_cell = [&](const fs::path& path) {
-        const LibertyLibrary library = read_liberty(path.string(), cells);
+        const LibertyLibrary library = read_liberty(path.string());
         for (const auto& cell : cells)
             if (!library.cells.count(cell)) return false;
         return true;
@@ -242,6 +242,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         model_loads += result.output.at("model_loads").get<int>();
         transients += result.output.at("transients").get<int>();
         seconds += result.output.at("seconds").get<double>();
+        std::cerr << fmt::format("{}: {:.1f} s\n", result.label, result.output.at("seconds").get<double>());
         return true;
     };
 

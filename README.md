@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 8 and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make plots` draws the skew curves of every kit corner of the sample with gnuplot (Section 9). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which times the rings of both kits at every audited corner three ways and writes the ring report (Section 10), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. gnuplot is installed with the Debian packages. The process kits are read under `$PDK_ROOT`.
 
@@ -56,8 +56,11 @@ Table 3. Outputs
 | Record cache | `build/cache/KEY.json` | No |
 | Netlists (sky130 extracted by `magic/extract.tcl`, C only, capacitor cards sorted) | `build/netlist/KIT/CELL.spice` | No |
 | Run folders with the deck and the ngspice log | `build/run/worker-N/` | No |
+| Ring report, ways 1 to 3 with the attribution and the measured frequencies (Section 10) | `build/report/ring.txt`, `.csv`, `.json` | `reports/ring.txt` |
+| Plot of the ring periods, drawn by `plot/ring.gp` | `build/report/ring.png` | No |
+| OpenSTA load scripts of way 3, one per launch edge, with the chain netlist, scripts and logs of ways 2 and 3 | `build/sta/KIT/CORNER/loads_rise.tcl`, `loads_fall.tcl` | No |
 
-The committed samples are those of the CI sample (Section 8) at every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
+The committed samples are those of the CI sample (Section 8) at every corner, and the ring report of every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
 `tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error.
 
@@ -191,7 +194,7 @@ The delay shift of each pin edge is read from the driver's shipped table of its 
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of nor2_8, and runs `tact gates`. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of the gate figure's pin edge alone (`--skew figure`, nor2_8 A rising), and runs `tact gates`. The gate figure is the same value as with the full sweep. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
 
 A cell whose pin values the patch library cannot hold fails alone, and the audit goes on with the others. Under `rise_fall_swapped` the patch writer stops nor2_8 first, because the swapped rise value of A (14.73 fF) lies outside its rise_capacitance_range, so the independent check catches the fault on ebufn_4, the other cell of the command.
 
@@ -275,7 +278,7 @@ The whole run took 3201.8 s, inside the 60 minutes of CI but 501.8 s past the 27
 
 A Liberty pin capacitance is measured with one input switching, while in a circuit the other input of a two-input gate often switches at nearly the same time, which changes the Miller part. The two-input gates named under `[skew]` in the kit descriptions (nor2_8 and sg13g2_nor2_2) are therefore swept over skew with the side input switching in the same direction as the measured pin. The skew deck template (`decks/skew.sp`) holds the harness circuit, so the side input is driven by its own inv_1 through its own sense source, and both edges have the same shape. The measured edge starts at 1.2 ns, so that the side edge of the most negative skew still starts after time zero.
 
-The skew is the side input's crossing of the input threshold less the measured pin's. It is stepped from minus to plus three driver transitions T in 13 steps, where T is the measured pin's 20 to 80 % transition in its single-input run. Each step is placed by moving the start of the side driver's ramp until the skew lies within 0.5 ps of the step (`tact_skew_tolerance`, half the 1 ps time step), in at most 16 transients (`tact_skew_runs`). The search brackets the offset and then takes the Illinois variant of regula falsi, because near the output's own switching the skew moves at about a tenth of the offset (sky130 nor2_8 A rising at +1 T). A step that is not placed is an error that names the pin edge and the step. The fine step of Section 4.3 covers both pin edges, and every run verifies the side input's crossing and its complete edge as well as the outputs, which are judged from the earlier of the two edges. Each run is cached like a measurement record.
+The skew is the side input's crossing of the input threshold less the measured pin's. It is stepped from minus to plus three driver transitions T in 13 steps, where T is the measured pin's 20 to 80 % transition in its single-input run. Each step is placed by moving the start of the side driver's ramp until the skew lies within 0.5 ps of the step (`tact_skew_tolerance`, half the 1 ps time step), in at most 16 transients (`tact_skew_runs`). The first offset of a step carries the previous step's offset less its skew on by half of its last change, and where that run overshoots, the previous step closes the bracket. The search then brackets the offset with the slope measured from the previous step and takes the Illinois variant of regula falsi, because near the output's own switching the skew moves at about a tenth of the offset (sky130 nor2_8 A rising at +1 T). A step that is not placed is an error that names the pin edge and the step. The fine step of Section 4.3 covers both pin edges, and every run verifies the side input's crossing and its complete edge as well as the outputs, which are judged from the earlier of the two edges. Each run is cached like a measurement record.
 
 Each pin edge also has a single-input run in the same deck, with the side input held at its sensitizing level through its own driver. The Miller part of a step is its C_delay or C_slew less that of the single-input run. The audit holds a side input by an ideal source instead, and on sky130 nor2_8 A rising at tt_025C_1v80 that run drew 0.7 % less, so the sweep's single-input run holds the side as its skew runs do.
 
@@ -317,6 +320,83 @@ The falling edges of both gates lie below their shipped values over the whole sw
 
 The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice batch decks, the single-input run and the zero-skew run, in which the test writes the side input's ramp, hold path and breakpoints itself from the edge's name (`SkewNgspice.ZeroSkewStepAgreesWithAPlainDeck`). C_delay agrees within 0.02 %, C_slew within 0.01 %, the transition T within 0.01 %, the skew within 0.01 ps and the change within 0.02 points.
 
-## 10 Open Items
+## 10 Ring Correlation
+
+Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, three ways, and attributes the error of the third way. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. Nothing of the ring report is written to a library.
+
+The three ways are listed in Table 15.
+
+Table 15. Ways of timing a ring
+
+| Way | Circuit | Period |
+|---|---|---|
+| 1 | The ring in ngspice with the audit's netlists and models (`decks/ring.sp`), started from alternating node levels, one thread per run | Between the 6th and 11th rising crossings of node 0 at vdd/2 |
+| 2 | The opened chain in OpenSTA with the shipped Liberty (`sta/ring_chain.tcl`), its last output loading one more instance of the ring cell as the first stage's input does | Sum of the chain's arrivals for a rising and a falling launch |
+| 3 | The same chain with TACT's capacitances, timed once per launch edge with `set_load -subtract_pin_load` on every stage output net for the edge it carries in that pass | The same sum |
+
+In way 1 each ring runs in a circuit of its own to its own stop (20 ns and 55 ns for sky130, 12 ns and 28 ns for sg13g2), which holds at least 11 rising crossings at the slow corner with about a fifth to spare. A ring that does not oscillate or crosses fewer than 11 times is an error that names the ring and corner. The middle stage of the ring gives each output edge's delay and its input's 20 to 80 % transition, averaged over the five cycles between the 6th and 11th crossings. For sky130, way 1 also runs with the kit's schematic netlist and with the kit's discrete-bin models of `libs.tech/ngspice` (both rings in one circuit, because those models take about 34 s to load). The combined and discrete-bin model files set `.option scale=1.0u` themselves, so the schematic netlist's `w=650000u` is 0.65 µm, as in the extraction.
+
+In ways 2 and 3 the input transition of the chain is set to the last stage's output transition of the same direction, which re-enters the first stage in the ring, until neither edge changes by 1 % or more, in at most 20 passes, after which the run is an error that names the ring and corner. Every run converged in 2 passes. OpenSTA 3.1 takes a pin's slew as the worst over every arc into the output, also the arcs from tied pins and the `when` arcs that case analysis rules out, and in a run of the chain with every arc enabled a sg13g2_a221oi_1 stage got a rising slew of 108.4 ps against 72.3 ps for its selected arc. The script therefore disables every arc into a stage output except the one from the ring input, fails unless exactly one remains, and prints its `when` condition.
+
+OpenSTA 3.1 on this machine sets a net's whole load to the value of `set_load -subtract_pin_load`, for both edges and both analyses, and subtracts no pin capacitance. This differs from the TACT Architecture (Section 3.7) and the review finding R3-11, which describe OpenSTA as subtracting the mean of the net's pin capacitance, so the load scripts carry TACT's capacitance of the receiving pin with no correction. Without `set_load`, a max analysis takes the top end of a pin's `rise_capacitance_range` or `fall_capacitance_range` (every sg13g2 pin ships them) in place of `rise_capacitance` or `fall_capacitance`. `RingChainWay3.LoadOfOneNetBothEdges` holds both on sg13g2 inv_1 A at typ_1p20V_25C against values read from the shipped Liberty at run time. The way-2 load of each edge must equal the top end of its range, the way-3 load must equal TACT's value, and the mean formula must give a different value. The load scripts are the OpenSTA Tcl output (`build/sta/KIT/CORNER/loads_rise.tcl` and `loads_fall.tcl`).
+
+The attribution splits the way-3 error into the parts of Table 16, each in % of way 1. Every stage switches once each way per period, so a gap of one stage edge counts once per stage.
+
+Table 16. Parts of the way-3 error
+
+| Part | Definition |
+|---|---|
+| Capacitance change | Way 3 less way 2 |
+| Table gap | The shipped delay table less ngspice with a ramp input and a linear load, at the input transition and net load of the middle stage of the way-3 chain, per output edge |
+| Waveform gap | Minus the delay of the ring's middle stage less that of the same stage driven by a ramp of the ring's own 20 to 80 % input transition and loaded as in the ring, per output edge |
+| Residue | The way-3 error less the three parts above |
+| Extraction (sky130) | Way 1 less way 1 with the schematic netlist, printed beside the attribution |
+| Model set (sky130) | Way 1 less way 1 with the discrete-bin models, printed beside the attribution |
+
+`tact ring --measured FILE` prints measured frequencies beside the periods. The file is a CSV with a `# source:` line, the header `kit,ring,stages,corner,frequency_mhz` and one row per ring and corner. A file without a source line, a garbled row, a kit, ring or corner that the report does not hold, or another stage count is an error that names the file and line. The report copies the source line into its first lines. `make ring` passes `tests/cases/ring/measured.csv`, whose frequencies are made up for the tests and whose source line says that they are not silicon data, so the committed report says so too.
+
+Table 17 gives the periods from the sample run of this change (`make sample JOBS=8`, commit COMMIT).
+
+Table 17. Ring periods and errors against way 1
+
+| Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Capacitances |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.1 ps (-23.22 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.3 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | Written |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | Written |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | Written |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.8 ps (+6.27 %) | 1345.8 ps (-0.25 %) | Written |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | Written |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.3 ps (-0.31 %) | Written |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | Written |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | Written |
+
+Table 18 gives the attribution of the way-3 error from the same run.
+
+Table 18. Attribution of the way-3 error, in % of way 1
+
+| Kit | Ring | Corner | Way 3 | Capacitance | Table gap | Waveform gap | Residue | Extraction | Model set |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | -23.22 | -5.28 | -9.20 | -4.98 | -3.77 | +29.71 | +8.53 |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | +15.32 | -2.38 | +10.29 | +3.59 | +3.82 | +37.43 | +9.43 |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | -11.30 | -5.67 | +1.28 | -7.14 | +0.23 | +31.07 | -18.82 |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | +37.64 | -3.70 | +28.23 | +2.71 | +10.40 | +38.89 | -19.20 |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | -31.79 | -3.45 | -20.02 | -2.60 | -5.72 | +28.34 | +25.23 |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | -17.60 | -1.72 | -16.50 | +4.28 | -3.66 | +36.11 | +25.65 |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | -11.07 | -10.68 | +6.39 | -11.85 | +5.06 | - | - |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | -0.25 | -6.53 | +3.05 | -0.97 | +4.20 | - | - |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | -13.77 | -10.30 | +3.56 | -12.49 | +5.46 | - | - |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | -0.31 | -5.23 | +3.91 | -1.67 | +2.68 | - | - |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | -4.54 | -11.20 | +11.04 | -10.93 | +6.53 | - | - |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | -2.38 | -7.29 | +1.42 | -1.46 | +4.95 | - | - |
+
+The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60). Capacitance alone therefore cannot bring way 3 within 10 % of way 1, as the specification's pre-study found, and way 4 with the ring cells' timing library is not built yet (`tact:part:ring`).
+
+The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), and the attribution with a hand calculation (`RingAttribution`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
+
+## 11 Open Items
 
 Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it. No release is cut while the list holds a row.

@@ -39,7 +39,8 @@ Table 3. CI parts
 | `build` | `make build` |
 | `tests` | `make test`, which finds the build done and runs ctest |
 | `audit KIT CORNER` | `make sample-KIT-CORNER`, one `tact audit` for each kit corner that `make sample-corners` names |
-| `plots` | `make plots`, the skew curves of every kit corner of the sample |
+| `rings` | `make ring`, the ring correlation of both kits at every corner |
+| `plots` | `make plots`, the skew curves of every kit corner of the sample and the ring periods |
 | `corners` | `tact corners` of both kits |
 | `signoff CONFIG` | `signoff run signoff/CONFIG.toml` for each configuration in `signoff/`, less its faults check |
 | `faults` | The faults check of each configuration that plants faults (`signoff/sky130hd.toml`) |
