@@ -11,6 +11,10 @@ SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd
                   sky130_fd_sc_hd__sdfxtp_1
 SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4 sg13g2_sdfrbpq_1
 
+# Measured ring frequencies. The file holds made-up values for the tests,
+# and the ring report says so.
+RING_MEASURED = tests/cases/ring/measured.csv
+
 # Kit corners of the CI sample in audit order, one tact audit each
 SAMPLE_CORNERS = sky130hd-tt_025C_1v80 sg13g2-typ_1p20V_25C \
                  sky130hd-ss_100C_1v60 sky130hd-ff_n40C_1v95 \
@@ -38,9 +42,10 @@ build: deps
 	cmake -S . -B build -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build build -j $(JOBS)
 
-# Every cell of both kits at every corner
+# Every cell of both kits at every corner, then the rings
 audit: build
 	build/tact audit -j $(JOBS) --corner all
+	build/tact ring -j $(JOBS) --measured $(RING_MEASURED)
 
 # The CI sample: every cell at the typical corners, the sample at the others,
 # then the rings at every corner
@@ -54,10 +59,7 @@ $(SAMPLE_AUDITS): sample-%: build
 sample-corners:
 	@echo $(SAMPLE_CORNERS)
 
-# Ring correlation at every audited corner of both kits. The measured file
-# holds made-up frequencies for the tests, and the report says so.
-RING_MEASURED = tests/cases/ring/measured.csv
-
+# Ring correlation at every audited corner of both kits
 ring: build
 	build/tact ring -j $(JOBS) --measured $(RING_MEASURED)
 

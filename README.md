@@ -10,7 +10,7 @@ Table 1. Commands
 
 | Command | What it does |
 |---|---|
-| `make audit` | Measures every cell of both kits at every corner of Table 8 and writes every output of Section 3 |
+| `make audit` | Measures every cell of both kits at every corner of Table 8, times the rings (Section 10) and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
 `tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which times the rings of both kits at every audited corner three ways and writes the ring report (Section 10), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
