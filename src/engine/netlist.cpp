@@ -3,6 +3,7 @@
 // Subckt reading, kit SPICE copies and Magic extraction
 // ---------------------------------------------------------------------------
 #include "engine/netlist.h"
+#include "engine/program.h"
 #include "engine/text.h"
 
 #include <algorithm>
@@ -250,47 +251,7 @@ int run_magic(const Kit& kit, const fs::path& script, const std::string& cell_li
     environment.push_back("TACT_CELLS=" + cell_list);
     environment.push_back("TACT_OUT=" + folder.string());
 
-    std::vector<char*> argv, envp;
-    for (std::string& text : arguments) argv.push_back(text.data());
-    argv.push_back(nullptr);
-    for (std::string& text : environment) envp.push_back(text.data());
-    envp.push_back(nullptr);
-
-    int log_fd = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
-    if (log_fd < 0) throw NetlistError(log.string() + ": cannot write Magic log: " + std::strerror(errno));
-    int null_fd = ::open("/dev/null", O_RDONLY | O_CLOEXEC);
-    if (null_fd < 0) {
-        ::close(log_fd);
-        throw NetlistError(std::string("/dev/null: cannot open: ") + std::strerror(errno));
-    }
-
-    pid_t pid = ::fork();
-    if (pid < 0) {
-        int fork_error = errno;
-        ::close(log_fd);
-        ::close(null_fd);
-        throw NetlistError(std::string("cannot start Magic: ") + std::strerror(fork_error));
-    }
-    if (pid == 0) {
-        ::dup2(null_fd, STDIN_FILENO);
-        ::dup2(log_fd, STDOUT_FILENO);
-        ::dup2(log_fd, STDERR_FILENO);
-        if (::chdir(folder.c_str()) != 0) ::_exit(126);
-        ::execvpe(argv[0], argv.data(), envp.data());
-        const char message[] = "cannot start magic: not found or not executable\n";
-        [[maybe_unused]] ssize_t written = ::write(STDERR_FILENO, message, sizeof message - 1);
-        ::_exit(127);
-    }
-    ::close(log_fd);
-    ::close(null_fd);
-
-    int status = 0;
-    while (::waitpid(pid, &status, 0) < 0)
-        if (errno != EINTR) throw NetlistError(std::string("waiting for Magic: ") + std::strerror(errno));
-
-    if (WIFEXITED(status)) return WEXITSTATUS(status);
-    if (WIFSIGNALED(status)) return 128 + WTERMSIG(status);
-    return -1;
+    return run_program(arguments, log, "Magic", folder, &environment);
 }
 
 void extract_with_magic(const Kit& kit, const std::vector<std::string>& cells, const fs::path& folder,

@@ -3,6 +3,7 @@
 // Opened ring chains timed by OpenSTA
 // ---------------------------------------------------------------------------
 #include "ring/chain.h"
+#include "engine/program.h"
 
 #include <cerrno>
 #include <cmath>
@@ -385,44 +386,7 @@ bool on_path(const std::string& program)
 
 int run_sta(const std::string& program, const fs::path& script, const fs::path& log)
 {
-    std::vector<std::string> arguments = {program, "-no_init", "-no_splash", "-exit", script.string()};
-    std::vector<char*> argv;
-    for (std::string& text : arguments) argv.push_back(text.data());
-    argv.push_back(nullptr);
-
-    const int log_fd = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
-    if (log_fd < 0) throw RingChainError(log.string() + ": cannot write: " + std::strerror(errno));
-    const int null_fd = ::open("/dev/null", O_RDONLY | O_CLOEXEC);
-    if (null_fd < 0) {
-        ::close(log_fd);
-        throw RingChainError(std::string("/dev/null: cannot open: ") + std::strerror(errno));
-    }
-
-    const pid_t pid = ::fork();
-    if (pid < 0) {
-        const int fork_error = errno;
-        ::close(log_fd);
-        ::close(null_fd);
-        throw RingChainError(std::string("cannot start sta: ") + std::strerror(fork_error));
-    }
-    if (pid == 0) {
-        ::dup2(null_fd, STDIN_FILENO);
-        ::dup2(log_fd, STDOUT_FILENO);
-        ::dup2(log_fd, STDERR_FILENO);
-        ::execvp(argv[0], argv.data());
-        const char message[] = "cannot start sta: not found or not executable\n";
-        [[maybe_unused]] ssize_t written = ::write(STDERR_FILENO, message, sizeof message - 1);
-        ::_exit(127);
-    }
-    ::close(log_fd);
-    ::close(null_fd);
-
-    int status = 0;
-    while (::waitpid(pid, &status, 0) < 0)
-        if (errno != EINTR) throw RingChainError(std::string("waiting for sta: ") + std::strerror(errno));
-    if (WIFEXITED(status)) return WEXITSTATUS(status);
-    if (WIFSIGNALED(status)) return 128 + WTERMSIG(status);
-    return -1;
+    return run_program({program, "-no_init", "-no_splash", "-exit", script.string()}, log, "sta");
 }
 
 std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int way, const fs::path& folder,

@@ -45,24 +45,6 @@ std::string edited_deck(std::string deck, const std::vector<std::string>& before
     return deck;
 }
 
-std::string run_batch(const fs::path& folder, const std::string& name, const std::string& deck)
-{
-    const std::string ngspice = program_path("ngspice");
-    if (ngspice.empty()) throw std::runtime_error("ngspice is not on PATH, so the plain deck cannot run");
-    fs::create_directories(folder / "home");
-    const fs::path deck_path = folder / (name + ".sp");
-    const fs::path log_path = folder / (name + ".log");
-    std::ofstream(deck_path) << deck;
-    const std::string command = fmt::format("cd '{}' && env HOME='{}' '{}' -b -n '{}' > '{}' 2>&1", folder.string(),
-                                            (folder / "home").string(), ngspice, deck_path.string(),
-                                            log_path.string());
-    const int status = std::system(command.c_str());
-    std::ifstream in(log_path);
-    const std::string log((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-    if (status != 0) throw std::runtime_error("ngspice failed on " + deck_path.string() + "\n" + log);
-    return log;
-}
-
 // sg13g2_nor2_2 A rising at the typical corner, with B rising at zero skew.
 // The side input's ramp, hold path and breakpoints are written here from the
 // edge's name, so a product that moved the side the wrong way or not at all
