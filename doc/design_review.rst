@@ -172,7 +172,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The search brackets the offset, doubling its step, and then takes the Illinois variant of regula falsi, with at most 16 runs per step. A search that is still undecided is an error that names the pin edge and the step.
      - ``SkewPlacement`` tests (a skew at a tenth of the offset, a case 0.01 ps either side of the tolerance, a skew that never moves, a failed run). The sample run placed every step of both gates at every corner within 0.5 ps.
    * - SW-3
-     - The zero-skew step of sky130 nor2_8 A rising lies on the falling side of a peak at -0.5 T, so its sign changes with the corner (+2.54 % at tt_025C_1v80, -3.25 % at ss_100C_1v60, +10.95 % at ff_n40C_1v95).
+     - The zero-skew step of sky130 nor2_8 A rising lies on the falling side of a peak at -0.5 T, so its sign changes with the corner (+2.54 % at tt_025C_1v80, -3.24 % at ss_100C_1v60, +10.93 % at ff_n40C_1v95).
      - Medium
      - The gate binds at each corner whose library is written, as the specification states, and ff_n40C_1v95 holds it. The audit fails on a miss there and notes a miss at a corner that is left out. The figure of ss_100C_1v60 stands in that corner's row of ``signoff/pending``, so the corner needs the gate before it is built.
      - Spec row ``simultaneous_switching_ff_n40C_1v95`` in ``signoff/sky130hd_corners.toml``, README Table 13. ``SkewGate`` tests (0.999 % and 1.001 %, the wrong sign, a missing figure).
@@ -221,4 +221,4 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The rings add a part to CI while ``tact:bench:ci_budget`` holds. The issue of the ring correlation asks CI to run every ring at every corner.
      - High
      - The fault command sweeps only the gate figure's pin edge (``--skew figure``), which gives the same figure, and the skew placement's first guess follows the previous steps. The rings run in CI as the part ``rings``, and the benchmark was rerun (README Section 8).
-     - ``bash bench/run`` and README Tables 11 and 12. The budget row stays in ``signoff/pending`` while the 2-core run is above 2700 s.
+     - ``bash bench/run`` on commit e148b1e (README Tables 11 and 12): ``.ci/run`` took 3016.3 s on 2 cores, of which the rings 328.3 s and the faults 691.3 s. The budget row stays in ``signoff/pending`` while the 2-core run is above 2700 s.

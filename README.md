@@ -218,61 +218,62 @@ Table 10. CI sample at every corner
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner. The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), and with the skew sweep it takes 3201.8 s (Table 12).
+The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), and with the rings it takes 3016.3 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit a3aaee2, which differs from the head of this change only in how the audit takes the gate figure from its sweeps). Other work ran on cores 2 to 7 during it: a `.ci/run` of the same commit during the cold and warm audits and most of the plain decks, a test build and an audit of one corner, and a `.ci/run` of the head commit during the last plain decks and the first 22 minutes of the benchmark's own CI run. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit e148b1e, which differs from the head of this change only in documents). No other run shared the machine during it. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 245.4 s | 228.6 s | 474.0 s | 600 s |
-| Cold measurement | 117.9 s | 194.4 s | 312.3 s | |
-| Cold independent check | 63.2 s | 23.9 s | 87.1 s | |
-| Cold skew sweeps | 58.3 s | 10.0 s | 68.3 s | |
-| Warm measurement, every record cached | 1.4 s | 0.3 s | 1.7 s | 30 s |
-| Warm skew sweeps, every run cached | 0.2 s | 0.1 s | 0.3 s | |
-| Warm independent check, which never reads the cache | 54.4 s | 19.2 s | 73.6 s | |
+| Cold audit at the typical corner, whole run | 241.5 s | 218.2 s | 459.7 s | 600 s |
+| Cold measurement | 110.6 s | 188.3 s | 298.9 s | |
+| Cold independent check | 64.9 s | 19.6 s | 84.5 s | |
+| Cold skew sweeps | 62.0 s | 10.0 s | 72.0 s | |
+| Warm measurement, every record cached | 1.3 s | 0.3 s | 1.6 s | 30 s |
+| Warm skew sweeps, every run cached | 0.1 s | 0.0 s | 0.1 s | |
+| Warm independent check, which never reads the cache | 63.3 s | 23.4 s | 86.7 s | |
 | Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
 | Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
 | Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
-| Skew sweep model loads and transients | 4 and 116 | 4 and 95 | 8 and 211 | |
-| Plain ngspice decks, 2 at a time | 1575.4 s | 263.3 s | 1838.7 s | |
-| Plain decks over cold measurement | 13.36 | 1.35 | 5.89 | |
+| Skew sweep model loads and transients | 4 and 108 | 4 and 91 | 8 and 199 | |
+| Plain ngspice decks, 2 at a time | 1513.4 s | 240.7 s | 1754.1 s | |
+| Plain decks over cold measurement | 13.68 | 1.28 | 5.87 | |
 | Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
-| `.ci/run` of commit a3aaee2, every cell at every corner with the skew sweeps | | | 3201.8 s | 2700 s |
+| `.ci/run` of commit e148b1e, every cell at every corner with the skew sweeps and the rings | | | 3016.3 s | 2700 s |
 
-The cold audit of both kits at one corner takes 474.0 s, inside its 10 minutes, of which the skew sweeps take 68.3 s. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them, and a step takes 2.1 runs on average (116 transients for 52 steps and 8 single-input runs at tt_025C_1v80). The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly.
+The cold audit of both kits at one corner takes 459.7 s, inside its 10 minutes, of which the skew sweeps take 72.0 s. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly.
 
 A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records in the run of commit 274df25, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall), and the largest differences are the same in this run. With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
 
-The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit a3aaee2 with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit e148b1e with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
 
-Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps
+Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps and the rings
 
 | Part                                           |               Time (s) |     Share of the total |
 |------------------------------------------------|------------------------|------------------------|
-| build                                          |                  468.8 |                 14.6 % |
-| tests                                          |                  103.2 |                  3.2 % |
-| audit sky130hd tt_025C_1v80                    |                  273.1 |                  8.5 % |
-| audit sg13g2 typ_1p20V_25C                     |                  274.2 |                  8.6 % |
-| audit sky130hd ss_100C_1v60                    |                  279.9 |                  8.7 % |
-| audit sky130hd ff_n40C_1v95                    |                  262.5 |                  8.2 % |
-| audit sg13g2 slow_1p08V_125C                   |                  302.1 |                  9.4 % |
-| audit sg13g2 fast_1p32V_m40C                   |                  270.5 |                  8.4 % |
-| plots                                          |                    1.3 |                  0.0 % |
-| corners                                        |                    0.1 |                  0.0 % |
-| signoff sky130hd                               |                    2.1 |                  0.1 % |
-| signoff sky130hd_corners                       |                   18.7 |                  0.6 % |
-| signoff sg13g2                                 |                   33.7 |                  1.1 % |
-| signoff sg13g2_corners                         |                   60.5 |                  1.9 % |
-| faults                                         |                  851.0 |                 26.6 % |
-| Outside the parts                              |                    0.1 |                  0.0 % |
-| Total, CI wall time                            |                 3201.8 |                100.0 % |
+| build                                          |                  434.9 |                 14.4 % |
+| tests                                          |                   88.6 |                  2.9 % |
+| audit sky130hd tt_025C_1v80                    |                  217.3 |                  7.2 % |
+| audit sg13g2 typ_1p20V_25C                     |                  213.6 |                  7.1 % |
+| audit sky130hd ss_100C_1v60                    |                  265.8 |                  8.8 % |
+| audit sky130hd ff_n40C_1v95                    |                  209.5 |                  6.9 % |
+| audit sg13g2 slow_1p08V_125C                   |                  216.5 |                  7.2 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  245.2 |                  8.1 % |
+| rings                                          |                  328.3 |                 10.9 % |
+| plots                                          |                    1.2 |                  0.0 % |
+| corners                                        |                    0.0 |                  0.0 % |
+| signoff sky130hd                               |                    1.5 |                  0.0 % |
+| signoff sky130hd_corners                       |                   17.7 |                  0.6 % |
+| signoff sg13g2                                 |                   30.7 |                  1.0 % |
+| signoff sg13g2_corners                         |                   54.0 |                  1.8 % |
+| faults                                         |                  691.3 |                 22.9 % |
+| Outside the parts                              |                    0.2 |                  0.0 % |
+| Total, CI wall time                            |                 3016.3 |                100.0 % |
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 3201.8 s, inside the 60 minutes of CI but 501.8 s past the 2700 s of the benchmark decision, so no cell, corner or part is added to CI until a benchmark shows it back inside, and `signoff/pending` lists this as `tact:bench:ci_budget`. Its first 22 minutes shared the machine with a `.ci/run` on cores 2 to 7, and in them the build took 468.8 s against 261.6 s in the run of commit 274df25, and each audit of a typical corner about 100 s more, of which the skew sweeps account for 58.3 s (sky130) and 10.0 s (sg13g2) in the benchmark's own cold audit. The four faults now take 851.0 s, because five copies (the clean one and four patched ones) measure nor2_8 and ebufn_4 at tt_025C_1v80, and three of them also run the full skew sweep of nor2_8.
+The whole run took 3016.3 s, inside the 60 minutes of CI but 316.3 s past the 2700 s of the benchmark decision, so `signoff/pending` still lists `tact:bench:ci_budget`, and no further cell, corner or part is added to CI until a benchmark shows the run back inside. The rings take 328.3 s, of which the sky130 discrete-bin runs (about 72 s each at ss_100C_1v60, 34 s of it loading the models) and the sky130 schematic runs take the most. The faults take 691.3 s (851.0 s in the shared run of commit a3aaee2), because the fault command now sweeps only the gate figure's pin edge, and the build takes 434.9 s against 261.6 s in the run of commit 274df25, since when the skew sweep, the rings and their tests were added. The largest parts are thus the faults, whose clean copy builds `tact` with an empty compiler cache, the build, and the rings.
 
 ## 9 Simultaneous Switching
 
@@ -286,20 +287,20 @@ The least and greatest C_delay over the 13 steps and the written single-input va
 
 The gate judges sky130 nor2_8 A with both inputs rising. The circuit argument of the specification predicts a larger C_delay at zero skew than with B held low, because B's pull-down discharges Y within A's edge, and the gate asks for at least +1 % (`predicted` and `min_pct` under `[skew]` in `kits/sky130hd.toml`). It binds at each corner whose library is written, where `signoff/sky130hd_corners.toml` holds it in a spec row and the audit fails on a miss. At a corner that is left out by its kit median, the audit notes a miss and the figure is reported. sg13g2_nor2_2 A rising gives the same figure, reported and not judged.
 
-Table 13 gives the gate figure at every corner, from the sample run of this change (`make sample JOBS=8`).
+Table 13 gives the gate figure at every corner, from the sample run of commit a8ad1e2 (`make sample JOBS=8`), with the first guess of each step taken from the previous steps.
 
 Table 13. Zero-skew change of C_delay, A rising with B rising, against B held low
 
 | Kit | Corner | Single-input C_delay | Zero skew | Change | Gate |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd | tt_025C_1v80 | 17.653 fF | 18.102 fF | +2.54 % | Not bound, library left out |
-| sky130_fd_sc_hd | ss_100C_1v60 | 16.718 fF | 16.176 fF | -3.25 % | Not bound, library left out, misses |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 19.028 fF | 21.111 fF | +10.95 % | Holds |
-| sg13g2_stdcell | typ_1p20V_25C | 4.755 fF | 4.234 fF | -10.95 % | Reported |
+| sky130_fd_sc_hd | ss_100C_1v60 | 16.718 fF | 16.176 fF | -3.24 % | Not bound, library left out, misses |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 19.028 fF | 21.108 fF | +10.93 % | Holds |
+| sg13g2_stdcell | typ_1p20V_25C | 4.755 fF | 4.234 fF | -10.96 % | Reported |
 | sg13g2_stdcell | slow_1p08V_125C | 4.493 fF | 3.989 fF | -11.23 % | Reported |
-| sg13g2_stdcell | fast_1p32V_m40C | 5.055 fF | 4.591 fF | -9.19 % | Reported |
+| sg13g2_stdcell | fast_1p32V_m40C | 5.055 fF | 4.590 fF | -9.21 % | Reported |
 
-The sky130 curve of A rising has a peak between -1 T and -0.5 T, where B leads (+18.9 % at -0.5 T at tt_025C_1v80, +21.1 % at ss_100C_1v60), and zero skew lies on its falling side, so the sign at zero skew changes with the corner. The pre-study value of the specification (20.40 fF against 17.54 fF at tt) lies near that peak. At ss_100C_1v60 the zero-skew figure has the sign opposite to the prediction, and the row of that corner in `signoff/pending` says that the gate must be met there before the corner is built. sg13g2_nor2_2 gives a smaller C_delay at zero skew at every corner, the sign that the argument's second effect (B's series pull-up turning off) would give. The two effects were not separated in a run.
+The sky130 curve of A rising has a peak between -1 T and -0.5 T, where B leads (+18.1 % at -0.5 T at tt_025C_1v80, +21.1 % at ss_100C_1v60), and zero skew lies on its falling side, so the sign at zero skew changes with the corner. The pre-study value of the specification (20.40 fF against 17.54 fF at tt) lies near that peak. At ss_100C_1v60 the zero-skew figure has the sign opposite to the prediction, and the row of that corner in `signoff/pending` says that the gate must be met there before the corner is built. sg13g2_nor2_2 gives a smaller C_delay at zero skew at every corner, the sign that the argument's second effect (B's series pull-up turning off) would give. The two effects were not separated in a run.
 
 Table 14 gives the range of every swept pin edge at the typical corners.
 
@@ -307,14 +308,14 @@ Table 14. Range of C_delay over skew at the typical corners
 
 | Kit | Pin edge | T | Single input | Zero skew | Least | Greatest | Shipped | Flag |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | nor2_8 A rise | 231.5 ps | 17.653 fF | 18.102 fF | 16.757 fF | 20.851 fF | 17.855 fF | Inside |
-| sky130_fd_sc_hd | nor2_8 A fall | 76.2 ps | 14.725 fF | 14.499 fF | 14.095 fF | 14.830 fF | 16.099 fF | Outside |
-| sky130_fd_sc_hd | nor2_8 B rise | 241.4 ps | 18.100 fF | 18.872 fF | 11.088 fF | 24.229 fF | 18.032 fF | Inside |
-| sky130_fd_sc_hd | nor2_8 B fall | 71.8 ps | 14.617 fF | 13.600 fF | 13.600 fF | 14.701 fF | 15.685 fF | Outside |
-| sg13g2_stdcell | sg13g2_nor2_2 A rise | 29.3 ps | 4.755 fF | 4.234 fF | 4.234 fF | 6.631 fF | 5.758 fF | Inside |
-| sg13g2_stdcell | sg13g2_nor2_2 A fall | 21.6 ps | 4.484 fF | 4.154 fF | 3.751 fF | 4.658 fF | 5.849 fF | Outside |
-| sg13g2_stdcell | sg13g2_nor2_2 B rise | 34.3 ps | 4.330 fF | 3.686 fF | 3.686 fF | 9.878 fF | 5.751 fF | Inside |
-| sg13g2_stdcell | sg13g2_nor2_2 B fall | 18.9 ps | 4.354 fF | 3.606 fF | 3.606 fF | 4.797 fF | 5.458 fF | Outside |
+| sky130_fd_sc_hd | nor2_8 A rise | 231.5 ps | 17.653 fF | 18.102 fF | 16.755 fF | 20.851 fF | 17.855 fF | Inside |
+| sky130_fd_sc_hd | nor2_8 A fall | 76.2 ps | 14.725 fF | 14.501 fF | 14.095 fF | 14.830 fF | 16.099 fF | Outside |
+| sky130_fd_sc_hd | nor2_8 B rise | 241.4 ps | 18.100 fF | 18.871 fF | 11.088 fF | 24.230 fF | 18.032 fF | Inside |
+| sky130_fd_sc_hd | nor2_8 B fall | 71.8 ps | 14.617 fF | 13.598 fF | 13.598 fF | 14.701 fF | 15.685 fF | Outside |
+| sg13g2_stdcell | sg13g2_nor2_2 A rise | 29.3 ps | 4.755 fF | 4.234 fF | 4.234 fF | 6.629 fF | 5.758 fF | Inside |
+| sg13g2_stdcell | sg13g2_nor2_2 A fall | 21.6 ps | 4.484 fF | 4.161 fF | 3.750 fF | 4.658 fF | 5.849 fF | Outside |
+| sg13g2_stdcell | sg13g2_nor2_2 B rise | 34.3 ps | 4.330 fF | 3.676 fF | 3.676 fF | 9.855 fF | 5.751 fF | Inside |
+| sg13g2_stdcell | sg13g2_nor2_2 B fall | 18.9 ps | 4.354 fF | 3.613 fF | 3.613 fF | 4.797 fF | 5.458 fF | Outside |
 
 The falling edges of both gates lie below their shipped values over the whole sweep, so the shipped values cannot be reached by any skew of the same-direction side input. The rising edges span their shipped values, widest on B, whose C_delay with A leading reaches 24.2 fF at -0.5 T (sky130) and 9.9 fF at -2 T (sg13g2).
 
