@@ -108,6 +108,9 @@ std::vector<std::string> ring_cells(const Kit& kit)
     return cells;
 }
 
+// The schematic file gives sizes such as w=650000u, which is 0.65 as a
+// number. The sky130 model libraries set .option scale=1.0u themselves, so
+// this is 0.65 um, as the extraction's w=0.65 is, and no scale is added here.
 std::map<std::string, Subckt> schematic_netlists(const Kit& kit)
 {
     if (kit.ring_variants.schematic.empty())
@@ -193,10 +196,11 @@ void check_setup(const RingSetup& setup)
     if (!(setup.slew_derate > 0) || setup.slew_derate > 1)
         throw std::runtime_error(fmt::format("{} {}: slew derate {} lies outside (0, 1]", setup.kit->name,
                                              setup.corner->name, setup.slew_derate));
-    const Thresholds& t = setup.thresholds;
+    const Thresholds& levels = setup.thresholds;
     for (Edge edge : {Edge::Rise, Edge::Fall})
-        if (!(t.slew_lower(edge) > 0 && t.slew_lower(edge) < t.output(edge) && t.output(edge) < t.slew_upper(edge)
-              && t.slew_upper(edge) < 100 && t.input(edge) > 0 && t.input(edge) < 100))
+        if (!(levels.slew_lower(edge) > 0 && levels.slew_lower(edge) < levels.output(edge)
+              && levels.output(edge) < levels.slew_upper(edge) && levels.slew_upper(edge) < 100
+              && levels.input(edge) > 0 && levels.input(edge) < 100))
             throw std::runtime_error(fmt::format("{} {}: thresholds of the {} edge are not ordered within 0 % to 100 %",
                                                  setup.kit->name, setup.corner->name, edge_name(edge)));
 }
