@@ -220,7 +220,7 @@ Table 10. CI sample at every corner
 
 The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), and with the rings it takes 3016.3 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit e148b1e, which differs from the head of this change only in documents). No other run shared the machine during it. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit e148b1e, which differs from the head of this change in documents and in one comment and one variable name of `src/ring/transistor.cpp`). No other run shared the machine during it. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
