@@ -362,16 +362,16 @@ Table 17. Ring periods and errors against way 1
 
 | Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Capacitances |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.1 ps (-23.22 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | Candidate |
 | sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.3 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | Candidate |
 | sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | Candidate |
 | sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | Written |
 | sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | Written |
 | sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | Written |
-| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.8 ps (+6.27 %) | 1345.8 ps (-0.25 %) | Written |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | Written |
 | sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | Written |
-| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.3 ps (-0.31 %) | Written |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | Written |
 | sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | Written |
 | sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | Written |
 
