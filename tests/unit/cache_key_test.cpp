@@ -10,12 +10,12 @@
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
-#include <unistd.h>
 
 #include "audit/states.h"
 #include "engine/harness.h"
 #include "engine/netlist.h"
 #include "engine/worker.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -46,19 +46,14 @@ protected:
     void SetUp() override
     {
         kit = load_kit(std::string(TACT_SOURCE_DIR) + "/kits/sg13g2.toml");
-        folder = fs::temp_directory_path() / fmt::format("tact_cache_key_{}", ::getpid());
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-        driver = prepare_netlists(kit, {kit.driver_cell}, (folder / "netlist").string(), TACT_SOURCE_DIR)
+        driver = prepare_netlists(kit, {kit.driver_cell}, (scratch.path() / "netlist").string(), TACT_SOURCE_DIR)
                      .at(kit.driver_cell);
         original = read_text(cases_dir + "/harness.lib");
     }
 
-    void TearDown() override { fs::remove_all(folder); }
-
     std::string key(const std::string& liberty, const PinState* state = nullptr)
     {
-        const fs::path path = folder / "harness.lib";
+        const fs::path path = scratch.path() / "harness.lib";
         std::ofstream(path) << liberty;
         const LibertyLibrary library = read_liberty(path.string());
 
@@ -85,8 +80,8 @@ protected:
         return measurement_key(job, harness, deck, measurement);
     }
 
+    Scratch scratch{"tact_cache_key"};
     Kit kit;
-    fs::path folder;
     Subckt driver;
     std::string original;
     std::vector<std::string> commands;

@@ -16,6 +16,8 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
+#include "scratch.h"
+
 namespace tact {
 namespace {
 
@@ -53,23 +55,6 @@ std::string read_file(const fs::path& path)
     std::ifstream in(path, std::ios::binary);
     return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
 }
-
-// Removed with its contents at the end of the test
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "tact_cache_XXXXXX").string();
-        if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TemporaryFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
 
 Record sample_record()
 {
@@ -132,7 +117,7 @@ TEST(Digest, KnownVectors)
 
 TEST(Digest, FileDigestHashesContents)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     const fs::path first = folder.path() / "first.spice";
     const fs::path second = folder.path() / "second.spice";
     write_file(first, ".subckt inv a y\n.ends\n");
@@ -173,7 +158,7 @@ TEST(ModelTree, FollowsIncludeAndLibOnceEach)
 
 TEST(ModelTree, SameContentsUnderAnotherRootGiveSameDigest)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     fs::copy(cases_dir + "/tree", folder.path() / "tree", fs::copy_options::recursive);
 
     EXPECT_EQ(model_tree_digest((folder.path() / "tree/top.lib").string()),
@@ -182,7 +167,7 @@ TEST(ModelTree, SameContentsUnderAnotherRootGiveSameDigest)
 
 TEST(ModelTree, EditOfReachedFileChangesDigest)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     const fs::path tree = folder.path() / "tree";
     fs::copy(cases_dir + "/tree", tree, fs::copy_options::recursive);
     const std::string top = (tree / "top.lib").string();
@@ -214,7 +199,7 @@ TEST(ModelTree, UnterminatedQuoteFails)
 
 TEST(ModelTree, IncludeWithoutFileNameFails)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     write_file(folder.path() / "top.lib", "* models\n.include\n");
     expect_cache_error([&] { model_tree_digest((folder.path() / "top.lib").string()); }, "top.lib line 2");
 }
@@ -280,7 +265,7 @@ TEST(Key, EveryPartChangesKey)
 
 TEST(Key, NetlistEditChangesKey)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     const fs::path netlist = folder.path() / "sg13g2_nand2_1.spice";
     write_file(netlist, ".subckt sg13g2_nand2_1 A B Y VDD VSS\n.ends\n");
     CacheInputs inputs = sample_inputs();
@@ -294,7 +279,7 @@ TEST(Key, NetlistEditChangesKey)
 
 TEST(Key, ModelEditBehindLibChangesKey)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     const fs::path tree = folder.path() / "tree";
     fs::copy(cases_dir + "/tree", tree, fs::copy_options::recursive);
     CacheInputs inputs = sample_inputs();
@@ -341,7 +326,7 @@ TEST(Key, MissingPartFails)
 // ---------------------------------------------------------------------------
 TEST(Store, StoreThenFindGivesRecordBack)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache((folder.path() / "build/cache").string());
     const std::string key = cache_key(sample_inputs());
     cache.store(key, sample_record());
@@ -353,7 +338,7 @@ TEST(Store, StoreThenFindGivesRecordBack)
 
 TEST(Store, OverwriteLeavesOneFile)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     const std::string key = cache_key(sample_inputs());
     Record second = sample_record();
@@ -372,14 +357,14 @@ TEST(Store, OverwriteLeavesOneFile)
 
 TEST(Store, AbsentKeyIsMiss)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     EXPECT_FALSE(cache.find(cache_key(sample_inputs())).has_value());
 }
 
 TEST(Store, ShippedEntryIsFound)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     fs::copy_file(cases_dir + "/entries/valid.json", cache.path(stored_key));
 
@@ -398,7 +383,7 @@ class CorruptEntry : public ::testing::TestWithParam<Corruption> {};
 
 TEST_P(CorruptEntry, IsErrorNamingFile)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     const std::string path = cache.path(stored_key);
     fs::copy_file(cases_dir + "/entries/" + GetParam().file, path);
@@ -413,7 +398,7 @@ INSTANTIATE_TEST_SUITE_P(Store, CorruptEntry,
 
 TEST(Store, EmptyEntryIsError)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     write_file(cache.path(stored_key), "");
     expect_cache_error([&] { cache.find(stored_key); }, "not valid JSON");
@@ -421,7 +406,7 @@ TEST(Store, EmptyEntryIsError)
 
 TEST(Store, KeyThatIsNotHexFails)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     Cache cache(folder.path().string());
     expect_cache_error([&] { cache.find("../" + stored_key.substr(3)); }, "not 64 lowercase hex");
     expect_cache_error([&] { cache.store("ABC", sample_record()); }, "not 64 lowercase hex");
@@ -429,7 +414,7 @@ TEST(Store, KeyThatIsNotHexFails)
 
 TEST(Store, FolderThatIsAFileFails)
 {
-    TemporaryFolder folder;
+    const Scratch folder("tact_cache");
     write_file(folder.path() / "cache", "");
     const std::string path = (folder.path() / "cache").string();
     expect_cache_error([&] { Cache cache(path); }, path);

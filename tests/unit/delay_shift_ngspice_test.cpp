@@ -17,6 +17,7 @@
 #include "engine/reference.h"
 #include "engine/worker.h"
 #include "liberty/reader.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -39,9 +40,8 @@ void compare_shift(const ShiftPoint& point)
     const LibertyLibrary shipped = read_liberty(corner.liberty, {kit.driver_cell, point.cell});
     const double c_shipped = edge_capacitance(shipped, point.cell, point.pin, point.edge);
 
-    const fs::path folder = fs::temp_directory_path() / ("tact_shift_" + point.kit + "_" + point.corner + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    const Scratch scratch("tact_shift_" + point.kit + "_" + point.corner);
+    const fs::path& folder = scratch.path();
     HarnessSetup setup;
     setup.kit = &kit;
     setup.corner = &corner;
@@ -115,7 +115,6 @@ void compare_shift(const ShiftPoint& point)
         EXPECT_TRUE(swapped_ratio < 0.87 || swapped_ratio > 1.15)
             << "the other edge gives " << swapped.shift * 1e12 << " ps, too close to tell the edges apart";
     }
-    fs::remove_all(folder);
 }
 
 TEST(DelayShiftNgspice, Sky130Nor2FallingPinEdge)

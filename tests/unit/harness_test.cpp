@@ -18,7 +18,6 @@
 
 #include <fmt/format.h>
 #include <sys/wait.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -27,6 +26,7 @@
 #include "audit/states.h"
 #include "child_process.h"
 #include "engine/text.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -56,21 +56,18 @@ std::string read_text(const std::string& path)
 // Built once per process. The netlist folder is removed at exit, which the
 // forked simulator child skips because it leaves through _exit.
 struct Bench {
+    Scratch scratch{"tact_harness"};
     Kit kit;
     LibertyLibrary library;
-    fs::path folder;
     Subckt driver;
 
     Bench()
     {
         kit = load_kit(kit_path);
         library = read_liberty(cases_dir + "/harness.lib");
-        folder = fs::temp_directory_path() / fmt::format("tact_harness_{}", ::getpid());
-        fs::remove_all(folder);
-        driver = prepare_netlists(kit, {kit.driver_cell}, folder.string(), TACT_SOURCE_DIR).at(kit.driver_cell);
+        driver = prepare_netlists(kit, {kit.driver_cell}, scratch.path().string(), TACT_SOURCE_DIR)
+                     .at(kit.driver_cell);
     }
-
-    ~Bench() { fs::remove_all(folder); }
 };
 
 const Bench& bench()
@@ -152,11 +149,8 @@ TEST(HarnessLinear, RecoversInputAndOutputCapacitors)
         {"Z", Edge::Fall, state_named("tact_linear_cap", "Z", "A=1")},
     };
 
-    const fs::path run_folder = fs::temp_directory_path() / fmt::format("tact_harness_run_{}", ::getpid());
-    fs::remove_all(run_folder);
-    fs::create_directories(run_folder);
-    const auto [status, report] = run_in_child(harness, cases, run_folder);
-    fs::remove_all(run_folder);
+    const Scratch run_folder("tact_harness_run");
+    const auto [status, report] = run_in_child(harness, cases, run_folder.path());
     ASSERT_EQ(status, 0) << report;
 
     std::map<std::string, std::pair<double, double>> values;

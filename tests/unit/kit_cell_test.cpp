@@ -11,7 +11,6 @@
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
-#include <unistd.h>
 
 #include "audit/audit.h"
 #include "audit/states.h"
@@ -20,6 +19,7 @@
 #include "engine/worker.h"
 #include "liberty/reader.h"
 #include "measure/choice.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -34,7 +34,6 @@ constexpr double fF = 1e-15;
 struct CellRun {
     Kit kit;
     LibertyLibrary shipped;
-    fs::path folder;
     std::vector<Record> records;
     std::string error;
 };
@@ -47,16 +46,14 @@ void run_cell(CellRun& run, const std::string& kit_name, const std::string& corn
     run.kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", kit_name);
     const KitCorner& corner = run.kit.corner(corner_name);
     run.shipped = read_liberty(corner.liberty, {run.kit.driver_cell, cell});
-    run.folder = fs::temp_directory_path() / fmt::format("tact_kit_cell_{}_{}", cell, ::getpid());
-    fs::remove_all(run.folder);
-    fs::create_directories(run.folder);
+    const Scratch scratch("tact_kit_cell_" + cell);
 
     Job job;
     job.setup.kit = &run.kit;
     job.setup.corner = &corner;
     job.setup.shipped = &run.shipped;
     job.setup.cell = cell;
-    job.setup.netlists = prepare_netlists(run.kit, {run.kit.driver_cell, cell}, (run.folder / "netlist").string(),
+    job.setup.netlists = prepare_netlists(run.kit, {run.kit.driver_cell, cell}, (scratch.path() / "netlist").string(),
                                           TACT_SOURCE_DIR);
     job.setup.template_path = std::string(TACT_SOURCE_DIR) + "/decks/harness.sp";
     job.measurements = measurements;
@@ -65,8 +62,7 @@ void run_cell(CellRun& run, const std::string& kit_name, const std::string& corn
     Task task;
     task.label = cell;
     task.work = [&job](const std::string& folder) { return measure_job(job, folder); };
-    const JobResult result = job_result(run_tasks({task}, 1, (run.folder / "run").string()).front());
-    fs::remove_all(run.folder);
+    const JobResult result = job_result(run_tasks({task}, 1, (scratch.path() / "run").string()).front());
     if (!result.ok) {
         run.error = result.error;
         return;

@@ -6,8 +6,6 @@
 
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -19,6 +17,8 @@
 #include <utility>
 #include <vector>
 
+#include "scratch.h"
+
 namespace tact {
 namespace {
 
@@ -28,23 +28,6 @@ std::string case_path(const std::string& name)
 {
     return std::string(TACT_CASES_DIR) + "/liberty/" + name;
 }
-
-// Scratch folder per test process, removed at the end
-class ScratchFolder {
-public:
-    ScratchFolder()
-        : path_(fs::temp_directory_path() / ("tact_liberty_writer_" + std::to_string(::getpid())))
-    {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
 
 PatchPin input(const std::string& name, double rise, double fall)
 {
@@ -146,7 +129,7 @@ protected:
 
 TEST_F(PatchWriter, RoundTripKeepsEveryValue)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_liberty_writer");
     const std::string path = (scratch.path() / "lib" / "nokit" / "small_hot" / "patch.lib").string();
     const std::vector<PatchCell> cells = sample_cells();
     write_patch_liberty(path, header_, cells);
@@ -415,7 +398,7 @@ void expect_clean_sta_read(const fs::path& folder, const std::vector<std::string
 
 TEST_F(PatchWriter, OpenStaReadsWithoutWarning)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_liberty_writer");
     const std::string path = (scratch.path() / "small" / "patch.lib").string();
     write_patch_liberty(path, header_, sample_cells());
     expect_clean_sta_read(scratch.path(), {path}, 3);
@@ -440,7 +423,7 @@ TEST(PatchWriterKits, OpenStaReadsKitHeaders)
          "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"},
     };
 
-    ScratchFolder scratch;
+    const Scratch scratch("tact_liberty_writer");
     std::vector<std::string> written;
     for (const Kit& kit : kits) {
         SCOPED_TRACE(kit.corner);

@@ -11,13 +11,13 @@
 #include <sstream>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
 #include "batch_run.h"
 #include "child_process.h"
 #include "engine/netlist.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -34,8 +34,8 @@ TEST(PlainDeck, ChargeAndDelayEqualTheRecord)
     const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
     const KitCorner& corner = kit.corners.front();
     const std::string cell = kit.driver_cell;
-    const fs::path folder = fs::temp_directory_path() / fmt::format("tact_plain_{}", ::getpid());
-    fs::remove_all(folder);
+    const Scratch scratch("tact_plain");
+    const fs::path& folder = scratch.path();
     AuditPaths paths;
     paths.root = TACT_SOURCE_DIR;
     paths.build = folder / "build";
@@ -92,7 +92,6 @@ TEST(PlainDeck, ChargeAndDelayEqualTheRecord)
     ASSERT_GT(record_charge, 0) << "a rising pin draws positive charge";
     EXPECT_NEAR(plain_q / record_charge, 1, 0.0005);
     EXPECT_NEAR(plain_d / record_delay, 1, 0.00001);
-    fs::remove_all(folder);
 }
 
 }  // namespace

@@ -9,6 +9,7 @@
 
 #include "engine/kit.h"
 #include "ring/correlate.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace tact;
@@ -34,7 +35,7 @@ void write_library(const fs::path& path, const std::vector<std::string>& cells)
 }
 
 struct RingLibraryChoice : ::testing::Test {
-    fs::path build = fs::temp_directory_path() / "tact_ring_choice";
+    Scratch build{"tact_ring_choice"};
     AuditPaths paths;
     Kit kit;
     const KitCorner* corner = nullptr;
@@ -42,14 +43,12 @@ struct RingLibraryChoice : ::testing::Test {
 
     void SetUp() override
     {
-        fs::remove_all(build);
         paths.root = TACT_SOURCE_DIR;
-        paths.build = build;
+        paths.build = build.path();
         kit = load_kit_by_name(paths.kits().string(), "sky130hd");
         corner = &kit.corner("tt_025C_1v80");
         for (const auto& ring : kit.rings) ring_cells.push_back(ring.cell);
     }
-    void TearDown() override { fs::remove_all(build); }
 };
 
 }  // namespace

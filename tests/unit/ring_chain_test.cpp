@@ -16,10 +16,10 @@
 #include <string>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include "engine/kit.h"
 #include "expect.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -38,21 +38,6 @@ std::string read_file(const fs::path& path)
     text << in.rdbuf();
     return text.str();
 }
-
-class ScratchFolder {
-public:
-    ScratchFolder() : path_(fs::temp_directory_path() / ("tact_ring_chain_" + std::to_string(::getpid())))
-    {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
 
 // One attribute of one pin, read straight from the Liberty text
 double pin_attribute(const std::string& path, const std::string& cell, const std::string& pin,
@@ -255,7 +240,7 @@ TEST(RingChainOutput, BrokenOutputFails)
 // ---------------------------------------------------------------------------
 TEST(RingChainRun, StaMissingFromPathFails)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     fs::create_directories(scratch.path() / "empty");
@@ -267,7 +252,7 @@ TEST(RingChainRun, StaMissingFromPathFails)
 
 TEST(RingChainRun, ScriptErrorFails)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     ChainOptions options;
     options.script = case_path("fails.tcl");
@@ -278,7 +263,7 @@ TEST(RingChainRun, ScriptErrorFails)
 
 TEST(RingChainRun, GarbledResultFails)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     ChainOptions options;
     options.script = case_path("garbled.tcl");
@@ -288,7 +273,7 @@ TEST(RingChainRun, GarbledResultFails)
 
 TEST(RingChainRun, MissingLoadScriptFails)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::string message = error_of([&] { run_chains_tact(kit, typical, scratch.path()); });
     EXPECT_TRUE(contains(message, "loads_rise.tcl: load script not found")) << message;
@@ -297,7 +282,7 @@ TEST(RingChainRun, MissingLoadScriptFails)
 // The first pass starts from a step, so one pass never converges and two do
 TEST(RingChainRun, IterationLimit)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     ChainOptions options;
     options.iterations = 1;
@@ -315,7 +300,7 @@ TEST(RingChainRun, IterationLimit)
 // ---------------------------------------------------------------------------
 TEST(RingChainWay2, MatchesHandWrittenRun)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::vector<ChainResult> results = run_chains_shipped(kit, typical, scratch.path() / "way2");
     const ChainResult& ring = ring_of(results, "inv_1");
@@ -344,7 +329,7 @@ TEST(RingChainWay2, MatchesHandWrittenRun)
 // sg13g2 a221oi_1 has one A1 arc per side state
 TEST(RingChainWay2, SelectsSideStateArc)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit sg13g2 = load_kit_by_name(kits_dir, "sg13g2");
     const std::vector<ChainResult> results = run_chains_shipped(sg13g2, typical, scratch.path() / "sg13g2");
     EXPECT_EQ(ring_of(results, "a221oi_1").arc_condition, "((A2*!B1)*!B2)*!C1");
@@ -364,7 +349,7 @@ TEST(RingChainWay2, SelectsSideStateArc)
 // net carries TACT's capacitance of the edge.
 TEST(RingChainWay3, LoadOfOneNetBothEdges)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::string shipped = kit.corner(typical).liberty;
     const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C.lib";
@@ -421,7 +406,7 @@ TEST(RingChainWay3, LoadOfOneNetBothEdges)
 // stage, which the other launch produces
 TEST(RingChainWay3, ConvergesAcrossPasses)
 {
-    ScratchFolder scratch;
+    const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C.lib";
     write_load_scripts(kit, kit.corner(typical), tact, scratch.path(), "ring_chain_test");

@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "ring/report.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace tact;
@@ -186,8 +187,8 @@ TEST(RingMeasured, MissingSourceOrFileFails)
 
 TEST(RingMeasured, BadValuesFail)
 {
-    const fs::path folder = fs::temp_directory_path() / "tact_ring_measured";
-    fs::create_directories(folder);
+    const Scratch scratch("tact_ring_measured");
+    const fs::path& folder = scratch.path();
     const std::string head = "# source: made-up values for the tests of tact ring, not silicon data\n"
                              "kit,ring,stages,corner,frequency_mhz\n";
     for (const char* body : {"sky130hd,inv_1,11,tt_025C_1v80,0\n", "sky130hd,inv_1,11,tt_025C_1v80,-5\n",
@@ -203,7 +204,6 @@ TEST(RingMeasured, BadValuesFail)
     const fs::path header_only = folder / "header.csv";
     std::ofstream(header_only) << head;
     EXPECT_THROW(read_measured(header_only.string()), std::runtime_error);
-    fs::remove_all(folder);
 }
 
 // ---------------------------------------------------------------------------

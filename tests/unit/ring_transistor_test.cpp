@@ -10,7 +10,6 @@
 #include <sstream>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -20,6 +19,7 @@
 
 #include "batch_run.h"
 #include "child_process.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -39,21 +39,19 @@ double reported(const std::string& text, const std::string& key)
 }
 
 struct Fixture {
+    Scratch scratch{"tact_ring"};
     Kit kit;
     const KitCorner* corner = nullptr;
     RingSetup setup;
-    fs::path folder;
 };
 
 // sg13g2 at the typical corner with the audit's netlists, filled in place
 // because the set-up points into the kit
-void sg13g2_typical(Fixture& fixture, const std::string& label)
+void sg13g2_typical(Fixture& fixture)
 {
     fixture.kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
     fixture.corner = &fixture.kit.corner("typ_1p20V_25C");
-    fixture.folder = fs::temp_directory_path() / fmt::format("tact_ring_{}_{}", label, ::getpid());
-    fs::remove_all(fixture.folder);
-    fs::create_directories(fixture.folder / "run");
+    fs::create_directories(fixture.scratch.path() / "run");
 
     const std::vector<std::string> cells = ring_cells(fixture.kit);
     RingSetup& setup = fixture.setup;
@@ -61,7 +59,8 @@ void sg13g2_typical(Fixture& fixture, const std::string& label)
     setup.corner = fixture.corner;
     setup.thresholds = read_liberty(fixture.corner->liberty, {cells.begin(), cells.end()}).thresholds;
     setup.slew_derate = read_slew_derate(fixture.corner->liberty);
-    setup.netlists = prepare_netlists(fixture.kit, cells, (fixture.folder / "netlist").string(), TACT_SOURCE_DIR);
+    setup.netlists =
+        prepare_netlists(fixture.kit, cells, (fixture.scratch.path() / "netlist").string(), TACT_SOURCE_DIR);
     setup.ring_template = std::string(TACT_SOURCE_DIR) + "/decks/ring.sp";
     setup.stage_template = std::string(TACT_SOURCE_DIR) + "/decks/ring_stage.sp";
 }
@@ -111,7 +110,7 @@ TEST(RingSlewDerate, ReadFromTheHeader)
 TEST(RingEvaluation, StillRingFailsWithItsNameAndCorner)
 {
     Fixture fixture;
-    sg13g2_typical(fixture, "still");
+    sg13g2_typical(fixture);
     Transient run;
     for (int k = 0; k < 200; ++k) run.time.push_back(k * 1e-12);
     for (const auto& ring : fixture.kit.rings)
@@ -125,7 +124,6 @@ TEST(RingEvaluation, StillRingFailsWithItsNameAndCorner)
         EXPECT_NE(message.find("inv_1"), std::string::npos) << message;
         EXPECT_NE(message.find("typ_1p20V_25C"), std::string::npos) << message;
     }
-    fs::remove_all(fixture.folder);
 }
 
 // ---------------------------------------------------------------------------
@@ -137,7 +135,7 @@ TEST(RingEvaluation, StillRingFailsWithItsNameAndCorner)
 TEST(RingStages, TableGapAgreesWithAPlainDeck)
 {
     Fixture fixture;
-    sg13g2_typical(fixture, "table");
+    sg13g2_typical(fixture);
     const TableCase item{"a221oi_1", Edge::Rise, 30e-12, 4e-15};
 
     const auto [status, text] = simulate_in_child(
@@ -146,7 +144,7 @@ TEST(RingStages, TableGapAgreesWithAPlainDeck)
             return fmt::format("delay {:.12g}\ntransition {:.12g}\n", runs.table.at(0).delay,
                                runs.table.at(0).output_transition);
         },
-        fixture.folder / "run");
+        fixture.scratch.path() / "run");
     ASSERT_EQ(status, 0) << text;
     const double delay = reported(text, "delay");
 
@@ -172,12 +170,11 @@ TEST(RingStages, TableGapAgreesWithAPlainDeck)
         fixture, tran,
         {fmt::format("meas tran plain_delay trig v(in) val={} fall=1 targ v(out) val={} rise=1",
                      spice_value(thresholds.input_fall / 100 * vdd), spice_value(thresholds.output_rise / 100 * vdd))});
-    const double plain = meas_value(run_batch(fixture.folder, "table", deck), "plain_delay");
+    const double plain = meas_value(run_batch(fixture.scratch.path(), "table", deck), "plain_delay");
 
     std::printf("a221oi_1 A1 fall to Y rise, 30 ps into 4 fF: %.4f ps plain, %.4f ps TACT\n", plain * 1e12,
                 delay * 1e12);
     EXPECT_NEAR(delay / plain, 1, 0.001);
-    fs::remove_all(fixture.folder);
 }
 
 // The inv_1 ring runs alone, as in the audit, and the plain deck holds the
@@ -186,7 +183,7 @@ TEST(RingStages, TableGapAgreesWithAPlainDeck)
 TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
 {
     Fixture fixture;
-    sg13g2_typical(fixture, "way1");
+    sg13g2_typical(fixture);
     fixture.setup.only_ring = "inv_1";
 
     const auto [status, text] = simulate_in_child(
@@ -198,7 +195,7 @@ TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
                                       ring.rising_crossings);
             return report;
         },
-        fixture.folder / "run");
+        fixture.scratch.path() / "run");
     ASSERT_EQ(status, 0) << text;
     EXPECT_GE(reported(text, "inv_1_crossings"), ring_last_crossing);
     const double period = reported(text, "inv_1_period");
@@ -220,12 +217,11 @@ TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
     deck += plain_control(fixture, tran,
                           {fmt::format("meas tran t_first when v(n0)={} rise=6", level),
                            fmt::format("meas tran t_last when v(n0)={} rise=11", level)});
-    const std::string log = run_batch(fixture.folder, "ring", deck);
+    const std::string log = run_batch(fixture.scratch.path(), "ring", deck);
     const double plain = (meas_value(log, "t_last") - meas_value(log, "t_first")) / 5;
 
     std::printf("sg13g2 inv_1 ring at typ_1p20V_25C: %.3f ps plain, %.3f ps TACT\n", plain * 1e12, period * 1e12);
     EXPECT_NEAR(period / plain, 1, 0.001);
-    fs::remove_all(fixture.folder);
 }
 
 }  // namespace

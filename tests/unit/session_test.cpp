@@ -11,13 +11,13 @@
 #include <vector>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
 #include "child_process.h"
 #include "engine/kit.h"
 #include "engine/netlist.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -68,8 +68,8 @@ TEST(Session, TransientRunsOnOneThread)
     const Kit kit = load_kit(kit_path);
     ASSERT_FALSE(kit.osdi.empty()) << "sg13g2 must load its PSP model through OSDI";
 
-    const fs::path folder = fs::temp_directory_path() / fmt::format("tact_session_{}", ::getpid());
-    fs::remove_all(folder);
+    const Scratch scratch("tact_session");
+    const fs::path& folder = scratch.path();
     fs::create_directories(folder / "run");
     const Subckt driver =
         prepare_netlists(kit, {kit.driver_cell}, (folder / "netlist").string(), TACT_SOURCE_DIR).at(kit.driver_cell);
@@ -82,7 +82,6 @@ TEST(Session, TransientRunsOnOneThread)
             return fmt::format("{} {}", thread_count(), run.time.size());
         },
         folder / "run");
-    fs::remove_all(folder);
 
     ASSERT_EQ(status, 0) << report;
     int threads = 0;

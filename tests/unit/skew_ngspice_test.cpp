@@ -12,7 +12,6 @@
 #include <sstream>
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -21,6 +20,7 @@
 #include "engine/worker.h"
 
 #include "batch_run.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -54,8 +54,8 @@ TEST(SkewNgspice, ZeroSkewStepAgreesWithAPlainDeck)
     const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
     const KitCorner& corner = kit.corners.front();
     const std::string cell = "sg13g2_nor2_2";
-    const fs::path folder = fs::temp_directory_path() / fmt::format("tact_skew_{}", ::getpid());
-    fs::remove_all(folder);
+    const Scratch scratch("tact_skew");
+    const fs::path& folder = scratch.path();
 
     const LibertyLibrary shipped = read_liberty(corner.liberty, {cell, kit.driver_cell});
     const std::string deck_path = std::string(TACT_SOURCE_DIR) + "/decks/skew.sp";
@@ -157,7 +157,6 @@ TEST(SkewNgspice, ZeroSkewStepAgreesWithAPlainDeck)
                 plain_slew * 1e15, zero.c_slew * 1e15, plain_transition * 1e12, sweep.transition * 1e12);
     EXPECT_NEAR(plain_slew / zero.c_slew, 1, 0.003);
     EXPECT_NEAR(plain_transition / sweep.transition, 1, 0.003);
-    fs::remove_all(folder);
 }
 
 }  // namespace
