@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -17,6 +18,7 @@
 #include <tuple>
 
 #include <fcntl.h>
+#include <sys/stat.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -188,6 +190,45 @@ void write_if_changed(const fs::path& path, const std::string& content)
     if (error) {
         fs::remove(temporary, error);
         throw NetlistError(path.string() + ": cannot write netlist");
+    }
+}
+
+// A half-written netlist would be newer than the GDS and pass as up to date.
+// The text is therefore written to a temporary file beside it, which replaces
+// the old file only after the writes, the fsync and the close have succeeded.
+void replace_file(const std::string& path, const std::string& content)
+{
+    std::string temporary = path + ".XXXXXX";
+    const int descriptor = ::mkstemp(temporary.data());
+    if (descriptor < 0)
+        throw NetlistError(path + ": cannot create a temporary file beside it: " + std::strerror(errno));
+
+    // Old mode kept, because mkstemp creates the file as 0600
+    int error = 0;
+    struct stat old_status {};
+    if (::stat(path.c_str(), &old_status) != 0 || ::fchmod(descriptor, old_status.st_mode & 07777) != 0)
+        error = errno;
+
+    const char* data = content.data();
+    std::size_t left = content.size();
+    while (error == 0 && left > 0) {
+        const ssize_t written = ::write(descriptor, data, left);
+        if (written < 0 && errno == EINTR) continue;
+        if (written <= 0) {
+            error = written < 0 ? errno : EIO;
+            break;
+        }
+        data += written;
+        left -= static_cast<std::size_t>(written);
+    }
+
+    if (error == 0 && ::fsync(descriptor) != 0) error = errno;
+    if (::close(descriptor) != 0 && error == 0) error = errno;
+    if (error == 0 && ::rename(temporary.c_str(), path.c_str()) != 0) error = errno;
+
+    if (error != 0) {
+        ::unlink(temporary.c_str());
+        throw NetlistError(path + ": cannot write the sorted netlist: " + std::strerror(error));
     }
 }
 
@@ -363,9 +404,9 @@ void sort_capacitors(const std::string& path)
     }
     kept.insert(kept.begin() + static_cast<long>(block), sorted.begin(), sorted.end());
 
-    std::ofstream out(path, std::ios::trunc);
-    for (const auto& line : kept) out << line << "\n";
-    if (!out) throw NetlistError(path + ": cannot write the sorted netlist");
+    std::string text;
+    for (const auto& line : kept) text += line + "\n";
+    replace_file(path, text);
 }
 
 Subckt read_subckt(const std::string& path, const std::string& cell)

@@ -30,6 +30,8 @@ Subckt read_subckt(const std::string& path, const std::string& cell);
 // every other line in place. Magic
 // writes the parasitic capacitors of one layout in an order that changes
 // from run to run, and a new order moves ngspice's results by up to 0.03 %.
+// The file is replaced through a temporary file in its folder. If that fails,
+// NetlistError is thrown and the old file is left as it was.
 void sort_capacitors(const std::string& path);
 
 // Writes out_dir/<kit>/<cell>.spice for every cell. source_dir is the

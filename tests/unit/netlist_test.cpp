@@ -5,14 +5,21 @@
 #include "engine/netlist.h"
 
 #include <algorithm>
+#include <csignal>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <string>
+#include <vector>
 
+#include <sys/resource.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
+
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -46,20 +53,10 @@ std::size_t open_descriptors()
     return count;
 }
 
-// Fresh output folder per test, removed afterwards
 class NetlistPrepare : public ::testing::Test {
 protected:
-    void SetUp() override
-    {
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        out_dir = fs::temp_directory_path() /
-                  ("tact_netlist_" + std::to_string(::getpid()) + "_" + info->name());
-        fs::remove_all(out_dir);
-    }
-
-    void TearDown() override { fs::remove_all(out_dir); }
-
-    fs::path out_dir;
+    const Scratch scratch{"tact_netlist"};
+    const fs::path out_dir = scratch.path();
 };
 
 // ---------------------------------------------------------------------------
@@ -186,7 +183,7 @@ TEST_F(NetlistPrepare, MissingScriptFails)
 // ---------------------------------------------------------------------------
 std::string text_of(const fs::path& path)
 {
-    std::ifstream in(path);
+    std::ifstream in(path, std::ios::binary);
     return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
 }
 
@@ -197,14 +194,30 @@ std::string body_of(const fs::path& path)
     return text.substr(text.find(".subckt"));
 }
 
+std::vector<std::string> names_in(const fs::path& folder)
+{
+    std::vector<std::string> names;
+    for (const auto& entry : fs::directory_iterator(folder)) names.push_back(entry.path().filename().string());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
 TEST(SortCapacitors, TwoOrdersGiveOneNetlist)
 {
-    const fs::path folder = fs::temp_directory_path() / ("tact_capacitors_" + std::to_string(::getpid()));
-    fs::create_directories(folder);
+    const Scratch scratch("tact_capacitors");
+    const fs::path& folder = scratch.path();
+    const fs::perms mode = fs::perms::owner_read | fs::perms::owner_write | fs::perms::group_read |
+                           fs::perms::others_read;
     for (const char* name : {"capacitors_first.spice", "capacitors_second.spice"}) {
-        fs::copy_file(cases_dir + "/" + name, folder / name, fs::copy_options::overwrite_existing);
+        fs::copy_file(cases_dir + "/" + name, folder / name);
+        fs::permissions(folder / name, mode);
         sort_capacitors((folder / name).string());
+        EXPECT_EQ(fs::status(folder / name).permissions(), mode) << name;
     }
+
+    // no temporary file left beside the netlists
+    EXPECT_EQ(names_in(folder), (std::vector<std::string>{"capacitors_first.spice", "capacitors_second.spice"}));
+
     const std::string first = body_of(folder / "capacitors_first.spice");
     EXPECT_EQ(first, body_of(folder / "capacitors_second.spice"));
 
@@ -218,15 +231,13 @@ TEST(SortCapacitors, TwoOrdersGiveOneNetlist)
                      "C2 VGND Y 0\n"
                      "C3 VPWR Y 0.10278f\n"
                      ".ends\n");
-    fs::remove_all(folder);
 }
 
 TEST(SortCapacitors, CardWithoutValueNamesItsLineAndKeepsTheFile)
 {
-    const fs::path folder = fs::temp_directory_path() / ("tact_capacitors_bad_" + std::to_string(::getpid()));
-    fs::create_directories(folder);
-    const fs::path file = folder / "capacitors_garbled.spice";
-    fs::copy_file(cases_dir + "/capacitors_garbled.spice", file, fs::copy_options::overwrite_existing);
+    const Scratch scratch("tact_capacitors");
+    const fs::path file = scratch.path() / "capacitors_garbled.spice";
+    fs::copy_file(cases_dir + "/capacitors_garbled.spice", file);
     const std::string before = text_of(file);
     try {
         sort_capacitors(file.string());
@@ -235,7 +246,76 @@ TEST(SortCapacitors, CardWithoutValueNamesItsLineAndKeepsTheFile)
         EXPECT_NE(std::string(error.what()).find("capacitors_garbled.spice:7"), std::string::npos) << error.what();
     }
     EXPECT_EQ(text_of(file), before);
-    fs::remove_all(folder);
+}
+
+// Sorts file in a forked child whose file size limit is half the netlist, and
+// returns the NetlistError text or what happened instead. The limit holds for
+// root as well, unlike permission bits. SIGXFSZ is ignored, so a write past
+// the limit fails with EFBIG instead of ending the child.
+std::string sort_with_size_limit(const fs::path& file)
+{
+    const rlim_t limit = fs::file_size(file) / 2;
+    int channel[2];
+    if (::pipe(channel) != 0) return "pipe failed";
+    std::fflush(nullptr);
+
+    const pid_t pid = ::fork();
+    if (pid < 0) return "fork failed";
+    if (pid == 0) {
+        ::close(channel[0]);
+        std::string report = "sorted without an error";
+        const rlimit size_limit{limit, limit};
+        if (std::signal(SIGXFSZ, SIG_IGN) == SIG_ERR || ::setrlimit(RLIMIT_FSIZE, &size_limit) != 0) {
+            report = "cannot set the file size limit";
+        } else {
+            try {
+                sort_capacitors(file.string());
+            } catch (const NetlistError& error) {
+                report = error.what();
+            } catch (const std::exception& error) {
+                report = std::string("other exception: ") + error.what();
+            }
+        }
+
+        // A pipe is not a regular file, so the limit does not apply here
+        const char* data = report.data();
+        std::size_t left = report.size();
+        while (left > 0) {
+            const ssize_t written = ::write(channel[1], data, left);
+            if (written <= 0) break;
+            data += written;
+            left -= static_cast<std::size_t>(written);
+        }
+        ::close(channel[1]);
+        ::_exit(0);
+    }
+
+    ::close(channel[1]);
+    std::string report;
+    char buffer[4096];
+    ssize_t count = 0;
+    while ((count = ::read(channel[0], buffer, sizeof buffer)) > 0)
+        report.append(buffer, static_cast<std::size_t>(count));
+    ::close(channel[0]);
+
+    int status = 0;
+    if (::waitpid(pid, &status, 0) != pid) return "waitpid failed";
+    if (!WIFEXITED(status)) return "child ended by signal " + std::to_string(WTERMSIG(status));
+    return report;
+}
+
+TEST(SortCapacitors, FailedWriteKeepsTheOldNetlist)
+{
+    const Scratch scratch("tact_capacitors");
+    const fs::path file = scratch.path() / "capacitors_first.spice";
+    fs::copy_file(cases_dir + "/capacitors_first.spice", file);
+    const std::string before = text_of(file);
+
+    const std::string message = sort_with_size_limit(file);
+    EXPECT_NE(message.find(file.string() + ": cannot write"), std::string::npos) << message;
+
+    EXPECT_EQ(text_of(file), before);
+    EXPECT_EQ(names_in(scratch.path()), std::vector<std::string>{"capacitors_first.spice"});
 }
 
 } // namespace
