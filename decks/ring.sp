@@ -12,8 +12,10 @@
 
 * A ring runs in a circuit of its own where it can, because it shares its
 * time steps with every node of the circuit and the inv_1 edges would set
-* them for the whole a221oi_1 run. The sky130 discrete-bin models take about
-* 34 s to load, so that run holds both rings and takes the longer stop.
+* them for the whole a221oi_1 run. The sky130 discrete-bin run holds both
+* rings and takes the longer stop, as it did when its models took about 34 s
+* to load through .lib. Each ring alone would take other time steps there
+* and move the model-set figures.
 *
 * A stop holds at least 11 rising crossings of the ring at the kit's slow
 * corner, with the sky130 discrete-bin models too, and about a fifth to

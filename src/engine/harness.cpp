@@ -3,6 +3,7 @@
 // Harness deck and one pin measurement
 // ---------------------------------------------------------------------------
 #include "engine/harness.h"
+#include "engine/models.h"
 #include "engine/text.h"
 
 #include <algorithm>
@@ -205,7 +206,7 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
         return line + " " + cell_name;
     };
 
-    std::string models = fmt::format(".lib \"{}\" {}", kit.models, setup_.corner->section);
+    std::string models = model_section(kit.models, setup_.corner->section);
 
     std::set<std::string> files;
     for (const auto& entry : setup_.netlists) files.insert(entry.second.path);

@@ -3,6 +3,7 @@
 // Driver with a linear load for the independent check
 // ---------------------------------------------------------------------------
 #include "engine/reference.h"
+#include "engine/models.h"
 
 #include <cmath>
 #include <sstream>
@@ -48,7 +49,7 @@ Reference::Reference(const HarnessSetup& setup, const std::string& template_path
 
     std::string filled = text;
     filled = fill_placeholder(filled, "temperature", spice_value(setup_.corner->temperature));
-    filled = fill_placeholder(filled, "models", fmt::format(".lib \"{}\" {}", kit.models, setup_.corner->section));
+    filled = fill_placeholder(filled, "models", model_section(kit.models, setup_.corner->section));
     filled = fill_placeholder(filled, "netlists", fmt::format(".include \"{}\"", driver.path));
     filled = fill_placeholder(filled, "vdd", spice_value(setup_.corner->vdd));
     filled = fill_placeholder(filled, "driver", instance);

@@ -15,6 +15,7 @@
 #include <fmt/format.h>
 
 #include "engine/harness.h"
+#include "engine/models.h"
 #include "engine/text.h"
 #include "liberty/table.h"
 
@@ -175,7 +176,7 @@ std::string models_and_netlists(const RingSetup& setup, std::string text)
     for (const auto& file : files) netlists += fmt::format(".include \"{}\"\n", file);
 
     text = fill_placeholder(text, "temperature", spice_value(setup.corner->temperature));
-    text = fill_placeholder(text, "models", fmt::format(".lib \"{}\" {}", models, setup.corner->section));
+    text = fill_placeholder(text, "models", model_section(models, setup.corner->section));
     text = fill_placeholder(text, "netlists", netlists);
     return fill_placeholder(text, "vdd", spice_value(setup.corner->vdd));
 }

@@ -18,7 +18,6 @@
 
 #include <fmt/format.h>
 #include <sys/wait.h>
-#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -26,6 +25,7 @@
 
 #include "audit/search.h"
 #include "child_process.h"
+#include "scratch.h"
 
 namespace tact {
 namespace {
@@ -52,7 +52,7 @@ struct Bench {
     LibertyLibrary even;
     LibertyLibrary uneven;
     HarnessTiming timing;
-    fs::path folder;
+    Scratch scratch{"tact_reference"};
     Subckt driver;
 
     Bench()
@@ -61,12 +61,9 @@ struct Bench {
         even = read_liberty(cases_dir + "/reference.lib");
         uneven = read_liberty(std::string(TACT_CASES_DIR) + "/harness/harness.lib");
         timing = read_harness_timing(read_text_file(harness_deck), harness_deck);
-        folder = fs::temp_directory_path() / fmt::format("tact_reference_{}", ::getpid());
-        fs::remove_all(folder);
-        driver = prepare_netlists(kit, {kit.driver_cell}, folder.string(), TACT_SOURCE_DIR).at(kit.driver_cell);
+        driver = prepare_netlists(kit, {kit.driver_cell}, scratch.path().string(), TACT_SOURCE_DIR)
+                     .at(kit.driver_cell);
     }
-
-    ~Bench() { fs::remove_all(folder); }
 };
 
 const Bench& bench()
@@ -103,7 +100,7 @@ TEST(ReferenceDeck, ShippedDeckConnectsTheDriver)
     for (const auto& line : deck) {
         EXPECT_FALSE(contains(line, "{")) << "unfilled placeholder: " << line;
         instance = instance || line == "xdriver drive_out drive_in vdd 0 sg13g2_inv_1";
-        models = models || (line.rfind(".lib ", 0) == 0 && contains(line, "cornerMOSlv.lib\" mos_tt"));
+        models = models || (line.rfind("* section mos_tt of ", 0) == 0 && contains(line, "cornerMOSlv.lib"));
         load = load || line == "cref drive_out 0 1f";
     }
     EXPECT_TRUE(instance);
@@ -314,12 +311,9 @@ class ReferenceSimulation : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
-        const fs::path run_folder = fs::temp_directory_path() / fmt::format("tact_reference_run_{}", ::getpid());
-        fs::remove_all(run_folder);
-        fs::create_directories(run_folder);
+        const Scratch run_folder("tact_reference_run");
         bench();
-        auto [code, text] = simulate_in_child(simulate, run_folder);
-        fs::remove_all(run_folder);
+        auto [code, text] = simulate_in_child(simulate, run_folder.path());
         status = code;
         report = text;
         values.clear();

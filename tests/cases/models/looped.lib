@@ -1,0 +1,4 @@
+* Section that calls itself
+.lib typical
+.lib looped.lib typical
+.endl typical

@@ -1,0 +1,3 @@
+* Section without its end
+.lib typical
+.param corner_scale = 1.0
