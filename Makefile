@@ -4,13 +4,6 @@
 # ---------------------------------------------------------------------------
 JOBS ?= $(shell nproc)
 
-# CI sample at the slow and fast corners (README Section 8): every audited
-# cell. The ring cells inv_1 and a221oi_1 are never cut.
-SKY130HD_SAMPLE = sky130_fd_sc_hd__nor2_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 \
-                  sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__ebufn_4 \
-                  sky130_fd_sc_hd__sdfxtp_1
-SG13G2_SAMPLE   = sg13g2_nor2_2 sg13g2_inv_1 sg13g2_a221oi_1 sg13g2_ebufn_4 sg13g2_sdfrbpq_1
-
 # Measured ring frequencies. The file holds made-up values for the tests,
 # and the ring report says so.
 RING_MEASURED = tests/cases/ring/measured.csv
@@ -20,10 +13,6 @@ SAMPLE_CORNERS = sky130hd-tt_025C_1v80 sg13g2-typ_1p20V_25C \
                  sky130hd-ss_100C_1v60 sky130hd-ff_n40C_1v95 \
                  sg13g2-slow_1p08V_125C sg13g2-fast_1p32V_m40C
 SAMPLE_AUDITS  = $(addprefix sample-,$(SAMPLE_CORNERS))
-
-sample-sky130hd-tt_025C_1v80 sample-sg13g2-typ_1p20V_25C:    SAMPLE_CELLS =
-sample-sky130hd-ss_100C_1v60 sample-sky130hd-ff_n40C_1v95:   SAMPLE_CELLS = $(SKY130HD_SAMPLE)
-sample-sg13g2-slow_1p08V_125C sample-sg13g2-fast_1p32V_m40C: SAMPLE_CELLS = $(SG13G2_SAMPLE)
 
 # Pin edges whose window step is held to a run fine throughout (README Section 4.3)
 STEPS_SKY130HD = sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__nor2_8/A sky130_fd_sc_hd__ebufn_4/Z
@@ -39,7 +28,7 @@ deps:
 	bash .ci/deps
 
 build: deps
-	cmake -S . -B build -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake -S . -B build -DCMAKE_BUILD_TYPE=RelWithDebInfo -DTACT_COMPILER_CACHE=ON
 	cmake --build build -j $(JOBS)
 
 # Every cell of both kits at every corner, then the rings
@@ -47,14 +36,13 @@ audit: build
 	build/tact audit -j $(JOBS) --corner all
 	build/tact ring -j $(JOBS) --measured $(RING_MEASURED)
 
-# The CI sample: every cell at the typical corners, the sample at the others,
-# then the rings at every corner
+# The CI sample: every cell of both kits at every corner, one audit per kit
+# corner, then the rings at every corner
 sample: $(SAMPLE_AUDITS) ring
 
 # One kit corner of the sample (make sample-KIT-CORNER)
 $(SAMPLE_AUDITS): sample-%: build
-	build/tact audit -j $(JOBS) --kit $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
-	    $(addprefix --cell ,$(SAMPLE_CELLS))
+	build/tact audit -j $(JOBS) --kit $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
 
 sample-corners:
 	@echo $(SAMPLE_CORNERS)
