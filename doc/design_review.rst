@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-8 and R5-9 are findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), and CB-1 and CB-2 came up while the CI budget was repaired. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -39,7 +39,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - DR-4
      - Planted faults would run the unpatched binary from a copied build folder.
      - High
-     - Each ``[[fault]]`` builds a fresh ``tact`` by relative path (``cmake -S . -B build/fault``) and measures nor2_8 and ebufn_4 at the typical corner into ``build/fault-run``. The three entries share this command line, so the clean copy runs it once, and the build goes through ccache with its cache outside the copy.
+     - Each ``[[fault]]`` builds a fresh ``tact`` by relative path (``cmake -S . -B build-fault``) and measures nor2_8 and ebufn_4 at the typical corner into ``build/fault-run``. The three entries share this command line, so the clean copy runs it once, and the build goes through ccache with its cache outside the copy.
      - ``signoff run signoff/sky130hd.toml`` with the faults ``rise_fall_swapped`` and ``miller_dropped``, ``miller_dropped`` caught on nor2_8 A, ``rise_fall_swapped`` on ebufn_4 TE_B, ``three_state_enabled`` caught on ebufn_4 Z by the driver-off current, and ``side_edge_dropped`` caught on nor2_8 A by the simultaneous switching gate (SW-4).
    * - DR-5
      - CI at release could exceed 60 minutes, with sg13g2_sdfrbpq_1 alone up to 560 s on one core.
@@ -222,3 +222,23 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - High
      - The fault command sweeps only the gate figure's pin edge (``--skew figure``), which gives the same figure, and the skew placement's first guess follows the previous steps. The rings run in CI as the part ``rings``, and the benchmark was rerun (README Section 8).
      - ``bash bench/run`` on commit e148b1e (README Tables 11 and 12): ``.ci/run`` took 3016.3 s on 2 cores, of which the rings 328.3 s and the faults 691.3 s. The budget row stays in ``signoff/pending`` while the 2-core run is above 2700 s.
+   * - R5-8
+     - ``RingLibraryChoice`` and the measured-CSV ring tests shared a fixed scratch folder, and ctest runs each case as its own process in parallel, so one case's TearDown removed another's folder. A fresh clone failed ``.ci/run`` on ``RingLibraryChoice.CandidateWithoutARingCellFails``.
+     - High
+     - Every test's scratch folder is made by one helper, ``Scratch`` in ``tests/unit/scratch.h``, with ``mkdtemp`` under a name of the label, the process and the gtest suite and case, and is removed by its destructor. The four scratch-folder classes of the test files were removed.
+     - ``ctest -j 16 --repeat until-fail:10`` on the whole suite of commit ebe2c0b, 8 cores: 568 of 568 passed, each case run ten times, in 184.6 s. ``ctest -R "RingLibraryChoice|RingMeasured" -j 8 --repeat until-fail:20`` failed 4 of 12 cases before the change and passed 12 of 12 after it.
+   * - R5-9
+     - ``.ci/run`` took 3016.3 s on 2 cores against the 2700 s rule, so the ring cells' timing library and the counter could not enter CI.
+     - High
+     - Three levers, with no check, cell, corner or fault dropped. Each deck holds its model section written out instead of a ``.lib`` call (CB-1). ``make build`` and the fault copies compile through one ccache, keyed on paths relative to the source folder, with the fault build in ``build-fault/`` at the depth of ``build/`` (the TACT Architecture, Section 7, names ``build/fault``, whose depth would miss the cache). The tests' own code is compiled at -O0 and the whole build takes line tables only (-g1). Precompiled headers of gtest, nlohmann_json and fmt were tried on the tests and cut the compile of ``delay_shift_test.cpp`` by nothing measurable (26.5 s against 26.4 s), so they were not kept.
+     - ``bash bench/run`` on commit ebe2c0b (README Tables 11 and 12): ``.ci/run`` took 1541.3 s on 2 cores against 3016.3 s, with every part of the run of commit e148b1e. The build took 262.7 s (434.9 s), the tests 48.7 s (88.6 s), the three sky130 audits 307.4 s (692.6 s), the rings 153.7 s (328.3 s) and the faults 195.1 s (691.3 s). ``tact:bench:ci_budget`` left ``signoff/pending``. A fault copy built ``tact`` in 18 s with 34 of 35 compilations found in the cache, ``src/ring/chain.cpp`` being the one that carries the source folder.
+   * - CB-1
+     - ngspice 45 loads a model section far slower through ``.lib FILE SECTION`` than the same lines in the deck: the sky130 combined tt section took 11.2 s against 0.34 s, the discrete-bin tt section 37.5 s against 3.9 s, with the same delays. Every sky130 audit loaded the models 25 times per corner, so loading took about a third of its time, and the check's reruns and reference search most of theirs.
+     - High
+     - ``model_section`` in ``src/engine/models.cpp`` writes the corner's section into the harness, reference, skew and ring decks, with included paths made absolute and nested ``.lib`` calls written out, and fails with the file and line on a missing section, a section without ``.endl``, a missing included file, a malformed call and a call loop. The cause inside ngspice was not traced. The discrete-bin ring run still holds both rings, so that the model-set figures stay those of the committed report.
+     - ``ModelSection`` tests on the cases in ``tests/cases/models`` and ``ModelSectionNgspice.Sky130TypicalSectionGivesTheDelaysOfLib``, which runs two sky130 inverters both ways and requires equal delays. ``make sample`` with the sections written out gave every committed findings, check and library sample and ``reports/ring.txt`` byte for byte, apart from the generator line of the slow and fast samples (CB-2).
+   * - CB-2
+     - ``make sample`` passed the slow and fast corners' cell lists as ``--cell``, so a list that missed a cell of the kit description would have left that corner's kit median row unjudged in CI.
+     - Low
+     - The lists were dropped, so each corner of the sample is one ``tact audit --kit KIT --corner CORNER`` as in ``make audit``. The audit judges a corner's kit median when every cell of the kit description is measured (``judge_corner`` in ``src/audit/audit.cpp``), which the lists, naming every cell, also gave, so the findings did not change. The slow and fast samples were rebuilt by ``make sample`` and differ from the old ones only in their generator line.
+     - ``[[rebuilt]]`` of every sample in the four signoff configurations, in CI.

@@ -167,6 +167,8 @@ The three misses lie between -0.121 % and -0.129 %, all on rising edges of sg13g
 
 ngspice parses the device models once per harness circuit, so a session parses them once per cell at each corner, and once more per cell and once per kit corner for the independent check. A single circuit holding every cell was not adopted, because each transient would then evaluate every idle cell. The run summary on standard error prints the model loads, the transients, the time points inside the windows (with the fewest of one record), the driver-off operating points and the wall-clock time of the measurement, and the model loads, transients and wall-clock time of the check.
 
+Every deck holds the lines of its corner's section of the kit's model library, written out by TACT, in place of a `.lib FILE SECTION` call (`src/engine/models.cpp`). Each included path is made absolute, and a nested `.lib` call is written out in place. ngspice 45 loads the same lines far slower through `.lib`. In a deck of two sky130 inverters, run as one ngspice batch process, the tt section of `libs.tech/combined/sky130.lib.spice` loaded in 11.2 s through `.lib` and in 0.34 s written out, and the tt section of the discrete-bin `libs.tech/ngspice/sky130.lib.spice` in 37.5 s and 3.9 s, with the same delays to the last printed digit. The cause inside ngspice was not traced. The test `ModelSectionNgspice.Sky130TypicalSectionGivesTheDelaysOfLib` holds the equality of the delays, and the audit of both kits at their typical corners and the ring report with the sections written out gave the committed findings, check, library and ring report byte for byte. The sg13g2 section loads quickly either way.
+
 ## 6 Results
 
 Each corner is simulated with its own model section, supply and temperature from the kit description, and its thresholds and driver tables are read from that corner's shipped Liberty. The figures of Table 8 come from `build/tact audit -j 8 --corner all` on this repository (ngspice 45) from an empty cache, over every cell of `kits/` at every corner, with the window step of Section 4.3 and both stored states of the flip-flop data pins. It took 587 s on 8 cores. The committed findings under `reports/` hold every cell at every corner (Section 8).
@@ -194,7 +196,7 @@ The delay shift of each pin edge is read from the driver's shipped table of its 
 
 ## 7 Planted Faults
 
-Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of the gate figure's pin edge alone (`--skew figure`, nor2_8 A rising), and runs `tact gates`. The gate figure is the same value as with the full sweep. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. The faults are listed in Table 9.
+Each planted fault is a patch under `tests/faults/` with a `[[fault]]` entry in `signoff/sky130hd.toml`. signoff applies it to a copy of the project, which builds a fresh `tact` by relative path, measures nor2_8 and ebufn_4 at the typical corner with the skew sweep of the gate figure's pin edge alone (`--skew figure`, nor2_8 A rising), and runs `tact gates`. The gate figure is the same value as with the full sweep. The gates run after a failed audit too, so that a figure that the audit could not form is named by its gate. The four entries share this command line, so the clean copy runs it once. The build goes through ccache with its cache outside the copy, and a missing ccache fails the command. `make build` compiles through the same cache (`TACT_COMPILER_CACHE`), keyed on paths relative to the source folder and without the build folder, and the fault build lies in `build-fault/`, at the depth of `build/`. The clean copy therefore finds every object of the CI build in the cache, and a patched copy compiles only what its patch touches. Only `src/ring/chain.cpp` carries the source folder on its command line, so it is compiled again in each copy. The faults are listed in Table 9.
 
 A cell whose pin values the patch library cannot hold fails alone, and the audit goes on with the others. Under `rise_fall_swapped` the patch writer stops nor2_8 first, because the swapped rise value of A (14.73 fF) lies outside its rise_capacitance_range, so the independent check catches the fault on ebufn_4, the other cell of the command.
 
@@ -218,62 +220,62 @@ Table 10. CI sample at every corner
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), and with the rings it takes 3016.3 s (Table 12).
+The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), with the rings 3016.3 s (commit e148b1e), and with the model sections written out and the shared compiler cache of Section 7 it takes 1541.3 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit e148b1e, which differs from the head of this change in documents and in one comment and one variable name of `src/ring/transistor.cpp`). No other run shared the machine during it. Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit ebe2c0b, which differs from the head of this change in documents only). No other run shared the machine during it. The plain decks hold the same written-out model sections as the audit's decks (Section 5). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 241.5 s | 218.2 s | 459.7 s | 600 s |
-| Cold measurement | 110.6 s | 188.3 s | 298.9 s | |
-| Cold independent check | 64.9 s | 19.6 s | 84.5 s | |
-| Cold skew sweeps | 62.0 s | 10.0 s | 72.0 s | |
-| Warm measurement, every record cached | 1.3 s | 0.3 s | 1.6 s | 30 s |
+| Cold audit at the typical corner, whole run | 120.8 s | 204.1 s | 324.9 s | 600 s |
+| Cold measurement | 61.3 s | 174.5 s | 235.8 s | |
+| Cold independent check | 15.8 s | 20.7 s | 36.5 s | |
+| Cold skew sweeps | 39.8 s | 8.7 s | 48.5 s | |
+| Warm measurement, every record cached | 0.8 s | 0.2 s | 1.0 s | 30 s |
 | Warm skew sweeps, every run cached | 0.1 s | 0.0 s | 0.1 s | |
-| Warm independent check, which never reads the cache | 63.3 s | 23.4 s | 86.7 s | |
+| Warm independent check, which never reads the cache | 12.0 s | 16.5 s | 28.5 s | |
 | Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
 | Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
 | Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
 | Skew sweep model loads and transients | 4 and 108 | 4 and 91 | 8 and 199 | |
-| Plain ngspice decks, 2 at a time | 1513.4 s | 240.7 s | 1754.1 s | |
-| Plain decks over cold measurement | 13.68 | 1.28 | 5.87 | |
+| Plain ngspice decks, 2 at a time | 124.1 s | 154.9 s | 279.0 s | |
+| Plain decks over cold measurement | 2.02 | 0.89 | 1.18 | |
 | Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
-| `.ci/run` of commit e148b1e, every cell at every corner with the skew sweeps and the rings | | | 3016.3 s | 2700 s |
+| `.ci/run` of commit ebe2c0b, every cell at every corner with the skew sweeps and the rings | | | 1541.3 s | 2700 s |
 
-The cold audit of both kits at one corner takes 459.7 s, inside its 10 minutes, of which the skew sweeps take 72.0 s. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. The plain decks are slowest for sky130, where each process parses the kit's models again, while sg13g2's models parse quickly.
+The cold audit of both kits at one corner takes 324.9 s, inside its 10 minutes, against 459.7 s when the decks loaded their models through `.lib` (commit e148b1e). The sky130 audit halved (241.5 s to 120.8 s) and its independent check fell from 64.9 s to 15.8 s, because each of its 25 model loads per corner took several seconds through `.lib`. The sg13g2 audit, whose models load quickly either way, is now the larger, and its measurement is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. With the sections written out, the plain decks of sky130 take twice the audit's measurement, and those of sg13g2 take less than it (0.89). The audit hands out 9 sg13g2 jobs to its 2 workers and the plain decks are 358 processes, so part of the gap is likely the audit's last job running alone on one worker. This was not traced.
 
 A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records in the run of commit 274df25, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall), and the largest differences are the same in this run. With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
 
-The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit e148b1e with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit ebe2c0b with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
 
 Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps and the rings
 
 | Part                                           |               Time (s) |     Share of the total |
 |------------------------------------------------|------------------------|------------------------|
-| build                                          |                  434.9 |                 14.4 % |
-| tests                                          |                   88.6 |                  2.9 % |
-| audit sky130hd tt_025C_1v80                    |                  217.3 |                  7.2 % |
-| audit sg13g2 typ_1p20V_25C                     |                  213.6 |                  7.1 % |
-| audit sky130hd ss_100C_1v60                    |                  265.8 |                  8.8 % |
-| audit sky130hd ff_n40C_1v95                    |                  209.5 |                  6.9 % |
-| audit sg13g2 slow_1p08V_125C                   |                  216.5 |                  7.2 % |
-| audit sg13g2 fast_1p32V_m40C                   |                  245.2 |                  8.1 % |
-| rings                                          |                  328.3 |                 10.9 % |
-| plots                                          |                    1.2 |                  0.0 % |
+| build                                          |                  262.7 |                 17.0 % |
+| tests                                          |                   48.7 |                  3.2 % |
+| audit sky130hd tt_025C_1v80                    |                   88.7 |                  5.8 % |
+| audit sg13g2 typ_1p20V_25C                     |                  172.2 |                 11.2 % |
+| audit sky130hd ss_100C_1v60                    |                  135.2 |                  8.8 % |
+| audit sky130hd ff_n40C_1v95                    |                   83.5 |                  5.4 % |
+| audit sg13g2 slow_1p08V_125C                   |                  158.9 |                 10.3 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  150.8 |                  9.8 % |
+| rings                                          |                  153.7 |                 10.0 % |
+| plots                                          |                    1.0 |                  0.1 % |
 | corners                                        |                    0.0 |                  0.0 % |
-| signoff sky130hd                               |                    1.5 |                  0.0 % |
-| signoff sky130hd_corners                       |                   17.7 |                  0.6 % |
-| signoff sg13g2                                 |                   30.7 |                  1.0 % |
-| signoff sg13g2_corners                         |                   54.0 |                  1.8 % |
-| faults                                         |                  691.3 |                 22.9 % |
+| signoff sky130hd                               |                    1.8 |                  0.1 % |
+| signoff sky130hd_corners                       |                   14.4 |                  0.9 % |
+| signoff sg13g2                                 |                   27.0 |                  1.8 % |
+| signoff sg13g2_corners                         |                   47.4 |                  3.1 % |
+| faults                                         |                  195.1 |                 12.7 % |
 | Outside the parts                              |                    0.2 |                  0.0 % |
-| Total, CI wall time                            |                 3016.3 |                100.0 % |
+| Total, CI wall time                            |                 1541.3 |                100.0 % |
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 3016.3 s, inside the 60 minutes of CI but 316.3 s past the 2700 s of the benchmark decision, so `signoff/pending` still lists `tact:bench:ci_budget`, and no further cell, corner or part is added to CI until a benchmark shows the run back inside. The rings take 328.3 s, of which the sky130 discrete-bin runs (about 72 s each at ss_100C_1v60, 34 s of it loading the models) and the sky130 schematic runs take the most. The faults take 691.3 s (851.0 s in the shared run of commit a3aaee2), because the fault command now sweeps only the gate figure's pin edge, and the build takes 434.9 s against 261.6 s in the run of commit 274df25, since when the skew sweep, the rings and their tests were added. The largest parts are thus the faults, whose clean copy builds `tact` with an empty compiler cache, the build, and the rings.
+The whole run took 1541.3 s, against 3016.3 s in the run of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the ring cells' timing library and the counter are added, with every part of that run. Three changes made the difference. The written-out model sections (Section 5) cut the three sky130 audits from 692.6 s to 307.4 s, the rings from 328.3 s to 153.7 s and part of the faults. The shared compiler cache of Section 7 lets the clean fault copy find every object of the CI build, so the faults took 195.1 s against 691.3 s. Compiling the tests' own code at -O0 and the whole build with line tables only (-g1) cut the build from 434.9 s to 262.7 s, and the tests ran in 48.7 s against 88.6 s. The largest parts are now the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1.
 
 ## 9 Simultaneous Switching
 
@@ -335,7 +337,7 @@ Table 15. Ways of timing a ring
 | 2 | The opened chain in OpenSTA with the shipped Liberty (`sta/ring_chain.tcl`), its last output loading one more instance of the ring cell as the first stage's input does | Sum of the chain's arrivals for a rising and a falling launch |
 | 3 | The same chain with TACT's capacitances, timed once per launch edge with `set_load -subtract_pin_load` on every stage output net for the edge it carries in that pass | The same sum |
 
-In way 1 each ring runs in a circuit of its own to its own stop (20 ns and 55 ns for sky130, 12 ns and 28 ns for sg13g2), which holds at least 11 rising crossings at the slow corner with about a fifth to spare. A ring that does not oscillate or crosses fewer than 11 times is an error that names the ring and corner. The middle stage of the ring gives each output edge's delay and its input's 20 to 80 % transition, averaged over the five cycles between the 6th and 11th crossings. For sky130, way 1 also runs with the kit's schematic netlist and with the kit's discrete-bin models of `libs.tech/ngspice` (both rings in one circuit, because those models take about 34 s to load). The combined and discrete-bin model files set `.option scale=1.0u` themselves, so the schematic netlist's `w=650000u` is 0.65 µm, as in the extraction.
+In way 1 each ring runs in a circuit of its own to its own stop (20 ns and 55 ns for sky130, 12 ns and 28 ns for sg13g2), which holds at least 11 rising crossings at the slow corner with about a fifth to spare. A ring that does not oscillate or crosses fewer than 11 times is an error that names the ring and corner. The middle stage of the ring gives each output edge's delay and its input's 20 to 80 % transition, averaged over the five cycles between the 6th and 11th crossings. For sky130, way 1 also runs with the kit's schematic netlist and with the kit's discrete-bin models of `libs.tech/ngspice` (both rings in one circuit, which was chosen while those models took about 34 s to load through `.lib`, and is kept so that the model-set figures stay those of the committed report). The combined and discrete-bin model files set `.option scale=1.0u` themselves, so the schematic netlist's `w=650000u` is 0.65 µm, as in the extraction.
 
 In ways 2 and 3 the input transition of the chain is set to the last stage's output transition of the same direction, which re-enters the first stage in the ring, until neither edge changes by 1 % or more, in at most 20 passes, after which the run is an error that names the ring and corner. Every run converged in 2 passes. OpenSTA 3.1 takes a pin's slew as the worst over every arc into the output, also the arcs from tied pins and the `when` arcs that case analysis rules out, and in a run of the chain with every arc enabled a sg13g2_a221oi_1 stage got a rising slew of 108.4 ps against 72.3 ps for its selected arc. The script therefore disables every arc into a stage output except the one from the ring input, fails unless exactly one remains, and prints its `when` condition.
 

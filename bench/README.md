@@ -15,7 +15,7 @@ Table 1. Steps
 | Plain decks | `tact decks` writes one deck per measurement of the audit's plan, and each runs as its own `ngspice -b -n` process with an empty HOME, two at a time |
 | CI | `.ci/run` in a fresh clone of the commit taken at the start of the benchmark, run as `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`. The clone has no lock folder beside it, so signoff's lock check is not applicable there. `.ci/run` times its own parts (Section 2) |
 
-The measurement, independent check and skew sweep times come from the run summary line of `tact audit`, as do the model loads and transients. The warm run must find every measurement record and every skew run cached. The independent check never reads the cache, so the warm run repeats it in full, and only the warm measurement time is the cached figure. The ratio is the time of the plain decks over the cold measurement time. Each plain deck's charge is compared with the cold audit's record of the same measurement, and the largest difference is reported.
+The measurement, independent check and skew sweep times come from the run summary line of `tact audit`, as do the model loads and transients. The warm run must find every measurement record and every skew run cached. The independent check never reads the cache, so the warm run repeats it in full, and only the warm measurement time is the cached figure. The ratio is the time of the plain decks over the cold measurement time. Each plain deck's charge is compared with the cold audit's record of the same measurement, and the largest difference is reported. The plain decks hold the same written-out model section as the audit's decks (README Section 5), so a plain deck of sky130 loads its models in well under a second, as the audit does.
 
 The options are listed in Table 2.
 
