@@ -225,7 +225,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R5-8
      - ``RingLibraryChoice`` and the measured-CSV ring tests shared a fixed scratch folder, and ctest runs each case as its own process in parallel, so one case's TearDown removed another's folder. A fresh clone failed ``.ci/run`` on ``RingLibraryChoice.CandidateWithoutARingCellFails``.
      - High
-     - Every test's scratch folder is made by one helper, ``Scratch`` in ``tests/unit/scratch.h``, with ``mkdtemp`` under a name of the label, the process and the gtest suite and case, and is removed by its destructor. The four scratch-folder classes of the test files were removed.
+     - Every test's scratch folder is made by one helper, ``Scratch`` in ``tests/unit/scratch.h``, with ``mkdtemp`` under a name of the label, the process and the gtest suite and case, and is removed by its destructor. The four scratch-folder classes of the test files were removed. The two ``RingCli`` tests of ``CMakeLists.txt`` shared ``build/ring_cli`` and now each have a folder of their own, although both stop before they write.
      - ``ctest -j 16 --repeat until-fail:10`` on the whole suite of commit ebe2c0b, 8 cores: 568 of 568 passed, each case run ten times, in 184.6 s. ``ctest -R "RingLibraryChoice|RingMeasured" -j 8 --repeat until-fail:20`` failed 4 of 12 cases before the change and passed 12 of 12 after it.
    * - R5-9
      - ``.ci/run`` took 3016.3 s on 2 cores against the 2700 s rule, so the ring cells' timing library and the counter could not enter CI.
