@@ -164,35 +164,6 @@ void make_folder(const fs::path& folder)
     if (error) throw NetlistError(folder.string() + ": cannot create folder: " + error.message());
 }
 
-// Leaves an unchanged file alone so that its time stamp stays put.
-void write_if_changed(const fs::path& path, const std::string& content)
-{
-    {
-        std::ifstream in(path, std::ios::binary);
-        if (in) {
-            std::ostringstream existing;
-            existing << in.rdbuf();
-            if (existing.str() == content) return;
-        }
-    }
-
-    fs::path temporary = path;
-    temporary += ".tmp" + std::to_string(::getpid());
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        out << content;
-        out.close();
-        if (!out) throw NetlistError(temporary.string() + ": cannot write netlist");
-    }
-
-    std::error_code error;
-    fs::rename(temporary, path, error);
-    if (error) {
-        fs::remove(temporary, error);
-        throw NetlistError(path.string() + ": cannot write netlist");
-    }
-}
-
 // A half-written netlist would be newer than the GDS and pass as up to date.
 // The text is therefore written to a temporary file beside it, which replaces
 // the old file only after the writes, the fsync and the close have succeeded.
@@ -203,11 +174,15 @@ void replace_file(const std::string& path, const std::string& content)
     if (descriptor < 0)
         throw NetlistError(path + ": cannot create a temporary file beside it: " + std::strerror(errno));
 
-    // Old mode kept, because mkstemp creates the file as 0600
+    // Old mode kept, or 0644 for a new file, because mkstemp creates it as 0600
     int error = 0;
     struct stat old_status {};
-    if (::stat(path.c_str(), &old_status) != 0 || ::fchmod(descriptor, old_status.st_mode & 07777) != 0)
+    mode_t mode = 0644;
+    if (::stat(path.c_str(), &old_status) == 0)
+        mode = old_status.st_mode & 07777;
+    else if (errno != ENOENT)
         error = errno;
+    if (error == 0 && ::fchmod(descriptor, mode) != 0) error = errno;
 
     const char* data = content.data();
     std::size_t left = content.size();
@@ -228,8 +203,23 @@ void replace_file(const std::string& path, const std::string& content)
 
     if (error != 0) {
         ::unlink(temporary.c_str());
-        throw NetlistError(path + ": cannot write the sorted netlist: " + std::strerror(error));
+        throw NetlistError(path + ": cannot write netlist: " + std::strerror(error));
     }
+}
+
+// Leaves an unchanged file alone so that its time stamp stays put.
+void write_if_changed(const fs::path& path, const std::string& content)
+{
+    {
+        std::ifstream in(path, std::ios::binary);
+        if (in) {
+            std::ostringstream existing;
+            existing << in.rdbuf();
+            if (existing.str() == content) return;
+        }
+    }
+
+    replace_file(path.string(), content);
 }
 
 fs::file_time_type modified(const std::string& path)
