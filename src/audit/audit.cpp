@@ -486,8 +486,9 @@ std::vector<SkewSummary> sweep_skews(const Context& context, const std::vector<K
                 return f.pin == sweep.pin && f.edge == sweep.edge;
             });
             if (finding == result->findings.end()) throw std::runtime_error("the pin edge has no written value");
-            const SkewSummary summary =
+            SkewSummary summary =
                 summarize_sweep(sweep, grid.steps, finding->c_delay, finding->shipped, finding->shipped_attribute);
+            summary.figure = is_skew_figure(context.kit.skew, sweep);
 
             // range into the patch pin, in the library's unit
             const double unit = context.shipped.capacitive_load_unit_farads;
@@ -541,6 +542,7 @@ CheckOutcome check_candidates(const Context& context, const std::vector<CellResu
             point.state = finding.state;
             point.edge = finding.edge;
             point.written = edge_capacitance(written, result.name, finding.pin, finding.edge);
+            point.c_slew = finding.c_slew;
             points.push_back(point);
             plan.push_back({finding.pin, finding.edge,
                             state_from_text(cell, kit_cell, finding.pin, finding.edge, finding.state)});
@@ -721,7 +723,7 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
         for (const auto& counterpart : context.counterparts)
             if (counterpart.cell == cell.name)
                 counterparts.push_back(counterpart_row(counterpart, context.other_library));
-    write_findings_text(text, delivery.findings, medians, counterparts);
+    write_findings_text(text, delivery.findings, medians, slew_medians(delivery.findings), counterparts);
     if (!left_out_row.empty())
         text << fmt::format("\nThe kit median misses the limit of {:g} %, so this corner is left out of the written\n"
                             "libraries while signoff/pending lists it as {}.\n",
@@ -762,6 +764,7 @@ void write_outputs(const Context& context, const Delivery& delivery, const std::
     std::ostringstream check_text;
     check_text << generator << fmt::format("TACT independent check, {} ({}) at {}\n\n", kit.library, kit.name, corner);
     write_check_text(check_text, checked);
+    write_slew_summary(check_text, summarize_slew_check(delivery.points));
     write_file(report / "check.txt", check_text.str());
     write_file(report / "check.json", nlohmann::json(delivery.points).dump(1));
     std::cout << check_text.str() << "\n";
@@ -878,8 +881,10 @@ void audit_kit_corner(const AuditPaths& paths, const Kit& kit, const KitCorner& 
         return row.key == key && row.reason.rfind("left out:", 0) == 0;
     });
     const double median = 100 * medians.overall;
-    const std::string figure = fmt::format("{} {}: kit median {:.2f} % over {} pin edges against the limit of {:g} %",
-                                           kit.name, corner.name, median, medians.count, kit.kit_median_limit_pct);
+    const std::string figure =
+        fmt::format("{} {}: kit median {:.2f} % over {} pin edges against the limit of {:g} % (C_slew median {:.2f} %, "
+                    "reported)", kit.name, corner.name, median, medians.count, kit.kit_median_limit_pct,
+                    100 * slew_medians(delivery.findings).overall);
     std::string left_out_row;
     bool write_library = true;
     switch (judge_corner(median, kit.kit_median_limit_pct, cells.size() == kit.cells.size(), listed)) {

@@ -24,8 +24,10 @@ struct CheckPoint {
     double reference_delay = 0; // seconds
     int runs = 0;
     bool agrees = false;
+    double c_slew = 0;          // farads, the record's C_slew in the written state, reported only
 
     double difference() const { return written - reference; }
+    double slew_difference() const { return c_slew - reference; }
 };
 
 void to_json(nlohmann::json& out, const CheckPoint& point);
@@ -41,6 +43,24 @@ struct CheckSummary {
 };
 
 CheckSummary summarize_check(const std::vector<CheckPoint>& points);
+
+// C_slew against the same reference capacitor, reported and not judged.
+// The worst is the largest |difference| / reference, the first of equals.
+struct SlewCheckSummary {
+    size_t points = 0;
+    size_t outside = 0;
+    std::string cell, pin;      // worst pin edge
+    Edge edge = Edge::Rise;
+    double worst_pct = 0;       // signed, C_slew less the reference
+    double c_slew = 0, reference = 0;
+};
+
+SlewCheckSummary summarize_slew_check(const std::vector<CheckPoint>& points);
+void write_slew_summary(std::ostream& out, const SlewCheckSummary& summary);
+
+// The summary as written by write_slew_summary, from a check report; a
+// missing or garbled line is an error that names the file and line
+SlewCheckSummary read_slew_summary(const std::string& text, const std::string& path);
 
 // A cell that misses stays out of the delivered library only while its
 // pending row lists it, and a listed cell that passes is an error too.

@@ -65,6 +65,20 @@ std::string plain_deck(const Harness& harness, const Kit& kit, const KitCorner& 
     deck << fmt::format("meas tran t_threshold when v({})={} {}=1 td={}\n", node_of(pin),
                         spice_value(thresholds.input(edge) / 100 * vdd), edge_name(edge), start);
     deck << fmt::format("meas tran {} integ i({}) from={} to=$&t_threshold\n", plain_charge, sense_of(pin), start);
+
+    // slew window, from the threshold the pin crosses first
+    const bool rise           = edge == Edge::Rise;
+    const std::string first   = rise ? "t_lower" : "t_upper";
+    const std::string second  = rise ? "t_upper" : "t_lower";
+    const double v_first      = (rise ? thresholds.slew_lower(edge) : thresholds.slew_upper(edge)) / 100 * vdd;
+    const double v_second     = (rise ? thresholds.slew_upper(edge) : thresholds.slew_lower(edge)) / 100 * vdd;
+    deck << fmt::format("meas tran {} when v({})={} {}=1 td={}\n", first, node_of(pin), spice_value(v_first),
+                        edge_name(edge), start);
+    deck << fmt::format("meas tran {} when v({})={} {}=1 td=$&{}\n", second, node_of(pin), spice_value(v_second),
+                        edge_name(edge), first);
+    deck << fmt::format("meas tran {} integ i({}) from=$&{} to=$&{}\n", plain_slew_charge, sense_of(pin), first,
+                        second);
+
     deck << fmt::format("meas tran {} trig v(drive_in_{}) val={} {}=1 td={} targ v({}) val={} {}=1 td={}\n",
                         plain_delay, lower(pin), spice_value(thresholds.input(driver_edge) / 100 * vdd),
                         edge_name(driver_edge), start, node_of(pin),

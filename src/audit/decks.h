@@ -15,8 +15,9 @@
 namespace tact {
 
 // Names of the results that every plain deck prints
-inline const char* const plain_charge = "q_delay";
-inline const char* const plain_delay  = "driver_delay";
+inline const char* const plain_charge      = "q_delay";
+inline const char* const plain_slew_charge = "q_slew";
+inline const char* const plain_delay       = "driver_delay";
 
 // One measurement written as a standalone deck for `ngspice -b`
 struct PlainDeck {
@@ -28,7 +29,8 @@ struct PlainDeck {
 
 // Deck of one measurement: the harness circuit, then a control block that
 // runs the measurement's script and measures the pin charge from the edge
-// start to the input threshold and the driver delay
+// start to the input threshold, the pin charge between the slew thresholds
+// and the driver delay
 std::string plain_deck(const Harness& harness, const Kit& kit, const KitCorner& corner, const std::string& cell,
                        const Thresholds& thresholds, const Measurement& measurement);
 

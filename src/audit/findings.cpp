@@ -170,12 +170,14 @@ double median_absolute_error(const std::vector<double>& errors)
     return n % 2 ? sorted[n / 2] : 0.5 * (sorted[n / 2 - 1] + sorted[n / 2]);
 }
 
-Medians kit_medians(const std::vector<Finding>& findings)
+namespace {
+
+Medians medians_of(const std::vector<Finding>& findings, double (*error_of)(const Finding&))
 {
     std::vector<double> all, rise, fall;
     for (const auto& finding : findings) {
-        all.push_back(finding.error);
-        (finding.edge == Edge::Rise ? rise : fall).push_back(finding.error);
+        all.push_back(error_of(finding));
+        (finding.edge == Edge::Rise ? rise : fall).push_back(error_of(finding));
     }
     Medians medians;
     medians.overall = median_absolute_error(all);
@@ -187,18 +189,31 @@ Medians kit_medians(const std::vector<Finding>& findings)
     return medians;
 }
 
+}  // namespace
+
+Medians kit_medians(const std::vector<Finding>& findings)
+{
+    return medians_of(findings, [](const Finding& finding) { return finding.error; });
+}
+
+Medians slew_medians(const std::vector<Finding>& findings)
+{
+    return medians_of(findings, [](const Finding& finding) { return finding.slew_error(); });
+}
+
 // ---------------------------------------------------------------------------
 // Writers
 // ---------------------------------------------------------------------------
 void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians,
-                         const std::vector<CounterpartRow>& counterparts)
+                         const Medians& slew, const std::vector<CounterpartRow>& counterparts)
 {
     using Align = TextTable::Align;
     TextTable table;
     for (const char* header : {"kit", "cell", "pin", "edge", "state"}) table.column(header, Align::Left);
     table.column("shipped_fF", Align::Right);
     table.column("attribute", Align::Left);
-    for (const char* header : {"C_delay_fF", "C_slew_fF", "error_%", "Miller_d_fF", "Miller_s_fF", "shift_ps"})
+    for (const char* header :
+         {"C_delay_fF", "C_slew_fF", "error_%", "C_slew_error_%", "Miller_d_fF", "Miller_s_fF", "shift_ps"})
         table.column(header, Align::Right);
     table.column("counterpart", Align::Left);
     table.column("note", Align::Left);
@@ -211,17 +226,20 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
         table.row({f.kit, f.cell, f.pin, edge_name(f.edge), f.state.empty() ? "-" : f.state,
                    fmt::format("{:.3f}", f.shipped * 1e15), f.shipped_attribute,
                    fmt::format("{:.3f}", f.c_delay * 1e15), fmt::format("{:.3f}", f.c_slew * 1e15),
-                   fmt::format("{:+.1f}", 100 * f.error), femto(f.miller_delay), femto(f.miller_slew),
+                   fmt::format("{:+.1f}", 100 * f.error), fmt::format("{:+.1f}", 100 * f.slew_error()),
+                   femto(f.miller_delay), femto(f.miller_slew),
                    fmt::format("{:.2f}{}", f.delay_shift * 1e12, f.shift_extrapolated ? "*" : ""),
                    f.counterpart.empty() ? "none" : f.counterpart, note.empty() ? "-" : note});
     }
     table.write(out);
 
-    out << "\nattribute names the shipped Liberty attribute that the edge is compared with. Miller_d_fF and\n"
-           "Miller_s_fF are the Miller parts in the delay and slew windows. n/d marks a part that is not\n"
-           "defined, and the note gives the reason. shift_ps is the driver's fanout-of-one delay with C_delay\n"
-           "less that with the shipped value, from the driver's shipped cell_rise or cell_fall table; * marks\n"
-           "a value extrapolated beyond the table.\n";
+    out << "\nattribute names the shipped Liberty attribute that the edge is compared with. error_% is the\n"
+           "written C_delay against the shipped value, and the kit median is taken over it. C_slew_error_% is\n"
+           "C_slew against the shipped value, reported and not judged. Miller_d_fF and Miller_s_fF are the\n"
+           "Miller parts in the delay and slew windows. n/d marks a part that is not defined, and the note\n"
+           "gives the reason. shift_ps is the driver's fanout-of-one delay with C_delay less that with the\n"
+           "shipped value, from the driver's shipped cell_rise or cell_fall table; * marks a value\n"
+           "extrapolated beyond the table.\n";
     if (negative)
         out << "A negative Miller part means that a holding state drew more charge than the written\n"
                "sensitizing state, for example through an internal node that switches only when the output\n"
@@ -231,6 +249,10 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
                        medians.count);
     out << fmt::format("  rising edges             {:6.2f} %  over {}\n", 100 * medians.rise, medians.rise_count);
     out << fmt::format("  falling edges            {:6.2f} %  over {}\n", 100 * medians.fall, medians.fall_count);
+    out << "\nC_slew median absolute error, reported and not judged\n";
+    out << fmt::format("  all edges                {:6.2f} %  over {} pin edges\n", 100 * slew.overall, slew.count);
+    out << fmt::format("  rising edges             {:6.2f} %  over {}\n", 100 * slew.rise, slew.rise_count);
+    out << fmt::format("  falling edges            {:6.2f} %  over {}\n", 100 * slew.fall, slew.fall_count);
 
     if (counterparts.empty()) return;
     TextTable pairs;
@@ -244,7 +266,7 @@ void write_findings_text(std::ostream& out, const std::vector<Finding>& findings
 void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
 {
     out << "kit,corner,cell,pin,edge,state,counterpart,ties,shipped_attribute,shipped_ff,c_delay_ff,c_slew_ff,"
-           "error_pct,miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated,miller_note,note\n";
+           "error_pct,slew_error_pct,miller_delay_ff,miller_slew_ff,delay_shift_ps,shift_extrapolated,miller_note,note\n";
     auto field = [](const std::string& text) {
         if (text.find_first_of(",\"\n") == std::string::npos) return text;
         std::string quoted = "\"";
@@ -255,10 +277,10 @@ void write_findings_csv(std::ostream& out, const std::vector<Finding>& findings)
         return value ? fmt::format("{:.5f}", *value * 1e15) : std::string();
     };
     for (const auto& f : findings)
-        out << fmt::format("{},{},{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{},{},{:.4f},{},{},{}\n", f.kit,
+        out << fmt::format("{},{},{},{},{},{},{},{},{},{:.5f},{:.5f},{:.5f},{:.3f},{:.3f},{},{},{:.4f},{},{},{}\n", f.kit,
                            f.corner, f.cell, f.pin, edge_name(f.edge), f.state, f.counterpart, ties_text(f.ties),
                            f.shipped_attribute, f.shipped * 1e15, f.c_delay * 1e15, f.c_slew * 1e15, 100 * f.error,
-                           optional(f.miller_delay), optional(f.miller_slew), f.delay_shift * 1e12,
+                           100 * f.slew_error(), optional(f.miller_delay), optional(f.miller_slew), f.delay_shift * 1e12,
                            f.shift_extrapolated ? 1 : 0, field(f.miller_note), field(f.note));
 }
 

@@ -33,6 +33,9 @@ struct Finding {
     bool shift_extrapolated = false;
     std::string miller_note;             // why a Miller part is not defined
     std::string note;                    // three-state outputs of the written state
+
+    // C_slew against the shipped value, reported beside the judged error
+    double slew_error() const { return (c_slew - shipped) / shipped; }
 };
 
 void to_json(nlohmann::json& out, const Finding& finding);
@@ -61,6 +64,9 @@ struct Medians {
 double median_absolute_error(const std::vector<double>& errors);
 Medians kit_medians(const std::vector<Finding>& findings);
 
+// The same medians on C_slew, reported and not judged
+Medians slew_medians(const std::vector<Finding>& findings);
+
 // One row of the counterpart table
 struct CounterpartRow {
     std::string cell, counterpart, ties, match;
@@ -68,8 +74,9 @@ struct CounterpartRow {
 
 CounterpartRow counterpart_row(const Counterpart& counterpart, const std::string& other_library);
 
+// medians on C_delay, judged, and slew on C_slew, reported
 void write_findings_text(std::ostream& out, const std::vector<Finding>& findings, const Medians& medians,
-                         const std::vector<CounterpartRow>& counterparts);
+                         const Medians& slew, const std::vector<CounterpartRow>& counterparts);
 
 // One measured state of a flip-flop pin edge, marked where it gives the
 // written value

@@ -14,6 +14,9 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include "audit/check.h"
+#include "audit/skew.h"
+
 namespace tact {
 
 namespace {
@@ -198,6 +201,65 @@ CornerReport check_corners(const std::vector<std::string>& config_paths, const s
         report.corners.push_back(status);
     }
     return report;
+}
+
+// ---------------------------------------------------------------------------
+// Slew window rows
+// ---------------------------------------------------------------------------
+std::vector<std::string> check_slew_window_rows(const std::vector<ReportedCorner>& corners,
+                                                const std::vector<PendingRow>& pending)
+{
+    auto read_text = [](const std::string& path) {
+        std::ifstream in(path);
+        if (!in) throw std::runtime_error("cannot read " + path);
+        return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+    };
+
+    std::vector<std::string> problems;
+    std::set<std::string> keys;
+    for (const auto& corner : corners) {
+        const std::string key = slew_window_key(corner.kit, corner.corner);
+        keys.insert(key);
+        const SlewCheckSummary summary = read_slew_summary(read_text(corner.check_path), corner.check_path);
+        auto row = std::find_if(pending.begin(), pending.end(), [&](const PendingRow& r) { return r.key == key; });
+
+        if (summary.outside == 0) {
+            if (row != pending.end())
+                problems.push_back(fmt::format("line {}: {} stands, but no written pin edge of {} has its C_slew "
+                                               "outside 5 % or 0.1 fF, so the row must be removed", row->line, key,
+                                               corner.check_path));
+            continue;
+        }
+        const std::string count =
+            fmt::format("{} of {} written pin edges", summary.outside, summary.points);
+        if (row == pending.end()) {
+            problems.push_back(fmt::format("{}: {} have their C_slew outside 5 % or 0.1 fF of the reference "
+                                           "capacitor, and signoff/pending has no row {}", corner.check_path, count,
+                                           key));
+            continue;
+        }
+
+        // the row's figures follow the committed reports
+        std::vector<std::string> phrases = {
+            fmt::format("the worst {} {} {} at {:+.2f} %", summary.cell, summary.pin, edge_name(summary.edge),
+                        summary.worst_pct)};
+        if (corner.skew_figure) {
+            const SkewFigureText figure = read_skew_figure_text(read_text(corner.findings_path), corner.findings_path);
+            phrases.push_back(fmt::format("{:+.2f} % in the slew window", figure.slew_pct));
+        }
+        if (row->reason.rfind(count, 0) != 0)
+            problems.push_back(fmt::format("line {}: {} must start with '{}', from {}", row->line, key, count,
+                                           corner.check_path));
+        for (const auto& phrase : phrases)
+            if (row->reason.find(phrase) == std::string::npos)
+                problems.push_back(fmt::format("line {}: {} must say '{}', from the committed reports", row->line,
+                                               key, phrase));
+    }
+
+    for (const auto& row : pending)
+        if (row.key.rfind(slew_window_prefix, 0) == 0 && !keys.count(row.key))
+            problems.push_back(fmt::format("line {}: {} names no reported kit corner", row.line, row.key));
+    return problems;
 }
 
 }  // namespace tact

@@ -42,4 +42,30 @@ struct CornerReport {
 CornerReport check_corners(const std::vector<std::string>& config_paths, const std::string& limits_path,
                            const std::vector<PendingRow>& pending, const std::string& kit);
 
+// ---------------------------------------------------------------------------
+// Slew window rows
+// ---------------------------------------------------------------------------
+// One kit corner with its committed check and findings reports
+struct ReportedCorner {
+    std::string kit, corner;
+    std::string check_path, findings_path;
+    bool skew_figure = false;   // the kit description names a simultaneous switching figure
+};
+
+inline const char* const slew_window_prefix = "tact:spec:slew_window/";
+
+inline std::string slew_window_key(const std::string& kit, const std::string& corner)
+{
+    return slew_window_prefix + kit + "/" + corner;
+}
+
+// A corner whose check report has a written pin edge with C_slew outside 5 %
+// or 0.1 fF of the reference capacitor stands under slew_window_key, with a
+// reason that starts with its count ("N of M written pin edges") and names
+// the worst pin edge with its figure and the slew-window figure of the
+// simultaneous switching gate. A row for a corner with none, or for a corner
+// that is not reported, is a problem too. A missing report is an error.
+std::vector<std::string> check_slew_window_rows(const std::vector<ReportedCorner>& corners,
+                                                const std::vector<PendingRow>& pending);
+
 }  // namespace tact

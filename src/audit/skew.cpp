@@ -11,6 +11,8 @@
 #include <fstream>
 #include <optional>
 #include <set>
+#include <sstream>
+#include <stdexcept>
 
 #include <fmt/format.h>
 
@@ -285,14 +287,29 @@ SkewRange delay_range(const SkewSweep& sweep, int steps, double written)
     return range;
 }
 
-double zero_skew_change_pct(const SkewSweep& sweep, int steps)
+namespace {
+
+// zero-skew step of one window against its single-input value
+double zero_change(const SkewSweep& sweep, int steps, double SkewPoint::*window, double single, const char* name)
 {
     if (steps < 3 || steps % 2 == 0) throw std::runtime_error("the skew grid needs an odd step count");
     const SkewPoint& zero = step_of(sweep, (steps - 1) / 2);
-    if (!(sweep.single_c_delay > 0))
-        throw std::runtime_error(fmt::format("{} {} {} {}: the single-input C_delay is not positive", sweep.corner,
-                                             sweep.cell, sweep.pin, edge_name(sweep.edge)));
-    return 100 * (zero.c_delay - sweep.single_c_delay) / sweep.single_c_delay;
+    if (!(single > 0))
+        throw std::runtime_error(fmt::format("{} {} {} {}: the single-input {} is not positive", sweep.corner,
+                                             sweep.cell, sweep.pin, edge_name(sweep.edge), name));
+    return 100 * (zero.*window - single) / single;
+}
+
+}  // namespace
+
+double zero_skew_change_pct(const SkewSweep& sweep, int steps)
+{
+    return zero_change(sweep, steps, &SkewPoint::c_delay, sweep.single_c_delay, "C_delay");
+}
+
+double zero_skew_slew_change_pct(const SkewSweep& sweep, int steps)
+{
+    return zero_change(sweep, steps, &SkewPoint::c_slew, sweep.single_c_slew, "C_slew");
 }
 
 bool is_skew_figure(const KitSkew& skew, const SkewSweep& sweep)
@@ -466,8 +483,17 @@ SkewSummary summarize_sweep(const SkewSweep& sweep, int steps, double written, d
     summary.shipped = shipped;
     summary.shipped_attribute = shipped_attribute;
     summary.zero_change_pct = zero_skew_change_pct(sweep, steps);
+    summary.zero_slew_change_pct = zero_skew_slew_change_pct(sweep, steps);
     return summary;
 }
+
+namespace {
+
+const char* const figure_title = "Simultaneous switching figure of ";
+const char* const figure_delay_label = "delay window, judged";
+const char* const figure_slew_label = "slew window, reported";
+
+}  // namespace
 
 void write_skew_text(std::ostream& out, const std::vector<SkewSummary>& summaries)
 {
@@ -499,8 +525,8 @@ void write_skew_text(std::ostream& out, const std::vector<SkewSummary>& summarie
 
     TextTable ranges;
     for (const char* header : {"cell", "pin", "edge"}) ranges.column(header, Align::Left);
-    for (const char* header : {"T_ps", "single_fF", "zero_skew_fF", "zero_%", "least_fF", "greatest_fF",
-                               "written_fF", "shipped_fF"})
+    for (const char* header : {"T_ps", "single_fF", "zero_skew_fF", "zero_%", "zero_slew_%", "least_fF",
+                               "greatest_fF", "written_fF", "shipped_fF"})
         ranges.column(header, Align::Right);
     ranges.column("attribute", Align::Left);
     ranges.column("flag", Align::Left);
@@ -511,14 +537,62 @@ void write_skew_text(std::ostream& out, const std::vector<SkewSummary>& summarie
         flagged += summary.flagged() ? 1 : 0;
         ranges.row({sweep.cell, sweep.pin, edge_name(sweep.edge), fmt::format("{:.1f}", sweep.transition * 1e12),
                     femto(sweep.single_c_delay), femto(zero.c_delay), fmt::format("{:+.2f}", summary.zero_change_pct),
-                    femto(summary.range.least), femto(summary.range.greatest), femto(summary.written),
+                    fmt::format("{:+.2f}", summary.zero_slew_change_pct), femto(summary.range.least), femto(summary.range.greatest), femto(summary.written),
                     femto(summary.shipped), summary.shipped_attribute, summary.flagged() ? "outside" : "-"});
     }
     out << "\nRange of C_delay over skew, with the written single-input value, as written to\n"
            "rise_capacitance_range and fall_capacitance_range. A pin edge is flagged outside when its\n"
-           "shipped value lies outside that range.\n\n";
+           "shipped value lies outside that range. zero_% is the change of C_delay at zero skew from the\n"
+           "single-input value, and zero_slew_% the same change of C_slew, reported and not judged.\n\n";
     ranges.write(out);
     out << fmt::format("\n{} of {} swept pin edges flagged.\n", flagged, summaries.size());
+    for (const auto& summary : summaries) {
+        if (!summary.figure) continue;
+        const SkewSweep& sweep = summary.sweep;
+        out << fmt::format("\n{}{} {} {}\n", figure_title, sweep.cell, sweep.pin, edge_name(sweep.edge));
+        out << fmt::format("  {:<24} {:+.2f} %\n", figure_delay_label, summary.zero_change_pct);
+        out << fmt::format("  {:<24} {:+.2f} %\n", figure_slew_label, summary.zero_slew_change_pct);
+    }
+}
+
+SkewFigureText read_skew_figure_text(const std::string& text, const std::string& path)
+{
+    std::istringstream in(text);
+    std::string line;
+    int number = 0;
+    SkewFigureText figure;
+    bool found = false;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.rfind(figure_title, 0) != 0) continue;
+        std::istringstream words(line.substr(std::string(figure_title).size()));
+        std::string edge, rest;
+        if (!(words >> figure.cell >> figure.pin >> edge) || (words >> rest))
+            throw std::runtime_error(fmt::format("{}:{}: garbled simultaneous switching figure '{}'", path, number, line));
+        try {
+            figure.edge = parse_edge(edge);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(fmt::format("{}:{}: {}", path, number, error.what()));
+        }
+        found = true;
+        break;
+    }
+    if (!found) throw std::runtime_error(fmt::format("{}: no line '{}...'", path, figure_title));
+
+    // the two windows below the title
+    for (auto [label, value] : {std::make_pair(figure_delay_label, &figure.delay_pct),
+                                std::make_pair(figure_slew_label, &figure.slew_pct)}) {
+        ++number;
+        const std::string head = "  " + std::string(label);
+        if (!std::getline(in, line) || line.rfind(head, 0) != 0)
+            throw std::runtime_error(fmt::format("{}:{}: expected '{}' under the simultaneous switching figure", path,
+                                                 number, label));
+        std::istringstream words(line.substr(head.size()));
+        std::string percent, rest;
+        if (!(words >> *value >> percent) || percent != "%" || (words >> rest) || !std::isfinite(*value))
+            throw std::runtime_error(fmt::format("{}:{}: garbled figure '{}'", path, number, line));
+    }
+    return figure;
 }
 
 void write_skew_csv(std::ostream& out, const std::vector<SkewSummary>& summaries)

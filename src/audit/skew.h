@@ -97,6 +97,9 @@ SkewRange delay_range(const SkewSweep& sweep, int steps, double written);
 // C_delay at zero skew against the single-input run, in percent
 double zero_skew_change_pct(const SkewSweep& sweep, int steps);
 
+// The same change of C_slew, reported beside the judged one
+double zero_skew_slew_change_pct(const SkewSweep& sweep, int steps);
+
 // The sweep of the pin edge whose zero-skew change is the kit's figure
 bool is_skew_figure(const KitSkew& skew, const SkewSweep& sweep);
 
@@ -140,6 +143,8 @@ struct SkewSummary {
     double      shipped = 0;
     std::string shipped_attribute;
     double      zero_change_pct = 0;
+    double      zero_slew_change_pct = 0;
+    bool        figure = false;   // the kit's simultaneous switching figure
 
     bool flagged() const { return shipped < range.least || shipped > range.greatest; }
 };
@@ -148,6 +153,16 @@ SkewSummary summarize_sweep(const SkewSweep& sweep, int steps, double written, d
                             const std::string& shipped_attribute);
 
 void write_skew_text(std::ostream& out, const std::vector<SkewSummary>& summaries);
+
+// The kit's figure in both windows, as write_skew_text prints it; a missing
+// or garbled figure is an error that names the file and line
+struct SkewFigureText {
+    std::string cell, pin;
+    Edge   edge      = Edge::Rise;
+    double delay_pct = 0;
+    double slew_pct  = 0;
+};
+SkewFigureText read_skew_figure_text(const std::string& text, const std::string& path);
 void write_skew_csv(std::ostream& out, const std::vector<SkewSummary>& summaries);
 
 }  // namespace tact

@@ -2,6 +2,7 @@
 // main.cpp
 // The tact command line
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -74,13 +75,20 @@ int print_gates(const Paths& paths, const std::string& kit_name, const std::stri
 
     const Medians medians = kit_medians(findings);
     const CheckSummary check = summarize_check(points);
-    std::cout << fmt::format("kit_median_pct              = {:.3f}\n", 100 * medians.overall);
-    std::cout << fmt::format("kit_median_rise_pct         = {:.3f}\n", 100 * medians.rise);
-    std::cout << fmt::format("kit_median_fall_pct         = {:.3f}\n", 100 * medians.fall);
-    std::cout << fmt::format("written_pin_edges           = {}\n", medians.count);
-    std::cout << fmt::format("independent_check_points    = {}\n", check.points);
-    std::cout << fmt::format("independent_check_outside   = {}\n", check.outside);
-    std::cout << fmt::format("independent_check_worst_pct = {:.3f}\n", check.worst_pct);
+    std::cout << fmt::format("kit_median_pct                  = {:.3f}\n", 100 * medians.overall);
+    std::cout << fmt::format("kit_median_rise_pct             = {:.3f}\n", 100 * medians.rise);
+    std::cout << fmt::format("kit_median_fall_pct             = {:.3f}\n", 100 * medians.fall);
+    std::cout << fmt::format("written_pin_edges               = {}\n", medians.count);
+    std::cout << fmt::format("independent_check_points        = {}\n", check.points);
+    std::cout << fmt::format("independent_check_outside       = {}\n", check.outside);
+    std::cout << fmt::format("independent_check_worst_pct     = {:.3f}\n", check.worst_pct);
+
+    // C_slew beside the judged figures, reported only
+    const Medians slew = slew_medians(findings);
+    const SlewCheckSummary slew_check = summarize_slew_check(points);
+    std::cout << fmt::format("kit_median_slew_pct             = {:.3f}\n", 100 * slew.overall);
+    std::cout << fmt::format("slew_check_outside              = {}\n", slew_check.outside);
+    std::cout << fmt::format("slew_check_worst_pct            = {:.3f}\n", std::fabs(slew_check.worst_pct));
 
     // simultaneous switching figure, where the kit description names one
     if (kit.skew.cells.empty()) return 0;
@@ -103,7 +111,11 @@ int print_gates(const Paths& paths, const std::string& kit_name, const std::stri
     }
     // signoff's spec row judges the figure, so only a missing one fails here
     if (change) {
-        std::cout << fmt::format("simultaneous_switching_pct  = {:.3f}\n", *change);
+        std::cout << fmt::format("simultaneous_switching_pct      = {:.3f}\n", *change);
+        for (const auto& sweep : sweeps)
+            if (is_skew_figure(kit.skew, sweep))
+                std::cout << fmt::format("simultaneous_switching_slew_pct = {:.3f}\n",
+                                         zero_skew_slew_change_pct(sweep, grid.steps));
         return 0;
     }
     std::cout << fmt::format("error: {} {}: {} ({})\n", kit.name, corner_name, judge_skew_gate(kit.skew, change),
@@ -157,7 +169,25 @@ int print_pending(const Paths& paths)
     for (const auto& row : rows) std::cout << fmt::format("  {:<48} {}\n", row.key, row.reason);
     for (const auto& gate : gates)
         std::cout << fmt::format("error: {}: an accuracy gate may not stand on the pending list ({})\n", file.string(), gate);
-    return gates.empty() ? 0 : 1;
+
+    // slew window rows against the committed reports of every kit corner
+    std::vector<std::string> kit_names;
+    for (const auto& entry : fs::directory_iterator(paths.kits()))
+        if (entry.path().extension() == ".toml") kit_names.push_back(entry.path().stem().string());
+    std::sort(kit_names.begin(), kit_names.end());
+    if (kit_names.empty()) throw std::runtime_error(paths.kits().string() + " holds no kit description");
+    std::vector<ReportedCorner> reported;
+    for (const auto& name : kit_names) {
+        const Kit kit = load_kit_by_name(paths.kits().string(), name);
+        for (const auto& corner : kit.corners) {
+            const fs::path folder = paths.root / "reports" / kit.name / corner.name;
+            reported.push_back({kit.name, corner.name, (folder / "check.txt").string(),
+                                (folder / "findings.txt").string(), !kit.skew.cells.empty()});
+        }
+    }
+    const auto problems = check_slew_window_rows(reported, rows);
+    for (const auto& problem : problems) std::cout << fmt::format("error: {}: {}\n", file.string(), problem);
+    return gates.empty() && problems.empty() ? 0 : 1;
 }
 
 }  // namespace
@@ -196,7 +226,7 @@ int main(int argc, char** argv)
     auto* corners = app.add_subcommand("corners", "check that every locked corner is built or listed as pending");
     corners->add_option("--kit", corners_kit)->required();
 
-    auto* pending = app.add_subcommand("pending", "print signoff/pending and fail if an accuracy gate stands on it");
+    auto* pending = app.add_subcommand("pending", "print signoff/pending and fail if an accuracy gate stands on it or a slew window row is wrong");
 
     std::string deck_kit, deck_corner, deck_folder;
     std::vector<std::string> deck_cells;

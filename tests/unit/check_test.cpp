@@ -33,6 +33,7 @@ CheckPoint point_of(const std::string& cell, double written, double reference, E
     point.edge = edge;
     point.written = written;
     point.reference = reference;
+    point.c_slew = written;
     return point;
 }
 
@@ -180,6 +181,121 @@ TEST(CheckText, FiguresInFemtofaradAndPicosecond)
     EXPECT_NE(header.find("delay_ps"), std::string::npos) << header;
 }
 
+TEST(CheckText, SlewColumnsAgainstTheSameReference)
+{
+    // sky130 nor2_8 B rise at tt: C_slew 21.895 fF against the 18.263 fF
+    // capacitor is +3.632 fF, +19.89 %, while the written 18.075 fF agrees
+    CheckPoint point = point_of("sky130_fd_sc_hd__nor2_8", 18.075 * fF, 18.263 * fF, Edge::Rise);
+    point.pin = "B";
+    point.state = "A=0";
+    point.c_slew = 21.895 * fF;
+    point.agrees = true;
+    std::ostringstream out;
+    write_check_text(out, {point});
+    std::istringstream lines(out.str());
+    std::string header, row;
+    std::getline(lines, header);
+    std::getline(lines, row);
+    std::istringstream words(row);
+    std::string cell, pin, edge, state, written, reference, difference, percent, delay, runs, result;
+    std::string c_slew, slew_difference, slew_percent, slew_result;
+    words >> cell >> pin >> edge >> state >> written >> reference >> difference >> percent >> delay >> runs >>
+        result >> c_slew >> slew_difference >> slew_percent >> slew_result;
+    EXPECT_EQ(difference, "-0.188");
+    EXPECT_EQ(result, "agrees");
+    EXPECT_EQ(c_slew, "21.895");
+    EXPECT_EQ(slew_difference, "+3.632");
+    EXPECT_EQ(slew_percent, "+19.89");
+    EXPECT_EQ(slew_result, "outside");
+    for (const char* label : {"C_slew_fF", "slew_diff_fF", "slew_diff_%", "slew_result"})
+        EXPECT_NE(header.find(label), std::string::npos) << header;
+    EXPECT_LT(header.find("result"), header.find("C_slew_fF")) << "the judged result comes first";
+}
+
+// ---------------------------------------------------------------------------
+// C_slew summary
+// ---------------------------------------------------------------------------
+TEST(SlewSummary, CountsPointsJustPastTheRule)
+{
+    // 5 % of 10 fF on either side, and the 0.1 fF floor under 2 fF
+    std::vector<CheckPoint> points;
+    for (double ratio : {1.049, 1.051, 0.951, 0.949}) {
+        points.push_back(point_of("c", 10 * fF, 10 * fF));
+        points.back().c_slew = ratio * 10 * fF;
+    }
+    for (double c_slew : {1.099, 1.101}) {
+        points.push_back(point_of("d", 1.0 * fF, 1.0 * fF));
+        points.back().c_slew = c_slew * fF;
+    }
+    const SlewCheckSummary summary = summarize_slew_check(points);
+    EXPECT_EQ(summary.points, 6u);
+    EXPECT_EQ(summary.outside, 3u);
+}
+
+TEST(SlewSummary, WorstInBothOrders)
+{
+    CheckPoint low = point_of("low", 10 * fF, 10 * fF, Edge::Fall);
+    low.c_slew = 8.5 * fF;   // -15 %
+    CheckPoint high = point_of("high", 10 * fF, 10 * fF, Edge::Rise);
+    high.c_slew = 11.2 * fF;   // +12 %
+    for (const auto& order : {std::vector<CheckPoint>{low, high}, reversed({low, high})}) {
+        const SlewCheckSummary summary = summarize_slew_check(order);
+        EXPECT_EQ(summary.cell, "low");
+        EXPECT_EQ(summary.edge, Edge::Fall);
+        EXPECT_NEAR(summary.worst_pct, -15, 1e-9);
+        EXPECT_DOUBLE_EQ(summary.c_slew, 8.5 * fF);
+        EXPECT_EQ(summary.outside, 2u);
+    }
+    EXPECT_THROW(summarize_slew_check({}), std::runtime_error);
+}
+
+TEST(SlewSummary, ReadsBackWhatItWrites)
+{
+    CheckPoint point = point_of("sky130_fd_sc_hd__nor2_8", 18.075 * fF, 18.263 * fF);
+    point.pin = "B";
+    point.c_slew = 21.895 * fF;
+    std::ostringstream out;
+    out << "table\n";
+    write_slew_summary(out, summarize_slew_check({point, point_of("other", 2 * fF, 2 * fF, Edge::Fall)}));
+    const SlewCheckSummary back = read_slew_summary(out.str(), "check.txt");
+    EXPECT_EQ(back.points, 2u);
+    EXPECT_EQ(back.outside, 1u);
+    EXPECT_EQ(back.cell, "sky130_fd_sc_hd__nor2_8");
+    EXPECT_EQ(back.pin, "B");
+    EXPECT_EQ(back.edge, Edge::Rise);
+    EXPECT_NEAR(back.worst_pct, 19.89, 1e-9);
+    EXPECT_NEAR(back.c_slew, 21.895 * fF, 1e-21);
+    EXPECT_NEAR(back.reference, 18.263 * fF, 1e-21);
+}
+
+TEST(SlewSummary, MissingOrGarbledSummaryFails)
+{
+    std::ostringstream out;
+    write_slew_summary(out, summarize_slew_check({point_of("c", 2 * fF, 2 * fF)}));
+    const std::string good = out.str();
+    const std::string missing = error_of([] { read_slew_summary("table only\n", "check.txt"); });
+    EXPECT_TRUE(contains(missing, "check.txt: no line")) << missing;
+
+    // lines 3 and 4 hold the count and the worst
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    for (const auto& [text, line] : std::vector<std::pair<std::string, std::string>>{
+             {replaced("0 of 1", "0 from 1"), "check.txt:3:"},
+             {replaced("0 of 1", "2 of 1"), "check.txt:3:"},
+             {replaced("0 of 1", "0 of 1 more"), "check.txt:3:"},
+             {replaced(" rise ", " up "), "check.txt:4:"},
+             {replaced("fF against", "pF against"), "check.txt:4:"},
+             {replaced("  worst", "  best"), "check.txt:4:"},
+             {good.substr(0, good.find("  worst")), "check.txt:4:"}}) {
+        SCOPED_TRACE(text);
+        const std::string message = error_of([&] { read_slew_summary(text, "check.txt"); });
+        EXPECT_TRUE(contains(message, line)) << message;
+    }
+}
+
 TEST(CheckText, LongStateKeepsColumnsUnderTheirHeaders)
 {
     // a221oi_1 states are 19 characters long
@@ -237,6 +353,8 @@ TEST_F(CheckJson, RoundTrip)
     EXPECT_EQ(point.runs, 6);
     EXPECT_TRUE(point.agrees);
     EXPECT_NEAR(point.difference(), 0.125e-15, 1e-24);
+    EXPECT_DOUBLE_EQ(point.c_slew, 4.62e-15);
+    EXPECT_NEAR(point.slew_difference(), 0.62e-15, 1e-24);
 
     const nlohmann::json written = point;
     EXPECT_EQ(written, text);
@@ -268,7 +386,7 @@ TEST_F(CheckJson, MissingFieldFails)
 TEST_F(CheckJson, MistypedFieldFails)
 {
     for (const auto& [key, value] : std::vector<std::pair<std::string, nlohmann::json>>{
-             {"runs", "six"}, {"written", "4.125e-15"}, {"agrees", 1}, {"edge", "up"}, {"cell", 3}}) {
+             {"runs", "six"}, {"written", "4.125e-15"}, {"agrees", 1}, {"edge", "up"}, {"cell", 3}, {"c_slew", "4.62e-15"}}) {
         SCOPED_TRACE(key);
         nlohmann::json garbled = text;
         garbled[key] = value;

@@ -99,6 +99,29 @@ TEST(Median, KitMediansPerEdge)
     EXPECT_EQ(medians.fall_count, 2u);
 }
 
+TEST(Median, SlewMediansTakeCSlewAgainstTheShippedValue)
+{
+    // C_delay errors all 0.5, C_slew errors rise 0.1 0.3, fall -0.2, in both orders
+    std::vector<Finding> findings;
+    for (const auto& [edge, c_slew] : std::vector<std::pair<Edge, double>>{
+             {Edge::Rise, 1.1}, {Edge::Fall, 0.8}, {Edge::Rise, 1.3}}) {
+        Finding f = finding(edge, 0.5);
+        f.shipped = 1 * fF;
+        f.c_delay = 1.5 * fF;
+        f.c_slew = c_slew * fF;
+        findings.push_back(f);
+    }
+    for (const auto& order : {findings, std::vector<Finding>(findings.rbegin(), findings.rend())}) {
+        const Medians slew = slew_medians(order);
+        EXPECT_NEAR(slew.overall, 0.2, 1e-12);
+        EXPECT_NEAR(slew.rise, 0.2, 1e-12);
+        EXPECT_NEAR(slew.fall, 0.2, 1e-12);
+        EXPECT_EQ(slew.count, 3u);
+        EXPECT_DOUBLE_EQ(kit_medians(order).overall, 0.5);
+    }
+    EXPECT_THROW(slew_medians({}), std::runtime_error);
+}
+
 // ---------------------------------------------------------------------------
 // Shipped capacitance
 // ---------------------------------------------------------------------------
@@ -346,7 +369,7 @@ TEST(FindingsText, LongStateKeepsEveryFigureUnderItsHeader)
     for (const auto& order : {std::vector<Finding>{long_state, short_state},
                               std::vector<Finding>{short_state, long_state}}) {
         std::ostringstream out;
-        write_findings_text(out, order, Medians{}, {});
+        write_findings_text(out, order, Medians{}, Medians{}, {});
         std::istringstream lines(out.str());
         std::string header, first, second;
         std::getline(lines, header);
@@ -364,6 +387,47 @@ TEST(FindingsText, LongStateKeepsEveryFigureUnderItsHeader)
     }
 }
 
+TEST(FindingsText, ErrorColumnsNameTheirWindows)
+{
+    // sky130 nor2_8 B rise at tt: C_delay 18.075 fF is +0.2 % from the shipped
+    // 18.032 fF and C_slew 21.895 fF +21.4 %, so a swap of the columns shows
+    Finding f = full_finding();
+    f.edge = Edge::Rise;
+    f.shipped = 18.032 * fF;
+    f.c_delay = 18.075 * fF;
+    f.c_slew = 21.895 * fF;
+    f.error = (18.075 - 18.032) / 18.032;
+    Medians medians;
+    medians.overall = 0.1007;
+    Medians slew;
+    slew.overall = 0.0527;
+    std::ostringstream out;
+    write_findings_text(out, {f}, medians, slew, {});
+    std::istringstream lines(out.str());
+    std::string header, row;
+    std::getline(lines, header);
+    std::getline(lines, row);
+
+    // each figure ends where its right-aligned header ends
+    auto under = [&](const std::string& label) {
+        const size_t end = header.find(" " + label) + 1 + label.size();
+        const size_t start = row.find_last_of(' ', end - 1) + 1;
+        return row.substr(start, end - start);
+    };
+    EXPECT_EQ(under("error_%"), "+0.2") << header << "\n" << row;
+    EXPECT_EQ(under("C_slew_error_%"), "+21.4") << header << "\n" << row;
+    EXPECT_LT(header.find(" error_%"), header.find("C_slew_error_%"));
+
+    // judged median first, the reported one under it
+    const std::string text = out.str();
+    const size_t judged = text.find("Kit median absolute error   10.07 %");
+    const size_t reported = text.find("C_slew median absolute error, reported and not judged\n  all edges"
+                                      "                  5.27 %");
+    EXPECT_NE(judged, std::string::npos) << text;
+    EXPECT_NE(reported, std::string::npos) << text;
+    EXPECT_LT(judged, reported);
+}
+
 TEST(FindingsText, AttributeAndNotesArePrinted)
 {
     Finding z = full_finding();
@@ -374,7 +438,7 @@ TEST(FindingsText, AttributeAndNotesArePrinted)
     z.miller_note = "no sensitizing state";
     z.note = "Z off";
     std::ostringstream out;
-    write_findings_text(out, {z}, Medians{}, {});
+    write_findings_text(out, {z}, Medians{}, Medians{}, {});
     EXPECT_TRUE(contains(out.str(), " capacitance ")) << out.str();
     EXPECT_TRUE(contains(out.str(), "Z off; Miller n/d: no sensitizing state")) << out.str();
 }
@@ -390,9 +454,13 @@ TEST(FindingsCsv, NoteWithCommaIsQuoted)
     std::string header, row;
     std::getline(lines, header);
     std::getline(lines, row);
-    EXPECT_EQ(std::count(header.begin(), header.end(), ','), 18);
+    EXPECT_EQ(std::count(header.begin(), header.end(), ','), 19);
     EXPECT_TRUE(contains(row, ",\"Z turned off, ends +8.8 % of vdd from its rail\"")) << row;
     EXPECT_TRUE(contains(row, ",sky130_fd_sc_hd__nor2_8,,fall_capacitance,")) << row;
+
+    // C_delay 4.75 and C_slew 5.125 fF against the shipped 4.25 fF
+    EXPECT_TRUE(contains(header, ",error_pct,slew_error_pct,")) << header;
+    EXPECT_TRUE(contains(row, ",11.765,20.588,")) << row;
 }
 
 TEST(FindingsCsv, TiesFollowTheCounterpart)
@@ -416,7 +484,7 @@ TEST(FindingsText, CounterpartColumnSaysNoneWhereThereIsNone)
     alone.cell = "sky130_fd_sc_hd__fa_1";
     alone.counterpart = "";
     std::ostringstream out;
-    write_findings_text(out, {alone}, Medians{}, {});
+    write_findings_text(out, {alone}, Medians{}, Medians{}, {});
     std::istringstream lines(out.str());
     std::string header, row;
     std::getline(lines, header);
@@ -451,7 +519,7 @@ TEST(FindingsText, CounterpartTableFollowsThePerEdgeTableWithColumnsSizedToConte
     const CounterpartRow adder = {"sky130_fd_sc_hd__fa_1", "none", "-", "no cell of sg13g2_stdcell has its function"};
     for (const auto& order : {std::vector<CounterpartRow>{scan, adder}, std::vector<CounterpartRow>{adder, scan}}) {
         std::ostringstream out;
-        write_findings_text(out, {scan_finding()}, Medians{}, order);
+        write_findings_text(out, {scan_finding()}, Medians{}, Medians{}, order);
         const std::string text = out.str();
         const size_t title = text.find("Counterparts by function\n");
         ASSERT_NE(title, std::string::npos) << text;
@@ -481,7 +549,7 @@ TEST(FindingsText, CounterpartTableFollowsThePerEdgeTableWithColumnsSizedToConte
 TEST(FindingsText, NoCounterpartTableWithoutRows)
 {
     std::ostringstream out;
-    write_findings_text(out, {full_finding()}, Medians{}, {});
+    write_findings_text(out, {full_finding()}, Medians{}, Medians{}, {});
     EXPECT_FALSE(contains(out.str(), "Counterparts by function")) << out.str();
 }
 
@@ -490,13 +558,13 @@ TEST(FindingsText, NegativeMillerPartIsExplained)
     const std::string sentence = "A negative Miller part means that a holding state drew more charge";
     Finding positive = full_finding();
     std::ostringstream plain;
-    write_findings_text(plain, {positive}, Medians{}, {});
+    write_findings_text(plain, {positive}, Medians{}, Medians{}, {});
     EXPECT_FALSE(contains(plain.str(), sentence)) << plain.str();
 
     Finding negative = full_finding();
     negative.miller_delay = -0.125 * fF;
     std::ostringstream explained;
-    write_findings_text(explained, {positive, negative}, Medians{}, {});
+    write_findings_text(explained, {positive, negative}, Medians{}, Medians{}, {});
     EXPECT_TRUE(contains(explained.str(), sentence)) << explained.str();
     EXPECT_TRUE(contains(explained.str(), "-0.125")) << explained.str();
 }

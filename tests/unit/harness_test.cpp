@@ -1033,6 +1033,31 @@ TEST(HarnessSequence, ToggleMustCrossBeforeTheRead)
     EXPECT_TRUE(contains(missed.verify_message, "after the read sequence starts")) << missed.verify_message;
 }
 
+// Q comes up high from the operating point, the store pulse pulls it low by
+// 210 ps, the measured clock edge bumps it by 30 mV and the read edge at
+// 3260 ps by 120 mV. Only the middle bump lies between the clock edge and
+// tact_read_low.
+TEST(HarnessSequence, HeldOutputBumpIsTakenInsideTheWindow)
+{
+    const Harness harness = make_harness("tact_dffr");
+    const PinState state = dffr_state("CLK", Edge::Rise, "D=0 RESET_B=1 IQ=0");
+
+    const Corners clock = {{0, 0}, {110 * ps, 0}, {160 * ps, vdd}, {810 * ps, vdd}, {860 * ps, 0}, {1610 * ps, 0},
+                           {1660 * ps, vdd}, {2610 * ps, vdd}, {2660 * ps, 0}, {3210 * ps, 0}, {3260 * ps, vdd},
+                           {sequence_stop, vdd}};
+    const Corners q_held = {{0, vdd}, {160 * ps, vdd}, {210 * ps, 0}, {1640 * ps, 0}, {1660 * ps, 0.03},
+                            {1760 * ps, 0}, {3240 * ps, 0}, {3260 * ps, 0.12}, {3400 * ps, 0}, {sequence_stop, 0}};
+    const Record record = harness.evaluate(sequence_run("CLK", clock, d_driver, q_held, 2 * fF), {}, "CLK",
+                                           Edge::Rise, state);
+    EXPECT_TRUE(record.verified) << record.verify_message;
+
+    ASSERT_EQ(record.outputs.size(), 1u);
+    const OutputCheck& q = record.outputs.at(0);
+    EXPECT_EQ(q.pin, "Q");
+    EXPECT_EQ(q.role, OutputRole::Holds);
+    EXPECT_NEAR(q.max_deviation, 0.025, 0.001);
+}
+
 TEST(SpiceNumber, EngineeringSuffixes)
 {
     EXPECT_DOUBLE_EQ(parse_spice_number("1.5n"), 1.5e-9);

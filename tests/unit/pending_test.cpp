@@ -11,6 +11,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect.h"
+
 namespace tact {
 namespace {
 
@@ -260,6 +262,101 @@ TEST(Corners, MissingLimitsFails)
         path);
     ASSERT_FALSE(message.empty()) << path << " read without error";
     EXPECT_NE(message.find(path), std::string::npos) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Slew window rows
+// ---------------------------------------------------------------------------
+const std::string miss_row =
+    "2 of 4 written pin edges have a C_slew outside 5 % or 0.1 fF of the linear capacitor, the worst "
+    "sky130_fd_sc_hd__nor2_8 A rise at +17.34 % (20.654 fF against 17.602 fF). The simultaneous switching figure "
+    "is +2.54 % in the delay window and -3.38 % in the slew window.";
+
+ReportedCorner reported(const std::string& folder, const std::string& corner = "tt_025C_1v80", bool figure = true)
+{
+    const std::string path = cases_dir + "/slew/" + folder;
+    return {"sky130hd", corner, path + "/check.txt", path + "/findings.txt", figure};
+}
+
+std::vector<PendingRow> slew_rows(std::initializer_list<std::pair<std::string, std::string>> rows)
+{
+    std::vector<PendingRow> pending;
+    int line = 0;
+    for (const auto& [corner, reason] : rows) pending.push_back({slew_window_key("sky130hd", corner), reason, ++line});
+    return pending;
+}
+
+std::string problems_text(const std::vector<std::string>& problems)
+{
+    std::string text;
+    for (const auto& problem : problems) text += problem + "\n";
+    return text;
+}
+
+TEST(SlewWindowRows, RowWithTheReportsFiguresPasses)
+{
+    const auto problems = check_slew_window_rows({reported("miss"), reported("none", "ss_100C_1v60")},
+                                                 slew_rows({{"tt_025C_1v80", miss_row}}));
+    EXPECT_TRUE(problems.empty()) << problems_text(problems);
+}
+
+TEST(SlewWindowRows, CornerWithAMissAndNoRowFails)
+{
+    const auto problems = check_slew_window_rows({reported("miss")}, {});
+    ASSERT_EQ(problems.size(), 1u) << problems_text(problems);
+    EXPECT_TRUE(contains(problems.front(), "tact:spec:slew_window/sky130hd/tt_025C_1v80")) << problems.front();
+    EXPECT_TRUE(contains(problems.front(), "2 of 4 written pin edges")) << problems.front();
+}
+
+TEST(SlewWindowRows, RowForACornerWithNoneFails)
+{
+    const auto problems = check_slew_window_rows({reported("none")}, slew_rows({{"tt_025C_1v80", miss_row}}));
+    ASSERT_EQ(problems.size(), 1u) << problems_text(problems);
+    EXPECT_TRUE(contains(problems.front(), "line 1:")) << problems.front();
+    EXPECT_TRUE(contains(problems.front(), "must be removed")) << problems.front();
+}
+
+TEST(SlewWindowRows, RowForACornerNotReportedFails)
+{
+    const auto problems = check_slew_window_rows(
+        {reported("miss")}, slew_rows({{"tt_025C_1v80", miss_row}, {"ff_n40C_1v95", miss_row}}));
+    ASSERT_EQ(problems.size(), 1u) << problems_text(problems);
+    EXPECT_TRUE(contains(problems.front(), "line 2: tact:spec:slew_window/sky130hd/ff_n40C_1v95 names no")) << problems.front();
+}
+
+TEST(SlewWindowRows, RowWhoseFiguresDifferFromTheReportsFails)
+{
+    auto edited = [](const std::string& from, const std::string& to) {
+        std::string text = miss_row;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    for (const auto& [reason, expected] : std::vector<std::pair<std::string, std::string>>{
+             {edited("2 of 4", "3 of 4"), "must start with '2 of 4 written pin edges'"},
+             {edited("nor2_8 A rise", "nor2_8 A fall"), "the worst sky130_fd_sc_hd__nor2_8 A rise at +17.34 %"},
+             {edited("+17.34 %", "+17.3 %"), "the worst sky130_fd_sc_hd__nor2_8 A rise at +17.34 %"},
+             {edited("-3.38 % in the slew", "+2.54 % in the slew"), "-3.38 % in the slew window"}}) {
+        SCOPED_TRACE(reason);
+        const auto problems = check_slew_window_rows({reported("miss")}, slew_rows({{"tt_025C_1v80", reason}}));
+        ASSERT_EQ(problems.size(), 1u) << problems_text(problems);
+        EXPECT_TRUE(contains(problems.front(), expected)) << problems.front();
+    }
+
+    // a kit without a simultaneous switching figure needs no slew-window figure
+    const auto problems = check_slew_window_rows({reported("no_figure", "tt_025C_1v80", false)},
+                                                 slew_rows({{"tt_025C_1v80", edited(" and -3.38 % in the slew window", "")}}));
+    EXPECT_TRUE(problems.empty()) << problems_text(problems);
+}
+
+TEST(SlewWindowRows, MissingOrGarbledReportFails)
+{
+    const auto row = slew_rows({{"tt_025C_1v80", miss_row}});
+    const std::string absent = tact::error_of([&] { check_slew_window_rows({reported("absent")}, row); });
+    EXPECT_TRUE(contains(absent, "slew/absent/check.txt")) << absent;
+    const std::string garbled = tact::error_of([&] { check_slew_window_rows({reported("garbled")}, row); });
+    EXPECT_TRUE(contains(garbled, "slew/garbled/check.txt:8:")) << garbled;
+    const std::string no_figure = tact::error_of([&] { check_slew_window_rows({reported("no_figure")}, row); });
+    EXPECT_TRUE(contains(no_figure, "slew/no_figure/findings.txt: no line")) << no_figure;
 }
 
 }  // namespace

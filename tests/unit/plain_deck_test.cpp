@@ -4,10 +4,12 @@
 // ---------------------------------------------------------------------------
 #include "audit/decks.h"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -92,6 +94,91 @@ TEST(PlainDeck, ChargeAndDelayEqualTheRecord)
     ASSERT_GT(record_charge, 0) << "a rising pin draws positive charge";
     EXPECT_NEAR(plain_q / record_charge, 1, 0.0005);
     EXPECT_NEAR(plain_d / record_delay, 1, 0.00001);
+}
+
+// sky130_fd_sc_hd__nor2_8 B with A=0 at the typical corner, both edges. The
+// slew window of each edge must differ from the delay window and from the
+// other edge's slew window, so an exchange of either cannot pass.
+TEST(PlainDeck, SlewChargeEqualsTheRecordOnBothEdges)
+{
+    const std::string ngspice = program_path("ngspice");
+    ASSERT_FALSE(ngspice.empty()) << "ngspice is not on PATH, so the plain deck cannot run";
+
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sky130hd");
+    const KitCorner& corner = kit.corners.front();
+    ASSERT_EQ(corner.name, "tt_025C_1v80");
+    const std::string cell = "sky130_fd_sc_hd__nor2_8";
+    const std::string pin = "B";
+    const std::string state = "A=0";
+    const Scratch scratch("tact_plain_slew");
+    const fs::path& folder = scratch.path();
+    AuditPaths paths;
+    paths.root = TACT_SOURCE_DIR;
+    paths.build = folder / "build";
+
+    // decks of the audit's plan, B in its sensitizing state
+    const auto decks = write_plain_decks(paths, kit, corner, {cell}, folder / "decks");
+    std::map<Edge, const PlainDeck*> chosen;
+    for (const auto& deck : decks)
+        if (deck.measurement.pin == pin && deck.measurement.state.text() == state) {
+            ASSERT_EQ(chosen.count(deck.measurement.edge), 0u) << "two decks of " << pin << " "
+                                                               << edge_name(deck.measurement.edge);
+            chosen[deck.measurement.edge] = &deck;
+        }
+    ASSERT_EQ(chosen.size(), 2u) << "the plan has no " << pin << " deck of one edge in state " << state;
+
+    // harness of TACT's records
+    const CellSetups prepared = prepare_cells(paths, kit, corner, {cell});
+    const Harness harness(prepared.setup_of(kit, corner, cell));
+    const Thresholds& thresholds = prepared.shipped.thresholds;
+
+    struct Result {
+        double plain_slew   = 0;
+        double record_slew  = 0;
+        double record_delay = 0;
+    };
+    std::map<Edge, Result> results;
+    const std::map<Edge, double> audit_slew = {{Edge::Rise, 21.90e-15}, {Edge::Fall, 15.52e-15}};
+
+    for (const auto& [edge, deck] : chosen) {
+        const std::string label = edge_name(edge);
+        Result& result = results[edge];
+
+        // TACT's record
+        const fs::path run = folder / ("run_" + label);
+        fs::create_directories(run);
+        const auto [status, report] = simulate_in_child(
+            [&](Session& session) {
+                harness.load(session);
+                const Record record = harness.measure(session, pin, edge, deck->measurement.state);
+                return fmt::format("{:.12e} {:.12e}", record.windows.c_slew, record.windows.c_delay);
+            },
+            run);
+        ASSERT_EQ(status, 0) << report;
+        std::istringstream(report) >> result.record_slew >> result.record_delay;
+
+        // plain deck, with C_slew signed positive on both edges
+        const std::string log = run_batch(folder / ("plain_" + label), label, deck->text);
+        const double q_slew = meas_value(log, plain_slew_charge);
+        const double dv_slew = (thresholds.slew_upper(edge) - thresholds.slew_lower(edge)) / 100 * corner.vdd;
+        result.plain_slew = q_slew / (edge == Edge::Rise ? dv_slew : -dv_slew);
+
+        std::printf("%s: C_slew %.6f fF plain, %.6f fF TACT (%+.4f %%); C_delay %.6f fF TACT\n", label.c_str(),
+                    result.plain_slew * 1e15, result.record_slew * 1e15,
+                    (result.plain_slew / result.record_slew - 1) * 100, result.record_delay * 1e15);
+        ASSERT_GT(result.record_slew, 0);
+        EXPECT_NEAR(result.plain_slew / result.record_slew, 1, 0.001);
+        EXPECT_NEAR(result.plain_slew / audit_slew.at(edge), 1, 0.01);
+    }
+
+    // The other window and the other edge lie far outside the 0.1 % match.
+    for (const auto& [edge, result] : results) {
+        const Edge other = edge == Edge::Rise ? Edge::Fall : Edge::Rise;
+        EXPECT_GT(std::fabs(result.plain_slew / result.record_delay - 1), 0.05)
+            << edge_name(edge) << " C_slew is close to its C_delay";
+        EXPECT_GT(std::fabs(result.plain_slew / results.at(other).record_slew - 1), 0.05)
+            << edge_name(edge) << " C_slew is close to the " << edge_name(other) << " record";
+    }
 }
 
 }  // namespace

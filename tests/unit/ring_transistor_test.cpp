@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #include "ring/transistor.h"
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -124,6 +125,46 @@ TEST(RingEvaluation, StillRingFailsWithItsNameAndCorner)
         EXPECT_NE(message.find("inv_1"), std::string::npos) << message;
         EXPECT_NE(message.find("typ_1p20V_25C"), std::string::npos) << message;
     }
+}
+
+// Trapezoids of 580 ps with 40 ps flanks, each node half a period plus one
+// stage delay behind the node before it. The run stops part-way up the 15th
+// rising flank of node 0, at 0.4 vdd, so a level below that would count one
+// crossing more.
+TEST(RingEvaluation, CrossingsCountedAtHalfTheSupply)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture);
+    fixture.setup.only_ring = "inv_1";
+    const KitRing& ring = fixture.kit.rings.front();
+    ASSERT_EQ(ring.name, "inv_1");
+
+    const double vdd = fixture.corner->vdd;
+    const double period = 580e-12, flank = 40e-12;
+    const double stage_delay = period / (2 * ring.stages);
+    auto trapezoid = [&](double t) {
+        const double phase = t - period * std::floor(t / period);
+        if (phase < flank) return vdd * phase / flank;
+        if (phase < period / 2) return vdd;
+        if (phase < period / 2 + flank) return vdd * (1 - (phase - period / 2) / flank);
+        return 0.0;
+    };
+
+    Transient run;
+    const int points = static_cast<int>(std::lround((14 * period + 0.4 * flank) / 1e-12));
+    for (int k = 0; k <= points; ++k) run.time.push_back(k * 1e-12);
+    for (int stage = 0; stage < ring.stages; ++stage) {
+        std::vector<double>& values = run.vectors[fmt::format("ring_inv_1_{}", stage)];
+        for (double t : run.time) values.push_back(trapezoid(t - stage * (period / 2 + stage_delay)));
+    }
+    ASSERT_NEAR(run.vectors.at("ring_inv_1_0").back(), 0.4 * vdd, 1e-9);
+
+    const std::vector<RingResult> results = evaluate_rings(fixture.setup, run);
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_EQ(results[0].rising_crossings, 14);
+    EXPECT_NEAR(results[0].period, period, 1e-15);
+    EXPECT_NEAR(results[0].rise.delay, stage_delay, 1e-15);
+    EXPECT_NEAR(results[0].fall.delay, stage_delay, 1e-15);
 }
 
 // ---------------------------------------------------------------------------

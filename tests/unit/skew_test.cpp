@@ -335,6 +335,21 @@ TEST(SkewGate, MissingZeroStepFails)
     EXPECT_TRUE(contains(error_of([&] { zero_skew_change_pct(sweep, 13); }), "skew step 6 is missing"));
 }
 
+TEST(SkewGate, SlewWindowChangeBesideTheDelayWindow)
+{
+    // zero step: C_delay 17.6 against 17.5 fF, C_slew 20.0 against 20.5 fF
+    const SkewSweep sweep = sweep13();
+    EXPECT_NEAR(zero_skew_change_pct(sweep, 13), 100 * 0.1 / 17.5, 1e-9);
+    EXPECT_NEAR(zero_skew_slew_change_pct(sweep, 13), -100 * 0.5 / 20.5, 1e-9);
+
+    SkewSweep missing = sweep;
+    missing.points.erase(missing.points.begin() + 6);
+    EXPECT_TRUE(contains(error_of([&] { zero_skew_slew_change_pct(missing, 13); }), "skew step 6 is missing"));
+    SkewSweep unset = sweep;
+    unset.single_c_slew = 0;
+    EXPECT_TRUE(contains(error_of([&] { zero_skew_slew_change_pct(unset, 13); }), "single-input C_slew"));
+}
+
 // ---------------------------------------------------------------------------
 // JSON and report
 // ---------------------------------------------------------------------------
@@ -377,6 +392,63 @@ TEST(SkewReport, ShippedValueOutsideTheRangeIsFlagged)
     std::getline(lines, first);
     EXPECT_EQ(first.rfind("sky130hd,tt_025C_1v80,sky130_fd_sc_hd__nor2_8,A,B,rise,0,-600.000,-600.000,-3.0000,200.000,"
                           "17.00000,", 0), 0u) << first;
+}
+
+TEST(SkewReport, FigureInBothWindows)
+{
+    SkewSummary figure = summarize_sweep(sweep13(), 13, 17.5 * fF, 17.9 * fF, "rise_capacitance");
+    figure.figure = true;
+    SkewSummary other = figure;
+    other.figure = false;
+    other.sweep.pin = "B";
+    other.sweep.single_c_slew = 19.0 * fF;
+    other.zero_slew_change_pct = zero_skew_slew_change_pct(other.sweep, 13);
+
+    // the figure's own block, whichever sweep comes first
+    for (const auto& order : {std::vector<SkewSummary>{figure, other}, std::vector<SkewSummary>{other, figure}}) {
+        std::ostringstream text;
+        write_skew_text(text, order);
+        const SkewFigureText read = read_skew_figure_text(text.str(), "findings.txt");
+        EXPECT_EQ(read.cell, "sky130_fd_sc_hd__nor2_8");
+        EXPECT_EQ(read.pin, "A");
+        EXPECT_EQ(read.edge, Edge::Rise);
+        EXPECT_DOUBLE_EQ(read.delay_pct, 0.57);
+        EXPECT_DOUBLE_EQ(read.slew_pct, -2.44);
+        EXPECT_TRUE(contains(text.str(), "zero_slew_%")) << text.str();
+    }
+}
+
+TEST(SkewReport, MissingOrGarbledFigureFails)
+{
+    SkewSummary figure = summarize_sweep(sweep13(), 13, 17.5 * fF, 17.9 * fF, "rise_capacitance");
+    std::ostringstream without;
+    write_skew_text(without, {figure});
+    EXPECT_TRUE(contains(error_of([&] { read_skew_figure_text(without.str(), "findings.txt"); }),
+                         "findings.txt: no line"));
+
+    figure.figure = true;
+    std::ostringstream with;
+    write_skew_text(with, {figure});
+    const std::string good = with.str();
+    const std::string title = "Simultaneous switching figure of ";
+    int title_line = 1;
+    for (size_t k = 0; k < good.find(title); ++k) title_line += good[k] == '\n';
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    for (const auto& [text, line] : std::vector<std::pair<std::string, int>>{
+             {replaced(" A rise\n", " A up\n"), title_line},
+             {replaced(" A rise\n", " A rise again\n"), title_line},
+             {replaced("+0.57 %", "+0.57 pct"), title_line + 1},
+             {replaced("-2.44 %", "nan %"), title_line + 2},
+             {replaced("  slew window", "  other window"), title_line + 2},
+             {good.substr(0, good.find("  slew window")), title_line + 2}}) {
+        SCOPED_TRACE(text);
+        const std::string message = error_of([&] { read_skew_figure_text(text, "findings.txt"); });
+        EXPECT_TRUE(contains(message, "findings.txt:" + std::to_string(line) + ":")) << message;
+    }
 }
 
 }  // namespace
