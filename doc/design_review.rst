@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-8 and R5-9 are findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), and CB-1 and CB-2 came up while the CI budget was repaired. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), and CB-1 and CB-2 came up while the CI budget was repaired. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -222,6 +222,41 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - High
      - The fault command sweeps only the gate figure's pin edge (``--skew figure``), which gives the same figure, and the skew placement's first guess follows the previous steps. The rings run in CI as the part ``rings``, and the benchmark was rerun (README Section 8).
      - ``bash bench/run`` on commit e148b1e (README Tables 11 and 12): ``.ci/run`` took 3016.3 s on 2 cores, of which the rings 328.3 s and the faults 691.3 s. The budget row stays in ``signoff/pending`` while the 2-core run is above 2700 s.
+   * - R5-1
+     - Judging the kit median on C_slew while C_delay is written swaps the judged figure without changing the written values. sky130 ss_100C_1v60 would be written at a C_slew median of 7.42 % while its written values lie 10.52 % from the shipped ones.
+     - High
+     - The plan change was withdrawn, and the kit median stays on the written C_delay. The findings print ``C_slew_error_%`` in a column of its own beside ``error_%`` on C_delay, and the C_slew median overall and per edge under the judged median, labelled as reported and not judged. ``tact gates`` prints ``kit_median_slew_pct``, which no spec row names. The conflict between the specification's window and its independent check stands in ``signoff/pending`` as ``tact:spec:slew_window/KIT/CORNER`` at every kit corner (README Section 4.1 and Table 8a), and each ``tact:corner:`` row gives the C_slew median beside the judged one.
+     - ``FindingsText.ErrorColumnsNameTheirWindows`` (sky130 nor2_8 B rise, +0.2 % on C_delay against +21.4 % on C_slew, so a swap of the columns fails), ``Median.SlewMediansTakeCSlewAgainstTheShippedValue`` in both orders, the CSV columns in ``FindingsCsv.NoteWithCommaIsQuoted``, and ``GatesCli.PrintsFigures`` with the slew figures by hand. The sample run committed in 7f8186b gave C_slew medians of 5.28, 7.42 and 4.07 % (sky130) and 9.71, 10.09 and 9.13 % (sg13g2) with every judged figure, library and ring report unchanged.
+   * - R5-2
+     - Each gate would use the window in which it passes. In the slew window the zero-skew change of nor2_8 A rise has the opposite sign at every sky130 corner (-3.4 % tt, -3.6 % ss, -3.2 % ff), against +2.5 %, -3.2 % and +11.0 % in the delay window.
+     - Medium
+     - Every gate stays on C_delay. The range table of the sweep prints ``zero_slew_%`` beside ``zero_%``, the findings end with the figure in both windows, ``tact gates`` prints ``simultaneous_switching_slew_pct`` beside the judged figure, and the slew-window figure stands in each corner's ``tact:spec:slew_window/`` row, where ``tact pending`` holds it to the committed findings.
+     - ``SkewGate.SlewWindowChangeBesideTheDelayWindow`` (a sweep whose two windows give +0.57 % and -2.44 %), ``SkewReport.FigureInBothWindows`` and ``SkewReport.MissingOrGarbledFigureFails``. The sample run committed in 7f8186b gave -3.38, -3.65 and -3.23 % in the slew window at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (README Table 13).
+   * - R5-3
+     - The simultaneous switching gate samples zero skew on the steep side of a peak near -0.5 T, so the margin at tt_025C_1v80 (+2.5 %) is about a tenth of one grid step.
+     - Medium
+     - Not changed. Zero skew, with both pins crossing their input threshold together, is the case that the specification names, and a move of the gate to the curve's extreme would ease it. The whole curve is reported.
+     - The skew table of the findings and README Section 9.
+   * - R5-4
+     - With the error on C_slew and the delay shift on C_delay, the two disagreed in sign on 3 to 11 pin edges per corner.
+     - Medium
+     - Gone with R5-1. ``error_%`` and ``shift_ps`` both come from the written C_delay, and the C_slew error has a column of its own, whose label names its window.
+     - ``FindingsText.ErrorColumnsNameTheirWindows`` reads each figure from under its own header.
+   * - R5-5
+     - C_slew is reported on every pin edge but no test compared it with a second simulation, so a swap of its windows or edges would pass unseen (a swapped sky130 ss comparison would give 9.28 %).
+     - Medium
+     - The plain deck of ``tact decks`` measures the charge between the crossings of the header's slew thresholds, from the first threshold that the pin crosses. The independent check also compares C_slew with the same reference capacitor, in columns of its own, with a summary of the count outside and the worst.
+     - ``PlainDeck.SlewChargeEqualsTheRecordOnBothEdges``: sky130 nor2_8 B in state A=0 at tt_025C_1v80 gave 21.895 fF rising and 15.521 fF falling from ``ngspice -b``, within 0.0003 % of the records against the 0.1 % of the test. With the two windows exchanged in ``measure_windows`` the test failed at +45.4 % and +27.4 %, and with the edge flipped in ``Harness::measure`` at +41.1 % and -29.1 %, each on a patched copy. ``CheckText.SlewColumnsAgainstTheSameReference`` holds the columns to a hand calculation, and ``SlewSummary`` tests the count just past each limit, the worst in both orders and a missing or garbled summary.
+   * - R5-6
+     - The planned ``set_load`` hand calculation no longer tests anything, because OpenSTA 3.1 sets the net's whole load.
+     - Low
+     - The test holds the net's load equal to TACT's value and different from the shipped range ends (TACT Architecture, Section 3.7), as R3-11 records.
+     - ``RingChainWay3.LoadOfOneNetBothEdges``.
+   * - R5-7
+     - The plan's breakpoint text kept a 4 ps spacing and a time measured at another setting.
+     - Low
+     - Corrected in the plan to the 2 ps of the build, with the time labelled as the pre-study's (TACT Architecture, Section 9). README Section 4.3 gives the 2 ps of the build.
+     - None needed.
    * - R5-8
      - ``RingLibraryChoice`` and the measured-CSV ring tests shared a fixed scratch folder, and ctest runs each case as its own process in parallel, so one case's TearDown removed another's folder. A fresh clone failed ``.ci/run`` on ``RingLibraryChoice.CandidateWithoutARingCellFails``.
      - High
@@ -232,6 +267,11 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - High
      - Three levers, with no check, cell, corner or fault dropped. Each deck holds its model section written out instead of a ``.lib`` call (CB-1). ``make build`` and the fault copies compile through one ccache, keyed on paths relative to the source folder, with the fault build in ``build-fault/`` at the depth of ``build/`` (the TACT Architecture, Section 7, names ``build/fault``, whose depth would miss the cache). The tests' own code is compiled at -O0 and the whole build takes line tables only (-g1). Precompiled headers of gtest, nlohmann_json and fmt were tried on the tests and cut the compile of ``delay_shift_test.cpp`` by nothing measurable (26.5 s against 26.4 s), so they were not kept.
      - ``bash bench/run`` on commit ebe2c0b (README Tables 11 and 12): ``.ci/run`` took 1541.3 s on 2 cores against 3016.3 s, with every part of the run of commit e148b1e. The build took 262.7 s (434.9 s), the tests 48.7 s (88.6 s), the three sky130 audits 307.4 s (692.6 s), the rings 153.7 s (328.3 s) and the faults 195.1 s (691.3 s). ``tact:bench:ci_budget`` left ``signoff/pending``. A fault copy built ``tact`` in 18 s with 34 of 35 compilations found in the cache, ``src/ring/chain.cpp`` being the one that carries the source folder.
+   * - R5-10
+     - Random draw of ten single-line faults of product code (seed 8317): 6 caught by the unit tests. Survived: the ring summary's model-load count summed with ``-=`` (``src/ring/correlate.cpp``), which prints a negative count and changes no file; the ring's crossing level moved from vdd/2 to vdd/3 (``src/ring/transistor.cpp``), which leaves these rings' periods unchanged but miscounts the crossings of a waveform that ends between the two levels; the output window of the peak bump widened with ``||`` (``src/engine/harness.cpp``), which takes sdfxtp_1's store pulse and read into ``max_deviation`` (0.00044 to 1.03 on CLK rise, held Q); and the findings JSON indented by 2.
+     - Medium
+     - One short test for each of the three, and the JSON indent named as an equivalent fault, because every reader parses the same values and no committed sample holds the JSON.
+     - ``RingCli.PrintsSummary`` (one ``tact ring`` run of sg13g2 at typ_1p20V_25C, about 26 s, requires ``3 model loads, 3 transients``; with ``-=`` it printed ``-3 model loads`` and failed), ``RingEvaluation.CrossingsCountedAtHalfTheSupply`` (a made-up ring waveform that stops at 0.4 vdd, 14 rising crossings at vdd/2; vdd/3 gave 15 and failed, with the period unchanged), and ``HarnessSequence.HeldOutputBumpIsTakenInsideTheWindow`` (a held Q bumped by 30 mV inside the window and 120 mV at the read; ``||`` gave 1 against 0.025 and failed). Each fault was applied to a copy of the source and reverted. The next draw with a new seed has not been run.
    * - CB-1
      - ngspice 45 loads a model section far slower through ``.lib FILE SECTION`` than the same lines in the deck: the sky130 combined tt section took 11.2 s against 0.34 s, the discrete-bin tt section 37.5 s against 3.9 s, with the same delays. Every sky130 audit loaded the models 25 times per corner, so loading took about a third of its time, and the check's reruns and reference search most of theirs.
      - High

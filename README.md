@@ -44,8 +44,8 @@ Table 3. Outputs
 
 | Output | Path | Committed sample |
 |---|---|---|
-| Findings per pin edge, with the shipped attribute, counterpart and ties, delay shift, notes and the kit median overall and per edge, then the table of counterparts, the table of every flip-flop state and the tables of the skew sweep | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
-| Independent check per written pin edge | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
+| Findings per pin edge, with the shipped attribute, the C_delay error and the C_slew error, counterpart and ties, delay shift, notes, the kit median overall and per edge and the C_slew median under it, then the table of counterparts, the table of every flip-flop state, the tables of the skew sweep and the simultaneous switching figure in both windows | `build/report/KIT/CORNER/findings.txt`, `.csv`, `.json` | `reports/KIT/CORNER/findings.txt` |
+| Independent check per written pin edge, with C_slew against the same reference capacitor and its summary | `build/report/KIT/CORNER/check.txt`, `.json` | `reports/KIT/CORNER/check.txt` |
 | Window step against a run at 1 ps throughout, from `tact steps` (Section 4.3) | `build/report/KIT/CORNER/steps.txt` | No |
 | Error histogram, 2.5 % bins | `build/report/KIT/CORNER/histogram.txt`, `.csv` | No |
 | Skew curves of the two-input gates, every step of every pin edge (Section 9) | `build/report/KIT/CORNER/skew.csv`, `.json` | No |
@@ -73,12 +73,17 @@ Table 4. Gate figures
 | `independent_check_outside` | Written pin edges outside 5 % or 0.1 fF of the reference capacitor | 0 |
 | `independent_check_worst_pct` | Largest difference from the reference capacitor | Reported |
 | `simultaneous_switching_pct` | C_delay of nor2_8 A (sg13g2_nor2_2 A) with both inputs rising at zero skew, less the value with B held low, over the latter | At least +1 % sky130_fd_sc_hd where the corner's library is written, reported for sg13g2_stdcell |
+| `kit_median_slew_pct` | Median absolute error of C_slew of the written pin edges against the shipped Liberty | Reported |
+| `slew_check_outside`, `slew_check_worst_pct` | Written pin edges whose C_slew lies outside 5 % or 0.1 fF of the reference capacitor, and the largest difference | Reported |
+| `simultaneous_switching_slew_pct` | The simultaneous switching figure taken on C_slew | Reported |
 
 ## 4 Method
 
 The measured pin is driven by the kit's inv_1 through a 0 V sense source from a 50 ps rail-to-rail ramp. Every output drives one inv_1, except an output that is itself the measured pin. The side inputs are held by ideal sources at the state under test. One harness circuit (`decks/harness.sp`) is loaded per cell and corner, and each measurement changes the sources with `alter` and reruns the transient. Every ngspice run has one thread, because the session sets ngspice's own `num_threads` to 1 before any circuit is loaded (ngspice ignores `OMP_NUM_THREADS`).
 
 C_delay is the charge from the start of the driver edge to the pin's crossing of the input threshold, divided by the voltage step to that threshold. It is the value written to Liberty and judged by the gates. C_slew, the charge between the slew thresholds divided by the voltage between them, is reported beside it. The thresholds are read from each corner's shipped Liberty header.
+
+The specification names the slew window as the measurement and the linear capacitor with the driver's 50 % delay as its independent check, and on pins with a large Miller part the two disagree by 20 % and more (TACT Architecture, Section 3.2). Only C_delay reproduces the driver's delay, so C_delay is written and judged, and the conflict stays open as an unmet figure. The findings print `error_%` on C_delay, which the kit median and the delay shift use, and `C_slew_error_%` in a column of its own, with the C_slew median under the judged median. The C_slew figures are reported and gate nothing. The kits' shipped values lie nearer C_slew than C_delay (Table 8).
 
 The side states are enumerated from the Liberty `function` and `three_state` of every output. For each pin edge an output switches, holds, is enabled, turns off or stays off, and the state is classed from its outputs as in Table 5. A three-state output is measured as an input in the states that turn its driver off.
 
@@ -122,6 +127,10 @@ The fanout-of-one delay shift of a pin edge is the driver inv_1's delay with C_d
 ### 4.1 Independent Check
 
 The independent check starts from the candidate Liberty as written and shares no record with the measurement. For each written pin edge it reruns the harness without the cache, in the state named in the findings, with the edge set from the edge's name. A separate reference circuit (`decks/reference.sp`) holds a copy of the driver loaded by a linear capacitor, which is searched (bracket, then secant, at most 20 runs) until the driver's 50 % delay equals the delay measured with the pin within 0.05 %. A point agrees when the written value and the capacitor differ by no more than 5 % of the capacitor or 0.1 fF.
+
+The check also compares C_slew of the same state with the same capacitor under the same rule, in the columns `slew_diff_fF`, `slew_diff_%` and `slew_result`, which are reported and not judged. The report ends with the number of written pin edges whose C_slew lies outside and the worst of them. While any lies outside, `signoff/pending` holds the row `tact:spec:slew_window/KIT/CORNER` for that kit corner, with the count, the worst pin edge with its figure, and the simultaneous switching figure in both windows (Table 8a). `tact pending` reads the committed `reports/KIT/CORNER/check.txt` and `findings.txt` of every corner of every kit description and fails when a corner with such a pin edge has no row, when a row stands for a corner with none or for a corner without reports, and when a row's count, worst pin edge or slew-window figure differs from the reports. A missing or garbled report fails it too.
+
+The plain deck of each measurement (`tact decks`) measures the charge between the slew thresholds as well as the delay window. `PlainDeck.SlewChargeEqualsTheRecordOnBothEdges` compares C_slew of sky130 nor2_8 B in state A=0 at tt_025C_1v80 on both edges with such a deck run by `ngspice -b`, within 0.1 %. The deck gave 21.895 fF rising and 15.521 fF falling, within 0.0003 % of the records. The two edges lie 29 to 41 % apart and C_slew lies 6 to 21 % from C_delay, so an exchange of the windows or of the edges fails the test, and both exchanges were seen to fail it on a patched copy.
 
 A cell that misses is left out of the delivered library only while `signoff/pending` lists it as `KIT:liberty:CELL/CORNER/present`. TACT fails when an unlisted cell misses and when a listed cell passes, so the row follows each fresh check.
 
@@ -175,14 +184,29 @@ Each corner is simulated with its own model section, supply and temperature from
 
 Table 8. Kit medians per corner, every audited cell
 
-| Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Worst check | Library |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.07 % | 7.88 % | 10.62 % | 10 % | 1.03 % | Left out |
-| sky130_fd_sc_hd | ss_100C_1v60 | 42 | 10.52 % | 8.99 % | 12.42 % | 10 % | 0.49 % | Left out |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 42 | 9.26 % | 7.21 % | 10.57 % | 10 % | 1.94 % | Written |
-| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.86 % | 15.86 % | 17.63 % | 25 % | 0.69 % | Written |
-| sg13g2_stdcell | slow_1p08V_125C | 32 | 15.28 % | 14.54 % | 15.28 % | 25 % | 0.53 % | Written |
-| sg13g2_stdcell | fast_1p32V_m40C | 32 | 17.50 % | 16.72 % | 19.26 % | 25 % | 0.89 % | Written |
+| Kit | Corner | Pin edges | Median | Rising | Falling | Limit | Worst check | Library | C_slew median |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 42 | 10.07 % | 7.88 % | 10.62 % | 10 % | 1.03 % | Left out | 5.28 % |
+| sky130_fd_sc_hd | ss_100C_1v60 | 42 | 10.52 % | 8.99 % | 12.42 % | 10 % | 0.49 % | Left out | 7.42 % |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 42 | 9.26 % | 7.21 % | 10.57 % | 10 % | 1.94 % | Written | 4.07 % |
+| sg13g2_stdcell | typ_1p20V_25C | 32 | 16.86 % | 15.86 % | 17.63 % | 25 % | 0.69 % | Written | 9.71 % |
+| sg13g2_stdcell | slow_1p08V_125C | 32 | 15.28 % | 14.54 % | 15.28 % | 25 % | 0.53 % | Written | 10.09 % |
+| sg13g2_stdcell | fast_1p32V_m40C | 32 | 17.50 % | 16.72 % | 19.26 % | 25 % | 0.89 % | Written | 9.13 % |
+
+The last column is the median of the C_slew error over the same pin edges, reported and not judged, from the sample run committed in 7f8186b (`make sample JOBS=4`), whose judged figures equal those of Table 8 to the last digit. Table 8a gives, from the same run, the written pin edges whose C_slew lies outside 5 % or 0.1 fF of the independent check's reference capacitor, which the rows `tact:spec:slew_window/KIT/CORNER` of `signoff/pending` list.
+
+Table 8a. C_slew against the reference capacitor, reported
+
+| Kit | Corner | Outside | Worst pin edge | C_slew | Reference | Difference |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 24 of 42 | ebufn_4 TE_B fall | 6.329 fF | 5.078 fF | +24.63 % |
+| sky130_fd_sc_hd | ss_100C_1v60 | 19 of 42 | nor2_8 B rise | 21.280 fF | 16.722 fF | +27.25 % |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 29 of 42 | ebufn_4 TE_B fall | 6.383 fF | 5.180 fF | +23.22 % |
+| sg13g2_stdcell | typ_1p20V_25C | 23 of 32 | sg13g2_nor2_2 B rise | 6.319 fF | 4.359 fF | +44.97 % |
+| sg13g2_stdcell | slow_1p08V_125C | 19 of 32 | sg13g2_nor2_2 B rise | 5.549 fF | 4.124 fF | +34.55 % |
+| sg13g2_stdcell | fast_1p32V_m40C | 25 of 32 | sg13g2_nor2_2 B rise | 7.014 fF | 4.693 fF | +49.46 % |
+
+The C_slew median lies below the judged median at every corner, by 3.1 to 5.2 points on sky130 and 5.2 to 8.4 points on sg13g2, so the shipped values follow the slew window more closely. The slew window misses the same check that C_delay meets within 1.94 %, most on the pins with the largest Miller part (nor2_8 B rising, sg13g2_nor2_2 B rising) and on the enable edge of ebufn_4. The specification's window and its check therefore cannot both hold, and the rows stay on the list until the specification settles which one rules.
 
 Against the audit with a 1 ps step and one stored state (commit 2512264), the medians moved by at most 0.08 % (sg13g2 fast_1p32V_m40C, 17.42 % before). Both stored states alone change the written values of the flip-flop data pins by at most 0.20 % (sky130 sdfxtp_1 SCE fall at ss_100C_1v60), and the medians by at most 0.03 %, taken from the same records with the states whose read toggles Q only.
 
@@ -275,7 +299,7 @@ Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps 
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 1541.3 s, against 3016.3 s in the run of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the ring cells' timing library and the counter are added, with every part of that run. Three changes made the difference. The written-out model sections (Section 5) cut the three sky130 audits from 692.6 s to 307.4 s, the rings from 328.3 s to 153.7 s and part of the faults. The shared compiler cache of Section 7 lets the clean fault copy find every object of the CI build, so the faults took 195.1 s against 691.3 s. Compiling the tests' own code at -O0 and the whole build with line tables only (-g1) cut the build from 434.9 s to 262.7 s, and the tests ran in 48.7 s against 88.6 s. The largest parts are now the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1.
+The whole run took 1541.3 s, against 3016.3 s in the run of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the ring cells' timing library and the counter are added, with every part of that run. Three changes made the difference. The written-out model sections (Section 5) cut the three sky130 audits from 692.6 s to 307.4 s, the rings from 328.3 s to 153.7 s and part of the faults. The shared compiler cache of Section 7 lets the clean fault copy find every object of the CI build, so the faults took 195.1 s against 691.3 s. Compiling the tests' own code at -O0 and the whole build with line tables only (-g1) cut the build from 434.9 s to 262.7 s, and the tests ran in 48.7 s against 88.6 s. The largest parts are now the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. The test `RingCli.PrintsSummary`, added after this run (Section 10), runs one `tact ring` of sg13g2 at the typical corner and takes about 26 s of one core. It starts first under ctest, and the benchmark was not rerun for it, because it adds no cell, corner, sweep or fault.
 
 ## 9 Simultaneous Switching
 
@@ -293,14 +317,16 @@ Table 13 gives the gate figure at every corner, from the sample run of commit a8
 
 Table 13. Zero-skew change of C_delay, A rising with B rising, against B held low
 
-| Kit | Corner | Single-input C_delay | Zero skew | Change | Gate |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd | tt_025C_1v80 | 17.653 fF | 18.102 fF | +2.54 % | Not bound, library left out |
-| sky130_fd_sc_hd | ss_100C_1v60 | 16.718 fF | 16.176 fF | -3.24 % | Not bound, library left out, misses |
-| sky130_fd_sc_hd | ff_n40C_1v95 | 19.028 fF | 21.108 fF | +10.93 % | Holds |
-| sg13g2_stdcell | typ_1p20V_25C | 4.755 fF | 4.234 fF | -10.96 % | Reported |
-| sg13g2_stdcell | slow_1p08V_125C | 4.493 fF | 3.989 fF | -11.23 % | Reported |
-| sg13g2_stdcell | fast_1p32V_m40C | 5.055 fF | 4.590 fF | -9.21 % | Reported |
+| Kit | Corner | Single-input C_delay | Zero skew | Change | Gate | Slew window |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | tt_025C_1v80 | 17.653 fF | 18.102 fF | +2.54 % | Not bound, library left out | -3.38 % |
+| sky130_fd_sc_hd | ss_100C_1v60 | 16.718 fF | 16.176 fF | -3.24 % | Not bound, library left out, misses | -3.65 % |
+| sky130_fd_sc_hd | ff_n40C_1v95 | 19.028 fF | 21.108 fF | +10.93 % | Holds | -3.23 % |
+| sg13g2_stdcell | typ_1p20V_25C | 4.755 fF | 4.234 fF | -10.96 % | Reported | +2.00 % |
+| sg13g2_stdcell | slow_1p08V_125C | 4.493 fF | 3.989 fF | -11.23 % | Reported | +0.45 % |
+| sg13g2_stdcell | fast_1p32V_m40C | 5.055 fF | 4.590 fF | -9.21 % | Reported | +3.16 % |
+
+The last column is the same change of C_slew, reported and not judged, from the sample run committed in 7f8186b. The range table of the findings prints it as `zero_slew_%`, and the findings end with the figure in both windows. In the slew window the sky130 figure is negative at every corner and the sg13g2 figure positive, whereas the delay window gives +2.54, -3.24 and +10.93 % on sky130 and a negative figure at every sg13g2 corner. On C_slew the sky130 gate, which asks for at least +1 %, would miss at every corner, while the kit median would pass at both corners that it now leaves out. A choice of window per gate would let each gate pass, so every gate stays on C_delay, and the slew-window figure stands in the corner's `tact:spec:slew_window/` row.
 
 The sky130 curve of A rising has a peak between -1 T and -0.5 T, where B leads (+18.1 % at -0.5 T at tt_025C_1v80, +21.1 % at ss_100C_1v60), and zero skew lies on its falling side, so the sign at zero skew changes with the corner. The pre-study value of the specification (20.40 fF against 17.54 fF at tt) lies near that peak. At ss_100C_1v60 the zero-skew figure has the sign opposite to the prediction, and the row of that corner in `signoff/pending` says that the gate must be met there before the corner is built. sg13g2_nor2_2 gives a smaller C_delay at zero skew at every corner, the sign that the argument's second effect (B's series pull-up turning off) would give. The two effects were not separated in a run.
 
@@ -358,7 +384,7 @@ Table 16. Parts of the way-3 error
 
 `tact ring --measured FILE` prints measured frequencies beside the periods. The file is a CSV with a `# source:` line, the header `kit,ring,stages,corner,frequency_mhz` and one row per ring and corner. A file without a source line, a garbled row, a kit, ring or corner that the report does not hold, or another stage count is an error that names the file and line. The report copies the source line into its first lines. `make ring` passes `tests/cases/ring/measured.csv`, whose frequencies are made up for the tests and whose source line says that they are not silicon data, so the committed report says so too.
 
-Table 17 gives the periods from the sample run of this change (`make sample JOBS=8`, commit COMMIT).
+Table 17 gives the periods from the sample run of this change (`make sample JOBS=8`, commit a8ad1e2).
 
 Table 17. Ring periods and errors against way 1
 
@@ -398,8 +424,8 @@ Table 18. Attribution of the way-3 error, in % of way 1
 
 The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60). Capacitance alone therefore cannot bring way 3 within 10 % of way 1, as the specification's pre-study found, and way 4 with the ring cells' timing library is not built yet (`tact:part:ring`).
 
-The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), and the attribution with a hand calculation (`RingAttribution`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
+The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C, with its three model loads and three transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
 
 ## 11 Open Items
 
-Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it. No release is cut while the list holds a row.
+Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it, or if a `tact:spec:slew_window/` row is missing, stands without a miss or disagrees with the committed reports (Section 4.1). No release is cut while the list holds a row.
