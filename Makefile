@@ -81,3 +81,5 @@ signoff: sample
 	signoff run signoff/sky130hd_corners.toml
 	signoff run signoff/sg13g2.toml
 	signoff run signoff/sg13g2_corners.toml
+	signoff run signoff/sky130hd_timing.toml
+	signoff run signoff/sg13g2_timing.toml

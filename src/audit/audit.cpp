@@ -117,6 +117,16 @@ fs::path AuditPaths::candidate(const std::string& kit, const std::string& corner
     return build / "lib" / kit / corner / "candidate" / fmt::format("tact_{}_{}.lib", kit, corner);
 }
 
+fs::path AuditPaths::timing_library(const std::string& kit, const std::string& corner) const
+{
+    return build / "lib" / kit / corner / fmt::format("tact_{}_{}_timing.lib", kit, corner);
+}
+
+fs::path AuditPaths::timing_candidate(const std::string& kit, const std::string& corner) const
+{
+    return build / "lib" / kit / corner / "candidate" / fmt::format("tact_{}_{}_timing.lib", kit, corner);
+}
+
 std::string left_out_key(const Kit& kit, const std::string& cell, const std::string& corner)
 {
     return fmt::format("{}:liberty:{}/{}/present", kit.name, cell, corner);

@@ -42,6 +42,10 @@ struct AuditPaths {
     }
     std::filesystem::path library(const std::string& kit, const std::string& corner) const;
     std::filesystem::path candidate(const std::string& kit, const std::string& corner) const;
+
+    // ring cells' timing library, written at a built corner, and its candidate
+    std::filesystem::path timing_library(const std::string& kit, const std::string& corner) const;
+    std::filesystem::path timing_candidate(const std::string& kit, const std::string& corner) const;
 };
 
 struct AuditTotals {

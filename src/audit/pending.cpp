@@ -204,6 +204,57 @@ CornerReport check_corners(const std::vector<std::string>& config_paths, const s
 }
 
 // ---------------------------------------------------------------------------
+// Timing configurations
+// ---------------------------------------------------------------------------
+std::vector<std::string> check_timing_configs(const std::vector<std::string>& patch_configs,
+                                              const std::vector<std::string>& timing_configs,
+                                              const CornerReport& corners)
+{
+    auto is_timing = [](const std::string& path) {
+        const std::string tail = "_timing.lib";
+        return path.size() >= tail.size() && path.compare(path.size() - tail.size(), tail.size(), tail) == 0;
+    };
+    auto libraries_of = [](const std::string& config_path) {
+        const toml::table table = parse_toml(config_path);
+        std::vector<std::pair<std::string, std::string>> found;   // corner, library
+        if (const toml::array* array = table["corner"].as_array())
+            for (const auto& node : *array) {
+                const toml::table* corner = node.as_table();
+                const auto name = corner ? (*corner)["name"].value<std::string>() : std::nullopt;
+                if (!name) throw std::runtime_error(config_path + ": a [[corner]] has no name");
+                if (const toml::array* libs = (*corner)["lib"].as_array())
+                    for (const auto& lib : *libs) {
+                        const auto text = lib.value<std::string>();
+                        if (!text)
+                            throw std::runtime_error(
+                                fmt::format("{}: corner {} has a lib that is no string", config_path, *name));
+                        found.emplace_back(*name, *text);
+                    }
+            }
+        return found;
+    };
+
+    std::vector<std::string> problems;
+    for (const auto& config : patch_configs)
+        for (const auto& [corner, library] : libraries_of(config))
+            if (is_timing(library))
+                problems.push_back(fmt::format("{}: corner {} lists the timing library {} beside the patch library",
+                                               config, corner, library));
+    for (const auto& config : timing_configs)
+        for (const auto& [corner, library] : libraries_of(config)) {
+            if (!is_timing(library))
+                problems.push_back(fmt::format("{}: corner {} lists {}, which is not a timing library", config,
+                                               corner, library));
+            auto status = std::find_if(corners.corners.begin(), corners.corners.end(),
+                                       [&](const CornerStatus& entry) { return entry.corner == corner; });
+            if (status == corners.corners.end() || !status->built)
+                problems.push_back(fmt::format("{}: corner {} has a timing library but no written patch library",
+                                               config, corner));
+        }
+    return problems;
+}
+
+// ---------------------------------------------------------------------------
 // Slew window rows
 // ---------------------------------------------------------------------------
 std::vector<std::string> check_slew_window_rows(const std::vector<ReportedCorner>& corners,

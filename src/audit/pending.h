@@ -42,6 +42,15 @@ struct CornerReport {
 CornerReport check_corners(const std::vector<std::string>& config_paths, const std::string& limits_path,
                            const std::vector<PendingRow>& pending, const std::string& kit);
 
+// The patch library and the timing library of one corner are never read in
+// one configuration, because OpenSTA warns on a cell without timing groups
+// beside the same cell with them. A timing configuration lists only timing
+// libraries (tact_KIT_CORNER_timing.lib), at corners built in the patch
+// configurations, and a patch configuration lists none.
+std::vector<std::string> check_timing_configs(const std::vector<std::string>& patch_configs,
+                                              const std::vector<std::string>& timing_configs,
+                                              const CornerReport& corners);
+
 // ---------------------------------------------------------------------------
 // Slew window rows
 // ---------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <algorithm>
@@ -31,6 +32,7 @@
 #include "liberty/writer.h"
 #include "measure/choice.h"
 #include "ring/correlate.h"
+#include "ring/report.h"
 
 namespace fs = std::filesystem;
 using namespace tact;
@@ -123,6 +125,58 @@ int print_gates(const Paths& paths, const std::string& kit_name, const std::stri
     return 1;
 }
 
+// Way-4 error of each ring at one built corner, from the ring report. The
+// worst is taken over the rings that are not left out by their own miss, and
+// a corner without a ring figure, or with every ring left out, fails.
+int print_ring_gates(const Paths& paths, const std::string& kit_name, const std::string& corner_name)
+{
+    const Kit kit = load_kit_by_name(paths.kits().string(), kit_name);
+    kit.corner(corner_name);
+    const fs::path file = paths.build / "report" / "ring.json";
+    std::vector<RingRow> rows;
+    try {
+        rows = nlohmann::json::parse(read_file(file)).get<std::vector<RingRow>>();
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(file.string() + ": " + error.what());
+    }
+
+    std::optional<double> worst;
+    int left_out = 0;
+    for (const auto& ring : kit.rings) {
+        auto row = std::find_if(rows.begin(), rows.end(), [&](const RingRow& r) {
+            return r.kit == kit.name && r.corner == corner_name && r.ring == ring.name;
+        });
+        if (row == rows.end()) {
+            std::cout << fmt::format("error: {}: no figure of ring {} at {} {}\n", file.string(), ring.name, kit.name,
+                                     corner_name);
+            return 1;
+        }
+        if (row->timing == "candidate") {
+            std::cout << fmt::format("error: {}: ring {} at {} {} is a candidate, because the corner is not built\n",
+                                     file.string(), ring.name, kit.name, corner_name);
+            return 1;
+        }
+        const double error = 100 * attribute(*row).way4_error;
+        std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way4_pct_" + ring.name, error);
+        if (row->timing == "ring miss") {
+            ++left_out;
+            continue;
+        }
+        if (row->timing != "written" && row->timing != "listed")
+            throw std::runtime_error(fmt::format("{}: ring {} at {} {} has the timing status '{}'", file.string(),
+                                                 ring.name, kit.name, corner_name, row->timing));
+        worst = std::max(worst.value_or(0.0), std::fabs(error));
+    }
+    std::cout << fmt::format("{:<32}= {}\n", "ring_left_out", left_out);
+    if (!worst) {
+        std::cout << fmt::format("error: every ring of {} at {} is left out, so the corner has no ring gate figure\n",
+                                 kit.name, corner_name);
+        return 1;
+    }
+    std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way4_worst_pct", *worst);
+    return 0;
+}
+
 // ---------------------------------------------------------------------------
 // Built corners
 // ---------------------------------------------------------------------------
@@ -134,17 +188,22 @@ int print_corners(const Paths& paths, const std::string& kit_name)
 
     // signoff/KIT.toml and every signoff/KIT_PART.toml, one per set of cells
     std::vector<std::string> configs = {(signoff / (kit.name + ".toml")).string()};
-    std::vector<std::string> parts;
+    // and signoff/KIT_timing.toml, which holds the ring cells' timing library
+    std::vector<std::string> parts, timing;
     for (const auto& entry : fs::directory_iterator(signoff)) {
         const std::string file = entry.path().filename().string();
-        if (file.rfind(kit.name + "_", 0) == 0 && entry.path().extension() == ".toml")
+        if (file == kit.name + "_timing.toml")
+            timing.push_back(entry.path().string());
+        else if (file.rfind(kit.name + "_", 0) == 0 && entry.path().extension() == ".toml")
             parts.push_back(entry.path().string());
     }
     std::sort(parts.begin(), parts.end());
     configs.insert(configs.end(), parts.begin(), parts.end());
 
-    const CornerReport report =
+    CornerReport report =
         check_corners(configs, (signoff / (kit.name + ".limits.toml")).string(), pending, kit.name);
+    for (const auto& problem : check_timing_configs(configs, timing, report))
+        report.problems.push_back(problem);
 
     for (const auto& corner : report.corners) {
         if (std::none_of(kit.corners.begin(), kit.corners.end(),
@@ -218,9 +277,11 @@ int main(int argc, char** argv)
         ->check(CLI::IsMember({"all", "figure"}));
 
     std::string gate_kit, gate_corner;
+    bool gate_rings = false;
     auto* gates = app.add_subcommand("gates", "print the gate figures of one kit and corner");
     gates->add_option("--kit", gate_kit)->required();
     gates->add_option("--corner", gate_corner)->required();
+    gates->add_flag("--ring", gate_rings, "the ring gate's way-4 figures, from the ring report");
 
     std::string corners_kit;
     auto* corners = app.add_subcommand("corners", "check that every locked corner is built or listed as pending");
@@ -255,7 +316,8 @@ int main(int argc, char** argv)
     CLI11_PARSE(app, argc, argv);
 
     try {
-        if (*gates) return print_gates(paths, gate_kit, gate_corner);
+        if (*gates) return gate_rings ? print_ring_gates(paths, gate_kit, gate_corner)
+                                      : print_gates(paths, gate_kit, gate_corner);
         if (*corners) return print_corners(paths, corners_kit);
         if (*pending) return print_pending(paths);
         if (*decks) {

@@ -394,6 +394,42 @@ void read_rings(const Reader& reader, const toml::table& root, Kit& kit)
             kit.ring_variants.discrete_models = reader.file_key(table, "ring_variants.", "discrete_models");
         if (kit.rings.empty()) reader.fail(variants, "[ring_variants] is given, but the kit has no [[ring]]");
     }
+
+    // input edge of the ring cells' tables
+    if (const toml::node* timing = root.get("timing")) {
+        const toml::table& table = reader.table(*timing, "timing");
+        reader.only(table, "timing.", {"waveform", "transitions", "loads"});
+        for (const char* axis : {"transitions", "loads"}) {
+            const toml::node* node = table.get(axis);
+            if (!node) continue;
+            const std::string key = std::string("timing.") + axis;
+            const toml::array& values = reader.array(*node, key);
+            for (std::size_t index = 0; index < values.size(); ++index) {
+                const double value = reader.number(values[index], key + "[" + std::to_string(index) + "]");
+                if (!(value > 0)) reader.fail(&values[index], "key '" + key + "' holds a value that is not positive");
+                (std::string(axis) == "loads" ? kit.timing.loads : kit.timing.transitions).push_back(value);
+            }
+        }
+        if (kit.rings.empty()) reader.fail(timing, "[timing] is given, but the kit has no [[ring]]");
+        if (const toml::node* waveform = table.get("waveform")) {
+            const toml::array& points = reader.array(*waveform, "timing.waveform");
+            for (std::size_t index = 0; index < points.size(); ++index) {
+                const std::string key = "timing.waveform[" + std::to_string(index) + "]";
+                const toml::array& point = reader.array(points[index], key);
+                if (point.size() != 2) reader.fail(&points[index], "key '" + key + "' must be [time, share]");
+                const double time = reader.number(point[0], key + "[0]");
+                const double share = reader.number(point[1], key + "[1]");
+                const auto& before = kit.timing.waveform;
+                if (!before.empty() && !(time > before.back().first && share >= before.back().second))
+                    reader.fail(&points[index], "key '" + key + "' must come later and no lower than the point before");
+                if (share < 0 || share > 1) reader.fail(&point[1], "key '" + key + "[1]' is a share of the swing, 0 to 1");
+                kit.timing.waveform.emplace_back(time, share);
+            }
+            const auto& shape = kit.timing.waveform;
+            if (shape.size() < 3 || shape.front().second != 0 || shape.back().second != 1)
+                reader.fail(waveform, "key 'timing.waveform' needs three points or more, from share 0 to share 1");
+        }
+    }
 }
 
 } // namespace
@@ -432,7 +468,7 @@ Kit load_kit(const std::string& path)
     Reader reader(path);
     reader.only(root, "", {"name", "library", "signoff_kit", "counterpart_kit", "kit_median_limit_pct", "liberty",
                            "lef", "models", "osdi", "netlist", "supplies", "driver", "corner", "cell", "skew", "ring",
-                           "ring_variants"});
+                           "ring_variants", "timing"});
 
     Kit kit;
     kit.source_file = path;

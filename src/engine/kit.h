@@ -56,6 +56,17 @@ struct KitRingVariants {
     std::string discrete_models;   // the kit's discrete-bin model library
 };
 
+// Input edge of the ring cells' timing tables: points of (time, share of
+// the swing), time in any unit, scaled so that the edge's slew thresholds lie
+// one Liberty transition apart. Empty gives a linear ramp.
+struct KitTiming {
+    std::vector<std::pair<double, double>> waveform;
+
+    // points added to the shipped grid where signoff's arcs check misses
+    // between points, in the library's time and capacitance units
+    std::vector<double> transitions, loads;
+};
+
 struct Kit {
     std::string name, library, signoff_kit, counterpart_kit, lef, models, source_file;
     double kit_median_limit_pct = 0;   // the specification's limit on the kit median
@@ -68,6 +79,7 @@ struct Kit {
     KitSkew skew;
     std::vector<KitRing> rings;
     KitRingVariants ring_variants;
+    KitTiming timing;
 
     const KitCorner& corner(const std::string& name) const;
     bool is_supply(const std::string& port) const;

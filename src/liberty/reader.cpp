@@ -40,12 +40,16 @@ struct Document {
     std::string                   path;
     std::vector<Node>             nodes;
     std::vector<std::string_view> args;
+    std::vector<int>              arg_lines;
     std::deque<std::string>       spliced;
     std::int32_t                  root = -1;
 
     const Node& node(std::int32_t index) const { return nodes[static_cast<std::size_t>(index)]; }
 
     std::string_view arg(const Node& n, std::uint32_t k) const { return args[n.arg_begin + k]; }
+
+    // A table row continued over several lines reports its own line
+    int arg_line(const Node& n, std::uint32_t k) const { return arg_lines[n.arg_begin + k]; }
 
     // Simple attributes keep their value as their single argument
     std::string_view value(const Node& n) const { return arg(n, 0); }
@@ -319,6 +323,7 @@ private:
                 fail(document_.path, value.line,
                      "expected a value for '" + std::string(name.text) + "', found " + describe(value));
             document_.args.push_back(value.text);
+            document_.arg_lines.push_back(value.line);
             node.arg_count = 1;
             node.kind = NodeKind::Simple;
             const Token end = lexer_.next();
@@ -343,6 +348,7 @@ private:
             }
             if (is_value(token)) {
                 document_.args.push_back(token.text);
+                document_.arg_lines.push_back(token.line);
                 after_value = true;
             } else if (token.kind == TokenKind::Comma && after_value) {
                 after_value = false;
@@ -413,17 +419,18 @@ bool to_number(std::string_view text, double& value)
     return result.ec == std::errc() && result.ptr == text.data() + text.size();
 }
 
-double number(const Document& document, const Node& node, std::string_view text)
+// A line of zero stands for the node's own
+double number(const Document& document, const Node& node, std::string_view text, int line = 0)
 {
     double value = 0;
     if (!to_number(text, value))
-        fail(document.path, node.line,
+        fail(document.path, line > 0 ? line : node.line,
              "'" + std::string(node.name) + "' expects a number, found '" + std::string(text) + "'");
     return value;
 }
 
-// Comma or blank separated numbers inside one string
-std::vector<double> number_list(const Document& document, const Node& node, std::string_view text)
+// Comma or blank separated numbers inside one string that starts on `line`
+std::vector<double> number_list(const Document& document, const Node& node, std::string_view text, int line)
 {
     std::vector<double> values;
     std::size_t position = 0;
@@ -433,7 +440,7 @@ std::vector<double> number_list(const Document& document, const Node& node, std:
         if (position >= text.size()) break;
         std::size_t stop = position;
         while (stop < text.size() && text[stop] != ' ' && text[stop] != '\t' && text[stop] != ',') ++stop;
-        values.push_back(number(document, node, text.substr(position, stop - position)));
+        values.push_back(number(document, node, text.substr(position, stop - position), line));
         position = stop;
     }
     return values;
@@ -626,7 +633,7 @@ private:
     {
         if (node.kind != NodeKind::Complex || node.arg_count != 1)
             fail(document_.path, node.line, "'" + std::string(node.name) + "' needs one quoted list");
-        return number_list(document_, node, document_.arg(node, 0));
+        return number_list(document_, node, document_.arg(node, 0), document_.arg_line(node, 0));
     }
 
     // -----------------------------------------------------------------------
@@ -766,6 +773,7 @@ private:
         }
 
         std::vector<std::vector<double>> rows;
+        std::vector<int> row_lines;
         const Node* values_node = nullptr;
         children(node, [&](const Node& child) {
             if (child.name == "index_1") shape.index_1 = index(child);
@@ -774,8 +782,11 @@ private:
                 if (child.kind != NodeKind::Complex)
                     fail(document_.path, child.line, "values must be a complex attribute");
                 values_node = &child;
-                for (std::uint32_t k = 0; k < child.arg_count; ++k)
-                    rows.push_back(number_list(document_, child, document_.arg(child, k)));
+                for (std::uint32_t k = 0; k < child.arg_count; ++k) {
+                    const int line = document_.arg_line(child, k);
+                    rows.push_back(number_list(document_, child, document_.arg(child, k), line));
+                    row_lines.push_back(line);
+                }
             }
         });
         if (!values_node)
@@ -802,13 +813,18 @@ private:
         const std::size_t count_2 = std::max<std::size_t>(1, shape.index_2.size());
         std::vector<double> flat;
         bool shape_ok = true;
+        int shape_line = values_node->line;
         if (second != Axis::Absent) {
             shape_ok = rows.size() == count_1;
-            for (const auto& row : rows) shape_ok = shape_ok && row.size() == count_2;
+            for (std::size_t k = 0; k < rows.size() && shape_ok; ++k) {
+                if (rows[k].size() == count_2) continue;
+                shape_ok = false;
+                shape_line = row_lines[k];
+            }
         }
         for (const auto& row : rows) flat.insert(flat.end(), row.begin(), row.end());
         if (!shape_ok || flat.size() != count_1 * count_2)
-            fail(document_.path, values_node->line,
+            fail(document_.path, shape_line,
                  "values of '" + std::string(node.name) + "' do not match the index sizes " +
                  std::to_string(count_1) + " x " + std::to_string(count_2));
 
@@ -899,6 +915,7 @@ LibertyLibrary parse_liberty(const std::string& text, const std::string& path,
     document.path = path;
     document.nodes.reserve(text.size() / 40);
     document.args.reserve(text.size() / 60);
+    document.arg_lines.reserve(text.size() / 60);
 
     Parser(text, document).parse();
     return Extractor(document).run(only_cells);

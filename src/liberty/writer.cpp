@@ -178,8 +178,58 @@ const LibertyLibrary::OperatingConditions& corner_conditions(const PatchHeader& 
 // Groups
 // ---------------------------------------------------------------------------
 
-void write_header(std::ostream& out, const PatchHeader& header)
+void write_pin(std::ostream& out, const PatchPin& pin)
 {
+    out << "    pin (" << quoted(pin.name) << ") {\n";
+    out << "      direction : " << pin.direction << ";\n";
+    if (pin.clock) out << "      clock : true;\n";
+    if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
+    if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
+    if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
+    if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
+    if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
+    if (pin.rise_capacitance_range)
+        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
+            << format_value(pin.rise_capacitance_range->second) << ");\n";
+    if (pin.fall_capacitance_range)
+        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
+            << format_value(pin.fall_capacitance_range->second) << ");\n";
+    out << "    }\n";
+}
+
+void write_cell(std::ostream& out, const PatchCell& cell)
+{
+    out << "\n  cell (" << quoted(cell.name) << ") {\n";
+    out << "    area : " << format_value(cell.area) << ";\n";
+
+    if (cell.ff.present) {
+        const LibertyFlipFlop& ff = cell.ff;
+        out << "    ff (" << quoted(ff.iq) << ", " << quoted(ff.iqn) << ") {\n";
+        out << "      next_state : " << quoted(ff.next_state) << ";\n";
+        out << "      clocked_on : " << quoted(ff.clocked_on) << ";\n";
+        if (!ff.clear.empty()) out << "      clear : " << quoted(ff.clear) << ";\n";
+        if (!ff.preset.empty()) out << "      preset : " << quoted(ff.preset) << ";\n";
+        out << "    }\n";
+    }
+
+    for (const PatchPin& pin : cell.pins) write_pin(out, pin);
+    out << "  }\n";
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Public interface
+// ---------------------------------------------------------------------------
+
+void write_liberty_header(std::ostream& out, const PatchHeader& header)
+{
+    if (!header.shipped) throw PatchLibraryError("patch library: no shipped library given for the header");
+    check_text(header.library_name, "library name");
+    check_text(header.generator_command, "generator command");
+    if (header.generator_command.find("*/") != std::string::npos)
+        throw PatchLibraryError("patch library: generator command holds '*/'");
+
     const LibertyLibrary& shipped = *header.shipped;
     const Thresholds& t = shipped.thresholds;
     const auto& conditions = corner_conditions(header);
@@ -226,58 +276,8 @@ void write_header(std::ostream& out, const PatchHeader& header)
     out << "  default_operating_conditions : " << quoted(conditions.name) << ";\n";
 }
 
-void write_pin(std::ostream& out, const PatchPin& pin)
-{
-    out << "    pin (" << quoted(pin.name) << ") {\n";
-    out << "      direction : " << pin.direction << ";\n";
-    if (pin.clock) out << "      clock : true;\n";
-    if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
-    if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
-    if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
-    if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
-    if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
-    if (pin.rise_capacitance_range)
-        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
-            << format_value(pin.rise_capacitance_range->second) << ");\n";
-    if (pin.fall_capacitance_range)
-        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
-            << format_value(pin.fall_capacitance_range->second) << ");\n";
-    out << "    }\n";
-}
-
-void write_cell(std::ostream& out, const PatchCell& cell)
-{
-    out << "\n  cell (" << quoted(cell.name) << ") {\n";
-    out << "    area : " << format_value(cell.area) << ";\n";
-
-    if (cell.ff.present) {
-        const LibertyFlipFlop& ff = cell.ff;
-        out << "    ff (" << quoted(ff.iq) << ", " << quoted(ff.iqn) << ") {\n";
-        out << "      next_state : " << quoted(ff.next_state) << ";\n";
-        out << "      clocked_on : " << quoted(ff.clocked_on) << ";\n";
-        if (!ff.clear.empty()) out << "      clear : " << quoted(ff.clear) << ";\n";
-        if (!ff.preset.empty()) out << "      preset : " << quoted(ff.preset) << ";\n";
-        out << "    }\n";
-    }
-
-    for (const PatchPin& pin : cell.pins) write_pin(out, pin);
-    out << "  }\n";
-}
-
-}  // namespace
-
-// ---------------------------------------------------------------------------
-// Public interface
-// ---------------------------------------------------------------------------
-
 void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std::vector<PatchCell>& cells)
 {
-    if (!header.shipped) throw PatchLibraryError("patch library: no shipped library given for the header");
-    check_text(header.library_name, "library name");
-    check_text(header.generator_command, "generator command");
-    if (header.generator_command.find("*/") != std::string::npos)
-        throw PatchLibraryError("patch library: generator command holds '*/'");
-
     // Cells by name, so the file is the same for the same cells in any order
     std::vector<const PatchCell*> sorted;
     std::set<std::string> names;
@@ -291,7 +291,7 @@ void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std
               [](const PatchCell* a, const PatchCell* b) { return a->name < b->name; });
 
     std::ostringstream text;
-    write_header(text, header);
+    write_liberty_header(text, header);
     for (const PatchCell* cell : sorted) write_cell(text, *cell);
     text << "}\n";
 

@@ -49,6 +49,11 @@ struct PatchHeader {
 // the patch library cannot hold
 void check_patch_cell(const PatchCell& cell);
 
+// Generator comment, library line and the header copied from the shipped
+// library, up to default_operating_conditions. The library group is left
+// open for the caller's templates and cells.
+void write_liberty_header(std::ostream& out, const PatchHeader& header);
+
 void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std::vector<PatchCell>& cells);
 
 // Creates the parent folders

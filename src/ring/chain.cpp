@@ -390,7 +390,7 @@ int run_sta(const std::string& program, const fs::path& script, const fs::path& 
 }
 
 std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int way, const fs::path& folder,
-                                    const ChainOptions& options)
+                                    const ChainOptions& options, const std::string& liberty)
 {
     if (!on_path(options.sta_program))
         throw RingChainError(options.sta_program + " not found on PATH, which the ring chains need");
@@ -421,7 +421,7 @@ std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int
 
     const fs::path driver = folder / fmt::format("way{}.tcl", way);
     std::string text;
-    text += "set ring_liberty    " + tcl_word(corner.liberty) + "\n";
+    text += "set ring_liberty    " + tcl_word(liberty) + "\n";
     text += "set ring_netlist    " + tcl_word(netlist.string()) + "\n";
     text += "set ring_corner     " + corner.name + "\n";
     text += "set ring_rings      {" + rings + " }\n";
@@ -458,13 +458,24 @@ std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int
 std::vector<ChainResult> run_chains_shipped(const Kit& kit, const std::string& corner, const fs::path& folder,
                                             const ChainOptions& options)
 {
-    return run_chains(kit, kit.corner(corner), 2, folder, options);
+    const KitCorner& chosen = kit.corner(corner);
+    return run_chains(kit, chosen, 2, folder, options, chosen.liberty);
 }
 
 std::vector<ChainResult> run_chains_tact(const Kit& kit, const std::string& corner, const fs::path& folder,
                                          const ChainOptions& options)
 {
-    return run_chains(kit, kit.corner(corner), 3, folder, options);
+    const KitCorner& chosen = kit.corner(corner);
+    return run_chains(kit, chosen, 3, folder, options, chosen.liberty);
+}
+
+std::vector<ChainResult> run_chains_timing(const Kit& kit, const std::string& corner,
+                                           const std::string& timing_liberty, const fs::path& folder,
+                                           const ChainOptions& options)
+{
+    if (!fs::is_regular_file(timing_liberty))
+        throw RingChainError(timing_liberty + ": timing library not found");
+    return run_chains(kit, kit.corner(corner), 4, folder, options, fs::absolute(timing_liberty).string());
 }
 
 }  // namespace tact

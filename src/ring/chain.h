@@ -106,6 +106,12 @@ std::vector<ChainResult> run_chains_tact(const Kit& kit, const std::string& corn
                                          const std::filesystem::path& folder,
                                          const ChainOptions& options = {});
 
+// Way 4: the ring cells' timing library alone, whose pins carry TACT's
+// capacitances, so no load script is read
+std::vector<ChainResult> run_chains_timing(const Kit& kit, const std::string& corner,
+                                           const std::string& timing_liberty, const std::filesystem::path& folder,
+                                           const ChainOptions& options = {});
+
 // Result lines of ring_chain.tcl; `path` names the log in errors
 std::vector<ChainResult> parse_chain_output(const std::string& text, const std::string& path, const Kit& kit,
                                             const std::string& corner, int way);

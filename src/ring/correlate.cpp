@@ -1,23 +1,30 @@
 // ---------------------------------------------------------------------------
 // correlate.cpp
-// Ring correlation of every kit corner, three ways
+// Ring correlation of every kit corner, four ways
 // ---------------------------------------------------------------------------
 #include "ring/correlate.h"
 
+#include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
 
+#include "audit/pending.h"
 #include "engine/netlist.h"
 #include "engine/session.h"
 #include "engine/worker.h"
 #include "liberty/reader.h"
+#include "liberty/table.h"
 #include "ring/chain.h"
+#include "ring/timing.h"
+#include "ring/timing_library.h"
 #include "ring/transistor.h"
 
 namespace fs = std::filesystem;
@@ -34,6 +41,7 @@ struct CornerWork {
     const KitCorner* corner = nullptr;
     RingCapacitances capacitances;
     RingSetup setup;
+    RingSetup timing_setup;   // the same circuit with decks/timing.sp
     fs::path sta_folder;
 };
 
@@ -72,7 +80,8 @@ nlohmann::json way1_task(const RingSetup& setup, const std::string& run_folder)
         nlohmann::json entry = {{"ring", ring.ring}, {"period", ring.period}};
         for (Edge edge : {Edge::Rise, Edge::Fall})
             entry[edge_name(edge)] = {{"delay", ring.edge(edge).delay},
-                                      {"input_transition", ring.edge(edge).input_transition}};
+                                      {"input_transition", ring.edge(edge).input_transition},
+                                      {"input_shape", ring.edge(edge).input_shape}};
         rings.push_back(entry);
     }
     return {{"rings", rings},
@@ -102,6 +111,74 @@ nlohmann::json stage_task(const RingSetup& setup, const std::vector<TableCase>& 
             {"model_loads", session.model_loads()},
             {"transients", session.transients()},
             {"seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()}};
+}
+
+// Timing tables of the ring cells of one kit corner, one transient per grid point
+nlohmann::json timing_task(const RingSetup& setup, const std::vector<TableCase>& cases, const std::string& run_folder)
+{
+    const auto started = std::chrono::steady_clock::now();
+    Session& session = Session::instance();
+    session.start(run_folder);
+    const StageRuns runs = run_table_rounds(session, setup, cases, timing_slots(cases));
+    if (runs.table.size() != cases.size())
+        throw std::runtime_error(fmt::format("the timing run returned {} results for {} grid points",
+                                             runs.table.size(), cases.size()));
+    nlohmann::json delays = nlohmann::json::array(), transitions = nlohmann::json::array();
+    for (const auto& result : runs.table) {
+        delays.push_back(result.delay);
+        transitions.push_back(result.output_transition);
+    }
+    return {{"delay", delays},
+            {"transition", transitions},
+            {"model_loads", session.model_loads()},
+            {"transients", session.transients()},
+            {"seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()}};
+}
+
+// Pins of a cell of TACT's library as the patch writer takes them
+PatchCell patch_cell_of(const LibertyCell& cell)
+{
+    PatchCell patch;
+    patch.name = cell.name;
+    patch.area = cell.area;
+    for (const auto& pin : cell.pins) {
+        PatchPin out;
+        out.name = pin.name;
+        out.direction = pin.direction;
+        out.function = pin.function;
+        out.three_state = pin.three_state;
+        out.capacitance = pin.capacitance;
+        out.rise_capacitance = pin.rise_capacitance;
+        out.fall_capacitance = pin.fall_capacitance;
+        out.rise_capacitance_range = pin.rise_capacitance_range;
+        out.fall_capacitance_range = pin.fall_capacitance_range;
+        patch.pins.push_back(out);
+    }
+    return patch;
+}
+
+// Grid of one ring arc: the shipped arc's, reaching down to the ring's own
+// least input transition in way 1 and its own pin load
+TimingGrid ring_grid(const Kit& kit, const KitRing& ring, const LibertyLibrary& shipped, const LibertyLibrary& tact,
+                     const nlohmann::json& transistor, double slew_derate)
+{
+    const LibertyTiming& arc = shipped_ring_arc(shipped, ring);
+    if (!arc.cell_rise)
+        throw std::runtime_error(fmt::format("{}: the arc of {} from {} has no cell_rise", shipped.path, ring.cell,
+                                             ring.input));
+    double least_transition = 0;
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const double transition =
+            transistor.at(edge_name(edge)).at("input_transition").get<double>() / slew_derate;
+        least_transition = least_transition > 0 ? std::min(least_transition, transition) : transition;
+    }
+    const LibertyPin* pin = tact.cell(ring.cell).pin(ring.input);
+    if (!pin || !pin->rise_capacitance || !pin->fall_capacitance)
+        throw std::runtime_error(fmt::format("{}: {} has no rise and fall capacitance on {}", tact.path, ring.cell,
+                                             ring.input));
+    const double least_load = std::min(*pin->rise_capacitance, *pin->fall_capacitance) * tact.capacitive_load_unit_farads;
+    return timing_grid(*arc.cell_rise, time_unit_seconds(shipped.time_unit), shipped.capacitive_load_unit_farads,
+                       least_transition, least_load, kit.timing);
 }
 
 const nlohmann::json& ring_entry(const nlohmann::json& output, const std::string& ring, const std::string& label)
@@ -209,6 +286,9 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
             work.corner = corner;
             work.capacitances = ring_capacitances(paths, kit, *corner);
             work.setup = ring_setup(paths, kit, *corner, netlists);
+            work.timing_setup = work.setup;
+            work.timing_setup.stage_template = fs::absolute(paths.root / "decks" / "timing.sp").string();
+            work.timing_setup.waveform = kit.timing.waveform;
             work.sta_folder = fs::absolute(paths.build / "sta" / kit.name / corner->name);
             works.push_back(work);
             const size_t index = works.size() - 1;
@@ -275,8 +355,9 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
 
     // ways 2 and 3, then the ramp-driven stages at the chain's and the ring's operating points
     std::vector<std::vector<ChainResult>> way2(works.size()), way3(works.size());
-    std::vector<std::vector<TableCase>> table(works.size());
+    std::vector<std::vector<TableCase>> table(works.size()), timing_cases_of(works.size());
     std::vector<std::vector<WaveformCase>> waveform(works.size());
+    std::vector<std::map<std::string, TimingGrid>> grids(works.size());
     tasks.clear();
     std::vector<size_t> staged;
     for (size_t k = 0; k < works.size(); ++k) {
@@ -298,6 +379,18 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                         {ring.name, edge, transistor.at(edge_name(edge)).at("input_transition").get<double>()});
                 }
             }
+
+            // ring cells' tables, every grid point of both rings in one circuit
+            std::set<std::string> cells;
+            for (const auto& ring : work.kit->rings) cells.insert(ring.cell);
+            const LibertyLibrary shipped = read_liberty(work.corner->liberty, cells);
+            const LibertyLibrary tact = read_liberty(work.capacitances.path, cells);
+            for (const auto& ring : work.kit->rings) {
+                const TimingGrid grid = ring_grid(*work.kit, ring, shipped, tact, ring_entry(way1[k].at(RingVariant::Audit),
+                                                  ring.name, label), work.setup.slew_derate);
+                grids[k][ring.name] = grid;
+                for (const auto& item : timing_cases(ring, grid)) timing_cases_of[k].push_back(item);
+            }
         } catch (const std::exception& error) {
             std::cerr << "error: " << label << ": " << error.what() << "\n";
             ++failures;
@@ -311,7 +404,20 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                          }});
         staged.push_back(k);
     }
-    const auto stage_results = run_tasks(tasks, options.workers, run_root);
+
+    // timing tables after the stage runs in the same batch, largest first
+    const size_t stage_tasks = tasks.size();
+    for (size_t n = 0; n < stage_tasks; ++n) {
+        const size_t k = staged[n];
+        const RingSetup* setup = &works[k].timing_setup;
+        const auto* cases = &timing_cases_of[k];
+        tasks.push_back({fmt::format("{} {} rings, timing tables", works[k].kit->name, works[k].corner->name),
+                         cases->size() / 10 + 2,
+                         [setup, cases](const std::string& folder) { return timing_task(*setup, *cases, folder); }});
+    }
+    const auto batch = run_tasks(tasks, options.workers, run_root);
+    const std::vector<TaskResult> stage_results(batch.begin(), batch.begin() + stage_tasks);
+    const std::vector<TaskResult> timing_results(batch.begin() + stage_tasks, batch.end());
 
     // rows in kit, corner and ring order
     std::vector<std::vector<RingRow>> corner_rows(works.size());
@@ -348,6 +454,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                 gaps.ring_transition = transistor.at(edge_name(edge)).at("input_transition").get<double>();
                 gaps.ring_delay = transistor.at(edge_name(edge)).at("delay").get<double>();
                 gaps.waveform_delay = delays.at("waveform").at(index).get<double>();
+                gaps.ring_shape = transistor.at(edge_name(edge)).at("input_shape").get<std::vector<double>>();
                 ++index;
             }
             corner_rows[k].push_back(row);
@@ -363,6 +470,111 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                     ring_entry(way1[k].at(variant), row.ring, variant_name(variant)).at("period").get<double>();
                 (variant == RingVariant::Schematic ? row.schematic : row.discrete) = period;
             }
+    // The kit's input edge of the timing tables is the inverter ring's own at
+    // the first corner of the kit description, within 0.02 slew-threshold
+    // times at every share, or the committed points are out of date.
+    for (const Kit& kit : kits) {
+        if (kit.timing.waveform.empty()) continue;
+        const std::string& first = kit.corners.front().name;
+        const RingRow* inverter = nullptr;
+        for (const auto& list : corner_rows)
+            for (const auto& row : list)
+                if (row.kit == kit.name && row.corner == first && row.cell == kit.driver_cell) inverter = &row;
+        if (!inverter) {
+            std::cerr << fmt::format("note: {} [timing] waveform is not compared with the inverter ring's edge, because "
+                                     "{} is not in this run\n", kit.source_file, first);
+            continue;
+        }
+        const auto fresh = normalised_edge(inverter->rise.ring_shape, inverter->fall.ring_shape);
+        double worst = fresh.size() == kit.timing.waveform.size() ? 0.0 : INFINITY;
+        for (size_t k = 0; std::isfinite(worst) && k < fresh.size(); ++k) {
+            if (std::fabs(fresh[k].second - kit.timing.waveform[k].second) > 1e-9) worst = INFINITY;
+            else worst = std::max(worst, std::fabs(fresh[k].first - kit.timing.waveform[k].first));
+        }
+        if (worst <= 0.02) continue;
+        std::string points;
+        for (const auto& [time, share] : fresh)
+            points += fmt::format("{}[{:.3f}, {:g}]", points.empty() ? "" : ", ", time, share);
+        std::cerr << fmt::format("error: {}: [timing] waveform differs from the {} ring's own edge at {} by {:.3f} "
+                                 "slew-threshold times; the edge of this run is\nwaveform = [{}]\n",
+                                 kit.source_file, inverter->ring, first, worst, points);
+        ++failures;
+    }
+
+    // way 4 on the ring cells' timing library, the ring gate and the libraries
+    const auto pending = read_pending(paths.pending().string());
+    int gate_failures = 0;
+    for (size_t n = 0; n < staged.size(); ++n) {
+        const size_t k = staged[n];
+        const CornerWork& work = works[k];
+        const Kit& kit = *work.kit;
+        const std::string& corner = work.corner->name;
+        const std::string label = fmt::format("{} {} rings", kit.name, corner);
+        if (!collect(timing_results[n]) || corner_rows[k].empty()) continue;
+        try {
+            std::set<std::string> cells;
+            for (const auto& ring : kit.rings) cells.insert(ring.cell);
+            const LibertyLibrary shipped = read_liberty(work.corner->liberty, std::set<std::string>{});
+            const LibertyLibrary tact = read_liberty(work.capacitances.path, cells);
+            const double time_unit = time_unit_seconds(shipped.time_unit);
+            const double load_unit = shipped.capacitive_load_unit_farads;
+
+            // tables of each ring cell from its share of the grid points
+            const auto& output = timing_results[n].output;
+            std::map<std::string, TimingCell> tabled;
+            size_t offset = 0;
+            for (const auto& ring : kit.rings) {
+                const TimingGrid& grid = grids[k].at(ring.name);
+                const size_t count = 2 * grid.transitions.size() * grid.loads.size();
+                std::vector<StageResult> results;
+                for (size_t m = offset; m < offset + count; ++m)
+                    results.push_back({output.at("delay").at(m).get<double>(),
+                                       output.at("transition").at(m).get<double>()});
+                offset += count;
+                tabled[ring.name] = {patch_cell_of(tact.cell(ring.cell)),
+                                     {timing_tables(ring, grid, results, time_unit, load_unit)}};
+            }
+            if (offset != output.at("delay").size())
+                throw std::runtime_error(fmt::format("{} timing results for {} grid points",
+                                                     output.at("delay").size(), offset));
+
+            // way 4 on the candidate timing library of every ring cell
+            PatchHeader header;
+            header.library_name = fmt::format("tact_{}_{}_timing", kit.name, corner);
+            header.generator_command = command;
+            header.shipped = &shipped;
+            header.corner = corner;
+            std::vector<TimingCell> every;
+            for (const auto& ring : kit.rings) every.push_back(tabled.at(ring.name));
+            const fs::path candidate = paths.timing_candidate(kit.name, corner);
+            write_timing_liberty(candidate.string(), header, every);
+            const auto way4 = run_chains_timing(kit, corner, candidate.string(), work.sta_folder);
+
+            // ring gate
+            const bool built = !work.capacitances.candidate;
+            for (auto& row : corner_rows[k]) row.way4 = chain_of(way4, row.ring, label).period_ps * 1e-12;
+            const RingGate gate = apply_ring_gate(corner_rows[k], built, pending);
+            for (const auto& note : gate.notes) std::cerr << "note: " << note << "\n";
+            for (const auto& error : gate.errors) std::cerr << "error: " << error << "\n";
+            gate_failures += static_cast<int>(gate.errors.size());
+            std::vector<TimingCell> written;
+            for (const auto& ring : kit.rings)
+                if (std::find(gate.written_cells.begin(), gate.written_cells.end(), ring.cell) !=
+                    gate.written_cells.end())
+                    written.push_back(tabled.at(ring.name));
+
+            // the timing library of a built corner holds the cells whose rings pass
+            const fs::path library = paths.timing_library(kit.name, corner);
+            if (built && !written.empty())
+                write_timing_liberty(library.string(), header, written);
+            else
+                fs::remove(library);
+        } catch (const std::exception& error) {
+            std::cerr << "error: " << label << ", way 4: " << error.what() << "\n";
+            ++failures;
+        }
+    }
+
     std::cerr << fmt::format("ring summary: {} model loads, {} transients, {:.1f} s in the workers; {} failures\n",
                              model_loads, transients, seconds, failures);
     if (failures) return failures;
@@ -380,7 +592,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     write_file(folder / "ring.csv", csv.str());
     write_file(folder / "ring.json", nlohmann::json(rows).dump(1) + "\n");
     std::cout << text.str();
-    return 0;
+    return gate_failures;
 }
 
 }  // namespace tact

@@ -1,6 +1,6 @@
 // ---------------------------------------------------------------------------
 // correlate.h
-// Ring correlation of every kit corner, three ways
+// Ring correlation of every kit corner, four ways
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -31,9 +31,11 @@ struct RingCapacitances {
 
 RingCapacitances ring_capacitances(const AuditPaths& paths, const Kit& kit, const KitCorner& corner);
 
-// Ways 1 to 3 and the attribution of every ring, written to
-// build/report/ring.txt, ring.csv and ring.json, and the way-3 load scripts
-// to build/sta/KIT/CORNER. Returns the number of failed kit corners.
+// Ways 1 to 4 and the attribution of every ring, written to
+// build/report/ring.txt, ring.csv and ring.json, the way-3 load scripts to
+// build/sta/KIT/CORNER, and the ring cells' timing library of each corner,
+// as a candidate and, at a built corner, with the cells whose rings pass.
+// Returns the number of failed kit corners and rings that fail the gate.
 int correlate_rings(const AuditPaths& paths, const RingOptions& options);
 
 }  // namespace tact

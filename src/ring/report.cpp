@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #include "ring/report.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -15,6 +16,7 @@
 #include <fmt/format.h>
 
 #include "audit/text_table.h"
+#include "ring/transistor.h"
 
 namespace tact {
 
@@ -68,11 +70,13 @@ Attribution attribute(const RingRow& row)
     require_period(row.way1, row, "way 1");
     require_period(row.way2, row, "way 2");
     require_period(row.way3, row, "way 3");
+    require_period(row.way4, row, "way 4");
     if (row.stages < 1) throw std::runtime_error(fmt::format("{} {} at {}: no stages", row.kit, row.ring, row.corner));
 
     Attribution parts;
     parts.way2_error = (row.way2 - row.way1) / row.way1;
     parts.way3_error = (row.way3 - row.way1) / row.way1;
+    parts.way4_error = (row.way4 - row.way1) / row.way1;
     parts.capacitance = (row.way3 - row.way2) / row.way1;
     parts.table = row.stages * (row.rise.table_gap() + row.fall.table_gap()) / row.way1;
     parts.waveform = -row.stages * (row.rise.waveform_gap() + row.fall.waveform_gap()) / row.way1;
@@ -90,6 +94,84 @@ Attribution attribute(const RingRow& row)
 }
 
 // ---------------------------------------------------------------------------
+// Ring gate
+// ---------------------------------------------------------------------------
+RingVerdict judge_ring(double way4_error, bool built, bool listed)
+{
+    if (!std::isfinite(way4_error)) throw std::runtime_error("the way-4 error is not a number");
+    if (!built) {
+        if (listed) throw std::runtime_error("a ring cell of a corner that is not built is listed as left out");
+        return RingVerdict::NotJudged;
+    }
+    const bool passes = std::fabs(way4_error) <= ring_gate_limit;
+    if (passes) return listed ? RingVerdict::ListedPass : RingVerdict::Written;
+    return listed ? RingVerdict::LeftOut : RingVerdict::UnlistedMiss;
+}
+
+std::string timing_left_out_key(const std::string& kit, const std::string& cell, const std::string& corner)
+{
+    return fmt::format("{}_timing:liberty:{}/{}/present", kit, cell, corner);
+}
+
+std::string timing_corner_key(const std::string& kit, const std::string& corner)
+{
+    return fmt::format("{}_timing:liberty:{}/present", kit, corner);
+}
+
+RingGate apply_ring_gate(std::vector<RingRow>& rows, bool built, const std::vector<PendingRow>& pending)
+{
+    RingGate gate;
+    for (auto& row : rows) {
+        const std::string key = timing_left_out_key(row.kit, row.cell, row.corner);
+        auto listed = std::find_if(pending.begin(), pending.end(),
+                                   [&](const PendingRow& entry) { return entry.key == key; });
+        const bool by_ring = listed != pending.end() && listed->reason.rfind(ring_left_out_reason, 0) == 0;
+        require_period(row.way1, row, "way 1");
+        require_period(row.way4, row, "way 4");
+        const double error = row.way4 / row.way1 - 1;
+        const std::string figure = fmt::format("{} ring {} at {}: way 4 {:.1f} ps against way 1 {:.1f} ps ({:+.2f} %)",
+                                               row.kit, row.ring, row.corner, row.way4 * 1e12, row.way1 * 1e12,
+                                               100 * error);
+        row.timing = "ring miss";
+        switch (judge_ring(error, built, by_ring)) {
+        case RingVerdict::Written:
+            row.timing = listed == pending.end() ? "written" : "listed";
+            break;
+        case RingVerdict::LeftOut:
+            gate.notes.push_back(fmt::format("{}; {} is left out of the timing library as listed", figure, row.cell));
+            break;
+        case RingVerdict::NotJudged:
+            row.timing = "candidate";
+            break;
+        case RingVerdict::UnlistedMiss:
+            gate.errors.push_back(fmt::format("{}, beyond {:g} %, and signoff/pending does not list {} with a reason "
+                                              "starting '{}'", figure, 100 * ring_gate_limit, key,
+                                              ring_left_out_reason));
+            break;
+        case RingVerdict::ListedPass:
+            gate.errors.push_back(fmt::format("{}, within {:g} %, so the row {} must be removed", figure,
+                                              100 * ring_gate_limit, key));
+            row.timing = "written";
+            break;
+        }
+        if (row.timing == "written") gate.written_cells.push_back(row.cell);
+    }
+
+    // a corner listed for its tables writes no timing library
+    if (rows.empty()) return gate;
+    const std::string corner_key = timing_corner_key(rows.front().kit, rows.front().corner);
+    if (std::none_of(pending.begin(), pending.end(), [&](const PendingRow& entry) { return entry.key == corner_key; }))
+        return gate;
+    if (!built) throw std::runtime_error(corner_key + " lists a corner that is not built");
+    gate.notes.push_back(fmt::format("{} {}: no timing library is written, as {} lists", rows.front().kit,
+                                     rows.front().corner, corner_key));
+    for (auto& row : rows)
+        if (row.timing == "written") row.timing = "listed";
+    gate.written_cells.clear();
+    return gate;
+}
+
+// ---------------------------------------------------------------------------
 // JSON
 // ---------------------------------------------------------------------------
 namespace {
@@ -100,6 +182,7 @@ void gaps_to_json(nlohmann::json& out, const StageGaps& gaps)
            {"table_delay", gaps.table_delay},           {"ramp_delay", gaps.ramp_delay},
            {"ring_transition", gaps.ring_transition},   {"ring_delay", gaps.ring_delay},
            {"waveform_delay", gaps.waveform_delay}};
+    if (!gaps.ring_shape.empty()) out["ring_shape"] = gaps.ring_shape;
 }
 
 StageGaps gaps_from_json(const nlohmann::json& in)
@@ -112,6 +195,7 @@ StageGaps gaps_from_json(const nlohmann::json& in)
     gaps.ring_transition = in.at("ring_transition").get<double>();
     gaps.ring_delay = in.at("ring_delay").get<double>();
     gaps.waveform_delay = in.at("waveform_delay").get<double>();
+    if (in.contains("ring_shape")) gaps.ring_shape = in.at("ring_shape").get<std::vector<double>>();
     return gaps;
 }
 
@@ -121,7 +205,7 @@ void to_json(nlohmann::json& out, const RingRow& row)
 {
     out = {{"kit", row.kit},     {"library", row.library}, {"corner", row.corner},       {"ring", row.ring},
            {"cell", row.cell},   {"stages", row.stages},   {"candidate", row.candidate}, {"way1", row.way1},
-           {"way2", row.way2},   {"way3", row.way3}};
+           {"way2", row.way2},   {"way3", row.way3},       {"way4", row.way4},           {"timing", row.timing}};
     if (row.schematic) out["schematic"] = *row.schematic;
     if (row.discrete) out["discrete"] = *row.discrete;
     gaps_to_json(out["rise"], row.rise);
@@ -140,6 +224,8 @@ void from_json(const nlohmann::json& in, RingRow& row)
     row.way1 = in.at("way1").get<double>();
     row.way2 = in.at("way2").get<double>();
     row.way3 = in.at("way3").get<double>();
+    row.way4 = in.at("way4").get<double>();
+    row.timing = in.at("timing").get<std::string>();
     row.schematic.reset();
     row.discrete.reset();
     if (in.contains("schematic")) row.schematic = in.at("schematic").get<double>();
@@ -261,7 +347,7 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
 {
     using Align = TextTable::Align;
     out << "Generated by: " << command << "\n";
-    out << "TACT ring correlation, ways 1 to 3 with the attribution of the way-3 error\n";
+    out << "TACT ring correlation, ways 1 to 4 with the attribution of the way-3 error\n";
     if (measured)
         out << "Measured frequencies: " << measured->path << ", source: " << measured->source << "\n";
     else
@@ -269,15 +355,21 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
 
     // periods
     out << "\nPeriods. Way 1 is the ring in ngspice with the audit's netlists and models, way 2 the opened\n"
-           "chain in OpenSTA with the shipped Liberty, and way 3 the same chain with TACT's capacitances.\n"
-           "Errors are against way 1. A corner marked candidate is left out by its kit median, and its\n"
-           "capacitances come from the candidate library.\n\n";
+           "chain in OpenSTA with the shipped Liberty, way 3 the same chain with TACT's capacitances, and\n"
+           "way 4 the chain on the ring cells' timing library from TACT. Errors are against way 1. A corner\n"
+           "marked candidate is left out by its kit median, and its capacitances come from the candidate\n"
+           "library. Way 4 must lie within 10 % of way 1 at a built corner. timing says whether the ring\n"
+           "cell is written to the corner's timing library, left out because its ring misses (ring miss),\n"
+           "left out by a row of signoff/pending on its tables or its corner (listed), or a candidate at\n"
+           "a corner that is not built.\n\n";
     TextTable periods;
     for (const char* header : {"kit", "ring"}) periods.column(header, Align::Left);
     periods.column("stages", Align::Right);
     periods.column("corner", Align::Left);
-    for (const char* header : {"way1_ps", "way2_ps", "way2_%", "way3_ps", "way3_%"}) periods.column(header, Align::Right);
+    for (const char* header : {"way1_ps", "way2_ps", "way2_%", "way3_ps", "way3_%", "way4_ps", "way4_%"})
+        periods.column(header, Align::Right);
     periods.column("capacitances", Align::Left);
+    periods.column("timing", Align::Left);
     if (measured)
         for (const char* header : {"measured_MHz", "measured_ps", "way1_vs_measured_%"})
             periods.column(header, Align::Right);
@@ -285,7 +377,9 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
         const Attribution parts = attribute(row);
         std::vector<std::string> cells = {row.kit,        row.ring,         std::to_string(row.stages), row.corner,
                                           pico(row.way1), pico(row.way2),   percent(parts.way2_error),  pico(row.way3),
-                                          percent(parts.way3_error), row.candidate ? "candidate" : "written"};
+                                          percent(parts.way3_error), pico(row.way4),
+                                          percent(parts.way4_error), row.candidate ? "candidate" : "written",
+                                          row.timing};
         if (measured) {
             if (const MeasuredRow* entry = measured_for(measured, row)) {
                 const double period = 1e-6 / entry->frequency_mhz;
@@ -338,12 +432,31 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
                         pico2(gaps.ring_transition), pico2(gaps.ring_delay), pico2(gaps.waveform_delay),
                         fmt::format("{:+.2f}", gaps.waveform_gap() * 1e12)});
     stages.write(out);
+
+    // normalised ring edges
+    out << "\nNormalised input edge of the middle stage of each ring, the mean of its rising and falling\n"
+           "edges, as times in units of the time between the slew thresholds. The 0 % and 100 % points\n"
+           "carry the outermost segments on to the rails, because a ring node starts its next edge\n"
+           "before it settles.\n\n";
+    TextTable shapes;
+    for (const char* header : {"kit", "ring", "corner"}) shapes.column(header, Align::Left);
+    shapes.column("0%", Align::Right);
+    for (double share : edge_shares) shapes.column(fmt::format("{:.0f}%", 100 * share), Align::Right);
+    shapes.column("100%", Align::Right);
+    for (const auto& row : rows) {
+        if (row.rise.ring_shape.empty() && row.fall.ring_shape.empty()) continue;
+        std::vector<std::string> cells = {row.kit, row.ring, row.corner};
+        for (const auto& [time, share] : normalised_edge(row.rise.ring_shape, row.fall.ring_shape))
+            cells.push_back(fmt::format("{:.3f}", time));
+        shapes.row(cells);
+    }
+    shapes.write(out);
 }
 
 void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows, const std::optional<MeasuredFile>& measured)
 {
-    out << "kit,ring,stages,corner,capacitances,way1_ps,way2_ps,way3_ps,way2_error_pct,way3_error_pct,"
-           "capacitance_pct,table_pct,waveform_pct,residue_pct,schematic_ps,discrete_ps,extraction_pct,"
+    out << "kit,ring,stages,corner,capacitances,timing,way1_ps,way2_ps,way3_ps,way4_ps,way2_error_pct,"
+           "way3_error_pct,way4_error_pct,capacitance_pct,table_pct,waveform_pct,residue_pct,schematic_ps,discrete_ps,extraction_pct,"
            "model_set_pct,measured_mhz,measured_ps\n";
     auto optional_text = [](const std::optional<double>& value, double scale, const char* format) {
         return value ? fmt::format(fmt::runtime(format), *value * scale) : std::string();
@@ -351,10 +464,12 @@ void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows, const s
     for (const auto& row : rows) {
         const Attribution parts = attribute(row);
         const MeasuredRow* entry = measured_for(measured, row);
-        out << fmt::format("{},{},{},{},{},{:.2f},{:.2f},{:.2f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{},{},{},{},{},{}\n",
+        out << fmt::format("{},{},{},{},{},{},{:.2f},{:.2f},{:.2f},{:.2f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},"
+                           "{},{},{},{},{},{}\n",
                            row.kit, row.ring, row.stages, row.corner, row.candidate ? "candidate" : "written",
-                           row.way1 * 1e12, row.way2 * 1e12, row.way3 * 1e12, 100 * parts.way2_error,
-                           100 * parts.way3_error, 100 * parts.capacitance, 100 * parts.table, 100 * parts.waveform,
+                           row.timing, row.way1 * 1e12, row.way2 * 1e12, row.way3 * 1e12, row.way4 * 1e12,
+                           100 * parts.way2_error, 100 * parts.way3_error, 100 * parts.way4_error,
+                           100 * parts.capacitance, 100 * parts.table, 100 * parts.waveform,
                            100 * parts.residue, optional_text(row.schematic, 1e12, "{:.2f}"),
                            optional_text(row.discrete, 1e12, "{:.2f}"), optional_text(parts.extraction, 100, "{:.3f}"),
                            optional_text(parts.model_set, 100, "{:.3f}"),

@@ -11,6 +11,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "audit/pending.h"
+
 namespace tact {
 
 // ---------------------------------------------------------------------------
@@ -29,6 +31,7 @@ struct StageGaps {
     double ring_transition  = 0;
     double ring_delay       = 0;
     double waveform_delay   = 0;
+    std::vector<double> ring_shape;   // the ring's input edge at edge_shares, in slew-threshold times
 
     double table_gap() const { return table_delay - ramp_delay; }
     double waveform_gap() const { return ring_delay - waveform_delay; }
@@ -40,6 +43,8 @@ struct RingRow {
     bool candidate = false;   // way 3 from the candidate library of a corner left out
 
     double way1 = 0, way2 = 0, way3 = 0;   // periods, seconds
+    double way4 = 0;                       // the chain on the ring cells' timing library
+    std::string timing;                    // the ring cell in the timing library: written, ring miss, listed or candidate
     std::optional<double> schematic;       // way 1 with the kit's schematic netlist
     std::optional<double> discrete;        // way 1 with the kit's discrete-bin models
 
@@ -53,6 +58,7 @@ struct RingRow {
 struct Attribution {
     double way2_error  = 0;
     double way3_error  = 0;
+    double way4_error  = 0;
     double capacitance = 0;
     double table       = 0;
     double waveform    = 0;
@@ -62,6 +68,39 @@ struct Attribution {
 };
 
 Attribution attribute(const RingRow& row);
+
+// ---------------------------------------------------------------------------
+// Ring gate
+// ---------------------------------------------------------------------------
+// Way 4 must lie within this share of way 1 at every built corner
+constexpr double ring_gate_limit = 0.10;
+
+// A ring that misses leaves its cell out of the corner's timing library only
+// while signoff/pending lists the cell with a reason naming its ring; a
+// listed ring that passes and an unlisted one that misses are errors. At a
+// corner that is not built the ring is reported and not judged.
+enum class RingVerdict { Written, LeftOut, UnlistedMiss, ListedPass, NotJudged };
+RingVerdict judge_ring(double way4_error, bool built, bool listed);
+
+// The gate over the rows of one kit corner: sets each row's timing status
+// and returns the cells that the corner's timing library holds, with the
+// errors of rings that miss unlisted or pass listed, and notes of those left
+// out as listed. A cell listed for another reason, its tables, is left out
+// too and marked listed, and so is every cell of a listed corner.
+struct RingGate {
+    std::vector<std::string> written_cells;
+    std::vector<std::string> errors, notes;
+};
+RingGate apply_ring_gate(std::vector<RingRow>& rows, bool built, const std::vector<PendingRow>& pending);
+
+// signoff/pending key of a ring cell left out of a corner's timing library,
+// and the start of the reason that says that its ring left it out
+std::string timing_left_out_key(const std::string& kit, const std::string& cell, const std::string& corner);
+inline const char* const ring_left_out_reason = "left out by its ring:";
+
+// signoff/pending key of a corner whose timing library is left out, for its
+// tables, with every ring still judged
+std::string timing_corner_key(const std::string& kit, const std::string& corner);
 
 void to_json(nlohmann::json& out, const RingRow& row);
 void from_json(const nlohmann::json& in, RingRow& row);

@@ -8,6 +8,7 @@
 #include <chrono>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -258,6 +259,36 @@ double edge_transition(const Samples& node, Edge edge, double middle, const Thre
 
 Edge other(Edge edge) { return edge == Edge::Rise ? Edge::Fall : Edge::Rise; }
 
+// crossing times of edge_shares by the edge whose middle is near `middle`,
+// from the first share, in units of the edge's slew-threshold time
+std::vector<double> edge_shape(const Samples& node, Edge edge, double middle, const Thresholds& thresholds,
+                               double vdd)
+{
+    auto level = [&](double share) { return (edge == Edge::Rise ? share : 1 - share) * vdd; };
+    double half = NAN;
+    for (double time : level_crossings(node, level(0.5), edge))
+        if (std::isnan(half) || std::fabs(time - middle) < std::fabs(half - middle)) half = time;
+    if (std::isnan(half))
+        throw MeasureError(fmt::format("{} edge at {:.6g} s has no middle", edge_name(edge), middle));
+    // a share counts only between the edges of the other direction around it
+    const auto others = level_crossings(node, level(0.5), other(edge));
+    const double after = last_before(others, half), before = first_after(others, half);
+    std::vector<double> times;
+    for (double share : edge_shares) {
+        const auto crossings = level_crossings(node, level(share), edge);
+        const double time = share < 0.5 ? last_before(crossings, half) : share > 0.5 ? first_after(crossings, half)
+                                                                                      : half;
+        if (std::isnan(time) || (!std::isnan(after) && time <= after) || (!std::isnan(before) && time >= before))
+            throw MeasureError(fmt::format("{} edge at {:.6g} s does not reach {:.0f} % of the swing", edge_name(edge),
+                                           middle, 100 * share));
+        times.push_back(time);
+    }
+    const double threshold_time = edge_transition(node, edge, half, thresholds, vdd);
+    const double origin = times.front();
+    for (double& time : times) time = (time - origin) / threshold_time;
+    return times;
+}
+
 // rings of the circuit, in the kit's order
 std::vector<KitRing> circuit_rings(const RingSetup& setup)
 {
@@ -357,6 +388,9 @@ std::vector<RingResult> evaluate_rings(const RingSetup& setup, const Transient& 
                         throw MeasureError(fmt::format("output edge at {:.6g} s has no input edge before it", out_time));
                     stage.delay += out_time - in_time;
                     stage.input_transition += edge_transition(input, input_edge, in_time, thresholds, vdd);
+                    const std::vector<double> shape = edge_shape(input, input_edge, in_time, thresholds, vdd);
+                    if (stage.input_shape.empty()) stage.input_shape.assign(shape.size(), 0.0);
+                    for (size_t k = 0; k < shape.size(); ++k) stage.input_shape[k] += shape[k];
                     stage.output_transition += edge_transition(output, edge, out_time, thresholds, vdd);
                     ++stage.cycles;
                 }
@@ -373,10 +407,37 @@ std::vector<RingResult> evaluate_rings(const RingSetup& setup, const Transient& 
             stage.delay /= stage.cycles;
             stage.input_transition /= stage.cycles;
             stage.output_transition /= stage.cycles;
+            for (double& time : stage.input_shape) time /= stage.cycles;
         }
         results.push_back(result);
     }
     return results;
+}
+
+std::vector<std::pair<double, double>> normalised_edge(const std::vector<double>& rise_shape,
+                                                       const std::vector<double>& fall_shape)
+{
+    if (rise_shape.size() != edge_shares.size() || fall_shape.size() != edge_shares.size())
+        throw std::runtime_error("an edge shape does not hold a time for every share");
+    std::vector<std::pair<double, double>> points;
+    for (size_t k = 0; k < edge_shares.size(); ++k) {
+        const double time = 0.5 * (rise_shape[k] + fall_shape[k]);
+        if (!std::isfinite(time) || (!points.empty() && !(time > points.back().first)))
+            throw std::runtime_error(fmt::format("the edge shape does not advance at {:.0f} % of the swing",
+                                                 100 * edge_shares[k]));
+        points.emplace_back(time, edge_shares[k]);
+    }
+
+    // outermost segments carried on to the rails
+    auto carried = [](const std::pair<double, double>& from, const std::pair<double, double>& to, double share) {
+        return from.first + (share - from.second) * (to.first - from.first) / (to.second - from.second);
+    };
+    const double start = carried(points[0], points[1], 0.0);
+    const double end = carried(points[points.size() - 2], points.back(), 1.0);
+    points.insert(points.begin(), {start, 0.0});
+    points.emplace_back(end, 1.0);
+    for (auto& point : points) point.first -= start;
+    return points;
 }
 
 RingRun run_rings(Session& session, const RingSetup& setup)
@@ -433,9 +494,57 @@ double full_ramp(const RingSetup& setup, Edge input_edge, double threshold_time)
     return threshold_time / ramp_transition(1.0, setup.thresholds, input_edge, 1.0);
 }
 
+// time of a share on a (time, share) edge, by linear interpolation
+double share_time(const std::vector<std::pair<double, double>>& shape, double share)
+{
+    for (size_t k = 1; k < shape.size(); ++k)
+        if (shape[k].second >= share && shape[k].second > shape[k - 1].second)
+            return shape[k - 1].first + (share - shape[k - 1].second) / (shape[k].second - shape[k - 1].second) *
+                                            (shape[k].first - shape[k - 1].first);
+    throw std::runtime_error(fmt::format("the input waveform never reaches {:.0f} % of the swing", 100 * share));
+}
+
+// seconds per unit of the waveform's time for an input edge of the given
+// threshold time
+double waveform_scale(const RingSetup& setup, Edge input_edge, double threshold_time)
+{
+    require_positive(threshold_time, "input transition");
+    const double lower = setup.thresholds.slew_lower(input_edge) / 100;
+    const double upper = setup.thresholds.slew_upper(input_edge) / 100;
+    const bool rise = input_edge == Edge::Rise;
+    const double span = share_time(setup.waveform, rise ? upper : 1 - lower) -
+                        share_time(setup.waveform, rise ? lower : 1 - upper);
+    require_positive(span, "waveform time between the slew thresholds");
+    return threshold_time / span;
+}
+
+// duration of a table case's input edge
 double table_ramp(const RingSetup& setup, const TableCase& item)
 {
-    return full_ramp(setup, other(item.output_edge), item.transition * setup.slew_derate);
+    const double threshold_time = item.transition * setup.slew_derate;
+    if (setup.waveform.empty()) return full_ramp(setup, other(item.output_edge), threshold_time);
+    const double scale = waveform_scale(setup, other(item.output_edge), threshold_time);
+    return (setup.waveform.back().first - setup.waveform.front().first) * scale;
+}
+
+// PWL points of a table case's input: the kit's waveform where given, else a
+// linear ramp, starting at `start`
+std::string table_points(const RingSetup& setup, const TableCase& item, double start, double vdd)
+{
+    const Edge input_edge = other(item.output_edge);
+    const double from = input_edge == Edge::Rise ? 0.0 : vdd;
+    const double to = vdd - from;
+    std::string points = fmt::format("0 {} {} {}", spice_value(from), spice_value(start), spice_value(from));
+    if (setup.waveform.empty())
+        return points + fmt::format(" {} {}", spice_value(start + table_ramp(setup, item)), spice_value(to));
+
+    const double scale = waveform_scale(setup, input_edge, item.transition * setup.slew_derate);
+    for (const auto& [time, share] : setup.waveform) {
+        if (time == setup.waveform.front().first) continue;
+        points += fmt::format(" {} {}", spice_value(start + (time - setup.waveform.front().first) * scale),
+                              spice_value(from + share * (to - from)));
+    }
+    return points;
 }
 
 double waveform_ramp(const RingSetup& setup, const WaveformCase& item)
@@ -498,8 +607,7 @@ std::vector<std::string> stage_deck(const RingSetup& setup, const std::vector<Ta
         require_positive(item.load, "load capacitance");
         const std::string in = fmt::format("table_{}_in", k), out = fmt::format("table_{}_out", k);
         stages += fmt::format("* table case {}: {} output {}\n", k, ring.name, edge_name(item.output_edge));
-        stages += ramp_source(fmt::format("vtable_{}", k), in, other(item.output_edge), timing.start,
-                              table_ramp(setup, item), vdd);
+        stages += fmt::format("vtable_{} {} 0 pwl({})\n", k, in, table_points(setup, item, timing.start, vdd));
         stages += instance(setup, ring, fmt::format("xtable_{}", k), in, out) + "\n";
         stages += fmt::format("ctable_{} {} 0 {}\n", k, out, spice_value(item.load));
         saves += fmt::format(" v({}) v({})", in, out);
@@ -561,6 +669,75 @@ StageRuns run_stages(Session& session, const RingSetup& setup, const std::vector
                                            edge_name(waveform[k].output_edge), error.what()));
         }
     }
+    return out;
+}
+
+// ---------------------------------------------------------------------------
+// Table cases in rounds
+// ---------------------------------------------------------------------------
+StageRuns run_table_rounds(Session& session, const RingSetup& setup, const std::vector<TableCase>& cases,
+                           const std::vector<int>& slot_of)
+{
+    if (cases.empty()) throw std::runtime_error("timing run has no case");
+    if (slot_of.size() != cases.size()) throw std::runtime_error("every case needs a slot");
+    const StageTiming timing = stage_timing(setup);
+    const double vdd = setup.corner->vdd;
+
+    // cases of each slot in order, the first of each placed in the deck
+    std::map<int, std::vector<size_t>> slots;
+    for (size_t k = 0; k < cases.size(); ++k) {
+        if (slot_of[k] < 0) throw std::runtime_error("a slot number is negative");
+        if (!slots.empty() && !slots.count(slot_of[k]) && slot_of[k] != static_cast<int>(slots.size()))
+            throw std::runtime_error("slots must be numbered from zero in the order of their first case");
+        slots[slot_of[k]].push_back(k);
+    }
+    std::vector<TableCase> first;
+    size_t rounds = 0;
+    for (const auto& [slot, members] : slots) {
+        first.push_back(cases[members.front()]);
+        if (cases[members.front()].ring != cases[members.back()].ring)
+            throw std::runtime_error(fmt::format("slot {} holds cases of two rings", slot));
+        rounds = std::max(rounds, members.size());
+    }
+
+    StageRuns out;
+    out.table.resize(cases.size());
+    auto start = std::chrono::steady_clock::now();
+    load_osdi(session, *setup.kit);
+    session.load_circuit(stage_deck(setup, first, {}));
+    out.load_seconds = seconds_since(start);
+
+    start = std::chrono::steady_clock::now();
+    const std::string where = fmt::format("{} {}", setup.kit->name, setup.corner->name);
+    for (size_t round = 0; round < rounds; ++round) {
+        // each slot's case of this round, or its last one again
+        std::vector<TableCase> placed;
+        for (const auto& [slot, members] : slots) {
+            const TableCase& item = cases[members[std::min(round, members.size() - 1)]];
+            require_positive(item.load, "load capacitance");
+            if (round > 0) {
+                session.command(fmt::format("alter @vtable_{}[pwl] = [ {} ]", slot,
+                                            table_points(setup, item, timing.start, vdd)));
+                session.command(fmt::format("alter ctable_{} = {}", slot, spice_value(item.load)));
+            }
+            placed.push_back(item);
+        }
+        const Transient run = session.transient(timing.step, stage_stop(setup, timing, placed, {}), timing.max_step);
+
+        for (const auto& [slot, members] : slots) {
+            if (round >= members.size()) continue;
+            const size_t k = members[round];
+            try {
+                out.table[k] = measure_stage(setup, run, fmt::format("table_{}_in", slot),
+                                             fmt::format("table_{}_out", slot), cases[k].output_edge, timing.start);
+            } catch (const std::exception& error) {
+                throw MeasureError(fmt::format("{} table case {} ({} output {}, {:.4g} s, {:.4g} F): {}", where, k,
+                                               cases[k].ring, edge_name(cases[k].output_edge), cases[k].transition,
+                                               cases[k].load, error.what()));
+            }
+        }
+    }
+    out.transient_seconds = seconds_since(start);
     return out;
 }
 

@@ -57,6 +57,11 @@ struct RingSetup {
 
     std::string ring_template;           // decks/ring.sp
     std::string stage_template;          // decks/ring_stage.sp
+
+    // input edge of the table cases as (time, share) points, a linear ramp
+    // where empty; scaled so that its slew thresholds lie one threshold time
+    // apart
+    std::vector<std::pair<double, double>> waveform;
 };
 
 // slew_derate_from_library of a Liberty header. A header without it is an
@@ -80,7 +85,22 @@ struct StageEdge {
     double input_transition  = 0;
     double output_transition = 0;
     int    cycles            = 0;
+
+    // the input edge's crossing times of edge_shares, from the first, in
+    // units of its slew-threshold time, averaged over the cycles
+    std::vector<double> input_shape;
 };
+
+// Shares of the swing at which the shape of a ring edge is taken. A ring
+// node starts its next edge before it settles at a rail, so the shape stops
+// short of the rails.
+inline const std::vector<double> edge_shares = {0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95};
+
+// The mean of a rising and a falling edge shape as (time, share) points, with
+// the outermost segments carried on to share 0 and share 1, and time 0 at
+// share 0
+std::vector<std::pair<double, double>> normalised_edge(const std::vector<double>& rise_shape,
+                                                       const std::vector<double>& fall_shape);
 
 struct RingResult {
     std::string ring, cell;
@@ -153,5 +173,15 @@ std::vector<std::string> stage_deck(const RingSetup& setup, const std::vector<Ta
 // Every case in one circuit, one model load and one transient
 StageRuns run_stages(Session& session, const RingSetup& setup, const std::vector<TableCase>& table,
                      const std::vector<WaveformCase>& waveform);
+
+// Table cases in rounds on one circuit of a few cells: the first case of
+// each slot is placed in the deck, and each round alters every slot's source
+// and load to its next case and runs one transient, because one circuit
+// holding every case would step each case at every other case's edges.
+// slot_of[k] is the slot of case k, numbered from zero in the order of the
+// slots' first cases, and the cases of one slot run in their order. The
+// results follow the order of the cases.
+StageRuns run_table_rounds(Session& session, const RingSetup& setup, const std::vector<TableCase>& cases,
+                           const std::vector<int>& slot_of);
 
 }  // namespace tact

@@ -240,6 +240,23 @@ TEST(Kit, SkewSensePredictedWithoutItsLeastSizeFails)
     expect_kit_error("skew_unpaired.toml", {"skew.min_pct", "together", ":43:"});
 }
 
+TEST(Kit, TimingWaveformIsRead)
+{
+    const Kit kit = load_kit(cases_dir + "/timing.toml");
+    ASSERT_EQ(kit.timing.waveform.size(), 4u);
+    EXPECT_DOUBLE_EQ(kit.timing.waveform[1].first, 0.5);
+    EXPECT_DOUBLE_EQ(kit.timing.waveform[2].second, 0.9);
+    EXPECT_TRUE(load_kit(cases_dir + "/skew.toml").timing.waveform.empty());
+}
+
+TEST(Kit, TimingWaveformThatIsNoEdgeFails)
+{
+    expect_kit_error("timing_late.toml", {"timing.waveform[2]", "later", ":51:"});
+    expect_kit_error("timing_share.toml", {"timing.waveform[2][1]", "0 to 1", ":51:"});
+    expect_kit_error("timing_ends.toml", {"timing.waveform", "share 0 to share 1", ":51:"});
+    expect_kit_error("timing_pair.toml", {"timing.waveform[1]", "[time, share]", ":51:"});
+}
+
 TEST(Kit, MissingKitFileFails) { expect_kit_error("absent.toml", {"not found"}); }
 
 TEST(Kit, UnsetPdkRootFails)

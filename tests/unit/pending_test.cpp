@@ -265,6 +265,50 @@ TEST(Corners, MissingLimitsFails)
 }
 
 // ---------------------------------------------------------------------------
+// Timing configurations
+// ---------------------------------------------------------------------------
+TEST(TimingConfigs, TimingLibraryAtABuiltCornerAlonePasses)
+{
+    const CornerReport report = corners("typical.toml", "corners_open.pending");
+    EXPECT_EQ(joined(check_timing_configs({case_path("typical.toml")}, {case_path("timing_typical.toml")}, report)),
+              "");
+}
+
+TEST(TimingConfigs, TimingLibraryAtACornerNotBuiltFails)
+{
+    const CornerReport report = corners("typical.toml", "corners_open.pending");
+    const auto problems = check_timing_configs({case_path("typical.toml")}, {case_path("timing_slow.toml")}, report);
+    ASSERT_EQ(problems.size(), 1u) << joined(problems);
+    EXPECT_NE(problems[0].find("corner ss_100C_1v60 has a timing library but no written patch library"),
+              std::string::npos) << problems[0];
+}
+
+TEST(TimingConfigs, PatchAndTimingLibraryInOneConfigurationFail)
+{
+    const CornerReport report = corners("timing_both.toml", "corners_open.pending");
+    EXPECT_EQ(joined(report.problems), "");
+
+    // as a patch configuration, and as a timing configuration
+    auto problems = check_timing_configs({case_path("timing_both.toml")}, {}, report);
+    ASSERT_EQ(problems.size(), 1u) << joined(problems);
+    EXPECT_NE(problems[0].find("lists the timing library"), std::string::npos) << problems[0];
+    problems = check_timing_configs({case_path("typical.toml")}, {case_path("timing_both.toml")}, report);
+    ASSERT_EQ(problems.size(), 1u) << joined(problems);
+    EXPECT_NE(problems[0].find("which is not a timing library"), std::string::npos) << problems[0];
+}
+
+TEST(TimingConfigs, ProjectConfigurationsKeepTheLibrariesApart)
+{
+    const std::string root = std::string(TACT_SOURCE_DIR) + "/signoff/";
+    const auto pending = read_pending(root + "pending");
+    for (const std::string kit : {"sky130hd", "sg13g2"}) {
+        const std::vector<std::string> patch = {root + kit + ".toml", root + kit + "_corners.toml"};
+        const CornerReport report = check_corners(patch, root + kit + ".limits.toml", pending, kit);
+        EXPECT_EQ(joined(check_timing_configs(patch, {root + kit + "_timing.toml"}, report)), "") << kit;
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Slew window rows
 // ---------------------------------------------------------------------------
 const std::string miss_row =

@@ -18,7 +18,7 @@ namespace {
 
 const fs::path cases = fs::path(TACT_CASES_DIR) / "ring";
 
-// way 1 1000 ps, way 2 900 ps, way 3 850 ps, 11 stages
+// way 1 1000 ps, way 2 900 ps, way 3 850 ps, way 4 960 ps, 11 stages
 RingRow hand_row()
 {
     RingRow row;
@@ -31,8 +31,10 @@ RingRow hand_row()
     row.way1 = 1000e-12;
     row.way2 = 900e-12;
     row.way3 = 850e-12;
-    row.rise = {20e-12, 2e-15, 30e-12, 28e-12, 21e-12, 32e-12, 30e-12};
-    row.fall = {18e-12, 2e-15, 20e-12, 21e-12, 19e-12, 22e-12, 22.5e-12};
+    row.way4 = 960e-12;
+    row.timing = "written";
+    row.rise = {20e-12, 2e-15, 30e-12, 28e-12, 21e-12, 32e-12, 30e-12, {}};
+    row.fall = {18e-12, 2e-15, 20e-12, 21e-12, 19e-12, 22e-12, 22.5e-12, {}};
     return row;
 }
 
@@ -106,6 +108,117 @@ TEST(RingAttribution, MissingPeriodFails)
     row = hand_row();
     row.discrete = -1e-12;
     EXPECT_THROW(attribute(row), std::runtime_error);
+    row = hand_row();
+    row.way4 = 0;
+    EXPECT_THROW(attribute(row), std::runtime_error);
+}
+
+// ---------------------------------------------------------------------------
+// Ring gate
+// ---------------------------------------------------------------------------
+// inv_1 at -10.1 % or -9.9 % of way 1, a221oi_1 at +3 %
+std::vector<RingRow> gate_rows(double inv_way4)
+{
+    RingRow inv = hand_row();
+    inv.corner = "ff_n40C_1v95";
+    inv.way4 = inv_way4;
+    RingRow aoi = inv;
+    aoi.ring = "a221oi_1";
+    aoi.cell = "sky130_fd_sc_hd__a221oi_1";
+    aoi.stages = 7;
+    aoi.way4 = 1030e-12;
+    return {inv, aoi};
+}
+
+std::vector<PendingRow> inv_listed(const std::string& reason)
+{
+    return {{"sky130hd_timing:liberty:sky130_fd_sc_hd__inv_1/ff_n40C_1v95/present", reason, 7}};
+}
+
+TEST(RingGate, JustPastTheLimitOnEitherSide)
+{
+    EXPECT_EQ(judge_ring(-0.101, true, false), RingVerdict::UnlistedMiss);
+    EXPECT_EQ(judge_ring(-0.099, true, false), RingVerdict::Written);
+    EXPECT_EQ(judge_ring(+0.101, true, false), RingVerdict::UnlistedMiss);
+    EXPECT_EQ(judge_ring(+0.099, true, false), RingVerdict::Written);
+    EXPECT_EQ(judge_ring(-0.101, true, true), RingVerdict::LeftOut);
+    EXPECT_EQ(judge_ring(-0.099, true, true), RingVerdict::ListedPass);
+    EXPECT_EQ(judge_ring(-0.5, false, false), RingVerdict::NotJudged);
+    EXPECT_THROW(judge_ring(-0.5, false, true), std::runtime_error);
+    EXPECT_THROW(judge_ring(std::nan(""), true, false), std::runtime_error);
+}
+
+// The patch library is written by the audit and never by the ring gate, so
+// inv_1 keeps its pin groups there in both cases.
+TEST(RingGate, ListedMissLeavesOnlyItsCellOutOfTheTimingLibrary)
+{
+    const std::string reason = std::string(ring_left_out_reason) + " ring inv_1 way 4 -10.10 %";
+    auto rows = gate_rows(899e-12);
+    RingGate gate = apply_ring_gate(rows, true, inv_listed(reason));
+    EXPECT_TRUE(gate.errors.empty()) << gate.errors.front();
+    EXPECT_EQ(gate.written_cells, std::vector<std::string>{"sky130_fd_sc_hd__a221oi_1"});
+    EXPECT_EQ(rows[0].timing, "ring miss");
+    EXPECT_EQ(rows[1].timing, "written");
+    ASSERT_EQ(gate.notes.size(), 1u);
+    EXPECT_NE(gate.notes[0].find("-10.10 %"), std::string::npos) << gate.notes[0];
+
+    rows = gate_rows(901e-12);
+    gate = apply_ring_gate(rows, true, {});
+    EXPECT_TRUE(gate.errors.empty());
+    EXPECT_EQ(gate.written_cells,
+              (std::vector<std::string>{"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a221oi_1"}));
+}
+
+TEST(RingGate, UnlistedMissAndListedPassFail)
+{
+    auto rows = gate_rows(899e-12);
+    RingGate gate = apply_ring_gate(rows, true, {});
+    ASSERT_EQ(gate.errors.size(), 1u);
+    EXPECT_NE(gate.errors[0].find("does not list sky130hd_timing:liberty:sky130_fd_sc_hd__inv_1/ff_n40C_1v95/present"),
+              std::string::npos) << gate.errors[0];
+
+    rows = gate_rows(901e-12);
+    gate = apply_ring_gate(rows, true, inv_listed(std::string(ring_left_out_reason) + " ring inv_1"));
+    ASSERT_EQ(gate.errors.size(), 1u);
+    EXPECT_NE(gate.errors[0].find("must be removed"), std::string::npos) << gate.errors[0];
+
+    // a cell listed for its tables stays out whatever its ring gives
+    rows = gate_rows(901e-12);
+    gate = apply_ring_gate(rows, true, inv_listed("tool: the arcs check of its tables misses"));
+    EXPECT_TRUE(gate.errors.empty());
+    EXPECT_EQ(rows[0].timing, "listed");
+    EXPECT_EQ(gate.written_cells, std::vector<std::string>{"sky130_fd_sc_hd__a221oi_1"});
+}
+
+TEST(RingGate, ListedCornerWritesNoLibraryAndStillJudgesItsRings)
+{
+    const std::vector<PendingRow> corner = {{"sky130hd_timing:liberty:ff_n40C_1v95/present", "left out: its tables", 3}};
+    auto rows = gate_rows(901e-12);
+    RingGate gate = apply_ring_gate(rows, true, corner);
+    EXPECT_TRUE(gate.errors.empty());
+    EXPECT_TRUE(gate.written_cells.empty());
+    EXPECT_EQ(rows[0].timing, "listed");
+    EXPECT_EQ(rows[1].timing, "listed");
+
+    rows = gate_rows(899e-12);
+    gate = apply_ring_gate(rows, true, corner);
+    ASSERT_EQ(gate.errors.size(), 1u);
+    EXPECT_EQ(rows[0].timing, "ring miss");
+
+    rows = gate_rows(901e-12);
+    EXPECT_THROW(apply_ring_gate(rows, false, corner), std::runtime_error);
+}
+
+TEST(RingGate, CornerNotBuiltIsReportedOnly)
+{
+    auto rows = gate_rows(500e-12);
+    const RingGate gate = apply_ring_gate(rows, false, {});
+    EXPECT_TRUE(gate.errors.empty());
+    EXPECT_TRUE(gate.written_cells.empty());
+    EXPECT_EQ(rows[0].timing, "candidate");
+
+    rows[0].way4 = 0;
+    EXPECT_THROW(apply_ring_gate(rows, true, {}), std::runtime_error);
 }
 
 TEST(RingRowJson, RoundTrip)
@@ -116,6 +229,8 @@ TEST(RingRowJson, RoundTrip)
     EXPECT_EQ(back.kit, row.kit);
     EXPECT_EQ(back.stages, row.stages);
     EXPECT_DOUBLE_EQ(back.way3, row.way3);
+    EXPECT_DOUBLE_EQ(back.way4, row.way4);
+    EXPECT_EQ(back.timing, "written");
     ASSERT_TRUE(back.schematic);
     EXPECT_FALSE(back.discrete);
     EXPECT_DOUBLE_EQ(back.fall.waveform_delay, row.fall.waveform_delay);
@@ -239,11 +354,11 @@ TEST(RingReport, CsvHoldsEveryRingWithItsMeasuredFrequency)
     EXPECT_EQ(line.rfind("kit,ring,stages,corner,", 0), 0u);
     while (std::getline(lines, line)) {
         ++count;
-        EXPECT_EQ(std::count(line.begin(), line.end(), ','), 19) << line;
+        EXPECT_EQ(std::count(line.begin(), line.end(), ','), 22) << line;
     }
     EXPECT_EQ(count, 4);
-    EXPECT_NE(csv.str().find("sky130hd,inv_1,11,tt_025C_1v80,written,1000.00,900.00,850.00,-10.000,-15.000,-5.000,"
-                             "1.100,-1.650,-9.450,,,,,1200.000,833.33"),
+    EXPECT_NE(csv.str().find("sky130hd,inv_1,11,tt_025C_1v80,written,written,1000.00,900.00,850.00,960.00,-10.000,"
+                             "-15.000,-4.000,-5.000,1.100,-1.650,-9.450,,,,,1200.000,833.33"),
               std::string::npos)
         << csv.str();
 }

@@ -165,6 +165,42 @@ TEST(RingEvaluation, CrossingsCountedAtHalfTheSupply)
     EXPECT_NEAR(results[0].period, period, 1e-15);
     EXPECT_NEAR(results[0].rise.delay, stage_delay, 1e-15);
     EXPECT_NEAR(results[0].fall.delay, stage_delay, 1e-15);
+
+    // A linear flank reaches share s at s flanks, and 20 to 80 % take 0.6 of
+    // a flank, so a share lies (s - 0.05) / 0.6 slew-threshold times after 5 %,
+    // and s / 0.6 after the edge's start once carried on to the rails
+    const auto edge = normalised_edge(results[0].rise.input_shape, results[0].fall.input_shape);
+    ASSERT_EQ(edge.size(), edge_shares.size() + 2);
+    EXPECT_DOUBLE_EQ(edge.front().second, 0);
+    EXPECT_NEAR(edge.front().first, 0, 1e-12);
+    EXPECT_DOUBLE_EQ(edge.back().second, 1);
+    EXPECT_NEAR(edge.back().first, 1 / 0.6, 1e-6);
+    for (size_t k = 0; k < edge_shares.size(); ++k) {
+        SCOPED_TRACE(edge_shares[k]);
+        EXPECT_NEAR(results[0].rise.input_shape[k], (edge_shares[k] - 0.05) / 0.6, 1e-6);
+        EXPECT_NEAR(results[0].fall.input_shape[k], (edge_shares[k] - 0.05) / 0.6, 1e-6);
+        EXPECT_NEAR(edge[k + 1].first, edge_shares[k] / 0.6, 1e-6);
+    }
+}
+
+TEST(RingEvaluation, NormalisedEdgeIsTheMeanOfBothEdges)
+{
+    std::vector<double> rise, fall;
+    for (size_t k = 0; k < edge_shares.size(); ++k) {
+        rise.push_back(1.0 * k);
+        fall.push_back(3.0 * k);
+    }
+    // times 2k, carried on by 0.05 / 0.05 of the first segment, 2 before 0
+    const auto edge = normalised_edge(rise, fall);
+    EXPECT_DOUBLE_EQ(edge[0].second, 0);
+    EXPECT_DOUBLE_EQ(edge[4].first, 2.0 + 6.0);
+    EXPECT_DOUBLE_EQ(edge[4].second, edge_shares[3]);
+
+    rise.pop_back();
+    EXPECT_THROW(normalised_edge(rise, fall), std::runtime_error);
+    rise.push_back(rise.back());
+    fall.back() = fall[fall.size() - 2];
+    EXPECT_THROW(normalised_edge(rise, fall), std::runtime_error);
 }
 
 // ---------------------------------------------------------------------------
@@ -173,6 +209,29 @@ TEST(RingEvaluation, CrossingsCountedAtHalfTheSupply)
 // sg13g2_a221oi_1 output rising into 4 fF from a 30 ps falling ramp on A1.
 // The plain deck writes the cell's port order (Y A1 A2 B1 B2 C1 VDD VSS)
 // and ties by hand, so a tie on the wrong pin would miss it.
+// An input edge of (0, 0), (1, 0.2), (2, 0.8), (3, 1) puts the slew thresholds
+// one time unit apart, so a 30 ps transition scales each unit to 30 ps
+TEST(RingStages, WaveformScaledToTheTransitionOnBothEdges)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture);
+    fixture.setup.stage_template = std::string(TACT_SOURCE_DIR) + "/decks/timing.sp";
+    fixture.setup.waveform = {{0, 0}, {1, 0.2}, {2, 0.8}, {3, 1}};
+    const std::vector<TableCase> cases = {{"inv_1", Edge::Fall, 30e-12, 2e-15}, {"inv_1", Edge::Rise, 30e-12, 2e-15}};
+    std::string sources;
+    for (const auto& line : stage_deck(fixture.setup, cases, {}))
+        if (line.rfind("vtable_", 0) == 0) sources += line + "\n";
+
+    // start 100 ps, then 130, 160 and 190 ps; a falling output has a rising input
+    EXPECT_NE(sources.find("vtable_0 table_0_in 0 pwl(0 0 1e-10 0 1.3e-10 0.24 1.6e-10 0.96 1.9e-10 1.2)"), std::string::npos)
+        << sources;
+    EXPECT_NE(sources.find("vtable_1 table_1_in 0 pwl(0 1.2 1e-10 1.2 1.3e-10 0.96 1.6e-10 0.24 1.9e-10 0)"), std::string::npos)
+        << sources;
+
+    fixture.setup.waveform = {{0, 0}, {1, 0.5}, {2, 0.7}};
+    EXPECT_THROW(stage_deck(fixture.setup, cases, {}), std::runtime_error);
+}
+
 TEST(RingStages, TableGapAgreesWithAPlainDeck)
 {
     Fixture fixture;

@@ -14,6 +14,10 @@ library (tact_sg13g2_typ_1p20V_25C) {
   nom_voltage : 1.2;
   cell (sg13g2_inv_1) {
     area : 1;
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
     pin (A) {
       direction : input;
       capacitance : 0.0029;
@@ -23,11 +27,39 @@ library (tact_sg13g2_typ_1p20V_25C) {
   }
   cell (sg13g2_a221oi_1) {
     area : 1;
+    pin (Y) {
+      direction : output;
+      function : "!((A1*A2)+(B1*B2)+C1)";
+    }
     pin (A1) {
       direction : input;
       capacitance : 0.0030;
       rise_capacitance : 0.0029;
       fall_capacitance : 0.0030;
+    }
+    pin (A2) {
+      direction : input;
+      capacitance : 0.0027;
+      rise_capacitance : 0.0028;
+      fall_capacitance : 0.0026;
+    }
+    pin (B1) {
+      direction : input;
+      capacitance : 0.0027;
+      rise_capacitance : 0.0028;
+      fall_capacitance : 0.0026;
+    }
+    pin (B2) {
+      direction : input;
+      capacitance : 0.0027;
+      rise_capacitance : 0.0028;
+      fall_capacitance : 0.0026;
+    }
+    pin (C1) {
+      direction : input;
+      capacitance : 0.0027;
+      rise_capacitance : 0.0028;
+      fall_capacitance : 0.0026;
     }
   }
 }
