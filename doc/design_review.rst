@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), and CB-1 and CB-2 came up while the CI budget was repaired. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, and TL-1 to TL-7 while the ring cells' timing library was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -129,8 +129,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-1
      - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
      - High
-     - The plan judges way 4, the chain with the ring cells' timing library, and a ring that misses leaves its cells out of the timing library only, while the patch library keeps their pin groups. Ways 1 to 3 are built, and way 3 of the sg13g2 inv_1 ring at typ_1p20V_25C is -11.07 % (``reports/ring.txt``). Way 4 and its gate are not built yet.
-     - Way 4 is not built yet (``tact:part:ring``, ``tact:part:yosys_mapping``). The gate cases at -10.1 % and -9.9 % come with it.
+     - The ring gate judges way 4, the chain on the ring cells' timing library (README Section 10.1). A ring that misses leaves its cell out of the timing library only, listed as ``KIT_timing:liberty:CELL/CORNER/present`` with a reason that starts with ``left out by its ring:``, and the patch library, which the audit alone writes, keeps the cell's pin groups. Way 4 of the sg13g2 inv_1 ring at typ_1p20V_25C is -6.98 %, so no ring is left out today.
+     - ``RingGate`` with inv_1 at -10.1 % and -9.9 % of way 1, listed and unlisted, and ``RingGatesCli`` on report cases of both. The counter that maps with the patch library is issue 18's (``tact:part:yosys_mapping``), so its half of the case is not run yet.
    * - R4-2
      - ``.ci/run`` took 2542 s on 2 cores against the 2700 s rule, and the flip-flops back at the slow and fast corners would add about 800 s.
      - High
@@ -139,8 +139,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-3
      - OpenSTA 3.1 warns (1111) when the patch library and a library with whole sg13g2_inv_1 and a221oi_1 cells are read together, so signoff's liberty check would fail at every corner that lists both.
      - High
-     - The timing library is to have its own signoff configuration per kit, and way 4 reads only the timing library. The timing library is not built yet.
-     - Not built yet (``tact:part:ring``). No configuration lists two libraries of one corner today.
+     - The timing library has its own signoff configuration per kit (``signoff/KIT_timing.toml``), and way 4 reads only the timing library. ``tact corners`` fails when a configuration lists both libraries of one corner, or a timing library at a corner whose patch library is not written.
+     - ``TimingConfigs`` tests on cases and on the project's configurations, and ``signoff run`` of both timing configurations in ``.ci/run``, whose liberty check read the sg13g2 timing libraries with no warning (30 of 30).
    * - R4-4
      - The CI sample of the slow and fast corners had no a221oi_1, so the 7-stage ring would have no TACT capacitance there.
      - Medium
@@ -272,6 +272,41 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Medium
      - One short test for each of the three, and the JSON indent named as an equivalent fault, because every reader parses the same values and no committed sample holds the JSON.
      - ``RingCli.PrintsSummary`` (one ``tact ring`` run of sg13g2 at typ_1p20V_25C, about 26 s, requires ``3 model loads, 3 transients``; with ``-=`` it printed ``-3 model loads`` and failed), ``RingEvaluation.CrossingsCountedAtHalfTheSupply`` (a made-up ring waveform that stops at 0.4 vdd, 14 rising crossings at vdd/2; vdd/3 gave 15 and failed, with the period unchanged), and ``HarnessSequence.HeldOutputBumpIsTakenInsideTheWindow`` (a held Q bumped by 30 mV inside the window and 120 mV at the read; ``||`` gave 1 against 0.025 and failed). Each fault was applied to a copy of the source and reverted. The next draw with a new seed has not been run.
+   * - TL-1
+     - The first build of the ring cells' tables placed every grid point of both ring cells in one circuit and one transient. Each case was then stepped at every other case's edges, and the tables took 55 to 100 s per corner on one worker.
+     - Medium
+     - ``decks/timing.sp`` holds one cell per ring and output edge, and each grid point is one transient after its sources and capacitors are altered (``run_table_rounds``). The tables take 8.3 to 20.0 s per corner.
+     - ``RingTimingNgspice.OwnStepControlAgainstOnePicosecond`` (delay within 0.09 % and slew within 0.71 % of a 1 ps step at two points of every arc of both kits, the second point after an alter, which agrees within 0.1 % with the same points placed in a circuit of their own) and ``RingCli.PrintsSummary``, which counts the transients.
+   * - TL-2
+     - Tables of sg13g2 driven by a ramp left way 4 of the inv_1 ring at -21.31, -20.88 and -20.59 % of way 1, the waveform gap of the ring report.
+     - High
+     - The sg13g2 tables are driven by the inv_1 ring's own normalised edge, held in ``kits/sg13g2.toml`` and declared as ``[models] waveform`` in ``signoff/sg13g2_timing.toml``. ``tact ring`` fails when the kit's edge lies more than 0.02 threshold times from the ring's own at the kit's first corner. Way 4 of that ring is now -6.98, -7.13 and -8.45 %. sky130 keeps the ramp.
+     - ``RingTimingArc.TimingConfigurationDeclaresTheKitsEdge``, ``RingStages.WaveformScaledToTheTransitionOnBothEdges``, ``RingEvaluation.CrossingsCountedAtHalfTheSupply`` (the shape of a made-up linear edge by hand) and the spec rows of ``signoff/sg13g2_timing.toml``.
+   * - TL-3
+     - A ring node starts its next edge before it settles at a rail, so the crossing of 1 % of the swing was found in an earlier cycle, and the normalised edge came out at 200 threshold times.
+     - Medium
+     - The shape is taken at 5 to 95 % of the swing, each crossing must lie between the edges of the other direction around it, and the outermost segments are carried on to the rails.
+     - ``RingEvaluation.NormalisedEdgeIsTheMeanOfBothEdges`` and the normalised edges of ``reports/ring.txt``.
+   * - TL-4
+     - sky130 inv_1 falling at a 1.5 ns input and 0.5 fF gives a delay of -22.4 ps at tt_025C_1v80, because the output crosses before the input, and the first tables refused it.
+     - Low
+     - A delay may be negative or zero in the tables and the written library, and a transition and an index must be positive.
+     - ``RingTimingTables.EachResultLandsInItsTableAndPoint``, ``TimingLibrary.NegativeDelayIsWrittenAndReadBack`` and ``TimingLibrary.NonPositiveValueFails``.
+   * - TL-5
+     - signoff's arcs check found tables off between grid points: sg13g2_inv_1 rising at fast_1p32V_m40C by -12.8 % in delay and -8.9 % in slew at 485 ps, and sky130 a221oi_1 falling at ff_n40C_1v95 by -5.1 % at 1075 ps.
+     - Medium
+     - The kit descriptions add the transition points 0.4851 ns (sg13g2) and 1.075 ns (sky130) under ``[timing]``, with the miss that asked for each.
+     - ``RingTimingGrid.KitPointsAreAddedInOrder`` and the arcs check of ``signoff/sg13g2_timing.toml``, 63 of 66 with the three capacitance items of the ``tool:`` reason.
+   * - TL-6
+     - signoff's reference check puts the sky130 tables of the extracted ring cells 17.49 % from the kit's own in the median at ff_n40C_1v95, against 10 % for an extracted netlist, with inv_1 furthest at 23.8 %.
+     - High
+     - Not eased. The corner writes no sky130 timing library and stands in ``signoff/pending`` as ``sky130hd_timing:liberty:ff_n40C_1v95/present``, with the checks that then have no library. The ring gate still judges its rings, at 6.46 % and 1.99 %.
+     - ``RingGate.ListedCornerWritesNoLibraryAndStillJudgesItsRings`` and ``signoff run signoff/sky130hd_timing.toml`` in CI.
+   * - TL-7
+     - ``tact corners`` reads every ``signoff/KIT_*.toml`` as a patch configuration, which would ask the timing configuration for spec rows on the kit median and the independent check.
+     - Low
+     - ``signoff/KIT_timing.toml`` is read as a timing configuration and checked on its own terms (R4-3).
+     - ``TimingConfigs`` tests.
    * - CB-1
      - ngspice 45 loads a model section far slower through ``.lib FILE SECTION`` than the same lines in the deck: the sky130 combined tt section took 11.2 s against 0.34 s, the discrete-bin tt section 37.5 s against 3.9 s, with the same delays. Every sky130 audit loaded the models 25 times per corner, so loading took about a third of its time, and the check's reruns and reference search most of theirs.
      - High

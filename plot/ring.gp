@@ -12,7 +12,7 @@ if (!exists("csv") || !exists("png")) {
 set datafile separator ","
 set datafile missing ""
 
-stats csv using 6 skip 1 nooutput
+stats csv using 7 skip 1 nooutput
 if (STATS_records == 0) {
     print csv.": no ring, or the file cannot be read"
     exit status 1
@@ -29,12 +29,13 @@ set xtics rotate by -45
 set xrange [-0.6:count - 0.4]
 set offsets 0, 0, graph 0.05, graph 0.05
 
-# Columns: kit 1, ring 2, corner 4, way1_ps 6, way2_ps 7, way3_ps 8,
-# schematic_ps 15, discrete_ps 16, measured_ps 20
+# Columns: kit 1, ring 2, corner 4, way1_ps 7, way2_ps 8, way3_ps 9,
+# way4_ps 10, schematic_ps 18, discrete_ps 19, measured_ps 23
 label(dummy) = strcol(1)." ".strcol(2)." ".strcol(4)
-plot csv using ($0 - 0.2):6:xtic(label(0)) skip 1 with points pt 7 ps 1.5 title "way 1, ngspice", \
-     csv using ($0 - 0.07):7 skip 1 with points pt 5 ps 1.3 title "way 2, shipped Liberty", \
-     csv using ($0 + 0.07):8 skip 1 with points pt 9 ps 1.5 title "way 3, TACT capacitances", \
-     csv using ($0 + 0.2):15 skip 1 with points pt 4 ps 1.2 title "way 1, schematic netlist", \
-     csv using ($0 + 0.2):16 skip 1 with points pt 6 ps 1.2 title "way 1, discrete-bin models", \
-     csv using ($0):20 skip 1 with points pt 3 ps 1.5 title "measured file"
+plot csv using ($0 - 0.24):7:xtic(label(0)) skip 1 with points pt 7 ps 1.5 title "way 1, ngspice", \
+     csv using ($0 - 0.12):8 skip 1 with points pt 5 ps 1.3 title "way 2, shipped Liberty", \
+     csv using ($0):9 skip 1 with points pt 9 ps 1.5 title "way 3, TACT capacitances", \
+     csv using ($0 + 0.12):10 skip 1 with points pt 11 ps 1.5 title "way 4, TACT timing library", \
+     csv using ($0 + 0.24):18 skip 1 with points pt 4 ps 1.2 title "way 1, schematic netlist", \
+     csv using ($0 + 0.24):19 skip 1 with points pt 6 ps 1.2 title "way 1, discrete-bin models", \
+     csv using ($0):23 skip 1 with points pt 3 ps 1.5 title "measured file"

@@ -338,7 +338,15 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                                      variant_name(run.setup.variant)),
                          size, [setup](const std::string& folder) { return way1_task(*setup, folder); }});
     }
+    auto phase_start = std::chrono::steady_clock::now();
+    auto phase_seconds = [&] {
+        const auto now = std::chrono::steady_clock::now();
+        const double seconds = std::chrono::duration<double>(now - phase_start).count();
+        phase_start = now;
+        return seconds;
+    };
     const auto way1_results = run_tasks(tasks, options.workers, run_root);
+    const double way1_phase = phase_seconds();
 
     // way-1 entries per kit corner and variant
     std::vector<std::map<RingVariant, nlohmann::json>> way1(works.size());
@@ -416,6 +424,10 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                          [setup, cases](const std::string& folder) { return timing_task(*setup, *cases, folder); }});
     }
     const auto batch = run_tasks(tasks, options.workers, run_root);
+    const double stage_phase = phase_seconds();
+    double timing_worker_seconds = 0;
+    for (size_t n = stage_tasks; n < batch.size(); ++n)
+        if (batch[n].ok) timing_worker_seconds += batch[n].output.at("seconds").get<double>();
     const std::vector<TaskResult> stage_results(batch.begin(), batch.begin() + stage_tasks);
     const std::vector<TaskResult> timing_results(batch.begin() + stage_tasks, batch.end());
 
@@ -575,6 +587,9 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         }
     }
 
+    std::cerr << fmt::format("ring phases: way 1 {:.1f} s, ways 2 and 3 with the ramp-driven stages and the timing "
+                             "tables {:.1f} s ({:.1f} s of timing tables in the workers), way 4 and the ring gate "
+                             "{:.1f} s\n", way1_phase, stage_phase, timing_worker_seconds, phase_seconds());
     std::cerr << fmt::format("ring summary: {} model loads, {} transients, {:.1f} s in the workers; {} failures\n",
                              model_loads, transients, seconds, failures);
     if (failures) return failures;

@@ -687,7 +687,7 @@ StageRuns run_table_rounds(Session& session, const RingSetup& setup, const std::
     std::map<int, std::vector<size_t>> slots;
     for (size_t k = 0; k < cases.size(); ++k) {
         if (slot_of[k] < 0) throw std::runtime_error("a slot number is negative");
-        if (!slots.empty() && !slots.count(slot_of[k]) && slot_of[k] != static_cast<int>(slots.size()))
+        if (!slots.count(slot_of[k]) && slot_of[k] != static_cast<int>(slots.size()))
             throw std::runtime_error("slots must be numbered from zero in the order of their first case");
         slots[slot_of[k]].push_back(k);
     }

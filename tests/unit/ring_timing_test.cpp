@@ -232,26 +232,35 @@ TEST(RingTimingNgspice, OwnStepControlAgainstOnePicosecond)
         const fs::path fine = scratch.path() / "timing_fine.sp";
         std::ofstream(fine) << text;
 
-        // second grid point of each axis, both edges of both rings
+        // second and third grid point of both axes, both edges of both rings,
+        // in two rounds of one slot per arc, so the second round alters them
         std::vector<TableCase> cases;
         const double time_unit = time_unit_seconds(shipped.time_unit);
         for (const auto& ring : kit.rings) {
             const LibertyTable& table = *shipped_ring_arc(shipped, ring).cell_rise;
             for (Edge edge : {Edge::Rise, Edge::Fall})
-                cases.push_back({ring.name, edge, table.index_1.at(1) * time_unit,
-                                 table.index_2.at(1) * shipped.capacitive_load_unit_farads});
+                for (size_t point : {1, 2})
+                    cases.push_back({ring.name, edge, table.index_1.at(point) * time_unit,
+                                     table.index_2.at(point) * shipped.capacitive_load_unit_farads});
         }
+        const std::vector<int> slots = timing_slots(cases);
+        ASSERT_EQ(slots, (std::vector<int>{0, 0, 1, 1, 2, 2, 3, 3}));
+
+        // the third points alone in one circuit, 1 ps, hold the altered round
+        std::vector<TableCase> third;
+        for (size_t k = 1; k < cases.size(); k += 2) third.push_back(cases[k]);
 
         std::string report;
         for (const auto& [label, template_path] : {std::pair<std::string, std::string>{"own", setup.stage_template},
-                                                   {"fine", fine.string()}}) {
+                                                   {"fine", fine.string()}, {"placed", fine.string()}}) {
             RingSetup run_setup = setup;
             run_setup.stage_template = template_path;
             const fs::path folder = scratch.path() / label;
             fs::create_directories(folder);
             const auto [status, text_out] = simulate_in_child(
                 [&](Session& session) {
-                    const StageRuns runs = run_stages(session, run_setup, cases, {});
+                    const StageRuns runs = label == "placed" ? run_stages(session, run_setup, third, {})
+                                                             : run_table_rounds(session, run_setup, cases, slots);
                     std::string lines;
                     for (const auto& result : runs.table)
                         lines += fmt::format("{} {:.9e} {:.9e}\n", label, result.delay, result.output_transition);
@@ -262,14 +271,21 @@ TEST(RingTimingNgspice, OwnStepControlAgainstOnePicosecond)
             report += text_out;
         }
 
-        std::vector<double> own_delay, own_slew, fine_delay, fine_slew;
+        std::vector<double> own_delay, own_slew, fine_delay, fine_slew, placed_delay;
         std::istringstream lines(report);
         std::string label;
         double delay = 0, slew = 0;
         while (lines >> label >> delay >> slew) {
+            if (label == "placed") {
+                placed_delay.push_back(delay);
+                continue;
+            }
             (label == "own" ? own_delay : fine_delay).push_back(delay);
             (label == "own" ? own_slew : fine_slew).push_back(slew);
         }
+        ASSERT_EQ(placed_delay.size(), third.size());
+        for (size_t k = 0; k < third.size(); ++k)
+            EXPECT_NEAR(fine_delay.at(2 * k + 1) / placed_delay[k], 1, 0.001) << "altered round of case " << 2 * k + 1;
         ASSERT_EQ(own_delay.size(), cases.size());
         ASSERT_EQ(fine_delay.size(), cases.size());
         for (size_t k = 0; k < cases.size(); ++k) {

@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 8, times the rings (Section 10) and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the four configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which times the rings of both kits at every audited corner three ways and writes the ring report (Section 10), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the six configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which characterises the ring cells' timing library, times the rings of both kits at every audited corner four ways and writes the ring report (Section 10), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. gnuplot is installed with the Debian packages. The process kits are read under `$PDK_ROOT`.
 
@@ -21,7 +21,7 @@ TACT needs these programs of the machine image: ngspice 45 with libngspice, Magi
 
 `signoff` is a tool that the project needs. It judges the written Liberty files with fresh ngspice runs (logic, liberty and arcs checks), compares the committed samples with the rebuilt ones, and holds the gate figures printed by `tact gates` to the limits of the specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
-Each kit has one configuration for its typical corner and one for its slow and fast corners, and both hold every audited cell. The configurations are listed in Table 2.
+Each kit has one configuration for its typical corner and one for its slow and fast corners, and both hold every audited cell with the patch library. A third configuration per kit holds the ring cells' timing library of Section 10.1. The configurations are listed in Table 2.
 
 Table 2. Sign-off configurations
 
@@ -31,8 +31,12 @@ Table 2. Sign-off configurations
 | `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | Every audited cell | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
 | `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
 | `signoff/sg13g2_corners.toml` | sg13g2_stdcell | Every audited cell | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
+| `signoff/sky130hd_timing.toml` | sky130_fd_sc_hd | inv_1 and a221oi_1, timing library | None | ff_n40C_1v95 by its tables | Ring gate, 10 % |
+| `signoff/sg13g2_timing.toml` | sg13g2_stdcell | inv_1 and a221oi_1, timing library | All three | None | Ring gate, 10 % |
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
+
+The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges the ring gate with a spec row per built corner on `ring_way4_worst_pct`, and its arcs and reference checks judge the tables.
 
 A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
@@ -56,13 +60,15 @@ Table 3. Outputs
 | Record cache | `build/cache/KEY.json` | No |
 | Netlists (sky130 extracted by `magic/extract.tcl`, C only, capacitor cards sorted) | `build/netlist/KIT/CELL.spice` | No |
 | Run folders with the deck and the ngspice log | `build/run/worker-N/` | No |
-| Ring report, ways 1 to 3 with the attribution and the measured frequencies (Section 10) | `build/report/ring.txt`, `.csv`, `.json` | `reports/ring.txt` |
+| Ring report, ways 1 to 4 with the attribution, the ring cells' timing status, the normalised ring edges and the measured frequencies (Section 10) | `build/report/ring.txt`, `.csv`, `.json` | `reports/ring.txt` |
+| Timing library of the ring cells, whole cells with the patch library's header, at a built corner with the cells whose rings pass (Section 10.1) | `build/lib/KIT/CORNER/tact_KIT_CORNER_timing.lib` | `liberty/tact_KIT_CORNER_timing.lib` |
+| Candidate timing library of both ring cells, read by way 4 | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER_timing.lib` | No |
 | Plot of the ring periods, drawn by `plot/ring.gp` | `build/report/ring.png` | No |
 | OpenSTA load scripts of way 3, one per launch edge, with the chain netlist, scripts and logs of ways 2 and 3 | `build/sta/KIT/CORNER/loads_rise.tcl`, `loads_fall.tcl` | No |
 
 The committed samples are those of the CI sample (Section 8) at every corner, and the ring report of every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
-`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error.
+`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error. `tact gates --ring` prints the ring gate's figures of the corner from the ring report instead, and fails on a ring without a figure, a corner that is not built, and a corner whose every ring is left out.
 
 Table 4. Gate figures
 
@@ -76,6 +82,9 @@ Table 4. Gate figures
 | `kit_median_slew_pct` | Median absolute error of C_slew of the written pin edges against the shipped Liberty | Reported |
 | `slew_check_outside`, `slew_check_worst_pct` | Written pin edges whose C_slew lies outside 5 % or 0.1 fF of the reference capacitor, and the largest difference | Reported |
 | `simultaneous_switching_slew_pct` | The simultaneous switching figure taken on C_slew | Reported |
+| `ring_way4_pct_RING` (`--ring`) | Way 4 of each ring less way 1, over way 1 | Reported |
+| `ring_left_out` (`--ring`) | Rings whose own miss leaves their cell out of the timing library | Reported |
+| `ring_way4_worst_pct` (`--ring`) | Largest absolute way-4 error over the other rings | 10 % at every built corner |
 
 ## 4 Method
 
@@ -351,9 +360,9 @@ The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice 
 
 ## 10 Ring Correlation
 
-Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, three ways, and attributes the error of the third way. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. Nothing of the ring report is written to a library.
+Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, four ways, attributes the error of the third way and judges the fourth. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. The ring cells' timing library of Section 10.1 is written with the report.
 
-The three ways are listed in Table 15.
+The four ways are listed in Table 15.
 
 Table 15. Ways of timing a ring
 
@@ -362,6 +371,7 @@ Table 15. Ways of timing a ring
 | 1 | The ring in ngspice with the audit's netlists and models (`decks/ring.sp`), started from alternating node levels, one thread per run | Between the 6th and 11th rising crossings of node 0 at vdd/2 |
 | 2 | The opened chain in OpenSTA with the shipped Liberty (`sta/ring_chain.tcl`), its last output loading one more instance of the ring cell as the first stage's input does | Sum of the chain's arrivals for a rising and a falling launch |
 | 3 | The same chain with TACT's capacitances, timed once per launch edge with `set_load -subtract_pin_load` on every stage output net for the edge it carries in that pass | The same sum |
+| 4 | The same chain on the ring cells' timing library alone, whose pins carry TACT's capacitances and whose tables come from TACT (Section 10.1) | The same sum |
 
 In way 1 each ring runs in a circuit of its own to its own stop (20 ns and 55 ns for sky130, 12 ns and 28 ns for sg13g2), which holds at least 11 rising crossings at the slow corner with about a fifth to spare. A ring that does not oscillate or crosses fewer than 11 times is an error that names the ring and corner. The middle stage of the ring gives each output edge's delay and its input's 20 to 80 % transition, averaged over the five cycles between the 6th and 11th crossings. For sky130, way 1 also runs with the kit's schematic netlist and with the kit's discrete-bin models of `libs.tech/ngspice` (both rings in one circuit, which was chosen while those models took about 34 s to load through `.lib`, and is kept so that the model-set figures stay those of the committed report). The combined and discrete-bin model files set `.option scale=1.0u` themselves, so the schematic netlist's `w=650000u` is 0.65 µm, as in the extraction.
 
@@ -384,24 +394,24 @@ Table 16. Parts of the way-3 error
 
 `tact ring --measured FILE` prints measured frequencies beside the periods. The file is a CSV with a `# source:` line, the header `kit,ring,stages,corner,frequency_mhz` and one row per ring and corner. A file without a source line, a garbled row, a kit, ring or corner that the report does not hold, or another stage count is an error that names the file and line. The report copies the source line into its first lines. `make ring` passes `tests/cases/ring/measured.csv`, whose frequencies are made up for the tests and whose source line says that they are not silicon data, so the committed report says so too.
 
-Table 17 gives the periods from the sample run of this change (`make sample JOBS=8`, commit a8ad1e2).
+Table 17 gives the periods of the ring report committed in 7d24113 (`tact ring -j 8 --measured tests/cases/ring/measured.csv`). Its ways 1 to 3 equal those of the sample run of commit a8ad1e2 to the last digit.
 
 Table 17. Ring periods and errors against way 1
 
-| Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Capacitances |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | Written |
-| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | Written |
-| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | Written |
-| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | Written |
-| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | Written |
-| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | Written |
-| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | Written |
-| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | Written |
+| Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Way 4 | Capacitances |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | 750.1 ps (-9.61 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | 2215.5 ps (+0.46 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | 1116.0 ps (-11.94 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | 3526.8 ps (-0.11 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | 600.8 ps (-6.46 %) | Written |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | 1614.2 ps (+1.99 %) | Written |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | 540.6 ps (-6.98 %) | Written |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | 1401.8 ps (+3.90 %) | Written |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | 853.8 ps (-7.13 %) | Written |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | 2308.8 ps (+6.98 %) | Written |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | 352.2 ps (-8.45 %) | Written |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | 897.8 ps (+0.73 %) | Written |
 
 Table 18 gives the attribution of the way-3 error from the same run.
 
@@ -422,9 +432,32 @@ Table 18. Attribution of the way-3 error, in % of way 1
 | sg13g2_stdcell | inv_1 | fast_1p32V_m40C | -4.54 | -11.20 | +11.04 | -10.93 | +6.53 | - | - |
 | sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | -2.38 | -7.29 | +1.42 | -1.46 | +4.95 | - | - |
 
-The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60). Capacitance alone therefore cannot bring way 3 within 10 % of way 1, as the specification's pre-study found, and way 4 with the ring cells' timing library is not built yet (`tact:part:ring`).
+The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60). Capacitance alone therefore cannot bring way 3 within 10 % of way 1, as the specification's pre-study found. Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -8.45 % (sg13g2 inv_1 at fast_1p32V_m40C) to +6.98 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -11.94 % (inv_1 at ss_100C_1v60, reported and not judged) to +0.46 %.
 
 The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C, with its three model loads and three transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
+
+### 10.1 Timing Library of the Ring Cells
+
+The shipped tables and the input waveform set way 3's error, so the ring cells get their own timing from TACT. For inv_1 (A to Y) and a221oi_1 (A1 to Y, with `when` and `sdf_cond` of the ring's side state A2 high and B1, B2 and C1 low) of each kit at each audited corner, `tact ring` simulates `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the grid of the shipped arc of the same state, with linear loads and the corner's thresholds. The pins carry TACT's capacitances from the corner's patch library, and the header is the patch library's. The grid gains a point below each axis where the ring runs below it, at 0.9 of the least input transition of way 1 or of the ring's own pin load, rounded down to two significant digits, and the points that the kit description adds under `[timing]` where signoff's arcs check found a table off between points (1.075 ns for sky130 and 0.4851 ns for sg13g2). Delay runs from the input's to the output's delay threshold, and a delay may be negative (sky130 inv_1 falling at 1.5 ns and 0.5 fF gives -22.4 ps at tt_025C_1v80, because its output crosses before its input).
+
+`decks/timing.sp` holds one ring cell per ring and output edge, tied as in its ring, driven at its ring input and loaded by a capacitor. The models load once, and each grid point is one transient after the sources and capacitors are altered. ngspice keeps its own step control up to 50 ps. The first build placed every grid point in one circuit and one transient, which took 55 to 100 s per corner, because every case was then stepped at every other case's edges. One transient per point takes 8.3 to 9.0 s per sky130 corner and 16.7 to 20.0 s per sg13g2 corner, in the run of the committed report on 8 workers. `RingTimingNgspice.OwnStepControlAgainstOnePicosecond` compares the second and third grid points of both axes of every arc of both kits at the typical corners, in two rounds, with a 1 ps maximum step. Delay agreed within 0.09 % and slew within 0.71 %, against the 0.5 % and 1.5 % of the TACT Architecture (Section 3.9). The altered round agrees within 0.1 % with the same points placed in a circuit of their own.
+
+The input edge is a ramp for sky130. For sg13g2 it is the inv_1 ring's own edge, the mean of the rising and falling input edges of its middle stage normalised to the time between the slew thresholds, which the ring report prints for every ring and corner. A ramp left way 4 of the sg13g2 inv_1 ring at -21.31, -20.88 and -20.59 % of way 1 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, the waveform gap of Table 18, and the ring's own edge gives -6.98, -7.13 and -8.45 %. The edge stands in `kits/sg13g2.toml` as `[timing] waveform` and in `signoff/sg13g2_timing.toml` as `[models] waveform`, so that signoff's arcs check drives the tables with the same edge (`RingTimingArc.TimingConfigurationDeclaresTheKitsEdge`). `tact ring` fails when the kit's edge lies more than 0.02 of the threshold time from the ring's own at the kit's first corner at any share of the swing, and prints the edge of the run. sky130 keeps the ramp, whose way 4 lies within 10 % at its built corner.
+
+Way 4 reads the candidate timing library of both ring cells. At a built corner each ring must lie within 10 % of way 1. A ring that misses leaves its cell out of that corner's timing library only, while `signoff/pending` lists it as `KIT_timing:liberty:CELL/CORNER/present` with a reason that starts with `left out by its ring:` and gives the way-4 error and the attribution. The patch library keeps the cell's pin groups. `tact ring` fails when an unlisted ring misses and when a listed ring passes, and the ring stays in the report. A cell or a whole corner listed in `signoff/pending` for its tables (`KIT_timing:liberty:CORNER/present`) is left out of the timing library too, and its rings are still judged. At a corner left out by its kit median the rings are reported and not judged.
+
+Table 19 gives the sign-off of the timing configurations from `signoff run` on the libraries of the ring report committed in 7d24113.
+
+Table 19. Sign-off of the timing libraries
+
+| Configuration | Liberty | Reference median | Arcs | Ring gate |
+|---|---|---|---|---|
+| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 6.98, 7.13 and 8.45 % against 10 % |
+| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 6.46 % against 10 % |
+
+The three arcs items that miss are the charge-over-swing capacitance of sg13g2_inv_1 A, which stand in `signoff/pending` with the `tool:` reason of the patch configurations. The sky130 tables of the extracted cells lie 17.49 % from the kit's tables in the median, past the 10 % that signoff allows an extracted netlist, as the table gap of Table 18 foretold. The corner ff_n40C_1v95 therefore writes no sky130 timing library and stands in `signoff/pending` as `sky130hd_timing:liberty:ff_n40C_1v95/present`, with the checks that then have no library. Its rings are judged from the candidate library, at 6.46 % (inv_1) and 1.99 % (a221oi_1).
+
+The tests hold the ring gate just past 10 % on both sides, with a listed and an unlisted miss and pass, a listed corner and a corner that is not built (`RingGate`), and `tact gates --ring` on report cases with inv_1 at -9.9 % and at -10.1 %, a missing ring and a corner that is not built (`RingGatesCli`). The timing library is written and read back with every table value, a point of each arc in both orders of two unequal values, a garbled and a missing table value, and read by OpenSTA and Yosys with no warning (`TimingLibrary`). The grid, the tables from the grid points and the scaled input edge have tests of their own (`RingTimingGrid`, `RingTimingTables`, `RingStages.WaveformScaledToTheTransitionOnBothEdges`), and `TimingConfigs.ProjectConfigurationsKeepTheLibrariesApart` holds that no configuration lists the patch and the timing library of one corner.
 
 ## 11 Open Items
 
