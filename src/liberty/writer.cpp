@@ -181,19 +181,7 @@ const LibertyLibrary::OperatingConditions& corner_conditions(const PatchHeader& 
 void write_pin(std::ostream& out, const PatchPin& pin)
 {
     out << "    pin (" << quoted(pin.name) << ") {\n";
-    out << "      direction : " << pin.direction << ";\n";
-    if (pin.clock) out << "      clock : true;\n";
-    if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
-    if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
-    if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
-    if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
-    if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
-    if (pin.rise_capacitance_range)
-        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
-            << format_value(pin.rise_capacitance_range->second) << ");\n";
-    if (pin.fall_capacitance_range)
-        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
-            << format_value(pin.fall_capacitance_range->second) << ");\n";
+    write_pin_attributes(out, pin);
     out << "    }\n";
 }
 
@@ -274,6 +262,26 @@ void write_liberty_header(std::ostream& out, const PatchHeader& header)
     out << "    voltage : " << format_header(conditions.voltage) << ";\n";
     out << "  }\n";
     out << "  default_operating_conditions : " << quoted(conditions.name) << ";\n";
+}
+
+// ---------------------------------------------------------------------------
+// Pin attributes
+// ---------------------------------------------------------------------------
+void write_pin_attributes(std::ostream& out, const PatchPin& pin)
+{
+    out << "      direction : " << pin.direction << ";\n";
+    if (pin.clock) out << "      clock : true;\n";
+    if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
+    if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
+    if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
+    if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
+    if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
+    if (pin.rise_capacitance_range)
+        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
+            << format_value(pin.rise_capacitance_range->second) << ");\n";
+    if (pin.fall_capacitance_range)
+        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
+            << format_value(pin.fall_capacitance_range->second) << ");\n";
 }
 
 void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std::vector<PatchCell>& cells)

@@ -54,6 +54,10 @@ void check_patch_cell(const PatchCell& cell);
 // open for the caller's templates and cells.
 void write_liberty_header(std::ostream& out, const PatchHeader& header);
 
+// The attribute lines of a pin group, between its braces, as both the patch
+// and the timing library write them
+void write_pin_attributes(std::ostream& out, const PatchPin& pin);
+
 void write_patch_liberty(std::ostream& out, const PatchHeader& header, const std::vector<PatchCell>& cells);
 
 // Creates the parent folders

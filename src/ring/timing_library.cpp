@@ -289,19 +289,7 @@ void write_timing(std::ostream& out, const TimingArcTables& arc)
 void write_pin(std::ostream& out, const PatchPin& pin, const std::vector<const TimingArcTables*>& arcs)
 {
     out << "    pin (" << quoted(pin.name) << ") {\n";
-    out << "      direction : " << pin.direction << ";\n";
-    if (pin.clock) out << "      clock : true;\n";
-    if (!pin.function.empty()) out << "      function : " << quoted(pin.function) << ";\n";
-    if (!pin.three_state.empty()) out << "      three_state : " << quoted(pin.three_state) << ";\n";
-    if (pin.capacitance) out << "      capacitance : " << format_value(*pin.capacitance) << ";\n";
-    if (pin.rise_capacitance) out << "      rise_capacitance : " << format_value(*pin.rise_capacitance) << ";\n";
-    if (pin.fall_capacitance) out << "      fall_capacitance : " << format_value(*pin.fall_capacitance) << ";\n";
-    if (pin.rise_capacitance_range)
-        out << "      rise_capacitance_range (" << format_value(pin.rise_capacitance_range->first) << ", "
-            << format_value(pin.rise_capacitance_range->second) << ");\n";
-    if (pin.fall_capacitance_range)
-        out << "      fall_capacitance_range (" << format_value(pin.fall_capacitance_range->first) << ", "
-            << format_value(pin.fall_capacitance_range->second) << ");\n";
+    write_pin_attributes(out, pin);
     for (const TimingArcTables* arc : arcs) write_timing(out, *arc);
     out << "    }\n";
 }

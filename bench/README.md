@@ -39,7 +39,7 @@ Table 3. CI parts
 | `build` | `make build` |
 | `tests` | `make test`, which finds the build done and runs ctest |
 | `audit KIT CORNER` | `make sample-KIT-CORNER`, one `tact audit` for each kit corner that `make sample-corners` names |
-| `rings` | `make ring`, the ring correlation of both kits at every corner |
+| `rings` | `make ring`, the ring correlation of both kits at every corner, with the ring cells' timing tables and way 4 |
 | `plots` | `make plots`, the skew curves of every kit corner of the sample and the ring periods |
 | `corners` | `tact corners` of both kits |
 | `signoff CONFIG` | `signoff run signoff/CONFIG.toml` for each configuration in `signoff/`, less its faults check |
@@ -47,7 +47,7 @@ Table 3. CI parts
 
 A signoff run starts its faults check after every other check has ended, so the check's own time in `build/signoff/CONFIG/report.json` is a span of the run that no other check shares. `.ci/run` takes that time out of the configuration's part and prints it as `faults`. Every fault is planted once, and each configuration is still judged by one whole run. The row "Outside the parts" holds the rest of the total, mostly the clean-up of the build folder before the audit.
 
-The table closes with the total and the limits of Table 4.
+The table closes with the total and the limits of Table 4. The report then copies the line `ring phases:` that `tact ring` prints in the same run, which splits the rings part into way 1, ways 2 and 3 with the ramp-driven stages and the timing tables (with the tables' own time in the workers), and way 4 with the ring gate. A log without that line stops the benchmark.
 
 Table 4. Limits on 2 cores
 
