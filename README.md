@@ -253,62 +253,75 @@ Table 10. CI sample at every corner
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), with the rings 3016.3 s (commit e148b1e), and with the model sections written out and the shared compiler cache of Section 7 it takes 1541.3 s (Table 12).
+The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), with the rings 3016.3 s (commit e148b1e), with the model sections written out and the shared compiler cache of Section 7 1541.3 s (commit ebe2c0b), and with the ring cells' timing libraries and way 4 it takes 1476.6 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit ebe2c0b, which differs from the head of this change in documents only). No other run shared the machine during it. The plain decks hold the same written-out model sections as the audit's decks (Section 5). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit 70fcdb7, which differs from the head of this change in documents only). No other run shared the machine during it, and the load average at its start (1.33 over one minute) was left by the build and tests run just before. The plain decks hold the same written-out model sections as the audit's decks (Section 5). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 120.8 s | 204.1 s | 324.9 s | 600 s |
-| Cold measurement | 61.3 s | 174.5 s | 235.8 s | |
-| Cold independent check | 15.8 s | 20.7 s | 36.5 s | |
-| Cold skew sweeps | 39.8 s | 8.7 s | 48.5 s | |
+| Cold audit at the typical corner, whole run | 122.8 s | 183.9 s | 306.7 s | 600 s |
+| Cold measurement | 65.2 s | 159.0 s | 224.2 s | |
+| Cold independent check | 11.0 s | 16.7 s | 27.7 s | |
+| Cold skew sweeps | 42.8 s | 8.1 s | 50.9 s | |
 | Warm measurement, every record cached | 0.8 s | 0.2 s | 1.0 s | 30 s |
 | Warm skew sweeps, every run cached | 0.1 s | 0.0 s | 0.1 s | |
-| Warm independent check, which never reads the cache | 12.0 s | 16.5 s | 28.5 s | |
+| Warm independent check, which never reads the cache | 11.9 s | 14.7 s | 26.6 s | |
 | Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
 | Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
 | Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
 | Skew sweep model loads and transients | 4 and 108 | 4 and 91 | 8 and 199 | |
-| Plain ngspice decks, 2 at a time | 124.1 s | 154.9 s | 279.0 s | |
-| Plain decks over cold measurement | 2.02 | 0.89 | 1.18 | |
+| Plain ngspice decks, 2 at a time | 136.1 s | 177.6 s | 313.7 s | |
+| Plain decks over cold measurement | 2.09 | 1.12 | 1.40 | |
 | Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
-| `.ci/run` of commit ebe2c0b, every cell at every corner with the skew sweeps and the rings | | | 1541.3 s | 2700 s |
+| `.ci/run` of commit 70fcdb7, every cell at every corner with the skew sweeps, the rings, the ring cells' timing libraries and way 4 | | | 1476.6 s | 2700 s |
 
-The cold audit of both kits at one corner takes 324.9 s, inside its 10 minutes, against 459.7 s when the decks loaded their models through `.lib` (commit e148b1e). The sky130 audit halved (241.5 s to 120.8 s) and its independent check fell from 64.9 s to 15.8 s, because each of its 25 model loads per corner took several seconds through `.lib`. The sg13g2 audit, whose models load quickly either way, is now the larger, and its measurement is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. With the sections written out, the plain decks of sky130 take twice the audit's measurement, and those of sg13g2 take less than it (0.89). The audit hands out 9 sg13g2 jobs to its 2 workers and the plain decks are 358 processes, so part of the gap is likely the audit's last job running alone on one worker. This was not traced.
+The cold audit of both kits at one corner takes 306.7 s, inside its 10 minutes, against 324.9 s in the run of commit ebe2c0b and 459.7 s when the decks loaded their models through `.lib` (commit e148b1e). The sky130 audit halved with the written-out sections (241.5 s to 120.8 s in the run of ebe2c0b) and its independent check fell from 64.9 s to 15.8 s, because each of its 25 model loads per corner took several seconds through `.lib`. The sg13g2 audit, whose models load quickly either way, is now the larger, and its measurement is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. With the sections written out, the plain decks of sky130 take twice the audit's measurement (2.09), and those of sg13g2 about as long as it (1.12, 0.89 in the run of ebe2c0b). The audit hands out 9 sg13g2 jobs to its 2 workers and the plain decks are 358 processes, so part of the gap is likely the audit's last job running alone on one worker. This was not traced. The plain decks now also measure the slew window (Section 4.1), with three more `meas` lines each.
 
 A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records in the run of commit 274df25, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall), and the largest differences are the same in this run. With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
 
-The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit ebe2c0b with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit 70fcdb7 with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
 
-Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps and the rings
+Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps, the rings and the timing libraries
 
 | Part                                           |               Time (s) |     Share of the total |
 |------------------------------------------------|------------------------|------------------------|
-| build                                          |                  262.7 |                 17.0 % |
-| tests                                          |                   48.7 |                  3.2 % |
-| audit sky130hd tt_025C_1v80                    |                   88.7 |                  5.8 % |
-| audit sg13g2 typ_1p20V_25C                     |                  172.2 |                 11.2 % |
-| audit sky130hd ss_100C_1v60                    |                  135.2 |                  8.8 % |
-| audit sky130hd ff_n40C_1v95                    |                   83.5 |                  5.4 % |
-| audit sg13g2 slow_1p08V_125C                   |                  158.9 |                 10.3 % |
-| audit sg13g2 fast_1p32V_m40C                   |                  150.8 |                  9.8 % |
-| rings                                          |                  153.7 |                 10.0 % |
-| plots                                          |                    1.0 |                  0.1 % |
+| build                                          |                  274.6 |                 18.6 % |
+| tests                                          |                   95.9 |                  6.5 % |
+| audit sky130hd tt_025C_1v80                    |                  101.8 |                  6.9 % |
+| audit sg13g2 typ_1p20V_25C                     |                  170.2 |                 11.5 % |
+| audit sky130hd ss_100C_1v60                    |                  104.8 |                  7.1 % |
+| audit sky130hd ff_n40C_1v95                    |                   72.1 |                  4.9 % |
+| audit sg13g2 slow_1p08V_125C                   |                  150.6 |                 10.2 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  139.3 |                  9.4 % |
+| rings                                          |                  157.5 |                 10.7 % |
+| plots                                          |                    0.8 |                  0.1 % |
 | corners                                        |                    0.0 |                  0.0 % |
-| signoff sky130hd                               |                    1.8 |                  0.1 % |
-| signoff sky130hd_corners                       |                   14.4 |                  0.9 % |
-| signoff sg13g2                                 |                   27.0 |                  1.8 % |
-| signoff sg13g2_corners                         |                   47.4 |                  3.1 % |
-| faults                                         |                  195.1 |                 12.7 % |
+| signoff sky130hd                               |                    0.9 |                  0.1 % |
+| signoff sky130hd_corners                       |                   10.7 |                  0.7 % |
+| signoff sg13g2                                 |                   19.0 |                  1.3 % |
+| signoff sg13g2_corners                         |                   35.6 |                  2.4 % |
+| signoff sky130hd_timing                        |                    0.8 |                  0.1 % |
+| signoff sg13g2_timing                          |                    7.7 |                  0.5 % |
+| faults                                         |                  134.1 |                  9.1 % |
 | Outside the parts                              |                    0.2 |                  0.0 % |
-| Total, CI wall time                            |                 1541.3 |                100.0 % |
+| Total, CI wall time                            |                 1476.6 |                100.0 % |
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 1541.3 s, against 3016.3 s in the run of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the ring cells' timing library and the counter are added, with every part of that run. Three changes made the difference. The written-out model sections (Section 5) cut the three sky130 audits from 692.6 s to 307.4 s, the rings from 328.3 s to 153.7 s and part of the faults. The shared compiler cache of Section 7 lets the clean fault copy find every object of the CI build, so the faults took 195.1 s against 691.3 s. Compiling the tests' own code at -O0 and the whole build with line tables only (-g1) cut the build from 434.9 s to 262.7 s, and the tests ran in 48.7 s against 88.6 s. The largest parts are now the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. The test `RingCli.PrintsSummary`, added after this run (Section 10), runs one `tact ring` of sg13g2 at the typical corner and takes about 26 s of one core. It starts first under ctest, and the benchmark was not rerun for it, because it adds no cell, corner, sweep or fault.
+The whole run took 1476.6 s, against 1541.3 s in the run of commit ebe2c0b and 3016.3 s in that of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the counter is added. The ring cells' timing libraries and way 4 lie inside the rings part, which `tact ring` splits in the same run into way 1 (119.4 s), ways 2 and 3 with the ramp-driven stages and the timing tables (36.6 s, of which the tables took 49.0 s in the two workers) and way 4 with the ring gate (0.6 s). The rings part took 157.5 s against 153.7 s before, because the timing tables run beside the ramp-driven stages while the way-1 runs hold the workers longest. The two timing configurations add 8.5 s of sign-off. The tests took 95.9 s against 48.7 s, because `RingCli.PrintsSummary` runs one `tact ring` of sg13g2 at the typical corner and `RingTimingNgspice.OwnStepControlAgainstOnePicosecond` runs six table circuits. The faults took 134.1 s against 195.1 s and the six audits between 30.4 s less (sky130 ss_100C_1v60) and 13.1 s more (sky130 tt_025C_1v80) than in the run before, with no change to what they run, and neither spread was traced. The largest parts are the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1.
+
+Table 12a gives the phases of the rings part from the line `ring phases:` that `tact ring` prints in the same run.
+
+Table 12a. Phases of the rings part on 2 cores
+
+| Phase | Time |
+|---|---|
+| Way 1, with the sky130 schematic and discrete-bin variants | 119.4 s |
+| Ways 2 and 3 in OpenSTA, the ramp-driven stages and the timing tables | 36.6 s |
+| Timing tables of every kit corner, worker time inside the phase above | 49.0 s |
+| Way 4 in OpenSTA, the ring gate and the timing libraries | 0.6 s |
 
 ## 9 Simultaneous Switching
 
