@@ -366,6 +366,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     std::vector<std::vector<TableCase>> table(works.size()), timing_cases_of(works.size());
     std::vector<std::vector<WaveformCase>> waveform(works.size());
     std::vector<std::map<std::string, TimingGrid>> grids(works.size());
+    std::vector<LibertyLibrary> shipped_rings(works.size()), tact_rings(works.size());   // ring cells only
     tasks.clear();
     std::vector<size_t> staged;
     for (size_t k = 0; k < works.size(); ++k) {
@@ -388,11 +389,13 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                 }
             }
 
-            // ring cells' tables, every grid point of both rings in one circuit
+            // grid points of the ring cells' tables, one transient each
             std::set<std::string> cells;
             for (const auto& ring : work.kit->rings) cells.insert(ring.cell);
-            const LibertyLibrary shipped = read_liberty(work.corner->liberty, cells);
-            const LibertyLibrary tact = read_liberty(work.capacitances.path, cells);
+            shipped_rings[k] = read_liberty(work.corner->liberty, cells);
+            tact_rings[k] = read_liberty(work.capacitances.path, cells);
+            const LibertyLibrary& shipped = shipped_rings[k];
+            const LibertyLibrary& tact = tact_rings[k];
             for (const auto& ring : work.kit->rings) {
                 const TimingGrid grid = ring_grid(*work.kit, ring, shipped, tact, ring_entry(way1[k].at(RingVariant::Audit),
                                                   ring.name, label), work.setup.slew_derate);
@@ -524,10 +527,8 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         const std::string label = fmt::format("{} {} rings", kit.name, corner);
         if (!collect(timing_results[n]) || corner_rows[k].empty()) continue;
         try {
-            std::set<std::string> cells;
-            for (const auto& ring : kit.rings) cells.insert(ring.cell);
-            const LibertyLibrary shipped = read_liberty(work.corner->liberty, std::set<std::string>{});
-            const LibertyLibrary tact = read_liberty(work.capacitances.path, cells);
+            const LibertyLibrary& shipped = shipped_rings[k];
+            const LibertyLibrary& tact = tact_rings[k];
             const double time_unit = time_unit_seconds(shipped.time_unit);
             const double load_unit = shipped.capacitive_load_unit_farads;
 
