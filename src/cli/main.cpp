@@ -125,9 +125,11 @@ int print_gates(const Paths& paths, const std::string& kit_name, const std::stri
     return 1;
 }
 
-// Way-4 error of each ring at one built corner, from the ring report. The
-// worst is taken over the rings that are not left out by their own miss, and
-// a corner without a ring figure, or with every ring left out, fails.
+// Way-3 and way-4 errors of each ring at one built corner, from the ring
+// report. Way 3 is use case 3's acceptance and its worst is taken over every
+// ring. The way-4 worst is taken over the rings that are not left out by
+// their own miss. A corner without a ring figure, or with every ring left
+// out, fails.
 int print_ring_gates(const Paths& paths, const std::string& kit_name, const std::string& corner_name)
 {
     const Kit kit = load_kit_by_name(paths.kits().string(), kit_name);
@@ -140,8 +142,9 @@ int print_ring_gates(const Paths& paths, const std::string& kit_name, const std:
         throw std::runtime_error(file.string() + ": " + error.what());
     }
 
-    std::optional<double> worst;
-    int left_out = 0;
+    // rows of the corner, in the kit's ring order
+    if (kit.rings.empty()) throw std::runtime_error(kit.source_file + ": the kit has no [[ring]]");
+    std::vector<const RingRow*> corner_rows;
     for (const auto& ring : kit.rings) {
         auto row = std::find_if(rows.begin(), rows.end(), [&](const RingRow& r) {
             return r.kit == kit.name && r.corner == corner_name && r.ring == ring.name;
@@ -156,15 +159,31 @@ int print_ring_gates(const Paths& paths, const std::string& kit_name, const std:
                                      file.string(), ring.name, kit.name, corner_name);
             return 1;
         }
+        corner_rows.push_back(&*row);
+    }
+
+    // way 3, every ring
+    double way3_worst = 0;
+    for (const RingRow* row : corner_rows) {
+        const double error = 100 * attribute(*row).way3_error;
+        std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way3_pct_" + row->ring, error);
+        way3_worst = std::max(way3_worst, std::fabs(error));
+    }
+    std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way3_worst_pct", way3_worst);
+
+    // way 4, the rings not left out by their own miss
+    std::optional<double> worst;
+    int left_out = 0;
+    for (const RingRow* row : corner_rows) {
         const double error = 100 * attribute(*row).way4_error;
-        std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way4_pct_" + ring.name, error);
+        std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way4_pct_" + row->ring, error);
         if (row->timing == "ring miss") {
             ++left_out;
             continue;
         }
         if (row->timing != "written" && row->timing != "listed")
             throw std::runtime_error(fmt::format("{}: ring {} at {} {} has the timing status '{}'", file.string(),
-                                                 ring.name, kit.name, corner_name, row->timing));
+                                                 row->ring, kit.name, corner_name, row->timing));
         worst = std::max(worst.value_or(0.0), std::fabs(error));
     }
     std::cout << fmt::format("{:<32}= {}\n", "ring_left_out", left_out);
@@ -281,7 +300,7 @@ int main(int argc, char** argv)
     auto* gates = app.add_subcommand("gates", "print the gate figures of one kit and corner");
     gates->add_option("--kit", gate_kit)->required();
     gates->add_option("--corner", gate_corner)->required();
-    gates->add_flag("--ring", gate_rings, "the ring gate's way-4 figures, from the ring report");
+    gates->add_flag("--ring", gate_rings, "the ring figures of ways 3 and 4, from the ring report");
 
     std::string corners_kit;
     auto* corners = app.add_subcommand("corners", "check that every locked corner is built or listed as pending");
