@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, and TL-1 to TL-7 while the ring cells' timing library was built. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, TL-1 to TL-7 while the ring cells' timing library was built, and AC-1 when use case 3's acceptance was judged on way 3. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -317,3 +317,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - Low
      - The lists were dropped, so each corner of the sample is one ``tact audit --kit KIT --corner CORNER`` as in ``make audit``. The audit judges a corner's kit median when every cell of the kit description is measured (``judge_corner`` in ``src/audit/audit.cpp``), which the lists, naming every cell, also gave, so the findings did not change. The slow and fast samples were rebuilt by ``make sample`` and differ from the old ones only in their generator line.
      - ``[[rebuilt]]`` of every sample in the four signoff configurations, in CI.
+   * - AC-1
+     - Way 4 stood for use case 3's acceptance, which names way 3. Way 3 misses 10 % at three built corners.
+     - High
+     - Spec rows ``way3_CORNER`` judge way 3, out of reach after three attempts (``reports/way3``) and listed.
+     - ``RingGatesCli`` and ``signoff run`` of both timing configurations.

@@ -358,10 +358,12 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
            "chain in OpenSTA with the shipped Liberty, way 3 the same chain with TACT's capacitances, and\n"
            "way 4 the chain on the ring cells' timing library from TACT. Errors are against way 1. A corner\n"
            "marked candidate is left out by its kit median, and its capacitances come from the candidate\n"
-           "library. Way 4 must lie within 10 % of way 1 at a built corner. timing says whether the ring\n"
-           "cell is written to the corner's timing library, left out because its ring misses (ring miss),\n"
-           "left out by a row of signoff/pending on its tables or its corner (listed), or a candidate at\n"
-           "a corner that is not built.\n\n";
+           "library. Use case 3's acceptance is way 3 within 10 % of way 1 at a built corner, judged by\n"
+           "signoff/KIT_timing.toml. Way 4 is an additional prediction, and the ring gate holds it within\n"
+           "10 % of way 1 at a built corner. timing says whether the ring cell is written to the corner's\n"
+           "timing library, left out because its ring misses way 4 (ring miss), left out by a row of\n"
+           "signoff/pending on its tables or its corner (listed), or a candidate at a corner that is not\n"
+           "built.\n\n";
     TextTable periods;
     for (const char* header : {"kit", "ring"}) periods.column(header, Align::Left);
     periods.column("stages", Align::Right);

@@ -31,12 +31,12 @@ Table 2. Sign-off configurations
 | `signoff/sky130hd_corners.toml` | sky130_fd_sc_hd | Every audited cell | ff_n40C_1v95 | ss_100C_1v60 | 10 % |
 | `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
 | `signoff/sg13g2_corners.toml` | sg13g2_stdcell | Every audited cell | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
-| `signoff/sky130hd_timing.toml` | sky130_fd_sc_hd | inv_1 and a221oi_1, timing library | None | ff_n40C_1v95 by its tables | Ring gate, 10 % |
-| `signoff/sg13g2_timing.toml` | sg13g2_stdcell | inv_1 and a221oi_1, timing library | All three | None | Ring gate, 10 % |
+| `signoff/sky130hd_timing.toml` | sky130_fd_sc_hd | inv_1 and a221oi_1, timing library | None | ff_n40C_1v95 by its tables | Way 3 and ring gate, 10 % |
+| `signoff/sg13g2_timing.toml` | sg13g2_stdcell | inv_1 and a221oi_1, timing library | All three | None | Way 3 and ring gate, 10 % |
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
-The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges the ring gate with a spec row per built corner on `ring_way4_worst_pct`, and its arcs and reference checks judge the tables.
+The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges use case 3's acceptance with a spec row per built corner on `ring_way3_worst_pct` (`way3_CORNER`), the ring gate with one on `ring_way4_worst_pct`, and the tables with its arcs and reference checks. The acceptance misses at sky130 ff_n40C_1v95 and at sg13g2 typ_1p20V_25C and slow_1p08V_125C, and those three rows stand in `signoff/pending` as out of reach (Section 10).
 
 A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
@@ -68,7 +68,7 @@ Table 3. Outputs
 
 The committed samples are those of the CI sample (Section 8) at every corner, and the ring report of every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
-`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error. `tact gates --ring` prints the ring gate's figures of the corner from the ring report instead, and fails on a ring without a figure, a corner that is not built, and a corner whose every ring is left out.
+`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error. `tact gates --ring` prints the way-3 and way-4 figures of the corner from the ring report instead, and fails on a ring without a figure, a corner that is not built, and a corner whose every ring is left out of the timing library.
 
 Table 4. Gate figures
 
@@ -82,6 +82,8 @@ Table 4. Gate figures
 | `kit_median_slew_pct` | Median absolute error of C_slew of the written pin edges against the shipped Liberty | Reported |
 | `slew_check_outside`, `slew_check_worst_pct` | Written pin edges whose C_slew lies outside 5 % or 0.1 fF of the reference capacitor, and the largest difference | Reported |
 | `simultaneous_switching_slew_pct` | The simultaneous switching figure taken on C_slew | Reported |
+| `ring_way3_pct_RING` (`--ring`) | Way 3 of each ring less way 1, over way 1 | Reported |
+| `ring_way3_worst_pct` (`--ring`) | Largest absolute way-3 error over every ring, use case 3's acceptance | 10 % at every built corner, unmet at three (Section 10) |
 | `ring_way4_pct_RING` (`--ring`) | Way 4 of each ring less way 1, over way 1 | Reported |
 | `ring_left_out` (`--ring`) | Rings whose own miss leaves their cell out of the timing library | Reported |
 | `ring_way4_worst_pct` (`--ring`) | Largest absolute way-4 error over the other rings | 10 % at every built corner |
@@ -373,7 +375,7 @@ The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice 
 
 ## 10 Ring Correlation
 
-Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, four ways, attributes the error of the third way and judges the fourth. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. The ring cells' timing library of Section 10.1 is written with the report.
+Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, four ways, attributes the error of the third way and applies the ring gate to the fourth. Use case 3's acceptance is the third way, the chain with TACT's capacitances on the shipped Liberty, within 10 % of way 1 for every ring at every built corner, and the timing configurations judge it (Section 2). The TACT Architecture (Section 3.7) judges the acceptance on way 4, whereas the specification's use case 3 names the chain with TACT's rewritten capacitances, so this project judges way 3. Way 4, on the ring cells' own tables from TACT, is an additional prediction that the ring gate holds. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. The ring cells' timing library of Section 10.1 is written with the report.
 
 The four ways are listed in Table 15.
 
@@ -445,13 +447,17 @@ Table 18. Attribution of the way-3 error, in % of way 1
 | sg13g2_stdcell | inv_1 | fast_1p32V_m40C | -4.54 | -11.20 | +11.04 | -10.93 | +6.53 | - | - |
 | sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | -2.38 | -7.29 | +1.42 | -1.46 | +4.95 | - | - |
 
-The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60). Capacitance alone therefore cannot bring way 3 within 10 % of way 1, as the specification's pre-study found. Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -8.45 % (sg13g2 inv_1 at fast_1p32V_m40C) to +6.98 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -11.94 % (inv_1 at ss_100C_1v60, reported and not judged) to +0.46 %.
+The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60).
+
+Use case 3's acceptance is therefore unmet at three of the four built corners. Way 3 lies outside 10 % of way 1 for both sky130 rings at ff_n40C_1v95 (-31.79 and -17.60 %) and for the sg13g2 inv_1 ring at typ_1p20V_25C (-11.07 %) and slow_1p08V_125C (-13.77 %). It holds for the sg13g2 a221oi_1 ring at every corner and for the inv_1 ring at fast_1p32V_m40C (-4.54 %). The acceptance lets TACT change only the ring pins' capacitances, and no other measurement of them tried so far meets it while the written values keep the independent check, so the rows `way3_ff_n40C_1v95`, `way3_typ_1p20V_25C` and `way3_slow_1p08V_125C` stand in `signoff/pending` as out of reach, with the records of three attempts under `reports/way3/` (signoff's `out_of_reach`). A ring that misses way 3 leaves no cell out of the patch library, whose pins pass their own gates, because Yosys needs inv_1 to map the counter (R4-1 of `doc/design_review.rst`).
+
+Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -8.45 % (sg13g2 inv_1 at fast_1p32V_m40C) to +6.98 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -11.94 % (inv_1 at ss_100C_1v60, reported and not judged) to +0.46 %. It is a prediction beside the acceptance and does not stand for it.
 
 The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C, with its three model loads and three transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
 
 ### 10.1 Timing Library of the Ring Cells
 
-The shipped tables and the input waveform set way 3's error, so the ring cells get their own timing from TACT. For inv_1 (A to Y) and a221oi_1 (A1 to Y, with `when` and `sdf_cond` of the ring's side state A2 high and B1, B2 and C1 low) of each kit at each audited corner, `tact ring` simulates `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the grid of the shipped arc of the same state, with linear loads and the corner's thresholds. The pins carry TACT's capacitances from the corner's patch library, and the header is the patch library's. The grid gains a point below each axis where the ring runs below it, at 0.9 of the least input transition of way 1 or of the ring's own pin load, rounded down to two significant digits, and the points that the kit description adds under `[timing]` where signoff's arcs check found a table off between points (1.075 ns for sky130 and 0.4851 ns for sg13g2). Delay runs from the input's to the output's delay threshold, and a delay may be negative (sky130 inv_1 falling at 1.5 ns and 0.5 fF gives -22.4 ps at tt_025C_1v80, because its output crosses before its input).
+The shipped tables and the input waveform set most of way 3's error, so the ring cells get their own timing from TACT, and way 4 times the chain on it beside use case 3's acceptance. For inv_1 (A to Y) and a221oi_1 (A1 to Y, with `when` and `sdf_cond` of the ring's side state A2 high and B1, B2 and C1 low) of each kit at each audited corner, `tact ring` simulates `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the grid of the shipped arc of the same state, with linear loads and the corner's thresholds. The pins carry TACT's capacitances from the corner's patch library, and the header is the patch library's. The grid gains a point below each axis where the ring runs below it, at 0.9 of the least input transition of way 1 or of the ring's own pin load, rounded down to two significant digits, and the points that the kit description adds under `[timing]` where signoff's arcs check found a table off between points (1.075 ns for sky130 and 0.4851 ns for sg13g2). Delay runs from the input's to the output's delay threshold, and a delay may be negative (sky130 inv_1 falling at 1.5 ns and 0.5 fF gives -22.4 ps at tt_025C_1v80, because its output crosses before its input).
 
 `decks/timing.sp` holds one ring cell per ring and output edge, tied as in its ring, driven at its ring input and loaded by a capacitor. The models load once, and each grid point is one transient after the sources and capacitors are altered. ngspice keeps its own step control up to 50 ps. The first build placed every grid point in one circuit and one transient, which took 55 to 100 s per corner, because every case was then stepped at every other case's edges. One transient per point takes 8.3 to 9.0 s per sky130 corner and 16.7 to 20.0 s per sg13g2 corner, in the run of the committed report on 8 workers. `RingTimingNgspice.OwnStepControlAgainstOnePicosecond` compares the second and third grid points of both axes of every arc of both kits at the typical corners, in two rounds, with a 1 ps maximum step. Delay agreed within 0.09 % and slew within 0.71 %, against the 0.5 % and 1.5 % of the TACT Architecture (Section 3.9). The altered round agrees within 0.1 % with the same points placed in a circuit of their own.
 
@@ -459,19 +465,19 @@ The input edge is a ramp for sky130. For sg13g2 it is the inv_1 ring's own edge,
 
 Way 4 reads the candidate timing library of both ring cells. At a built corner each ring must lie within 10 % of way 1. A ring that misses leaves its cell out of that corner's timing library only, while `signoff/pending` lists it as `KIT_timing:liberty:CELL/CORNER/present` with a reason that starts with `left out by its ring:` and gives the way-4 error and the attribution. The patch library keeps the cell's pin groups. `tact ring` fails when an unlisted ring misses and when a listed ring passes, and the ring stays in the report. A cell or a whole corner listed in `signoff/pending` for its tables (`KIT_timing:liberty:CORNER/present`) is left out of the timing library too, and its rings are still judged. At a corner left out by its kit median the rings are reported and not judged.
 
-Table 19 gives the sign-off of the timing configurations from `signoff run` on the libraries of the ring report committed in 7d24113.
+Table 19 gives the sign-off of the timing configurations from `signoff run` on the libraries of the ring report committed in 7d24113. The way-3 rows were run on a `make sample` build whose ring report equals the committed one line for line.
 
 Table 19. Sign-off of the timing libraries
 
-| Configuration | Liberty | Reference median | Arcs | Ring gate |
-|---|---|---|---|---|
-| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 6.98, 7.13 and 8.45 % against 10 % |
-| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 6.46 % against 10 % |
+| Configuration | Liberty | Reference median | Arcs | Way 3, use case 3's acceptance | Ring gate, way 4 |
+|---|---|---|---|---|---|
+| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 11.07 and 13.77 % out of reach, 4.54 % passes, against 10 % | 6.98, 7.13 and 8.45 % against 10 % |
+| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 31.79 % out of reach, against 10 % | 6.46 % against 10 % |
 
 The three arcs items that miss are the charge-over-swing capacitance of sg13g2_inv_1 A, which stand in `signoff/pending` with the `tool:` reason of the patch configurations. The sky130 tables of the extracted cells lie 17.49 % from the kit's tables in the median, past the 10 % that signoff allows an extracted netlist, as the table gap of Table 18 foretold. The corner ff_n40C_1v95 therefore writes no sky130 timing library and stands in `signoff/pending` as `sky130hd_timing:liberty:ff_n40C_1v95/present`, with the checks that then have no library. Its rings are judged from the candidate library, at 6.46 % (inv_1) and 1.99 % (a221oi_1).
 
-The tests hold the ring gate just past 10 % on both sides, with a listed and an unlisted miss and pass, a listed corner and a corner that is not built (`RingGate`), and `tact gates --ring` on report cases with inv_1 at -9.9 % and at -10.1 %, a missing ring and a corner that is not built (`RingGatesCli`). The timing library is written and read back with every table value, a point of each arc in both orders of two unequal values, a garbled and a missing table value, and read by OpenSTA and Yosys with no warning (`TimingLibrary`). The grid, the tables from the grid points and the scaled input edge have tests of their own (`RingTimingGrid`, `RingTimingTables`, `RingStages.WaveformScaledToTheTransitionOnBothEdges`), and `TimingConfigs.ProjectConfigurationsKeepTheLibrariesApart` holds that no configuration lists the patch and the timing library of one corner.
+The tests hold the ring gate just past 10 % on both sides, with a listed and an unlisted miss and pass, a listed corner and a corner that is not built (`RingGate`), and `tact gates --ring` on report cases with inv_1 at -9.9 % and at -10.1 %, a missing ring and a corner that is not built (`RingGatesCli`). The same cases give way 3 of inv_1 at -9.9 % before a221oi_1 at +3 %, and of inv_1 at +2 % before a221oi_1 at -10.1 %, so the worst is taken in both orders and just inside and past 10 %. The timing library is written and read back with every table value, a point of each arc in both orders of two unequal values, a garbled and a missing table value, and read by OpenSTA and Yosys with no warning (`TimingLibrary`). The grid, the tables from the grid points and the scaled input edge have tests of their own (`RingTimingGrid`, `RingTimingTables`, `RingStages.WaveformScaledToTheTransitionOnBothEdges`), and `TimingConfigs.ProjectConfigurationsKeepTheLibrariesApart` holds that no configuration lists the patch and the timing library of one corner.
 
 ## 11 Open Items
 
-Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. `tact pending` prints the list and fails if an accuracy gate (kit median, independent check, ring) stands on it, or if a `tact:spec:slew_window/` row is missing, stands without a miss or disagrees with the committed reports (Section 4.1). No release is cut while the list holds a row.
+Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. Use case 3's acceptance stands there at three corners as out of reach (Section 10), with the records of three attempts that signoff requires of such a row. `tact pending` prints the list and fails if an accuracy gate of TACT's own values (kit median, independent check, ring gate on way 4) stands on it, or if a `tact:spec:slew_window/` row is missing, stands without a miss or disagrees with the committed reports (Section 4.1). No release is cut while the list holds a row.
