@@ -171,6 +171,34 @@ int print_ring_gates(const Paths& paths, const std::string& kit_name, const std:
     }
     std::cout << fmt::format("{:<32}= {:.3f}\n", "ring_way3_worst_pct", way3_worst);
 
+    // fanout-of-two path, every variant and launch
+    if (!kit.timing.path.empty()) {
+        const fs::path path_file = paths.build / "report" / "path.json";
+        std::vector<PathRow> path_rows;
+        try {
+            path_rows = nlohmann::json::parse(read_file(path_file)).get<std::vector<PathRow>>();
+        } catch (const nlohmann::json::exception& error) {
+            throw std::runtime_error(path_file.string() + ": " + error.what());
+        }
+        double path_worst = 0;
+        for (const char* variant : {"open", "loaded"})
+            for (const char* launch : {"rise", "fall"}) {
+                auto row = std::find_if(path_rows.begin(), path_rows.end(), [&](const PathRow& r) {
+                    return r.kit == kit.name && r.corner == corner_name && r.variant == variant && r.launch == launch;
+                });
+                if (row == path_rows.end() || row->candidate) {
+                    std::cout << fmt::format("error: {}: no figure of the {} path's {} launch at {} {}{}\n",
+                                             path_file.string(), variant, launch, kit.name, corner_name,
+                                             row == path_rows.end() ? "" : ", because the corner is not built");
+                    return 1;
+                }
+                const double error = 100 * row->error();
+                std::cout << fmt::format("{:<32}= {:.3f}\n", fmt::format("path_{}_{}_pct", variant, launch), error);
+                path_worst = std::max(path_worst, std::fabs(error));
+            }
+        std::cout << fmt::format("{:<32}= {:.3f}\n", "path_worst_pct", path_worst);
+    }
+
     // way 4, the rings not left out by their own miss
     std::optional<double> worst;
     int left_out = 0;

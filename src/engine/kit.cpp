@@ -398,7 +398,7 @@ void read_rings(const Reader& reader, const toml::table& root, Kit& kit)
     // input edge of the ring cells' tables
     if (const toml::node* timing = root.get("timing")) {
         const toml::table& table = reader.table(*timing, "timing");
-        reader.only(table, "timing.", {"waveform", "transitions", "loads"});
+        reader.only(table, "timing.", {"waveform", "transitions", "loads", "path"});
         for (const char* axis : {"transitions", "loads"}) {
             const toml::node* node = table.get(axis);
             if (!node) continue;
@@ -411,6 +411,24 @@ void read_rings(const Reader& reader, const toml::table& root, Kit& kit)
             }
         }
         if (kit.rings.empty()) reader.fail(timing, "[timing] is given, but the kit has no [[ring]]");
+
+        // path stages by ring name, with the driver cell's ring for the drivers and side loads
+        if (const toml::node* path = table.get("path")) {
+            const toml::array& names = reader.array(*path, "timing.path");
+            if (names.empty()) reader.fail(path, "key 'timing.path' names no ring");
+            for (std::size_t index = 0; index < names.size(); ++index) {
+                const std::string key = "timing.path[" + std::to_string(index) + "]";
+                const std::string name = reader.text(names[index], key);
+                const bool known = std::any_of(kit.rings.begin(), kit.rings.end(),
+                                               [&](const KitRing& ring) { return ring.name == name; });
+                if (!known) reader.fail(&names[index], "key '" + key + "' names no [[ring]] of the kit: " + name);
+                kit.timing.path.push_back(name);
+            }
+            const bool driver = std::any_of(kit.rings.begin(), kit.rings.end(),
+                                            [&](const KitRing& ring) { return ring.cell == kit.driver_cell; });
+            if (!driver)
+                reader.fail(path, "key 'timing.path' needs a [[ring]] of the driver cell " + kit.driver_cell);
+        }
         if (const toml::node* waveform = table.get("waveform")) {
             const toml::array& points = reader.array(*waveform, "timing.waveform");
             for (std::size_t index = 0; index < points.size(); ++index) {

@@ -65,6 +65,9 @@ struct KitTiming {
     // points added to the shipped grid where signoff's arcs check misses
     // between points, in the library's time and capacitance units
     std::vector<double> transitions, loads;
+
+    // rings whose cells make the stages of the fanout-of-two path, in order
+    std::vector<std::string> path;
 };
 
 struct Kit {

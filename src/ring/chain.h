@@ -5,6 +5,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -115,5 +116,36 @@ std::vector<ChainResult> run_chains_timing(const Kit& kit, const std::string& co
 // Result lines of ring_chain.tcl; `path` names the log in errors
 std::vector<ChainResult> parse_chain_output(const std::string& text, const std::string& path, const Kit& kit,
                                             const std::string& corner, int way);
+
+// ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+// The open variant leaves the side stages' outputs open, and the loaded
+// variant loads each with one more stage
+enum class PathVariant { Open, Loaded };
+const char* path_variant_name(PathVariant variant);
+
+// Both variants of the kit's [timing] path in one module: ports
+// path_VARIANT_in and path_VARIANT_out, stages path_VARIANT_sK, side stages of
+// the driver cell's ring path_VARIANT_side_K_J with their loads in the loaded
+// variant. Tied pins go to the ports tie_one and tie_zero.
+std::string path_netlist(const Kit& kit);
+
+// Arrival at the path output for one variant and launch, in ps
+struct PathArrival {
+    PathVariant variant = PathVariant::Open;
+    Edge   launch = Edge::Rise;
+    double arrival_ps = 0;
+};
+using PathTransitions = std::map<std::pair<PathVariant, Edge>, double>;   // input transition, ps
+
+// The path on one library alone (sta/path.tcl), with every variant's input
+// transition of each launch given. A warning or error of OpenSTA fails.
+std::vector<PathArrival> run_path_timing(const Kit& kit, const KitCorner& corner, const std::string& liberty,
+                                         const std::filesystem::path& folder, const PathTransitions& transitions,
+                                         const ChainOptions& options = {});
+
+// Result lines of path.tcl, one per variant and launch; `path` names the log
+std::vector<PathArrival> parse_path_output(const std::string& text, const std::string& path);
 
 }  // namespace tact

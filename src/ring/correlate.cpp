@@ -58,6 +58,7 @@ RingSetup ring_setup(const AuditPaths& paths, const Kit& kit, const KitCorner& c
     setup.netlists = netlists;
     setup.ring_template = fs::absolute(paths.root / "decks" / "ring.sp").string();
     setup.stage_template = fs::absolute(paths.root / "decks" / "ring_stage.sp").string();
+    setup.path_template = fs::absolute(paths.root / "decks" / "path.sp").string();
     return setup;
 }
 
@@ -130,6 +131,24 @@ nlohmann::json timing_task(const RingSetup& setup, const std::vector<TableCase>&
     }
     return {{"delay", delays},
             {"transition", transitions},
+            {"model_loads", session.model_loads()},
+            {"transients", session.transients()},
+            {"seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()}};
+}
+
+// Fanout-of-two path of one kit corner, both variants in one circuit
+nlohmann::json path_task(const RingSetup& setup, const std::string& run_folder)
+{
+    const auto started = std::chrono::steady_clock::now();
+    Session& session = Session::instance();
+    session.start(run_folder);
+    nlohmann::json entries = nlohmann::json::array();
+    for (const PathResult& result : run_path(session, setup))
+        entries.push_back({{"variant", path_variant_name(result.variant)},
+                           {"launch", edge_name(result.launch)},
+                           {"delay", result.delay},
+                           {"input_transition", result.input_transition}});
+    return {{"paths", entries},
             {"model_loads", session.model_loads()},
             {"transients", session.transients()},
             {"seconds", std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()}};
@@ -426,13 +445,23 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                          cases->size() / 10 + 2,
                          [setup, cases](const std::string& folder) { return timing_task(*setup, *cases, folder); }});
     }
+    // the fanout-of-two path of each corner whose kit has one
+    std::vector<size_t> path_task_of(staged.size(), 0);
+    for (size_t n = 0; n < stage_tasks; ++n) {
+        const CornerWork& work = works[staged[n]];
+        if (work.kit->timing.path.empty()) continue;
+        const RingSetup* setup = &work.setup;
+        path_task_of[n] = tasks.size();
+        tasks.push_back({fmt::format("{} {} path", work.kit->name, work.corner->name), 1,
+                         [setup](const std::string& folder) { return path_task(*setup, folder); }});
+    }
     const auto batch = run_tasks(tasks, options.workers, run_root);
     const double stage_phase = phase_seconds();
     double timing_worker_seconds = 0;
-    for (size_t n = stage_tasks; n < batch.size(); ++n)
+    for (size_t n = stage_tasks; n < 2 * stage_tasks; ++n)
         if (batch[n].ok) timing_worker_seconds += batch[n].output.at("seconds").get<double>();
     const std::vector<TaskResult> stage_results(batch.begin(), batch.begin() + stage_tasks);
-    const std::vector<TaskResult> timing_results(batch.begin() + stage_tasks, batch.end());
+    const std::vector<TaskResult> timing_results(batch.begin() + stage_tasks, batch.begin() + 2 * stage_tasks);
 
     // rows in kit, corner and ring order
     std::vector<std::vector<RingRow>> corner_rows(works.size());
@@ -516,9 +545,10 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         ++failures;
     }
 
-    // way 4 on the ring cells' timing library, the ring gate and the libraries
+    // way 4 on the ring cells' timing library, the ring gate, the path and the libraries
     const auto pending = read_pending(paths.pending().string());
     int gate_failures = 0;
+    std::vector<PathRow> path_rows;
     for (size_t n = 0; n < staged.size(); ++n) {
         const size_t k = staged[n];
         const CornerWork& work = works[k];
@@ -582,6 +612,40 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                 write_timing_liberty(library.string(), header, written);
             else
                 fs::remove(library);
+
+            // the path on the same candidate library, from the input transitions of ngspice
+            if (!kit.timing.path.empty()) {
+                const TaskResult& path = batch[path_task_of[n]];
+                if (!collect(path)) continue;
+                PathTransitions transitions;
+                std::map<std::pair<std::string, std::string>, const nlohmann::json*> measured;
+                for (const auto& entry : path.output.at("paths")) {
+                    const std::string variant = entry.at("variant").get<std::string>();
+                    const std::string launch = entry.at("launch").get<std::string>();
+                    measured[{variant, launch}] = &entry;
+                    transitions[{variant == "open" ? PathVariant::Open : PathVariant::Loaded,
+                                 launch == "rise" ? Edge::Rise : Edge::Fall}] =
+                        entry.at("input_transition").get<double>() * 1e12;
+                }
+                for (const PathArrival& arrival :
+                     run_path_timing(kit, *work.corner, candidate.string(), work.sta_folder, transitions)) {
+                    const auto found = measured.find({path_variant_name(arrival.variant), edge_name(arrival.launch)});
+                    if (found == measured.end())
+                        throw std::runtime_error(fmt::format("no ngspice result of the {} launch of the {} path",
+                                                             edge_name(arrival.launch),
+                                                             path_variant_name(arrival.variant)));
+                    PathRow row;
+                    row.kit = kit.name;
+                    row.corner = corner;
+                    row.variant = path_variant_name(arrival.variant);
+                    row.launch = edge_name(arrival.launch);
+                    row.candidate = !built;
+                    row.input_transition = found->second->at("input_transition").get<double>();
+                    row.ngspice = found->second->at("delay").get<double>();
+                    row.opensta = arrival.arrival_ps * 1e-12;
+                    path_rows.push_back(row);
+                }
+            }
         } catch (const std::exception& error) {
             std::cerr << "error: " << label << ", way 4: " << error.what() << "\n";
             ++failures;
@@ -602,11 +666,13 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     // report
     std::ostringstream text, csv;
     write_ring_text(text, command, rows, measured);
+    if (!path_rows.empty()) write_path_text(text, path_rows);
     write_ring_csv(csv, rows, measured);
     const fs::path folder = paths.build / "report";
     write_file(folder / "ring.txt", text.str());
     write_file(folder / "ring.csv", csv.str());
     write_file(folder / "ring.json", nlohmann::json(rows).dump(1) + "\n");
+    write_file(folder / "path.json", nlohmann::json(path_rows).dump(1) + "\n");
     std::cout << text.str();
     return gate_failures;
 }

@@ -235,6 +235,42 @@ void from_json(const nlohmann::json& in, RingRow& row)
 }
 
 // ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+double PathRow::error() const
+{
+    for (const auto& [value, name] : {std::pair{ngspice, "ngspice"}, std::pair{opensta, "OpenSTA"}})
+        if (!std::isfinite(value) || value <= 0)
+            throw std::runtime_error(fmt::format("{} {} path, {} variant, {} launch: {} delay {} is not a positive "
+                                                 "number", kit, corner, variant, launch, name, value));
+    return (opensta - ngspice) / ngspice;
+}
+
+void to_json(nlohmann::json& out, const PathRow& row)
+{
+    out = {{"kit", row.kit},
+           {"corner", row.corner},
+           {"variant", row.variant},
+           {"launch", row.launch},
+           {"candidate", row.candidate},
+           {"input_transition", row.input_transition},
+           {"ngspice", row.ngspice},
+           {"opensta", row.opensta}};
+}
+
+void from_json(const nlohmann::json& in, PathRow& row)
+{
+    row.kit = in.at("kit").get<std::string>();
+    row.corner = in.at("corner").get<std::string>();
+    row.variant = in.at("variant").get<std::string>();
+    row.launch = in.at("launch").get<std::string>();
+    row.candidate = in.at("candidate").get<bool>();
+    row.input_transition = in.at("input_transition").get<double>();
+    row.ngspice = in.at("ngspice").get<double>();
+    row.opensta = in.at("opensta").get<double>();
+}
+
+// ---------------------------------------------------------------------------
 // Measured frequencies
 // ---------------------------------------------------------------------------
 MeasuredFile read_measured(const std::string& path)
@@ -478,6 +514,27 @@ void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows, const s
                            entry ? fmt::format("{:.3f}", entry->frequency_mhz) : "",
                            entry ? fmt::format("{:.2f}", 1e6 / entry->frequency_mhz) : "");
     }
+}
+
+void write_path_text(std::ostream& out, const std::vector<PathRow>& rows)
+{
+    using Align = TextTable::Align;
+    out << "\nFanout-of-two path on the ring cells' timing library. The stages follow the kit's [timing]\n"
+           "path, every stage output also drives one stage of the driver cell (the last output two), and\n"
+           "two driver-cell stages drive the first stage from a 50 ps ramp. The open variant leaves the side\n"
+           "stages' outputs open, and the loaded one loads each with one more stage. OpenSTA times the path\n"
+           "on the candidate timing library alone, with the input transition that ngspice gives at the first\n"
+           "stage input. The error is OpenSTA less ngspice, over ngspice. A corner marked candidate is left\n"
+           "out by its kit median.\n\n";
+    TextTable table;
+    for (const char* header : {"kit", "corner", "variant", "launch"}) table.column(header, Align::Left);
+    for (const char* header : {"input_transition_ps", "ngspice_ps", "opensta_ps", "error_%"})
+        table.column(header, Align::Right);
+    table.column("capacitances", Align::Left);
+    for (const auto& row : rows)
+        table.row({row.kit, row.corner, row.variant, row.launch, pico2(row.input_transition), pico(row.ngspice),
+                   pico(row.opensta), percent(row.error()), row.candidate ? "candidate" : "written"});
+    table.write(out);
 }
 
 }  // namespace tact

@@ -106,6 +106,23 @@ void to_json(nlohmann::json& out, const RingRow& row);
 void from_json(const nlohmann::json& in, RingRow& row);
 
 // ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+// One variant and launch of the path at one corner, times in seconds. The
+// error is OpenSTA on the corner's candidate timing library against ngspice.
+struct PathRow {
+    std::string kit, corner, variant, launch;
+    bool   candidate        = false;   // corner left out by its kit median
+    double input_transition = 0;       // Liberty transition at the first stage input
+    double ngspice          = 0;
+    double opensta          = 0;
+    double error() const;
+};
+
+void to_json(nlohmann::json& out, const PathRow& row);
+void from_json(const nlohmann::json& in, PathRow& row);
+
+// ---------------------------------------------------------------------------
 // Measured frequencies
 // ---------------------------------------------------------------------------
 // CSV with a '# source:' comment line, the header
@@ -135,5 +152,8 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
                      const std::optional<MeasuredFile>& measured);
 void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows,
                     const std::optional<MeasuredFile>& measured);
+
+// Section of the ring report on the fanout-of-two path
+void write_path_text(std::ostream& out, const std::vector<PathRow>& rows);
 
 }  // namespace tact

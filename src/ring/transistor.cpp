@@ -741,4 +741,130 @@ StageRuns run_table_rounds(Session& session, const RingSetup& setup, const std::
     return out;
 }
 
+// ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+namespace {
+
+struct PathTiming {
+    double start = 0, ramp = 0, hold = 0, step = 0, max_step = 0;
+};
+
+PathTiming path_timing(const RingSetup& setup)
+{
+    const auto params = read_deck_params(read_text_file(setup.path_template), setup.path_template);
+    auto take = [&](const std::string& key) { return deck_param(params, key, setup.path_template); };
+    return {take("tact_path_start"), take("tact_path_ramp"), take("tact_path_hold"), take("tact_path_step"),
+            take("tact_path_max_step")};
+}
+
+const KitRing& driver_ring(const Kit& kit)
+{
+    for (const auto& ring : kit.rings)
+        if (ring.cell == kit.driver_cell) return ring;
+    throw std::runtime_error(fmt::format("{}: no [[ring]] of the driver cell {}, which the path needs",
+                                         kit.source_file, kit.driver_cell));
+}
+
+std::string path_node(PathVariant variant, const std::string& name)
+{
+    return fmt::format("path_{}_{}", path_variant_name(variant), name);
+}
+
+}  // namespace
+
+std::vector<std::string> path_deck(const RingSetup& setup)
+{
+    check_setup(setup);
+    const Kit& kit = *setup.kit;
+    if (kit.timing.path.empty()) throw std::runtime_error(kit.source_file + ": the kit has no [timing] path");
+    const double vdd = setup.corner->vdd;
+    const PathTiming timing = path_timing(setup);
+    require_positive(timing.ramp, "path ramp");
+    if (!(timing.hold > timing.ramp)) throw std::runtime_error(setup.path_template + ": the hold is not longer than the ramp");
+    const KitRing& driver = driver_ring(kit);
+    const int stages = static_cast<int>(kit.timing.path.size());
+
+    std::string paths, saves;
+    for (PathVariant variant : {PathVariant::Open, PathVariant::Loaded}) {
+        const std::string name = path_variant_name(variant);
+        auto node = [&](const std::string& part) { return path_node(variant, part); };
+        paths += fmt::format("* {} variant\n", name);
+        paths += fmt::format("vpath_{} {} 0 pwl(0 0 {} 0 {} {} {} {} {} 0)\n", name, node("source"),
+                             spice_value(timing.start), spice_value(timing.start + timing.ramp), spice_value(vdd),
+                             spice_value(timing.start + timing.hold), spice_value(vdd),
+                             spice_value(timing.start + timing.hold + timing.ramp));
+        paths += instance(setup, driver, "x" + node("driver_1"), node("source"), node("driver")) + "\n";
+        paths += instance(setup, driver, "x" + node("driver_2"), node("driver"), node("0")) + "\n";
+
+        // stages, each with its side stages
+        for (int stage = 1; stage <= stages; ++stage) {
+            const KitRing& ring = ring_named(kit, kit.timing.path[stage - 1]);
+            const std::string output = node(std::to_string(stage));
+            paths += instance(setup, ring, "x" + node("stage_" + std::to_string(stage)),
+                              node(std::to_string(stage - 1)), output) + "\n";
+            for (int side = 1; side <= (stage == stages ? 2 : 1); ++side) {
+                const std::string label = fmt::format("side_{}_{}", stage, side);
+                paths += instance(setup, driver, "x" + node(label), output, node(label)) + "\n";
+                if (variant == PathVariant::Loaded)
+                    paths += instance(setup, driver, "x" + node(label + "_load"), node(label),
+                                      node(label + "_load")) + "\n";
+            }
+        }
+        saves += fmt::format(" v({}) v({})", node("0"), node(std::to_string(stages)));
+    }
+
+    std::string text = models_and_netlists(setup, read_text_file(setup.path_template));
+    text = fill_placeholder(text, "paths", paths);
+    text = fill_placeholder(text, "saves", saves);
+    return deck_lines(fmt::format("* TACT fanout-of-two path {} {}", kit.name, setup.corner->name), text);
+}
+
+std::vector<PathResult> run_path(Session& session, const RingSetup& setup)
+{
+    const std::vector<std::string> deck = path_deck(setup);
+    const PathTiming timing = path_timing(setup);
+    const double vdd = setup.corner->vdd;
+    const Thresholds& thresholds = setup.thresholds;
+    const bool inverting = setup.kit->timing.path.size() % 2 == 1;
+
+    load_osdi(session, *setup.kit);
+    session.load_circuit(deck);
+    // whole steps, because the tran command prints the stop to six digits
+    const double stop = std::ceil((timing.start + 2 * timing.hold) / timing.step) * timing.step;
+    const Transient run = session.transient(timing.step, stop, timing.max_step);
+
+    std::vector<PathResult> results;
+    const std::string where = fmt::format("{} {} path", setup.kit->name, setup.corner->name);
+    for (PathVariant variant : {PathVariant::Open, PathVariant::Loaded}) {
+        const Samples input = run.samples(lower(path_node(variant, "0")));
+        const Samples output = run.samples(lower(path_node(variant, std::to_string(setup.kit->timing.path.size()))));
+        // the driver pair passes the source's rising edge on as a rising launch
+        for (Edge launch : {Edge::Rise, Edge::Fall}) {
+            const double after = launch == Edge::Rise ? timing.start : timing.start + timing.hold;
+            const Edge output_edge = inverting ? other(launch) : launch;
+            try {
+                const double in_time = crossing(input, thresholds.input(launch) / 100 * vdd, launch, after);
+                const double out_time =
+                    crossing(output, thresholds.output(output_edge) / 100 * vdd, output_edge, in_time);
+                const double next = launch == Edge::Rise ? timing.start + timing.hold : stop;
+                if (!(out_time < next))
+                    throw MeasureError(fmt::format("the output crosses at {:.6g} s, after the next edge at {:.6g} s",
+                                                   out_time, next));
+                PathResult result;
+                result.variant = variant;
+                result.launch = launch;
+                result.delay = out_time - in_time;
+                result.input_transition =
+                    edge_transition(input, launch, in_time, thresholds, vdd) / setup.slew_derate;
+                results.push_back(result);
+            } catch (const std::exception& error) {
+                throw MeasureError(fmt::format("{}, {} variant, {} launch: {}", where, path_variant_name(variant),
+                                               edge_name(launch), error.what()));
+            }
+        }
+    }
+    return results;
+}
+
 }  // namespace tact

@@ -13,6 +13,7 @@
 #include "engine/session.h"
 #include "measure/edge.h"
 #include "measure/waveform.h"
+#include "ring/chain.h"
 
 namespace tact {
 
@@ -57,6 +58,7 @@ struct RingSetup {
 
     std::string ring_template;           // decks/ring.sp
     std::string stage_template;          // decks/ring_stage.sp
+    std::string path_template;           // decks/path.sp
 
     // input edge of the table cases as (time, share) points, a linear ramp
     // where empty; scaled so that its slew thresholds lie one threshold time
@@ -183,5 +185,29 @@ StageRuns run_stages(Session& session, const RingSetup& setup, const std::vector
 // results follow the order of the cases.
 StageRuns run_table_rounds(Session& session, const RingSetup& setup, const std::vector<TableCase>& cases,
                            const std::vector<int>& slot_of);
+
+// ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+// The stages are the cells of the kit's [timing] path rings, tied as in their
+// rings. Every stage output also drives the input of one more stage of the
+// driver cell's ring, and the last output drives two. Two stages of the
+// driver cell drive the first stage from a linear ramp of tact_path_ramp. In
+// the open variant the outputs of those side stages are open, and in the
+// loaded variant each drives one more stage.
+// Delay from the first stage input's to the last stage output's delay
+// threshold, and the Liberty transition (threshold time over the slew
+// derate) at the first stage input, for a rising and a falling launch there
+struct PathResult {
+    PathVariant variant = PathVariant::Open;
+    Edge   launch           = Edge::Rise;
+    double delay            = 0;
+    double input_transition = 0;
+};
+
+std::vector<std::string> path_deck(const RingSetup& setup);
+
+// Both variants in one circuit, one model load and one transient
+std::vector<PathResult> run_path(Session& session, const RingSetup& setup);
 
 }  // namespace tact

@@ -257,6 +257,19 @@ TEST(Kit, TimingWaveformThatIsNoEdgeFails)
     expect_kit_error("timing_pair.toml", {"timing.waveform[1]", "[time, share]", ":51:"});
 }
 
+TEST(Kit, TimingPathIsRead)
+{
+    const Kit kit = load_kit(cases_dir + "/timing_path.toml");
+    EXPECT_EQ(kit.timing.path, (std::vector<std::string>{"inv_1", "inv_1", "inv_1"}));
+    EXPECT_TRUE(load_kit(cases_dir + "/timing.toml").timing.path.empty());
+}
+
+TEST(Kit, TimingPathOfAnotherRingFails)
+{
+    expect_kit_error("timing_path_ring.toml", {"timing.path[1]", "a221oi_1", ":52:"});
+    expect_kit_error("timing_path_driver.toml", {"timing.path", "driver cell sg13g2_ebufn_4", ":52:"});
+}
+
 TEST(Kit, MissingKitFileFails) { expect_kit_error("absent.toml", {"not found"}); }
 
 TEST(Kit, UnsetPdkRootFails)

@@ -422,5 +422,139 @@ TEST(RingChainWay3, ConvergesAcrossPasses)
     }
 }
 
+// ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+TEST(RingPathNetlist, StagesSideStagesAndTies)
+{
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string netlist = path_netlist(kit);
+    EXPECT_TRUE(contains(netlist, "module paths (path_open_in, path_loaded_in, tie_one, tie_zero, path_open_out, "
+                                  "path_loaded_out);"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_inv_1 path_open_s1 (.A(path_open_in), .Y(path_open_n1));"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_a221oi_1 path_open_s2 (.A1(path_open_n1), .A2(tie_one), .B1(tie_zero), "
+                                  ".B2(tie_zero), .C1(tie_zero), .Y(path_open_n2));"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_a221oi_1 path_open_s6 (.A1(path_open_n5), .A2(tie_one), .B1(tie_zero), "
+                                  ".B2(tie_zero), .C1(tie_zero), .Y(path_open_out));"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_inv_1 path_open_side_6_2 (.A(path_open_out), .Y());"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_inv_1 path_loaded_side_3_1 (.A(path_loaded_n3), .Y(path_loaded_side_3_1_net));"));
+    EXPECT_TRUE(contains(netlist, "sg13g2_inv_1 path_loaded_side_3_1_load (.A(path_loaded_side_3_1_net), .Y());"));
+    EXPECT_FALSE(contains(netlist, "path_open_side_5_2"));
+
+    Kit plain = kit;
+    plain.timing.path.clear();
+    EXPECT_THROW(path_netlist(plain), RingChainError);
+}
+
+TEST(RingPathOutput, ParsesEveryArrivalAndRefusesBrokenOutput)
+{
+    const std::string good = "tact_path arrival open rise 501.900000\n"
+                             "tact_path arrival open fall 372.000000\n"
+                             "tact_path arrival loaded rise 502.100000\n"
+                             "tact_path arrival loaded fall 371.500000\n"
+                             "tact_path done\n";
+    const std::vector<PathArrival> arrivals = parse_path_output(good, "path.log");
+    ASSERT_EQ(arrivals.size(), 4u);
+    EXPECT_EQ(arrivals[1].variant, PathVariant::Open);
+    EXPECT_EQ(arrivals[1].launch, Edge::Fall);
+    EXPECT_DOUBLE_EQ(arrivals[1].arrival_ps, 372.0);
+    EXPECT_EQ(arrivals[2].variant, PathVariant::Loaded);
+    EXPECT_DOUBLE_EQ(arrivals[2].arrival_ps, 502.1);
+
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    struct Case {
+        std::string text, message;
+    };
+    const std::vector<Case> cases = {
+        {replaced("372.000000", "372.0x"), "path.log:2: '372.0x' is not a number"},
+        {replaced("tact_path arrival loaded fall 371.500000\n", ""), "no fall launch of the loaded variant"},
+        {replaced("loaded fall", "loaded rise"), "path.log:4: second rise launch of the loaded variant"},
+        {replaced("open fall 372.000000", "open fall 372.000000 9"), "path.log:2: garbled line"},
+        {replaced("open rise", "opened rise"), "path.log:1: 'opened' is not a path variant"},
+        {replaced("open fall 372.000000", "open fall -3.000000"), "path.log:2: arrival -3.000000 is not positive"},
+        {replaced("tact_path done\n", ""), "path.log:5: output ends before 'tact_path done'"},
+        {"Warning: paths.v line 3, module sg13g2_inv_2 not found.\n" + good, "path.log:1: OpenSTA: Warning"},
+        {"", "before 'tact_path done'"},
+    };
+    for (const Case& entry : cases) {
+        const std::string message = error_of([&] { parse_path_output(entry.text, "path.log"); });
+        EXPECT_TRUE(contains(message, entry.message)) << message;
+    }
+}
+
+// The open variant written here by hand, and its output's worst arrival read
+// from the timing graph in place of the path report
+TEST(RingPathTiming, MatchesHandWrittenRun)
+{
+    const Scratch scratch("tact_ring_path");
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string timing = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C_timing.lib";
+    const PathTransitions transitions = {{{PathVariant::Open, Edge::Rise}, 20.29},
+                                         {{PathVariant::Open, Edge::Fall}, 17.47},
+                                         {{PathVariant::Loaded, Edge::Rise}, 25.0},
+                                         {{PathVariant::Loaded, Edge::Fall}, 15.0}};
+    const std::vector<PathArrival> arrivals =
+        run_path_timing(kit, kit.corner(typical), timing, scratch.path() / "path", transitions);
+    ASSERT_EQ(arrivals.size(), 4u);
+
+    std::string verilog = "module hand (a, one, zero, z);\n  input a, one, zero;\n  output z;\n"
+                          "  wire w1, w2, w3, w4, w5;\n";
+    for (int k = 1; k <= 6; ++k) {
+        const std::string in = k == 1 ? "a" : fmt::format("w{}", k - 1);
+        const std::string out = k == 6 ? "z" : fmt::format("w{}", k);
+        if (k % 2)
+            verilog += fmt::format("  sg13g2_inv_1 s{} (.A({}), .Y({}));\n", k, in, out);
+        else
+            verilog += fmt::format("  sg13g2_a221oi_1 s{} (.A1({}), .A2(one), .B1(zero), .B2(zero), .C1(zero), "
+                                   ".Y({}));\n", k, in, out);
+        verilog += fmt::format("  sg13g2_inv_1 side{} (.A({}), .Y());\n", k, out);
+    }
+    verilog += "  sg13g2_inv_1 side7 (.A(z), .Y());\nendmodule\n";
+    std::ofstream(scratch.path() / "hand.v") << verilog;
+
+    std::string tcl = "read_liberty {" + timing + "}\n";
+    tcl += "read_verilog {" + (scratch.path() / "hand.v").string() + "}\n";
+    tcl += "link_design hand\n";
+    tcl += "set_case_analysis 1 [get_ports one]\nset_case_analysis 0 [get_ports zero]\n";
+    tcl += "set_input_delay 0 [get_ports a]\n";
+    // in the library's ns
+    tcl += "set_input_transition -rise 0.02029 [get_ports a]\nset_input_transition -fall 0.01747 [get_ports a]\n";
+    tcl += "report_checks -unconstrained > /dev/null\n";
+    tcl += "set vertex [lindex [sta::Pin_vertices [get_pins s6/Y]] 0]\n";
+    tcl += "foreach edge {rise fall} {\n";
+    tcl += "  puts \"hand $edge [[sta::vertex_worst_arrival_path_rf $vertex $edge max] arrival]\"\n}\n";
+    std::ofstream(scratch.path() / "hand.tcl") << tcl;
+    const fs::path log = scratch.path() / "hand.log";
+    const std::string command = "sta -no_init -no_splash -exit '" + (scratch.path() / "hand.tcl").string() + "' > '" +
+                                log.string() + "' 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << read_file(log);
+
+    // six inverting stages: the output edge is the launch edge
+    std::map<std::string, double> hand;
+    std::istringstream lines(read_file(log));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string tag, edge;
+        double arrival = 0;
+        if (words >> tag >> edge >> arrival && tag == "hand") hand[edge] = arrival * 1e12;
+    }
+    ASSERT_EQ(hand.size(), 2u) << read_file(log);
+    for (const PathArrival& arrival : arrivals) {
+        if (arrival.variant != PathVariant::Open) continue;
+        EXPECT_NEAR(arrival.arrival_ps, hand.at(edge_name(arrival.launch)), 1e-3) << edge_name(arrival.launch);
+    }
+    EXPECT_GT(std::abs(hand.at("rise") - hand.at("fall")), 10.0);
+
+    // a missing transition fails before OpenSTA runs
+    PathTransitions missing = transitions;
+    missing.erase({PathVariant::Loaded, Edge::Fall});
+    EXPECT_TRUE(contains(error_of([&] { run_path_timing(kit, kit.corner(typical), timing, scratch.path(), missing); }),
+                         "no input transition of the fall launch of the loaded path"));
+}
+
 }  // namespace
 }  // namespace tact

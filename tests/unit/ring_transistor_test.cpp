@@ -64,6 +64,7 @@ void sg13g2_typical(Fixture& fixture)
         prepare_netlists(fixture.kit, cells, (fixture.scratch.path() / "netlist").string(), TACT_SOURCE_DIR);
     setup.ring_template = std::string(TACT_SOURCE_DIR) + "/decks/ring.sp";
     setup.stage_template = std::string(TACT_SOURCE_DIR) + "/decks/ring_stage.sp";
+    setup.path_template = std::string(TACT_SOURCE_DIR) + "/decks/path.sp";
 }
 
 // Header lines of a plain deck, written here rather than taken from the templates
@@ -322,6 +323,90 @@ TEST(RingWayOne, TypicalSg13g2AgreesWithAPlainDeck)
 
     std::printf("sg13g2 inv_1 ring at typ_1p20V_25C: %.3f ps plain, %.3f ps TACT\n", plain * 1e12, period * 1e12);
     EXPECT_NEAR(period / plain, 1, 0.001);
+}
+
+// ---------------------------------------------------------------------------
+// Fanout-of-two path
+// ---------------------------------------------------------------------------
+// Instance lines of one prefix in a deck
+int instances(const std::vector<std::string>& deck, const std::string& prefix)
+{
+    int count = 0;
+    for (const auto& line : deck)
+        if (line.rfind(prefix, 0) == 0) ++count;
+    return count;
+}
+
+TEST(RingPath, DeckHoldsEveryStageAndSideStage)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture);
+    const std::vector<std::string> deck = path_deck(fixture.setup);
+    for (const std::string variant : {"open", "loaded"}) {
+        const std::string prefix = "xpath_" + variant;
+        EXPECT_EQ(instances(deck, prefix + "_stage_"), 6) << variant;
+        EXPECT_EQ(instances(deck, prefix + "_driver_"), 2) << variant;
+        EXPECT_EQ(instances(deck, prefix + "_side_6_2 "), 1) << variant;
+        EXPECT_EQ(instances(deck, prefix + "_side_"), variant == "open" ? 7 : 14) << variant;
+    }
+    EXPECT_EQ(instances(deck, "xpath_loaded_side_3_1_load "), 1);
+
+    // a221oi_1 stages tied as in their ring
+    EXPECT_EQ(instances(deck, "xpath_open_stage_2 path_open_2 path_open_1 vdd 0 0 0 vdd 0 sg13g2_a221oi_1"), 1);
+
+    Kit plain = fixture.kit;
+    plain.timing.path.clear();
+    fixture.setup.kit = &plain;
+    EXPECT_THROW(path_deck(fixture.setup), std::runtime_error);
+}
+
+// The open variant written here by hand, with the delays and the input
+// transition taken by ngspice's own measure
+TEST(RingPath, TypicalSg13g2AgreesWithAPlainDeck)
+{
+    Fixture fixture;
+    sg13g2_typical(fixture);
+    const auto [status, text] = simulate_in_child(
+        [&](Session& session) {
+            std::string report;
+            for (const PathResult& result : run_path(session, fixture.setup))
+                if (result.variant == PathVariant::Open)
+                    report += fmt::format("{}_delay {:.12g}\n{}_transition {:.12g}\n", edge_name(result.launch),
+                                          result.delay, edge_name(result.launch), result.input_transition);
+            return report;
+        },
+        fixture.scratch.path() / "run");
+    ASSERT_EQ(status, 0) << text;
+
+    const double vdd = fixture.corner->vdd;
+    const std::string inv = "vdd 0 sg13g2_inv_1";
+    const std::string aoi = "vdd 0 0 0 vdd 0 sg13g2_a221oi_1";
+    std::string deck = plain_header(fixture, "* plain fanout-of-two path", "sg13g2_inv_1");
+    deck += fmt::format(".include \"{}\"\n", fixture.setup.netlists.at("sg13g2_a221oi_1").path);
+    deck += fmt::format("vsource s 0 pwl(0 0 100p 0 150p {0} 2.1n {0} 2.15n 0)\n", spice_value(vdd));
+    deck += "xd1 d s " + inv + "\nxd2 n0 d " + inv + "\n";
+    for (int k = 1; k <= 6; ++k) {
+        deck += fmt::format("xs{0} n{0} n{1} {2}\n", k, k - 1, k % 2 ? inv : aoi);
+        deck += fmt::format("xside{0} side{0} n{0} {1}\n", k, inv);
+    }
+    deck += "xside7 side7 n6 " + inv + "\n";
+    const std::string half = spice_value(vdd / 2), low = spice_value(0.2 * vdd), high = spice_value(0.8 * vdd);
+    deck += plain_control(fixture, "tran 1p 4.1n 0 1p",
+                          {fmt::format("meas tran rise_delay trig v(n0) val={0} rise=1 targ v(n6) val={0} rise=1", half),
+                           fmt::format("meas tran fall_delay trig v(n0) val={0} fall=1 targ v(n6) val={0} fall=1", half),
+                           fmt::format("meas tran rise_slew trig v(n0) val={} rise=1 targ v(n0) val={} rise=1", low, high),
+                           fmt::format("meas tran fall_slew trig v(n0) val={} fall=1 targ v(n0) val={} fall=1", high, low)});
+    const std::string log = run_batch(fixture.scratch.path(), "path", deck);
+
+    for (const std::string edge : {"rise", "fall"}) {
+        const double plain = meas_value(log, edge + "_delay");
+        const double tact = reported(text, edge + "_delay");
+        std::printf("sg13g2 path %s launch at typ_1p20V_25C: %.3f ps plain, %.3f ps TACT\n", edge.c_str(),
+                    plain * 1e12, tact * 1e12);
+        EXPECT_NEAR(tact / plain, 1, 0.001) << edge;
+        EXPECT_NEAR(reported(text, edge + "_transition") * fixture.setup.slew_derate / meas_value(log, edge + "_slew"),
+                    1, 0.001) << edge;
+    }
 }
 
 }  // namespace
