@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, TL-1 to TL-7 while the ring cells' timing library was built, and AC-1 when use case 3's acceptance was judged on way 3. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, TL-1 to TL-7 while the ring cells' timing library was built, AC-1 when use case 3's acceptance was judged on way 3, and AC-2 when the timing library was timed on a path. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -129,7 +129,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - R4-1
      - sg13g2 inv_1 ring at typ_1p20V_25C: way 3 is -10.9 %, so a rule that left a missed ring's cells out of the patch library would remove sg13g2_inv_1, and Yosys ABC ``map`` then fails on the 4-bit counter.
      - High
-     - The ring gate judges way 4, the chain on the ring cells' timing library (README Section 10.1). A ring that misses leaves its cell out of the timing library only, listed as ``KIT_timing:liberty:CELL/CORNER/present`` with a reason that starts with ``left out by its ring:``, and the patch library, which the audit alone writes, keeps the cell's pin groups. Way 4 of the sg13g2 inv_1 ring at typ_1p20V_25C is -6.98 %, so no ring is left out today.
+     - The ring gate judges way 4, the chain on the ring cells' timing library (README Section 10.1). A ring that misses leaves its cell out of the timing library only, listed as ``KIT_timing:liberty:CELL/CORNER/present`` with a reason that starts with ``left out by its ring:``, and the patch library, which the audit alone writes, keeps the cell's pin groups. Way 4 of the sg13g2 inv_1 ring at typ_1p20V_25C is -2.13 %, so no ring is left out today.
      - ``RingGate`` with inv_1 at -10.1 % and -9.9 % of way 1, listed and unlisted, and ``RingGatesCli`` on report cases of both. The counter that maps with the patch library is issue 18's (``tact:part:yosys_mapping``), so its half of the case is not run yet.
    * - R4-2
      - ``.ci/run`` took 2542 s on 2 cores against the 2700 s rule, and the flip-flops back at the slow and fast corners would add about 800 s.
@@ -300,7 +300,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
    * - TL-6
      - signoff's reference check puts the sky130 tables of the extracted ring cells 17.49 % from the kit's own in the median at ff_n40C_1v95, against 10 % for an extracted netlist, with inv_1 furthest at 23.8 %.
      - High
-     - Not eased. The corner writes no sky130 timing library and stands in ``signoff/pending`` as ``sky130hd_timing:liberty:ff_n40C_1v95/present``, with the checks that then have no library. The ring gate still judges its rings, at 6.46 % and 1.99 %.
+     - Not eased. The corner writes no sky130 timing library and stands in ``signoff/pending`` as ``sky130hd_timing:liberty:ff_n40C_1v95/present``, with the checks that then have no library. The ring gate still judges its rings, at -2.56 % and +2.96 %.
      - ``RingGate.ListedCornerWritesNoLibraryAndStillJudgesItsRings`` and ``signoff run signoff/sky130hd_timing.toml`` in CI.
    * - TL-7
      - ``tact corners`` reads every ``signoff/KIT_*.toml`` as a patch configuration, which would ask the timing configuration for spec rows on the kit median and the independent check.
@@ -322,3 +322,8 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - High
      - Spec rows ``way3_CORNER`` judge way 3, out of reach after three attempts (``reports/way3``) and listed.
      - ``RingGatesCli`` and ``signoff run`` of both timing configurations.
+   * - AC-2
+     - The sg13g2 timing library timed a fanout-of-two path of its cells 8.3 to 14.4 % fast.
+     - High
+     - Ring pins carry C_delay ranges over the driver table's transitions. Spec rows ``path_CORNER`` judge the path.
+     - ``RingPath``, ``RingDrive`` and ``signoff run``.

@@ -180,6 +180,14 @@ Harness::Harness(HarnessSetup setup) : setup_(std::move(setup))
 
     const std::string text = read_text_file(setup_.template_path);
     timing_ = read_harness_timing(text, setup_.template_path);
+    if (setup_.ramp > 0) {
+        if (timing_.sequence && cell.ff.present)
+            throw std::runtime_error(setup_.cell + ": a driver ramp of its own is not given to a flip-flop sequence");
+        // whole steps, because the tran command prints the stop to six digits
+        const double stop = timing_.stop + std::max(0.0, setup_.ramp - timing_.ramp);
+        timing_.stop = std::ceil(stop / timing_.step - 1e-6) * timing_.step;
+        timing_.ramp = setup_.ramp;
+    }
 
     auto subckt = [&](const std::string& name) -> const Subckt& {
         auto found = setup_.netlists.find(name);

@@ -83,6 +83,10 @@ struct HarnessSetup {
     // 1 ps maximum step for the whole run and no breakpoints, only for the
     // comparison that holds the window step to it
     bool fine_throughout = false;
+
+    // driver input ramp in seconds in place of the template's, where
+    // positive; the stop moves out by the extra length of the ramp
+    double ramp = 0;
 };
 
 class Harness {

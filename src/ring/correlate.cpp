@@ -11,6 +11,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <set>
 #include <sstream>
 
@@ -23,6 +24,7 @@
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "ring/chain.h"
+#include "ring/drive.h"
 #include "ring/timing.h"
 #include "ring/timing_library.h"
 #include "ring/transistor.h"
@@ -330,6 +332,50 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         }
     }
 
+    // each ring input pin at every driver ramp of the corner's driver table,
+    // in its sensitizing states, which alone set the written value, beside way 1
+    struct DriveJob {
+        size_t work;
+        const KitRing* ring;
+        size_t ramp;
+        Job job;
+    };
+    std::vector<std::unique_ptr<CellSetups>> cell_setups;
+    std::vector<std::vector<double>> drive_ramps_of(works.size());
+    std::vector<DriveJob> drive_jobs;
+    const std::string ngspice_version = works.empty() ? "" : probe_ngspice_version(run_root);
+    for (size_t k = 0; k < works.size(); ++k) {
+        const CornerWork& work = works[k];
+        const std::vector<std::string> cells = ring_cells(*work.kit);
+        cell_setups.push_back(std::make_unique<CellSetups>(prepare_cells(paths, *work.kit, *work.corner, cells)));
+        const CellSetups& setups = *cell_setups.back();
+        drive_ramps_of[k] = drive_ramps(*work.kit, setups.shipped, work.setup.slew_derate);
+        for (const auto& ring : work.kit->rings) {
+            const KitCell* kit_cell = nullptr;
+            for (const auto& cell : setups.cells)
+                if (cell.name == ring.cell) kit_cell = &cell;
+            if (!kit_cell) throw std::runtime_error(fmt::format("{}: ring cell {} is not audited", work.kit->source_file,
+                                                                ring.cell));
+            std::vector<Measurement> measurements;
+            for (auto& measurement : plan_measurements(setups.shipped.cell(ring.cell), kit_cell->ties))
+                if (measurement.pin == ring.input &&
+                    state_class(measurement.state, measurement.edge) == StateClass::Sensitizing)
+                    measurements.push_back(measurement);
+            for (size_t r = 0; r < drive_ramps_of[k].size(); ++r) {
+                Job job;
+                job.setup = setups.setup_of(*work.kit, *work.corner, ring.cell);
+                job.setup.ramp = drive_ramps_of[k][r];
+                job.measurements = measurements;
+                job.label = fmt::format("{} {} {} {} at a {:.4g} ns ramp", work.kit->name, work.corner->name, ring.cell,
+                                        ring.input, job.setup.ramp * 1e9);
+                job.cache_folder = fs::absolute(paths.cache()).string();
+                job.ngspice_version = ngspice_version;
+                job.file_digests = circuit_file_digests(job.setup);
+                drive_jobs.push_back({k, &ring, r, job});
+            }
+        }
+    }
+
     int failures = 0, model_loads = 0, transients = 0;
     double seconds = 0;
     auto collect = [&](const TaskResult& result) {
@@ -357,6 +403,11 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                                      variant_name(run.setup.variant)),
                          size, [setup](const std::string& folder) { return way1_task(*setup, folder); }});
     }
+    for (const auto& drive : drive_jobs) {
+        const Job* job = &drive.job;
+        tasks.push_back({job->label, job->measurements.size(),
+                         [job](const std::string& folder) { return measure_job(*job, folder); }});
+    }
     auto phase_start = std::chrono::steady_clock::now();
     auto phase_seconds = [&] {
         const auto now = std::chrono::steady_clock::now();
@@ -370,6 +421,26 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     // way-1 entries per kit corner and variant
     std::vector<std::map<RingVariant, nlohmann::json>> way1(works.size());
     std::vector<bool> way1_ok(works.size(), true);
+
+    // ring pin values at every driver ramp, by corner, ring and edge
+    std::vector<std::map<std::string, std::map<Edge, std::vector<double>>>> drive_values(works.size());
+    for (size_t n = 0; n < drive_jobs.size(); ++n) {
+        const DriveJob& drive = drive_jobs[n];
+        const JobResult job = job_result(way1_results[runs.size() + n]);
+        model_loads += job.model_loads;
+        transients += job.transients;
+        seconds += job.seconds;
+        try {
+            if (!job.ok) throw std::runtime_error(job.error);
+            for (Edge edge : {Edge::Rise, Edge::Fall})
+                drive_values[drive.work][drive.ring->name][edge].push_back(
+                    drive_value(job.records, drive.ring->input, edge));
+        } catch (const std::exception& error) {
+            std::cerr << "error: " << drive.job.label << ": " << error.what() << "\n";
+            ++failures;
+            way1_ok[drive.work] = false;
+        }
+    }
     for (size_t n = 0; n < runs.size(); ++n) {
         if (!collect(way1_results[n])) {
             way1_ok[runs[n].work] = false;
@@ -549,6 +620,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     const auto pending = read_pending(paths.pending().string());
     int gate_failures = 0;
     std::vector<PathRow> path_rows;
+    std::vector<DriveRow> drive_rows;
     for (size_t n = 0; n < staged.size(); ++n) {
         const size_t k = staged[n];
         const CornerWork& work = works[k];
@@ -561,6 +633,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
             const LibertyLibrary& tact = tact_rings[k];
             const double time_unit = time_unit_seconds(shipped.time_unit);
             const double load_unit = shipped.capacitive_load_unit_farads;
+            const bool built_corner = !work.capacitances.candidate;
 
             // tables of each ring cell from its share of the grid points
             const auto& output = timing_results[n].output;
@@ -574,8 +647,25 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                     results.push_back({output.at("delay").at(m).get<double>(),
                                        output.at("transition").at(m).get<double>()});
                 offset += count;
-                tabled[ring.name] = {patch_cell_of(tact.cell(ring.cell)),
-                                     {timing_tables(ring, grid, results, time_unit, load_unit)}};
+                // the ring pin's range over the driver ramps, beside its written value
+                PatchCell cell = patch_cell_of(tact.cell(ring.cell));
+                const double tact_unit = tact.capacitive_load_unit_farads;
+                for (auto& pin : cell.pins) {
+                    if (pin.name != ring.input) continue;
+                    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                        const auto& written = edge == Edge::Rise ? pin.rise_capacitance : pin.fall_capacitance;
+                        if (!written)
+                            throw std::runtime_error(fmt::format("{}: {} {} has no {}_capacitance", tact.path,
+                                                                 ring.cell, ring.input, edge_name(edge)));
+                        const auto range =
+                            drive_range(*written * tact_unit, drive_values[k].at(ring.name).at(edge));
+                        (edge == Edge::Rise ? pin.rise_capacitance_range : pin.fall_capacitance_range) =
+                            std::make_pair(range.first / tact_unit, range.second / tact_unit);
+                        drive_rows.push_back({kit.name, corner, ring.name, ring.cell, ring.input, edge_name(edge),
+                                              !built_corner, *written * tact_unit, range.first, range.second});
+                    }
+                }
+                tabled[ring.name] = {cell, {timing_tables(ring, grid, results, time_unit, load_unit)}};
             }
             if (offset != output.at("delay").size())
                 throw std::runtime_error(fmt::format("{} timing results for {} grid points",
@@ -666,6 +756,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     // report
     std::ostringstream text, csv;
     write_ring_text(text, command, rows, measured);
+    if (!drive_rows.empty()) write_drive_text(text, drive_rows);
     if (!path_rows.empty()) write_path_text(text, path_rows);
     write_ring_csv(csv, rows, measured);
     const fs::path folder = paths.build / "report";

@@ -516,6 +516,24 @@ void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows, const s
     }
 }
 
+void write_drive_text(std::ostream& out, const std::vector<DriveRow>& rows)
+{
+    using Align = TextTable::Align;
+    out << "\nCapacitance range of the ring pins in the timing library. The pin is measured as the audit\n"
+           "measures it, with the driver's input ramped over every input transition of the driver cell's\n"
+           "cell_rise table. The range runs from the least to the greatest of those values and the written\n"
+           "C_delay, and a max analysis in OpenSTA takes its greatest value as the pin's load.\n\n";
+    TextTable table;
+    for (const char* header : {"kit", "corner", "ring", "pin", "edge"}) table.column(header, Align::Left);
+    for (const char* header : {"written_fF", "least_fF", "greatest_fF", "greatest_%"}) table.column(header, Align::Right);
+    table.column("capacitances", Align::Left);
+    for (const auto& row : rows)
+        table.row({row.kit, row.corner, row.ring, row.pin, row.edge, fmt::format("{:.3f}", row.written * 1e15),
+                   fmt::format("{:.3f}", row.least * 1e15), fmt::format("{:.3f}", row.greatest * 1e15),
+                   percent((row.greatest - row.written) / row.written), row.candidate ? "candidate" : "written"});
+    table.write(out);
+}
+
 void write_path_text(std::ostream& out, const std::vector<PathRow>& rows)
 {
     using Align = TextTable::Align;

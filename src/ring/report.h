@@ -123,6 +123,17 @@ void to_json(nlohmann::json& out, const PathRow& row);
 void from_json(const nlohmann::json& in, PathRow& row);
 
 // ---------------------------------------------------------------------------
+// Ring pin range
+// ---------------------------------------------------------------------------
+// Capacitance range of a ring input pin in the timing library, over the
+// driver ramps of the corner's driver table and the written value, farads
+struct DriveRow {
+    std::string kit, corner, ring, cell, pin, edge;
+    bool   candidate = false;   // corner left out by its kit median
+    double written = 0, least = 0, greatest = 0;
+};
+
+// ---------------------------------------------------------------------------
 // Measured frequencies
 // ---------------------------------------------------------------------------
 // CSV with a '# source:' comment line, the header
@@ -153,7 +164,8 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
 void write_ring_csv(std::ostream& out, const std::vector<RingRow>& rows,
                     const std::optional<MeasuredFile>& measured);
 
-// Section of the ring report on the fanout-of-two path
+// Sections of the ring report on the ring pins' ranges and the fanout-of-two path
+void write_drive_text(std::ostream& out, const std::vector<DriveRow>& rows);
 void write_path_text(std::ostream& out, const std::vector<PathRow>& rows);
 
 }  // namespace tact

@@ -19,6 +19,7 @@
 #include "batch_run.h"
 #include "child_process.h"
 #include "engine/netlist.h"
+#include "ring/drive.h"
 #include "scratch.h"
 
 namespace tact {
@@ -94,6 +95,91 @@ TEST(PlainDeck, ChargeAndDelayEqualTheRecord)
     ASSERT_GT(record_charge, 0) << "a rising pin draws positive charge";
     EXPECT_NEAR(plain_q / record_charge, 1, 0.0005);
     EXPECT_NEAR(plain_d / record_delay, 1, 0.00001);
+}
+
+// sg13g2_inv_1 A rising at the typical corner with the driver ramped over
+// the slowest input transition of the inv_1 table, the greatest value of the
+// ring pin's range in the timing library. The plain deck takes the circuit of
+// the audit's deck and the ramped harness's own commands, and ngspice's
+// measure in batch mode takes the charge.
+TEST(PlainDeck, SlowestDriverRampChargeEqualsTheRecord)
+{
+    const std::string ngspice = program_path("ngspice");
+    ASSERT_FALSE(ngspice.empty()) << "ngspice is not on PATH, so the plain deck cannot run";
+
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
+    const KitCorner& corner = kit.corners.front();
+    const std::string cell = kit.driver_cell;
+    const Scratch scratch("tact_plain_ramp");
+    const fs::path& folder = scratch.path();
+    AuditPaths paths;
+    paths.root = TACT_SOURCE_DIR;
+    paths.build = folder / "build";
+
+    const auto decks = write_plain_decks(paths, kit, corner, {cell}, folder / "decks");
+    const PlainDeck& deck = decks.front().measurement.edge == Edge::Rise ? decks.front() : decks.back();
+    ASSERT_EQ(deck.measurement.edge, Edge::Rise);
+
+    // harness at the slowest ramp, and at the template's own
+    const CellSetups prepared = prepare_cells(paths, kit, corner, {cell});
+    HarnessSetup setup = prepared.setup_of(kit, corner, cell);
+    const Harness fast_harness(setup);
+    const std::vector<double> ramps = drive_ramps(kit, prepared.shipped, 1.0);
+    setup.ramp = ramps.back();
+    ASSERT_NEAR(setup.ramp, 2.5074e-9 / 0.6, 1e-12) << "the slowest sg13g2_inv_1 input transition, 20 to 80 %";
+    const Harness harness(setup);
+    EXPECT_NEAR(harness.timing().stop - fast_harness.timing().stop, setup.ramp - fast_harness.timing().ramp, 1e-12);
+
+    fs::create_directories(folder / "run");
+    const auto [status, report] = simulate_in_child(
+        [&](Session& session) {
+            harness.load(session);
+            const Record slow = harness.measure(session, deck.measurement.pin, Edge::Rise, deck.measurement.state);
+            fast_harness.load(session);
+            const Record fast =
+                fast_harness.measure(session, deck.measurement.pin, Edge::Rise, deck.measurement.state);
+            return fmt::format("{:.12e} {:.12e}", slow.windows.q_delay, fast.windows.q_delay);
+        },
+        folder / "run");
+    ASSERT_EQ(status, 0) << report;
+    double record_charge = 0, fast_charge = 0;
+    std::istringstream(report) >> record_charge >> fast_charge;
+
+    // circuit of the audit's deck, commands of the ramped harness, measures of the audit's deck
+    const std::string text = deck.text;
+    const size_t control = text.find(".control\n");
+    const size_t tran = text.find("\ntran ", control);
+    const size_t measures = text.find('\n', tran + 1) + 1;
+    ASSERT_NE(control, std::string::npos);
+    ASSERT_NE(tran, std::string::npos);
+    std::string plain = text.substr(0, control) + ".control\nset num_threads=1\n";
+    for (const auto& library : kit.osdi) plain += "pre_osdi " + library + "\n";
+    for (const auto& line : harness.script(deck.measurement.pin, Edge::Rise, deck.measurement.state))
+        plain += line + "\n";
+    plain += text.substr(measures);
+    const std::string log = run_batch(folder / "plain", "ramp", plain);
+    const double plain_q = meas_value(log, plain_charge);
+
+    std::printf("charge at a %.4g ns ramp %.6e C plain, %.6e C TACT (%+.4f %%), %.6e C at the template's ramp\n",
+                setup.ramp * 1e9, plain_q, record_charge, (plain_q / record_charge - 1) * 100, fast_charge);
+    ASSERT_GT(record_charge, 0) << "a rising pin draws positive charge";
+    EXPECT_NEAR(plain_q / record_charge, 1, 0.0005);
+    EXPECT_GT(record_charge / fast_charge, 1.05) << "the slow ramp must raise the charge, as the ring report shows";
+}
+
+// A flip-flop keeps the template's ramp, because its sequence is timed by it
+TEST(PlainDeck, DriverRampOfAFlipFlopFails)
+{
+    const Kit kit = load_kit_by_name(std::string(TACT_SOURCE_DIR) + "/kits", "sg13g2");
+    const KitCorner& corner = kit.corners.front();
+    const Scratch scratch("tact_plain_ramp_ff");
+    AuditPaths paths;
+    paths.root = TACT_SOURCE_DIR;
+    paths.build = scratch.path() / "build";
+    const CellSetups prepared = prepare_cells(paths, kit, corner, {"sg13g2_sdfrbpq_1"});
+    HarnessSetup setup = prepared.setup_of(kit, corner, "sg13g2_sdfrbpq_1");
+    setup.ramp = 1e-9;
+    EXPECT_THROW(Harness{setup}, std::runtime_error);
 }
 
 // sky130_fd_sc_hd__nor2_8 B with A=0 at the typical corner, both edges. The

@@ -13,7 +13,7 @@ Table 1. Commands
 | `make audit` | Measures every cell of both kits at every corner of Table 8, times the rings (Section 10) and writes every output of Section 3 |
 | `make test` | Runs the unit tests with ctest |
 
-`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the six configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which characterises the ring cells' timing library, times the rings of both kits at every audited corner four ways and writes the ring report (Section 10), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
+`tact audit` measures each kit's typical corner unless `--corner` names corners or gives `all`. A corner that the kit description does not hold is an error that names the kit's corners. `make sample` measures the CI sample of Section 8, and `make signoff` runs the sample, the corner check and `signoff run` on the six configurations. `make sample` runs one `tact audit` per kit corner (`make sample-KIT-CORNER`, listed by `make sample-corners`), which costs no parallelism, because a single command audits its kits and corners one after another. `.ci/run` is the CI script. It runs `make build`, `make test`, the audit of each kit corner of the sample, `make ring`, `make plots`, the corner check and `signoff run`, prints the time of each part, and prints `signoff/pending` last. `make ring` runs `tact ring`, which characterises the ring cells' timing library with the ring pins' capacitance ranges, times the rings of both kits at every audited corner four ways and the sg13g2 fanout-of-two path on that library, and writes the ring report (Sections 10 and 10.1), and `make sample` ends with it. `make plots` draws the skew curves of every kit corner of the sample and the ring periods with gnuplot (Sections 9 and 10). `make -k steps` compares the window step of the transients with a run at 1 ps throughout (Section 4.3). `bash bench/run` is the benchmark of the audit on two cores (Section 8 and `bench/README.md`), and `bench/report.txt` holds the figures of its last run.
 
 TACT needs these programs of the machine image: ngspice 45 with libngspice, Magic, OpenSTA (`sta`), Yosys and `signoff`. gnuplot is installed with the Debian packages. The process kits are read under `$PDK_ROOT`.
 
@@ -32,11 +32,11 @@ Table 2. Sign-off configurations
 | `signoff/sg13g2.toml` | sg13g2_stdcell | Every audited cell | typ_1p20V_25C | None | 25 % |
 | `signoff/sg13g2_corners.toml` | sg13g2_stdcell | Every audited cell | slow_1p08V_125C, fast_1p32V_m40C | None | 25 % |
 | `signoff/sky130hd_timing.toml` | sky130_fd_sc_hd | inv_1 and a221oi_1, timing library | None | ff_n40C_1v95 by its tables | Way 3 and ring gate, 10 % |
-| `signoff/sg13g2_timing.toml` | sg13g2_stdcell | inv_1 and a221oi_1, timing library | All three | None | Way 3 and ring gate, 10 % |
+| `signoff/sg13g2_timing.toml` | sg13g2_stdcell | inv_1 and a221oi_1, timing library | All three | None | Way 3, ring gate and path, 10 % |
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
-The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges use case 3's acceptance with a spec row per built corner on `ring_way3_worst_pct` (`way3_CORNER`), the ring gate with one on `ring_way4_worst_pct`, and the tables with its arcs and reference checks. The acceptance misses at sky130 ff_n40C_1v95 and at sg13g2 typ_1p20V_25C and slow_1p08V_125C, and those three rows stand in `signoff/pending` as out of reach (Section 10).
+The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges use case 3's acceptance with a spec row per built corner on `ring_way3_worst_pct` (`way3_CORNER`), the ring gate with one on `ring_way4_worst_pct`, the fanout-of-two path of sg13g2 with one on `path_worst_pct` (`path_CORNER`), and the tables with its arcs and reference checks. The acceptance misses at sky130 ff_n40C_1v95 and at sg13g2 typ_1p20V_25C and slow_1p08V_125C, and those three rows stand in `signoff/pending` as out of reach (Section 10).
 
 A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
@@ -60,15 +60,16 @@ Table 3. Outputs
 | Record cache | `build/cache/KEY.json` | No |
 | Netlists (sky130 extracted by `magic/extract.tcl`, C only, capacitor cards sorted) | `build/netlist/KIT/CELL.spice` | No |
 | Run folders with the deck and the ngspice log | `build/run/worker-N/` | No |
-| Ring report, ways 1 to 4 with the attribution, the ring cells' timing status, the normalised ring edges and the measured frequencies (Section 10) | `build/report/ring.txt`, `.csv`, `.json` | `reports/ring.txt` |
-| Timing library of the ring cells, whole cells with the patch library's header, at a built corner with the cells whose rings pass (Section 10.1) | `build/lib/KIT/CORNER/tact_KIT_CORNER_timing.lib` | `liberty/tact_KIT_CORNER_timing.lib` |
+| Ring report, ways 1 to 4 with the attribution, the ring cells' timing status, the normalised ring edges, the measured frequencies, the ring pins' capacitance ranges and the fanout-of-two path (Sections 10 and 10.1) | `build/report/ring.txt`, `.csv`, `.json` | `reports/ring.txt` |
+| Fanout-of-two path, every variant and launch at every corner of a kit with `[timing] path` (Section 10.1) | `build/report/path.json` | No |
+| Timing library of the ring cells, whole cells with the patch library's header and capacitance ranges on the ring pins, at a built corner with the cells whose rings pass (Section 10.1) | `build/lib/KIT/CORNER/tact_KIT_CORNER_timing.lib` | `liberty/tact_KIT_CORNER_timing.lib` |
 | Candidate timing library of both ring cells, read by way 4 | `build/lib/KIT/CORNER/candidate/tact_KIT_CORNER_timing.lib` | No |
 | Plot of the ring periods, drawn by `plot/ring.gp` | `build/report/ring.png` | No |
 | OpenSTA load scripts of way 3, one per launch edge, with the chain netlist, scripts and logs of ways 2 and 3 | `build/sta/KIT/CORNER/loads_rise.tcl`, `loads_fall.tcl` | No |
 
 The committed samples are those of the CI sample (Section 8) at every corner, and the ring report of every corner. Each carries the command that generated it in its first line, and `signoff run` compares each with the rebuilt file.
 
-`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error. `tact gates --ring` prints the way-3 and way-4 figures of the corner from the ring report instead, and fails on a ring without a figure, a corner that is not built, and a corner whose every ring is left out of the timing library.
+`tact gates --kit KIT --corner CORNER` prints the gate figures of Table 4 from the reports of one kit and corner. A missing or unreadable report, a written pin edge without a check point, or a kit with a skew sweep and no zero-skew figure, is an error. `tact gates --ring` prints the way-3, path and way-4 figures of the corner from the ring report and `path.json` instead, and fails on a ring or path launch without a figure, a corner that is not built, and a corner whose every ring is left out of the timing library.
 
 Table 4. Gate figures
 
@@ -84,6 +85,8 @@ Table 4. Gate figures
 | `simultaneous_switching_slew_pct` | The simultaneous switching figure taken on C_slew | Reported |
 | `ring_way3_pct_RING` (`--ring`) | Way 3 of each ring less way 1, over way 1 | Reported |
 | `ring_way3_worst_pct` (`--ring`) | Largest absolute way-3 error over every ring, use case 3's acceptance | 10 % at every built corner, unmet at three (Section 10) |
+| `path_VARIANT_LAUNCH_pct` (`--ring`) | The fanout-of-two path in OpenSTA on the timing library less ngspice, over ngspice, for the open and loaded variants and both launch edges | Reported |
+| `path_worst_pct` (`--ring`) | Largest absolute path error, at a kit with `[timing] path` | 10 % at every built corner |
 | `ring_way4_pct_RING` (`--ring`) | Way 4 of each ring less way 1, over way 1 | Reported |
 | `ring_left_out` (`--ring`) | Rings whose own miss leaves their cell out of the timing library | Reported |
 | `ring_way4_worst_pct` (`--ring`) | Largest absolute way-4 error over the other rings | 10 % at every built corner |
@@ -409,24 +412,24 @@ Table 16. Parts of the way-3 error
 
 `tact ring --measured FILE` prints measured frequencies beside the periods. The file is a CSV with a `# source:` line, the header `kit,ring,stages,corner,frequency_mhz` and one row per ring and corner. A file without a source line, a garbled row, a kit, ring or corner that the report does not hold, or another stage count is an error that names the file and line. The report copies the source line into its first lines. `make ring` passes `tests/cases/ring/measured.csv`, whose frequencies are made up for the tests and whose source line says that they are not silicon data, so the committed report says so too.
 
-Table 17 gives the periods of the ring report committed in 7d24113 (`tact ring -j 8 --measured tests/cases/ring/measured.csv`). Its ways 1 to 3 equal those of the sample run of commit a8ad1e2 to the last digit.
+Table 17 gives the periods of the committed ring report, from `make ring JOBS=8` on the sample build (`tact ring -j 8 --measured tests/cases/ring/measured.csv`). Its ways 1 to 3 equal those of the sample run of commit a8ad1e2 to the last digit, and way 4 is timed on the timing libraries with the ring pins' capacitance ranges of Section 10.1.
 
 Table 17. Ring periods and errors against way 1
 
 | Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Way 4 | Capacitances |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | 750.1 ps (-9.61 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | 2215.5 ps (+0.46 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | 1116.0 ps (-11.94 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | 3526.8 ps (-0.11 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | 600.8 ps (-6.46 %) | Written |
-| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | 1614.2 ps (+1.99 %) | Written |
-| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | 540.6 ps (-6.98 %) | Written |
-| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | 1401.8 ps (+3.90 %) | Written |
-| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | 853.8 ps (-7.13 %) | Written |
-| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | 2308.8 ps (+6.98 %) | Written |
-| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | 352.2 ps (-8.45 %) | Written |
-| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | 897.8 ps (+0.73 %) | Written |
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | 775.5 ps (-6.55 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | 2230.1 ps (+1.12 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | 1150.9 ps (-9.19 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | 3547.9 ps (+0.49 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | 625.8 ps (-2.56 %) | Written |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | 1629.6 ps (+2.96 %) | Written |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | 568.8 ps (-2.13 %) | Written |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | 1428.0 ps (+5.84 %) | Written |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | 893.1 ps (-2.85 %) | Written |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | 2337.0 ps (+8.29 %) | Written |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | 374.0 ps (-2.80 %) | Written |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | 921.3 ps (+3.38 %) | Written |
 
 Table 18 gives the attribution of the way-3 error from the same run.
 
@@ -451,32 +454,48 @@ The rings show two kinds of error. For sg13g2 the shipped Liberty times both rin
 
 Use case 3's acceptance is therefore unmet at three of the four built corners. Way 3 lies outside 10 % of way 1 for both sky130 rings at ff_n40C_1v95 (-31.79 and -17.60 %) and for the sg13g2 inv_1 ring at typ_1p20V_25C (-11.07 %) and slow_1p08V_125C (-13.77 %). It holds for the sg13g2 a221oi_1 ring at every corner and for the inv_1 ring at fast_1p32V_m40C (-4.54 %). The acceptance lets TACT change only the ring pins' capacitances, and no other measurement of them tried so far meets it while the written values keep the independent check, so the rows `way3_ff_n40C_1v95`, `way3_typ_1p20V_25C` and `way3_slow_1p08V_125C` stand in `signoff/pending` as out of reach, with the records of three attempts under `reports/way3/` (signoff's `out_of_reach`). A ring that misses way 3 leaves no cell out of the patch library, whose pins pass their own gates, because Yosys needs inv_1 to map the counter (R4-1 of `doc/design_review.rst`).
 
-Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -8.45 % (sg13g2 inv_1 at fast_1p32V_m40C) to +6.98 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -11.94 % (inv_1 at ss_100C_1v60, reported and not judged) to +0.46 %. It is a prediction beside the acceptance and does not stand for it.
+Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -2.85 % (sg13g2 inv_1 at slow_1p08V_125C) to +8.29 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -9.19 % (inv_1 at ss_100C_1v60, reported and not judged) to +1.12 %. It is a prediction beside the acceptance and does not stand for it.
 
 The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C, with its three model loads and three transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
 
 ### 10.1 Timing Library of the Ring Cells
 
-The shipped tables and the input waveform set most of way 3's error, so the ring cells get their own timing from TACT, and way 4 times the chain on it beside use case 3's acceptance. For inv_1 (A to Y) and a221oi_1 (A1 to Y, with `when` and `sdf_cond` of the ring's side state A2 high and B1, B2 and C1 low) of each kit at each audited corner, `tact ring` simulates `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the grid of the shipped arc of the same state, with linear loads and the corner's thresholds. The pins carry TACT's capacitances from the corner's patch library, and the header is the patch library's. The grid gains a point below each axis where the ring runs below it, at 0.9 of the least input transition of way 1 or of the ring's own pin load, rounded down to two significant digits, and the points that the kit description adds under `[timing]` where signoff's arcs check found a table off between points (1.075 ns for sky130 and 0.4851 ns for sg13g2). Delay runs from the input's to the output's delay threshold, and a delay may be negative (sky130 inv_1 falling at 1.5 ns and 0.5 fF gives -22.4 ps at tt_025C_1v80, because its output crosses before its input).
+The shipped tables and the input waveform set most of way 3's error, so the ring cells get their own timing from TACT, and way 4 times the chain on it beside use case 3's acceptance. For inv_1 (A to Y) and a221oi_1 (A1 to Y, with `when` and `sdf_cond` of the ring's side state A2 high and B1, B2 and C1 low) of each kit at each audited corner, `tact ring` simulates `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the grid of the shipped arc of the same state, with linear loads and the corner's thresholds. The pins carry TACT's capacitances from the corner's patch library, the ring input pins with a capacitance range beside them, and the header is the patch library's. The grid gains a point below each axis where the ring runs below it, at 0.9 of the least input transition of way 1 or of the ring's own pin load, rounded down to two significant digits, and the points that the kit description adds under `[timing]` where signoff's arcs check found a table off between points (1.075 ns for sky130 and 0.4851 ns for sg13g2). Delay runs from the input's to the output's delay threshold, and a delay may be negative (sky130 inv_1 falling at 1.5 ns and 0.5 fF gives -22.4 ps at tt_025C_1v80, because its output crosses before its input).
 
 `decks/timing.sp` holds one ring cell per ring and output edge, tied as in its ring, driven at its ring input and loaded by a capacitor. The models load once, and each grid point is one transient after the sources and capacitors are altered. ngspice keeps its own step control up to 50 ps. The first build placed every grid point in one circuit and one transient, which took 55 to 100 s per corner, because every case was then stepped at every other case's edges. One transient per point takes 8.3 to 9.0 s per sky130 corner and 16.7 to 20.0 s per sg13g2 corner, in the run of the committed report on 8 workers. `RingTimingNgspice.OwnStepControlAgainstOnePicosecond` compares the second and third grid points of both axes of every arc of both kits at the typical corners, in two rounds, with a 1 ps maximum step. Delay agreed within 0.09 % and slew within 0.71 %, against the 0.5 % and 1.5 % of the TACT Architecture (Section 3.9). The altered round agrees within 0.1 % with the same points placed in a circuit of their own.
 
-The input edge is a ramp for sky130. For sg13g2 it is the inv_1 ring's own edge, the mean of the rising and falling input edges of its middle stage normalised to the time between the slew thresholds, which the ring report prints for every ring and corner. A ramp left way 4 of the sg13g2 inv_1 ring at -21.31, -20.88 and -20.59 % of way 1 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, the waveform gap of Table 18, and the ring's own edge gives -6.98, -7.13 and -8.45 %. The edge stands in `kits/sg13g2.toml` as `[timing] waveform` and in `signoff/sg13g2_timing.toml` as `[models] waveform`, so that signoff's arcs check drives the tables with the same edge (`RingTimingArc.TimingConfigurationDeclaresTheKitsEdge`). `tact ring` fails when the kit's edge lies more than 0.02 of the threshold time from the ring's own at the kit's first corner at any share of the swing, and prints the edge of the run. sky130 keeps the ramp, whose way 4 lies within 10 % at its built corner.
+The input edge is a ramp for sky130. For sg13g2 it is the inv_1 ring's own edge, the mean of the rising and falling input edges of its middle stage normalised to the time between the slew thresholds, which the ring report prints for every ring and corner. With the pins at their written C_delay and no range, a ramp left way 4 of the sg13g2 inv_1 ring at -21.31, -20.88 and -20.59 % of way 1 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, the waveform gap of Table 18, and the ring's own edge gave -6.98, -7.13 and -8.45 %. The edge stands in `kits/sg13g2.toml` as `[timing] waveform` and in `signoff/sg13g2_timing.toml` as `[models] waveform`, so that signoff's arcs check drives the tables with the same edge (`RingTimingArc.TimingConfigurationDeclaresTheKitsEdge`). `tact ring` fails when the kit's edge lies more than 0.02 of the threshold time from the ring's own at the kit's first corner at any share of the swing, and prints the edge of the run. sky130 keeps the ramp, whose way 4 lies within 10 % at its built corner.
+
+Each ring input pin carries `rise_capacitance_range` and `fall_capacitance_range` over the drive of the corner's driver table. `tact ring` measures the pin as the audit does, in its sensitizing states, with the driver's input ramped in turn over every input transition of the driver cell's `cell_rise` table, each taken between the slew thresholds, scaled by the slew derate and stretched to a rail-to-rail ramp (31 ps to 4.179 ns for sg13g2). The range runs from the least to the greatest of those values and the written C_delay. A receiver draws more charge before its input's 50 % point from a slower edge, so the greatest value lies at the slowest transition on every pin edge, 2.2 to 16.5 % above the written value (sg13g2_a221oi_1 A1 falling at fast_1p32V_m40C), and the ring report prints every range. A max analysis in OpenSTA 3.1 takes the greatest value as the pin's load and a min analysis the least, so a setup path is timed on the largest load that a driver of the kit's own table meets, and `rise_capacitance` and `fall_capacitance` stay the delay-equivalent values of the patch library, which the independent check holds. The ramp replaces the harness's `tact_ramp` for the run (`HarnessSetup::ramp`, refused for a flip-flop sequence), and the stop moves out by the extra length. `PlainDeck.SlowestDriverRampChargeEqualsTheRecord` holds the greatest value of sg13g2_inv_1 A rising at typ_1p20V_25C (4.179 ns, 2.876 fF) to a plain batch deck within 0.05 %, 13 % above the charge at the template's ramp.
+
+The library is held to 10 % of ngspice over a fanout-of-two path of the ring cells at every sg13g2 corner. `kits/sg13g2.toml` names its stages under `[timing] path` (inv_1, a221oi_1, inv_1, a221oi_1, inv_1, a221oi_1, each tied as in its ring). Every stage output also drives the A input of one more inv_1, the last output drives two, and two inv_1 stages drive the first stage from a 50 ps ramp, with no wire load. In the open variant the outputs of those side stages are open, and in the loaded variant each drives one more inv_1. `tact ring` runs both variants in one ngspice circuit (`decks/path.sp`), a rising and a falling launch in one transient, on the audit's netlists and models. It then times the path in OpenSTA 3.1 on the corner's candidate timing library alone (`sta/path.tcl`, max analysis), with the 20 to 80 % transition that ngspice gives at the first stage input, and a warning of OpenSTA fails the run. The delay runs from the first stage input's 50 % crossing to the last output's. `tact gates --ring` prints the error of each variant and launch and the worst as `path_worst_pct`, which `signoff/sg13g2_timing.toml` holds to 10 % with a spec row per corner.
+
+Table 19a gives the path of the committed ring report, with the error taken as OpenSTA less ngspice over ngspice.
+
+Table 19a. Fanout-of-two path on the timing library
+
+| Corner | Open, rising launch | Open, falling launch | Loaded, rising launch | Loaded, falling launch |
+|---|---|---|---|---|
+| typ_1p20V_25C | 579.8 ps, -8.68 % | 424.5 ps, -7.85 % | 566.7 ps, -6.57 % | 417.3 ps, -6.26 % |
+| slow_1p08V_125C | 903.6 ps, -8.29 % | 675.5 ps, -5.89 % | 885.0 ps, -6.36 % | 664.8 ps, -4.38 % |
+| fast_1p32V_m40C | 374.6 ps, -9.09 % | 292.2 ps, -8.90 % | 365.3 ps, -6.78 % | 286.6 ps, -7.11 % |
+
+Each entry gives the ngspice delay and the error. OpenSTA stays fast on every path, because a receiver also stretches the tail of the edge that drives it, which a pin capacitance cannot carry.
 
 Way 4 reads the candidate timing library of both ring cells. At a built corner each ring must lie within 10 % of way 1. A ring that misses leaves its cell out of that corner's timing library only, while `signoff/pending` lists it as `KIT_timing:liberty:CELL/CORNER/present` with a reason that starts with `left out by its ring:` and gives the way-4 error and the attribution. The patch library keeps the cell's pin groups. `tact ring` fails when an unlisted ring misses and when a listed ring passes, and the ring stays in the report. A cell or a whole corner listed in `signoff/pending` for its tables (`KIT_timing:liberty:CORNER/present`) is left out of the timing library too, and its rings are still judged. At a corner left out by its kit median the rings are reported and not judged.
 
-Table 19 gives the sign-off of the timing configurations from `signoff run` on the libraries of the ring report committed in 7d24113. The way-3 rows were run on a `make sample` build whose ring report equals the committed one line for line.
+Table 19 gives the sign-off of the timing configurations from `signoff run` on the libraries and the ring report that are committed, from `make ring JOBS=8` on the sample build.
 
 Table 19. Sign-off of the timing libraries
 
-| Configuration | Liberty | Reference median | Arcs | Way 3, use case 3's acceptance | Ring gate, way 4 |
-|---|---|---|---|---|---|
-| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 11.07 and 13.77 % out of reach, 4.54 % passes, against 10 % | 6.98, 7.13 and 8.45 % against 10 % |
-| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 31.79 % out of reach, against 10 % | 6.46 % against 10 % |
+| Configuration | Liberty | Reference median | Arcs | Way 3, use case 3's acceptance | Ring gate, way 4 | Fanout-of-two path |
+|---|---|---|---|---|---|---|
+| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 11.07 and 13.77 % out of reach, 4.54 % passes, against 10 % | 5.84, 8.29 and 3.38 % against 10 % | 8.68, 8.29 and 9.09 % against 10 % |
+| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 31.79 % out of reach, against 10 % | 2.96 % against 10 % | Not run, no `[timing] path` |
 
-The three arcs items that miss are the charge-over-swing capacitance of sg13g2_inv_1 A, which stand in `signoff/pending` with the `tool:` reason of the patch configurations. The sky130 tables of the extracted cells lie 17.49 % from the kit's tables in the median, past the 10 % that signoff allows an extracted netlist, as the table gap of Table 18 foretold. The corner ff_n40C_1v95 therefore writes no sky130 timing library and stands in `signoff/pending` as `sky130hd_timing:liberty:ff_n40C_1v95/present`, with the checks that then have no library. Its rings are judged from the candidate library, at 6.46 % (inv_1) and 1.99 % (a221oi_1).
+The three arcs items that miss are the charge-over-swing capacitance of sg13g2_inv_1 A, which stand in `signoff/pending` with the `tool:` reason of the patch configurations. The sky130 tables of the extracted cells lie 17.49 % from the kit's tables in the median, past the 10 % that signoff allows an extracted netlist, as the table gap of Table 18 foretold. The corner ff_n40C_1v95 therefore writes no sky130 timing library and stands in `signoff/pending` as `sky130hd_timing:liberty:ff_n40C_1v95/present`, with the checks that then have no library. Its rings are judged from the candidate library, at -2.56 % (inv_1) and +2.96 % (a221oi_1).
 
-The tests hold the ring gate just past 10 % on both sides, with a listed and an unlisted miss and pass, a listed corner and a corner that is not built (`RingGate`), and `tact gates --ring` on report cases with inv_1 at -9.9 % and at -10.1 %, a missing ring and a corner that is not built (`RingGatesCli`). The same cases give way 3 of inv_1 at -9.9 % before a221oi_1 at +3 %, and of inv_1 at +2 % before a221oi_1 at -10.1 %, so the worst is taken in both orders and just inside and past 10 %. The timing library is written and read back with every table value, a point of each arc in both orders of two unequal values, a garbled and a missing table value, and read by OpenSTA and Yosys with no warning (`TimingLibrary`). The grid, the tables from the grid points and the scaled input edge have tests of their own (`RingTimingGrid`, `RingTimingTables`, `RingStages.WaveformScaledToTheTransitionOnBothEdges`), and `TimingConfigs.ProjectConfigurationsKeepTheLibrariesApart` holds that no configuration lists the patch and the timing library of one corner.
+The tests hold the ring gate just past 10 % on both sides, with a listed and an unlisted miss and pass, a listed corner and a corner that is not built (`RingGate`), and `tact gates --ring` on report cases with inv_1 at -9.9 % and at -10.1 %, a missing ring and a corner that is not built (`RingGatesCli`). The same cases give way 3 of inv_1 at -9.9 % before a221oi_1 at +3 %, and of inv_1 at +2 % before a221oi_1 at -10.1 %, so the worst is taken in both orders and just inside and past 10 %, and the path cases do the same over the variants and launches, with a missing path file or launch failing. The path deck and netlist hold every stage, side stage and tie (`RingPath.DeckHoldsEveryStageAndSideStage`, `RingPathNetlist`), the open variant agrees with a plain batch deck written in the test within 0.1 % in delay and input transition (`RingPath.TypicalSg13g2AgreesWithAPlainDeck`), its OpenSTA arrival with a hand-written netlist read from the timing graph within 0.001 ps (`RingPathTiming.MatchesHandWrittenRun`), and the output parser refuses a garbled, missing, repeated or warned result (`RingPathOutput`). The ramps, the chosen value in both orders of two states and the range in both orders of its ends have tests of their own (`RingDrive`). The timing library is written and read back with every table value, a point of each arc in both orders of two unequal values, a garbled and a missing table value, and read by OpenSTA and Yosys with no warning (`TimingLibrary`). The grid, the tables from the grid points and the scaled input edge have tests of their own (`RingTimingGrid`, `RingTimingTables`, `RingStages.WaveformScaledToTheTransitionOnBothEdges`), and `TimingConfigs.ProjectConfigurationsKeepTheLibrariesApart` holds that no configuration lists the patch and the timing library of one corner.
 
 ## 11 Open Items
 
