@@ -389,6 +389,28 @@ int run_sta(const std::string& program, const fs::path& script, const fs::path& 
     return run_program({program, "-no_init", "-no_splash", "-exit", script.string()}, log, "sta");
 }
 
+// Output of one sta run. A failing script names its ring or path in its
+// error line, which says more than the status, so that line is thrown.
+std::string sta_output(const std::string& program, const fs::path& driver, const fs::path& log,
+                       const std::string& error_prefix)
+{
+    const int status = run_sta(program, fs::absolute(driver), log);
+    const std::string output = read_text(log);
+    if (status == 0) return output;
+    std::istringstream lines(output);
+    std::string reason;
+    int number = 0, reason_line = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++number;
+        if (reason.empty() && (line.rfind(error_prefix, 0) == 0 || line.rfind("Error", 0) == 0)) {
+            reason = line;
+            reason_line = number;
+        }
+    }
+    throw RingChainError(fmt::format("{}:{}: sta exited with status {}{}", log.string(), reason_line, status,
+                                     reason.empty() ? "" : ": " + reason));
+}
+
 std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int way, const fs::path& folder,
                                     const ChainOptions& options, const std::string& liberty)
 {
@@ -432,24 +454,7 @@ std::vector<ChainResult> run_chains(const Kit& kit, const KitCorner& corner, int
     write_text(driver, text);
 
     const fs::path log = folder / fmt::format("way{}.log", way);
-    const int status = run_sta(options.sta_program, fs::absolute(driver), log);
-    const std::string output = read_text(log);
-
-    // A failing script names its ring in its error line, which says more than the status
-    if (status != 0) {
-        std::istringstream lines(output);
-        std::string reason;
-        int number = 0, reason_line = 0;
-        for (std::string line; std::getline(lines, line);) {
-            ++number;
-            if (reason.empty() && (line.rfind("tact_ring error ", 0) == 0 || line.rfind("Error", 0) == 0)) {
-                reason = line;
-                reason_line = number;
-            }
-        }
-        throw RingChainError(fmt::format("{}:{}: sta exited with status {}{}", log.string(), reason_line, status,
-                                         reason.empty() ? "" : ": " + reason));
-    }
+    const std::string output = sta_output(options.sta_program, driver, log, "tact_ring error ");
     return parse_chain_output(output, log.string(), kit, corner.name, way);
 }
 
@@ -639,23 +644,7 @@ std::vector<PathArrival> run_path_timing(const Kit& kit, const KitCorner& corner
     write_text(driver, text);
 
     const fs::path log = folder / "path.log";
-    const int status = run_sta(options.sta_program, fs::absolute(driver), log);
-    const std::string output = read_text(log);
-    if (status != 0) {
-        std::istringstream lines(output);
-        std::string reason;
-        int number = 0, reason_line = 0;
-        for (std::string line; std::getline(lines, line);) {
-            ++number;
-            if (reason.empty() && (line.rfind("tact_path error ", 0) == 0 || line.rfind("Error", 0) == 0)) {
-                reason = line;
-                reason_line = number;
-            }
-        }
-        throw RingChainError(fmt::format("{}:{}: sta exited with status {}{}", log.string(), reason_line, status,
-                                         reason.empty() ? "" : ": " + reason));
-    }
-    return parse_path_output(output, log.string());
+    return parse_path_output(sta_output(options.sta_program, driver, log, "tact_path error "), log.string());
 }
 
 }  // namespace tact
