@@ -258,64 +258,64 @@ Table 10. CI sample at every corner
 | sky130_fd_sc_hd | nor2_8, inv_1, a221oi_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 |
 | sg13g2_stdcell | sg13g2_nor2_2, sg13g2_inv_1, sg13g2_a221oi_1, sg13g2_ebufn_4, sg13g2_sdfrbpq_1 |
 
-The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), with the rings 3016.3 s (commit e148b1e), with the model sections written out and the shared compiler cache of Section 7 1541.3 s (commit ebe2c0b), and with the ring cells' timing libraries and way 4 it takes 1476.6 s (Table 12).
+The CI sample also runs the skew sweep of nor2_8 and sg13g2_nor2_2 (Section 9) at every corner, and `make ring` times both rings of both kits and the sg13g2 fanout-of-two path at every corner (Section 10). The flip-flops and a221oi_1 were left out of the slow and fast corners until the window step of Section 4.3, because `.ci/run` took 2542 s on 2 cores with a 1 ps step and the cut sample. With the window step and every cell at every corner it took 2165.5 s (commit 274df25), with the skew sweep 3201.8 s (commit a3aaee2, partly shared with another run), with the rings 3016.3 s (commit e148b1e), with the model sections written out and the shared compiler cache of Section 7 1541.3 s (commit ebe2c0b), with the ring cells' timing libraries and way 4 1476.6 s (commit 70fcdb7), and with the ring pins' capacitance ranges and the path it takes 1161.9 s (Table 12).
 
-The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit 70fcdb7, which differs from the head of this change in documents only). No other run shared the machine during it, and the load average at its start (1.33 over one minute) was left by the build and tests run just before. The plain decks hold the same written-out model sections as the audit's decks (Section 5). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
+The benchmark (`bash bench/run`, `bench/README.md`) runs on cores 0 and 1 with `-j 2`. It times the cold and warm audit of both kits at their typical corners, with the skew sweeps, the same measurements as plain ngspice batch decks with one `ngspice -b -n` process each, and `.ci/run` from a fresh clone, whose part lines give the CI budget. Table 11 gives the figures of `bench/report.txt` (`bash bench/run` on commit 2725f08, which differs from the head of this change in documents only). No other run shared the machine during it, and the load average at its start was 0.10 over one minute. The plain decks hold the same written-out model sections as the audit's decks (Section 5). Every change that adds cells, corners, sweeps or faults reruns the benchmark and replaces these figures.
 
 Table 11. Benchmark on 2 cores
 
 | Figure | sky130_fd_sc_hd | sg13g2_stdcell | Both kits | Budget |
 |---|---|---|---|---|
-| Cold audit at the typical corner, whole run | 122.8 s | 183.9 s | 306.7 s | 600 s |
-| Cold measurement | 65.2 s | 159.0 s | 224.2 s | |
-| Cold independent check | 11.0 s | 16.7 s | 27.7 s | |
-| Cold skew sweeps | 42.8 s | 8.1 s | 50.9 s | |
-| Warm measurement, every record cached | 0.8 s | 0.2 s | 1.0 s | 30 s |
-| Warm skew sweeps, every run cached | 0.1 s | 0.0 s | 0.1 s | |
-| Warm independent check, which never reads the cache | 11.9 s | 14.7 s | 26.6 s | |
+| Cold audit at the typical corner, whole run | 67.5 s | 102.6 s | 170.1 s | 600 s |
+| Cold measurement | 34.1 s | 89.7 s | 123.8 s | |
+| Cold independent check | 8.7 s | 9.2 s | 17.9 s | |
+| Cold skew sweeps | 22.6 s | 3.6 s | 26.2 s | |
+| Warm measurement, every record cached | 0.4 s | 0.1 s | 0.5 s | 30 s |
+| Warm skew sweeps, every run cached | 0.0 s | 0.0 s | 0.0 s | |
+| Warm independent check, which never reads the cache | 7.5 s | 9.4 s | 16.9 s | |
 | Measurement model loads and transients | 10 and 358 | 9 and 358 | 19 and 716 | |
 | Time points inside the windows, and the fewest of one record | 74651, 143 | 55660, 135 | 130311 | |
 | Check model loads and transients | 11 and 156 | 10 and 120 | 21 and 276 | |
 | Skew sweep model loads and transients | 4 and 108 | 4 and 91 | 8 and 199 | |
-| Plain ngspice decks, 2 at a time | 136.1 s | 177.6 s | 313.7 s | |
-| Plain decks over cold measurement | 2.09 | 1.12 | 1.40 | |
+| Plain ngspice decks, 2 at a time | 81.2 s | 92.9 s | 174.1 s | |
+| Plain decks over cold measurement | 2.38 | 1.04 | 1.41 | |
 | Largest charge difference of a plain deck from its record | 0.147 % | 0.237 % | | |
-| `.ci/run` of commit 70fcdb7, every cell at every corner with the skew sweeps, the rings, the ring cells' timing libraries and way 4 | | | 1476.6 s | 2700 s |
+| `.ci/run` of commit 2725f08, every cell at every corner with the skew sweeps, the rings, the ring cells' timing libraries with the ring pins' ranges, way 4 and the path | | | 1161.9 s | 2700 s |
 
-The cold audit of both kits at one corner takes 306.7 s, inside its 10 minutes, against 324.9 s in the run of commit ebe2c0b and 459.7 s when the decks loaded their models through `.lib` (commit e148b1e). The sky130 audit halved with the written-out sections (241.5 s to 120.8 s in the run of ebe2c0b) and its independent check fell from 64.9 s to 15.8 s, because each of its 25 model loads per corner took several seconds through `.lib`. The sg13g2 audit, whose models load quickly either way, is now the larger, and its measurement is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. With the sections written out, the plain decks of sky130 take twice the audit's measurement (2.09), and those of sg13g2 about as long as it (1.12, 0.89 in the run of ebe2c0b). The audit hands out 9 sg13g2 jobs to its 2 workers and the plain decks are 358 processes, so part of the gap is likely the audit's last job running alone on one worker. This was not traced. The plain decks now also measure the slew window (Section 4.1), with three more `meas` lines each.
+The cold audit of both kits at one corner takes 170.1 s, inside its 10 minutes. The audit's code, its counts of model loads, transients and window points and the plain decks' largest differences are those of the run of commit 70fcdb7, but every timed figure fell, the build from 274.6 s to 156.0 s and the cold audit from 306.7 s to 170.1 s, so the machine itself ran faster in this run, and figures of the two runs are compared only within a run. The sg13g2 audit is the larger, and its measurement is mostly the flip-flop sequences of sg13g2_sdfrbpq_1. A skew run of nor2_8 rising costs more than a measurement, because its breakpoints span both pin edges and up to six transitions of about 230 ps between them. The first guess of a step from the previous steps cut the sweep of sky130 nor2_8 at tt_025C_1v80 from 116 to 108 transients only. Near +1 T of A rising the skew hardly moves with the offset between offsets of about 195 and 250 ps, which no guess from the previous steps foresees. The plain decks of sky130 take 2.38 times the audit's measurement, and those of sg13g2 about as long as it (1.04). The audit hands out 9 sg13g2 jobs to its 2 workers and the plain decks are 358 processes, so part of the gap is likely the audit's last job running alone on one worker. This was not traced. The plain decks also measure the slew window (Section 4.1), with three more `meas` lines each.
 
 A plain deck starts from a fresh circuit, while the audit runs the measurements of one job one after another in one loaded circuit. Their charges agree within 0.005 % in the median, but 104 of the 358 sg13g2 decks and 66 of the 358 sky130 decks lie more than 0.05 % from their records in the run of commit 274df25, all on the flip-flops, up to 0.237 % (sg13g2_sdfrbpq_1 SCD fall), and the largest differences are the same in this run. With a 1 ps step the largest difference was 0.084 %. The difference is largest on the flip-flops, whose sequence runs 1.6 ns at the coarse step before the pin edge, it is of the order of the step comparison's misses in Table 7, and its cause was not traced.
 
-The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit 70fcdb7 with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
+The CI budget is kept as Table 12, one row per part, from the part lines of the benchmark's `.ci/run` on 2 cores (cores 0 and 1) from a fresh clone of commit 2725f08 with an empty HOME, read by `bash bench/budget`. The faults row is signoff's own time of its faults check, taken out of the row of `signoff sky130hd`.
 
-Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps, the rings and the timing libraries
+Table 12. CI budget on 2 cores, every cell at every corner with the skew sweeps, the rings, the timing libraries and the path
 
 | Part                                           |               Time (s) |     Share of the total |
 |------------------------------------------------|------------------------|------------------------|
-| build                                          |                  274.6 |                 18.6 % |
-| tests                                          |                   95.9 |                  6.5 % |
-| audit sky130hd tt_025C_1v80                    |                  101.8 |                  6.9 % |
-| audit sg13g2 typ_1p20V_25C                     |                  170.2 |                 11.5 % |
-| audit sky130hd ss_100C_1v60                    |                  104.8 |                  7.1 % |
-| audit sky130hd ff_n40C_1v95                    |                   72.1 |                  4.9 % |
-| audit sg13g2 slow_1p08V_125C                   |                  150.6 |                 10.2 % |
-| audit sg13g2 fast_1p32V_m40C                   |                  139.3 |                  9.4 % |
-| rings                                          |                  157.5 |                 10.7 % |
-| plots                                          |                    0.8 |                  0.1 % |
+| build                                          |                  156.0 |                 13.4 % |
+| tests                                          |                   79.6 |                  6.9 % |
+| audit sky130hd tt_025C_1v80                    |                   64.8 |                  5.6 % |
+| audit sg13g2 typ_1p20V_25C                     |                  101.3 |                  8.7 % |
+| audit sky130hd ss_100C_1v60                    |                   74.3 |                  6.4 % |
+| audit sky130hd ff_n40C_1v95                    |                   52.2 |                  4.5 % |
+| audit sg13g2 slow_1p08V_125C                   |                  107.5 |                  9.3 % |
+| audit sg13g2 fast_1p32V_m40C                   |                  104.3 |                  9.0 % |
+| rings                                          |                  252.1 |                 21.7 % |
+| plots                                          |                    0.6 |                  0.1 % |
 | corners                                        |                    0.0 |                  0.0 % |
-| signoff sky130hd                               |                    0.9 |                  0.1 % |
-| signoff sky130hd_corners                       |                   10.7 |                  0.7 % |
-| signoff sg13g2                                 |                   19.0 |                  1.3 % |
-| signoff sg13g2_corners                         |                   35.6 |                  2.4 % |
+| signoff sky130hd                               |                    0.7 |                  0.1 % |
+| signoff sky130hd_corners                       |                    8.2 |                  0.7 % |
+| signoff sg13g2                                 |                   13.4 |                  1.2 % |
+| signoff sg13g2_corners                         |                   28.1 |                  2.4 % |
 | signoff sky130hd_timing                        |                    0.8 |                  0.1 % |
-| signoff sg13g2_timing                          |                    7.7 |                  0.5 % |
-| faults                                         |                  134.1 |                  9.1 % |
+| signoff sg13g2_timing                          |                    7.5 |                  0.6 % |
+| faults                                         |                  110.2 |                  9.5 % |
 | Outside the parts                              |                    0.2 |                  0.0 % |
-| Total, CI wall time                            |                 1476.6 |                100.0 % |
+| Total, CI wall time                            |                 1161.8 |                100.0 % |
 | Limit of the benchmark decision (45 min)       |                 2700.0 |                        |
 | Limit of CI (60 min)                           |                 3600.0 |                        |
 
-The whole run took 1476.6 s, against 1541.3 s in the run of commit ebe2c0b and 3016.3 s in that of commit e148b1e, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the counter is added. The ring cells' timing libraries and way 4 lie inside the rings part, which `tact ring` splits in the same run into way 1 (119.4 s), ways 2 and 3 with the ramp-driven stages and the timing tables (36.6 s, of which the tables took 49.0 s in the two workers) and way 4 with the ring gate (0.6 s). The rings part took 157.5 s against 153.7 s before, because the timing tables run beside the ramp-driven stages while the way-1 runs hold the workers longest. The two timing configurations add 8.5 s of sign-off. The tests took 95.9 s against 48.7 s, because `RingCli.PrintsSummary` runs one `tact ring` of sg13g2 at the typical corner and `RingTimingNgspice.OwnStepControlAgainstOnePicosecond` runs six table circuits. The faults took 134.1 s against 195.1 s and the six audits between 30.4 s less (sky130 ss_100C_1v60) and 13.1 s more (sky130 tt_025C_1v80) than in the run before, with no change to what they run, and neither spread was traced. The largest parts are the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1.
+The whole run took 1161.9 s, inside the 2700 s of the benchmark decision and the 2400 s that the TACT Architecture (Section 9) sets before the counter is added. The rings part is now the largest at 252.1 s. `tact ring` splits it in the same run into way 1 (210.1 s), ways 2 and 3 with the ramp-driven stages, the timing tables and the path (38.8 s, of which the tables took 39.1 s in the two workers) and way 4 with the ring gate and the path in OpenSTA (0.5 s). Way 1 carries the ring pins at the seven driver ramps of each corner, 84 jobs of 336 transients in all, which run beside the rings in the same workers. On 8 workers from an empty cache they added 219.5 s of worker time to the 251.2 s of the rest of the rings. The tests take 79.6 s, of which `RingCli.PrintsSummary`, which now also measures the ring pins at seven ramps, takes about 40 s on 8 cores. The next largest parts are the build and the three sg13g2 audits, whose time is mostly the flip-flop sequences of sg13g2_sdfrbpq_1.
 
 Table 12a gives the phases of the rings part from the line `ring phases:` that `tact ring` prints in the same run.
 
@@ -323,10 +323,10 @@ Table 12a. Phases of the rings part on 2 cores
 
 | Phase | Time |
 |---|---|
-| Way 1, with the sky130 schematic and discrete-bin variants | 119.4 s |
-| Ways 2 and 3 in OpenSTA, the ramp-driven stages and the timing tables | 36.6 s |
-| Timing tables of every kit corner, worker time inside the phase above | 49.0 s |
-| Way 4 in OpenSTA, the ring gate and the timing libraries | 0.6 s |
+| Way 1, with the sky130 schematic and discrete-bin variants and the ring pins at every driver ramp | 210.1 s |
+| Ways 2 and 3 in OpenSTA, the ramp-driven stages, the timing tables and the path in ngspice | 38.8 s |
+| Timing tables of every kit corner, worker time inside the phase above | 39.1 s |
+| Way 4 and the path in OpenSTA, the ring gate and the timing libraries | 0.5 s |
 
 ## 9 Simultaneous Switching
 
@@ -456,7 +456,7 @@ Use case 3's acceptance is therefore unmet at three of the four built corners. W
 
 Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -2.85 % (sg13g2 inv_1 at slow_1p08V_125C) to +8.29 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -9.19 % (inv_1 at ss_100C_1v60, reported and not judged) to +1.12 %. It is a prediction beside the acceptance and does not stand for it.
 
-The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C, with its three model loads and three transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
+The tests compare the period measurement with a made-up waveform of known period, and with 10 and 11 crossings (`RingPeriod`), way 1 of the sg13g2 inv_1 ring at typ_1p20V_25C with a plain ngspice batch deck of the same ring within 0.1 % (`RingWayOne`), the table-gap run of one edge with a plain deck within 0.1 % (`RingStages`), way 2 of the sg13g2 inv_1 chain with a second OpenSTA run written in the test, stage by stage within 0.001 ps (`RingChainWay2`), the load of one sg13g2 net for both launch edges (`RingChainWay3`), the attribution with a hand calculation (`RingAttribution`), the count of rising crossings at half the supply on a made-up waveform that ends between vdd/3 and vdd/2 (`RingEvaluation.CrossingsCountedAtHalfTheSupply`), and the summary line of one `tact ring` run of sg13g2 at typ_1p20V_25C from an empty record cache, with its 19 model loads and 123 transients (`RingCli.PrintsSummary`). The waveform-gap run and the sky130 variants are not compared with a second simulation.
 
 ### 10.1 Timing Library of the Ring Cells
 

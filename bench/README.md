@@ -39,7 +39,7 @@ Table 3. CI parts
 | `build` | `make build` |
 | `tests` | `make test`, which finds the build done and runs ctest |
 | `audit KIT CORNER` | `make sample-KIT-CORNER`, one `tact audit` for each kit corner that `make sample-corners` names |
-| `rings` | `make ring`, the ring correlation of both kits at every corner, with the ring cells' timing tables and way 4 |
+| `rings` | `make ring`, the ring correlation of both kits at every corner, with the ring cells' timing tables, the ring pins at every driver ramp, way 4 and the sg13g2 fanout-of-two path |
 | `plots` | `make plots`, the skew curves of every kit corner of the sample and the ring periods |
 | `corners` | `tact corners` of both kits |
 | `signoff CONFIG` | `signoff run signoff/CONFIG.toml` for each configuration in `signoff/`, less its faults check |
