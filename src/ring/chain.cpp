@@ -11,6 +11,7 @@
 #include <cstring>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include <fcntl.h>
@@ -246,6 +247,28 @@ struct LineReader {
     }
 };
 
+// Fields of one result line of a script whose results start with `tag`, or
+// nothing for another line and for the done line, which sets done. An error
+// line, a garbled done line and a result after done fail.
+std::optional<std::vector<std::string>> result_fields(const LineReader& reader, const std::string& line,
+                                                      const std::string& tag, const std::string& script, bool& done)
+{
+    if (line.rfind(tag + " ", 0) != 0) return std::nullopt;
+    if (done) reader.fail("result after '" + tag + " done'");
+
+    std::istringstream words(line);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;) fields.push_back(word);
+    const std::string& kind = fields.size() > 1 ? fields[1] : "";
+    if (kind == "error") reader.fail(script + ": " + line.substr(tag.size() + std::strlen(" error ")));
+    if (kind == "done") {
+        if (fields.size() != 2) reader.fail("garbled line: " + line);
+        done = true;
+        return std::nullopt;
+    }
+    return fields;
+}
+
 }  // namespace
 
 std::vector<ChainResult> parse_chain_output(const std::string& text, const std::string& path, const Kit& kit,
@@ -261,20 +284,10 @@ std::vector<ChainResult> parse_chain_output(const std::string& text, const std::
     std::string line;
     while (std::getline(in, line)) {
         ++reader.line;
-        if (line.rfind("tact_ring ", 0) != 0) continue;
-        if (done) reader.fail("result after 'tact_ring done'");
-
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;) fields.push_back(word);
+        const auto parsed = result_fields(reader, line, "tact_ring", "ring_chain.tcl", done);
+        if (!parsed) continue;
+        const std::vector<std::string>& fields = *parsed;
         const std::string& kind = fields.size() > 1 ? fields[1] : "";
-
-        if (kind == "error") reader.fail("ring_chain.tcl: " + line.substr(std::strlen("tact_ring error ")));
-        if (kind == "done") {
-            if (fields.size() != 2) reader.fail("garbled line: " + line);
-            done = true;
-            continue;
-        }
 
         const std::size_t expected = kind == "arc" ? 4 : kind == "stage" ? 12 : kind == "launch" ? 6
                                                                           : kind == "ring"   ? 5 : 0;
@@ -568,19 +581,10 @@ std::vector<PathArrival> parse_path_output(const std::string& text, const std::s
     while (std::getline(in, line)) {
         ++reader.line;
         if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) reader.fail("OpenSTA: " + line);
-        if (line.rfind("tact_path ", 0) != 0) continue;
-        if (done) reader.fail("result after 'tact_path done'");
-
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;) fields.push_back(word);
+        const auto parsed = result_fields(reader, line, "tact_path", "path.tcl", done);
+        if (!parsed) continue;
+        const std::vector<std::string>& fields = *parsed;
         const std::string& kind = fields.size() > 1 ? fields[1] : "";
-        if (kind == "error") reader.fail("path.tcl: " + line.substr(std::strlen("tact_path error ")));
-        if (kind == "done") {
-            if (fields.size() != 2) reader.fail("garbled line: " + line);
-            done = true;
-            continue;
-        }
         if (kind != "arrival") reader.fail("unknown result '" + kind + "'");
         if (fields.size() != 5) reader.fail("garbled line: " + line);
         PathVariant variant = PathVariant::Open;
