@@ -71,7 +71,7 @@ struct ChainNetLoad {
     int    stage = 0;       // the driving stage
     Edge   launch = Edge::Rise, edge = Edge::Rise;
     double shipped_ff = 0;  // what OpenSTA takes from the shipped pin without set_load
-    double tact_ff = 0;     // TACT's capacitance of the receiving pin for `edge`
+    double tact_ff = 0;     // what OpenSTA takes from TACT's pin, its range included
     double value_ff = 0;    // the set_load -subtract_pin_load value
 };
 
@@ -81,9 +81,11 @@ std::vector<ChainNetLoad> chain_net_loads(const Kit& kit, const LibertyLibrary& 
 // Capacitance of a pin for one edge in a max analysis of OpenSTA 3.1, in fF
 double sta_max_capacitance_ff(const LibertyLibrary& library, const LibertyPin& pin, Edge edge);
 
-// Writes loads_rise.tcl and loads_fall.tcl into `folder`; `command` names the
-// command that generated them in their first line
-void write_load_scripts(const Kit& kit, const KitCorner& corner, const std::string& tact_liberty,
+// Writes loads_rise.tcl and loads_fall.tcl into `folder` from the corner's
+// shipped library and TACT's pins; `source` names TACT's values in the header
+// and `command` the command that generated them in their first line
+void write_load_scripts(const Kit& kit, const KitCorner& corner, const LibertyLibrary& shipped,
+                        const LibertyLibrary& tact, const std::string& source,
                         const std::filesystem::path& folder, const std::string& command);
 
 // ---------------------------------------------------------------------------

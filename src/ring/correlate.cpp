@@ -178,6 +178,36 @@ PatchCell patch_cell_of(const LibertyCell& cell)
     return patch;
 }
 
+// Puts on each ring pin of `tact` (ring cells only) its range over the driver
+// ramps beside the written value, as the timing library writes it, and
+// returns the report rows
+std::vector<DriveRow> add_drive_ranges(const Kit& kit, const std::string& corner, bool candidate, LibertyLibrary& tact,
+                                       const std::map<std::string, std::map<Edge, std::vector<double>>>& values)
+{
+    std::vector<DriveRow> rows;
+    const double unit = tact.capacitive_load_unit_farads;
+    for (const auto& ring : kit.rings) {
+        const auto cell = tact.cells.find(ring.cell);
+        if (cell == tact.cells.end()) throw std::runtime_error(tact.path + ": no cell " + ring.cell);
+        auto pin = std::find_if(cell->second.pins.begin(), cell->second.pins.end(),
+                                [&](const LibertyPin& item) { return item.name == ring.input; });
+        if (pin == cell->second.pins.end())
+            throw std::runtime_error(tact.path + ": cell " + ring.cell + " has no pin " + ring.input);
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            const auto& written = edge == Edge::Rise ? pin->rise_capacitance : pin->fall_capacitance;
+            if (!written)
+                throw std::runtime_error(fmt::format("{}:{}: {} {} has no {}_capacitance", tact.path, pin->line,
+                                                     ring.cell, ring.input, edge_name(edge)));
+            const auto range = drive_range(*written * unit, values.at(ring.name).at(edge));
+            (edge == Edge::Rise ? pin->rise_capacitance_range : pin->fall_capacitance_range) =
+                std::make_pair(range.first / unit, range.second / unit);
+            rows.push_back({kit.name, corner, ring.name, ring.cell, ring.input, edge_name(edge), candidate,
+                            *written * unit, range.first, range.second});
+        }
+    }
+    return rows;
+}
+
 // Grid of one ring arc: the shipped arc's, reaching down to the ring's own
 // least input transition in way 1 and its own pin load
 TimingGrid ring_grid(const Kit& kit, const KitRing& ring, const LibertyLibrary& shipped, const LibertyLibrary& tact,
@@ -457,6 +487,7 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     std::vector<std::vector<WaveformCase>> waveform(works.size());
     std::vector<std::map<std::string, TimingGrid>> grids(works.size());
     std::vector<LibertyLibrary> shipped_rings(works.size()), tact_rings(works.size());   // ring cells only
+    std::vector<DriveRow> drive_rows;
     tasks.clear();
     std::vector<size_t> staged;
     for (size_t k = 0; k < works.size(); ++k) {
@@ -464,9 +495,24 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
         if (!way1_ok[k]) continue;
         const std::string label = fmt::format("{} {} rings", work.kit->name, work.corner->name);
         try {
+            // ring cells of both libraries, TACT's ring pins with their ranges
+            std::set<std::string> cells;
+            for (const auto& ring : work.kit->rings) cells.insert(ring.cell);
+            shipped_rings[k] = read_liberty(work.corner->liberty, cells);
+            tact_rings[k] = read_liberty(work.capacitances.path, cells);
+            for (const auto& row : add_drive_ranges(*work.kit, work.corner->name, work.capacitances.candidate,
+                                                    tact_rings[k], drive_values[k]))
+                drive_rows.push_back(row);
+            const LibertyLibrary& shipped = shipped_rings[k];
+            const LibertyLibrary& tact = tact_rings[k];
+
+            // way 3 loads each ring pin as OpenSTA's max analysis loads it from
+            // the timing library, at the top of its range
             fs::create_directories(work.sta_folder);
             way2[k] = run_chains_shipped(*work.kit, work.corner->name, work.sta_folder);
-            write_load_scripts(*work.kit, *work.corner, work.capacitances.path, work.sta_folder, command);
+            write_load_scripts(*work.kit, *work.corner, shipped, tact,
+                               work.capacitances.path + " with the ring pins' ranges of the timing library",
+                               work.sta_folder, command);
             way3[k] = run_chains_tact(*work.kit, work.corner->name, work.sta_folder);
             for (const auto& ring : work.kit->rings) {
                 const ChainResult& chain = chain_of(way3[k], ring.name, label);
@@ -480,12 +526,6 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
             }
 
             // grid points of the ring cells' tables, one transient each
-            std::set<std::string> cells;
-            for (const auto& ring : work.kit->rings) cells.insert(ring.cell);
-            shipped_rings[k] = read_liberty(work.corner->liberty, cells);
-            tact_rings[k] = read_liberty(work.capacitances.path, cells);
-            const LibertyLibrary& shipped = shipped_rings[k];
-            const LibertyLibrary& tact = tact_rings[k];
             for (const auto& ring : work.kit->rings) {
                 const TimingGrid grid = ring_grid(*work.kit, ring, shipped, tact, ring_entry(way1[k].at(RingVariant::Audit),
                                                   ring.name, label), work.setup.slew_derate);
@@ -620,7 +660,6 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
     const auto pending = read_pending(paths.pending().string());
     int gate_failures = 0;
     std::vector<PathRow> path_rows;
-    std::vector<DriveRow> drive_rows;
     for (size_t n = 0; n < staged.size(); ++n) {
         const size_t k = staged[n];
         const CornerWork& work = works[k];
@@ -633,7 +672,6 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
             const LibertyLibrary& tact = tact_rings[k];
             const double time_unit = time_unit_seconds(shipped.time_unit);
             const double load_unit = shipped.capacitive_load_unit_farads;
-            const bool built_corner = !work.capacitances.candidate;
 
             // tables of each ring cell from its share of the grid points
             const auto& output = timing_results[n].output;
@@ -647,25 +685,9 @@ int correlate_rings(const AuditPaths& paths, const RingOptions& options)
                     results.push_back({output.at("delay").at(m).get<double>(),
                                        output.at("transition").at(m).get<double>()});
                 offset += count;
-                // the ring pin's range over the driver ramps, beside its written value
-                PatchCell cell = patch_cell_of(tact.cell(ring.cell));
-                const double tact_unit = tact.capacitive_load_unit_farads;
-                for (auto& pin : cell.pins) {
-                    if (pin.name != ring.input) continue;
-                    for (Edge edge : {Edge::Rise, Edge::Fall}) {
-                        const auto& written = edge == Edge::Rise ? pin.rise_capacitance : pin.fall_capacitance;
-                        if (!written)
-                            throw std::runtime_error(fmt::format("{}: {} {} has no {}_capacitance", tact.path,
-                                                                 ring.cell, ring.input, edge_name(edge)));
-                        const auto range =
-                            drive_range(*written * tact_unit, drive_values[k].at(ring.name).at(edge));
-                        (edge == Edge::Rise ? pin.rise_capacitance_range : pin.fall_capacitance_range) =
-                            std::make_pair(range.first / tact_unit, range.second / tact_unit);
-                        drive_rows.push_back({kit.name, corner, ring.name, ring.cell, ring.input, edge_name(edge),
-                                              !built_corner, *written * tact_unit, range.first, range.second});
-                    }
-                }
-                tabled[ring.name] = {cell, {timing_tables(ring, grid, results, time_unit, load_unit)}};
+                // pins with the ranges that way 3 took
+                tabled[ring.name] = {patch_cell_of(tact.cell(ring.cell)),
+                                     {timing_tables(ring, grid, results, time_unit, load_unit)}};
             }
             if (offset != output.at("delay").size())
                 throw std::runtime_error(fmt::format("{} timing results for {} grid points",

@@ -392,14 +392,15 @@ void write_ring_text(std::ostream& out, const std::string& command, const std::v
     // periods
     out << "\nPeriods. Way 1 is the ring in ngspice with the audit's netlists and models, way 2 the opened\n"
            "chain in OpenSTA with the shipped Liberty, way 3 the same chain with TACT's capacitances, and\n"
-           "way 4 the chain on the ring cells' timing library from TACT. Errors are against way 1. A corner\n"
-           "marked candidate is left out by its kit median, and its capacitances come from the candidate\n"
-           "library. Use case 3's acceptance is way 3 within 10 % of way 1 at a built corner, judged by\n"
-           "signoff/KIT_timing.toml. Way 4 is an additional prediction, and the ring gate holds it within\n"
-           "10 % of way 1 at a built corner. timing says whether the ring cell is written to the corner's\n"
-           "timing library, left out because its ring misses way 4 (ring miss), left out by a row of\n"
-           "signoff/pending on its tables or its corner (listed), or a candidate at a corner that is not\n"
-           "built.\n\n";
+           "way 4 the chain on the ring cells' timing library from TACT. Way 3 loads each ring pin as a max\n"
+           "analysis takes it from that timing library, at the greatest value of its capacitance range (the\n"
+           "range table below). Errors are against way 1. A corner marked candidate is left out by its kit\n"
+           "median, and its capacitances come from the candidate library. Use case 3's acceptance is way 3\n"
+           "within 10 % of way 1 at a built corner, judged by signoff/KIT_timing.toml. Way 4 is an\n"
+           "additional prediction, and the ring gate holds it within 10 % of way 1 at a built corner. timing\n"
+           "says whether the ring cell is written to the corner's timing library, left out because its ring\n"
+           "misses way 4 (ring miss), left out by a row of signoff/pending on its tables or its corner\n"
+           "(listed), or a candidate at a corner that is not built.\n\n";
     TextTable periods;
     for (const char* header : {"kit", "ring"}) periods.column(header, Align::Left);
     periods.column("stages", Align::Right);
@@ -522,7 +523,8 @@ void write_drive_text(std::ostream& out, const std::vector<DriveRow>& rows)
     out << "\nCapacitance range of the ring pins in the timing library. The pin is measured as the audit\n"
            "measures it, with the driver's input ramped over every input transition of the driver cell's\n"
            "cell_rise table. The range runs from the least to the greatest of those values and the written\n"
-           "C_delay, and a max analysis in OpenSTA takes its greatest value as the pin's load.\n\n";
+           "C_delay, and a max analysis in OpenSTA takes its greatest value as the pin's load, in way 3 and\n"
+           "way 4 alike.\n\n";
     TextTable table;
     for (const char* header : {"kit", "corner", "ring", "pin", "edge"}) table.column(header, Align::Left);
     for (const char* header : {"written_fF", "least_fF", "greatest_fF", "greatest_%"}) table.column(header, Align::Right);

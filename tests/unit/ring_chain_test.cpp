@@ -387,7 +387,8 @@ TEST(RingChainWay3, LoadOfOneNetBothEdges)
 
     // Through OpenSTA, shipped and with the scripts
     const std::vector<ChainResult> way2 = run_chains_shipped(kit, typical, scratch.path());
-    write_load_scripts(kit, kit.corner(typical), tact, scratch.path(), "ring_chain_test");
+    write_load_scripts(kit, kit.corner(typical), read_liberty(shipped), read_liberty(tact), tact, scratch.path(),
+                       "ring_chain_test");
     const std::vector<ChainResult> way3 = run_chains_tact(kit, typical, scratch.path());
     for (Edge edge : {Edge::Rise, Edge::Fall}) {
         EXPECT_NEAR(ring_of(way2, "inv_1").stage(1, edge).load_ff, shipped_end[edge], tolerance_ff);
@@ -402,6 +403,43 @@ TEST(RingChainWay3, LoadOfOneNetBothEdges)
     EXPECT_TRUE(contains(script, "[get_nets a221oi_1_out]"));
 }
 
+// The timing library's ring pins carry a range beside the written value, and
+// a max analysis takes its greater end, so way 3 loads the net with it
+TEST(RingChainWay3, TakesTheGreaterEndOfTactsRange)
+{
+    const Scratch scratch("tact_ring_chain");
+    const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
+    const std::string shipped = kit.corner(typical).liberty;
+    const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C_timing.lib";
+    const double tolerance_ff = 1e-4;
+
+    // Hand calculation from the file, pF to fF
+    std::map<Edge, double> tact_end, tact_value;
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        const std::string name = edge_name(edge);
+        tact_end[edge] = 1e3 * pin_attribute(tact, "sg13g2_inv_1", "A", name + "_capacitance_range", 1);
+        tact_value[edge] = 1e3 * pin_attribute(tact, "sg13g2_inv_1", "A", name + "_capacitance");
+        ASSERT_GT(tact_end[edge] - tact_value[edge], 10 * tolerance_ff);
+    }
+    ASSERT_GT(std::abs(tact_end[Edge::Rise] - tact_end[Edge::Fall]), 10 * tolerance_ff);
+
+    int checked = 0;
+    for (const ChainNetLoad& load : chain_net_loads(kit, read_liberty(shipped), read_liberty(tact))) {
+        if (load.net != "inv_1_n1") continue;
+        ++checked;
+        EXPECT_NEAR(load.tact_ff, tact_end[load.edge], tolerance_ff);
+        EXPECT_NEAR(load.value_ff, tact_end[load.edge], tolerance_ff);
+    }
+    EXPECT_EQ(checked, 2);
+
+    // Through OpenSTA
+    write_load_scripts(kit, kit.corner(typical), read_liberty(shipped), read_liberty(tact), tact, scratch.path(),
+                       "ring_chain_test");
+    const std::vector<ChainResult> way3 = run_chains_tact(kit, typical, scratch.path());
+    for (Edge edge : {Edge::Rise, Edge::Fall})
+        EXPECT_NEAR(ring_of(way3, "inv_1").stage(5, edge).load_ff, tact_end[edge], tolerance_ff);
+}
+
 // The input transition of the third way is the edge that re-enters the first
 // stage, which the other launch produces
 TEST(RingChainWay3, ConvergesAcrossPasses)
@@ -409,7 +447,8 @@ TEST(RingChainWay3, ConvergesAcrossPasses)
     const Scratch scratch("tact_ring_chain");
     const Kit kit = load_kit_by_name(kits_dir, "sg13g2");
     const std::string tact = std::string(TACT_SOURCE_DIR) + "/liberty/tact_sg13g2_typ_1p20V_25C.lib";
-    write_load_scripts(kit, kit.corner(typical), tact, scratch.path(), "ring_chain_test");
+    write_load_scripts(kit, kit.corner(typical), read_liberty(kit.corner(typical).liberty), read_liberty(tact), tact,
+                       scratch.path(), "ring_chain_test");
     const std::vector<ChainResult> results = run_chains_tact(kit, typical, scratch.path());
     for (const ChainResult& ring : results) {
         for (Edge launch : {Edge::Rise, Edge::Fall}) {
