@@ -10,7 +10,7 @@ TACT Design Review
 1 Findings
 ==========
 
-Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, TL-1 to TL-7 while the ring cells' timing library was built, AC-1 when use case 3's acceptance was judged on way 3, and AC-2 when the timing library was timed on a path. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). Cases R2-1 to R2-3 came from a second reading of the plan and were taken up with the first stage of the build. Cases R3-1 to R3-10 are the first ten findings of the review of the first build (TACT Design Review, Section 4, Table 3), and R4-1 to R4-7 are the findings of the review of the pin audit, the corners and the ring plan (TACT Design Review, Section 5, Table 4). Cases SW-1 to SW-6 came up while the simultaneous switching sweep was built, and RG-1 to RG-5 while the ring correlation was built. R3-11 is the eleventh finding of the review of the first build, taken up with the ring. R5-1 to R5-10 are the findings of the review of the skew sweep, the repairs and the rings (TACT Design Review, Section 6, Table 5), CB-1 and CB-2 came up while the CI budget was repaired, TL-1 to TL-7 while the ring cells' timing library was built, AC-1 when use case 3's acceptance was judged on way 3, AC-2 when the timing library was timed on a path, and AC-3 when way 3 took the ring pins' ranges. Table 1 gives each finding, its fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table:: Table 1. Review findings
    :header-rows: 1
@@ -50,7 +50,7 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - At sg13g2 slow_1p08V_125C the shipped table is about 9.5 % faster than the netlist for a fanout-of-one stage, which capacitance cannot close.
      - Medium
      - The ring part is not built yet, and its report is to print the table gap beside each way 3 error. The same kind of gap shows in the delay shift: at sky130 ss_100C_1v60 the shipped inv_1 cell_fall table is 26.4 % slower than the extracted inv_1 at the shipped load, so the table shift of nor2_8 A fall is 1.263 times ngspice's, while the shift scaled by the gap agrees within 0.1 %.
-     - ``DelayShiftNgspice.Sky130Nor2FallingPinEdgeAtTheSlowCorner`` compares the scaled shift, and the shift in picoseconds stands in ``signoff/pending`` (``tact:test:delay_shift/sky130hd/ss_100C_1v60``). The ring report prints the table gap of every ring beside its way-3 error (README Section 10). At slow_1p08V_125C the sg13g2 inv_1 table gap is +3.56 % of way 1 and way 3 is -13.77 %. Way 4 is not built yet (``tact:part:ring``).
+     - ``DelayShiftNgspice.Sky130Nor2FallingPinEdgeAtTheSlowCorner`` compares the scaled shift, and the shift in picoseconds stands in ``signoff/pending`` (``tact:test:delay_shift/sky130hd/ss_100C_1v60``). The ring report prints the table gap of every ring beside its way-3 error (README Section 10). At slow_1p08V_125C the sg13g2 inv_1 table gap is +3.19 % of way 1 and way 3 is -9.43 %. Way 4 is not built yet (``tact:part:ring``).
    * - DR-7
      - Corners kept in the locked file only once built would need a locked edit, and an unbuilt corner had no failing item.
      - Medium
@@ -318,12 +318,17 @@ Findings DR-1 to DR-8 are those of the TACT Design Review (Section 2, Table 1). 
      - The lists were dropped, so each corner of the sample is one ``tact audit --kit KIT --corner CORNER`` as in ``make audit``. The audit judges a corner's kit median when every cell of the kit description is measured (``judge_corner`` in ``src/audit/audit.cpp``), which the lists, naming every cell, also gave, so the findings did not change. The slow and fast samples were rebuilt by ``make sample`` and differ from the old ones only in their generator line.
      - ``[[rebuilt]]`` of every sample in the four signoff configurations, in CI.
    * - AC-1
-     - Way 4 stood for use case 3's acceptance, which names way 3. Way 3 misses 10 % at three built corners.
+     - Way 4 stood for use case 3's acceptance, which names way 3.
      - High
-     - Spec rows ``way3_CORNER`` judge way 3, out of reach after three attempts (``reports/way3``) and listed.
+     - Spec rows ``way3_CORNER`` judge way 3. It holds at every sg13g2 corner, and sky130 ff_n40C_1v95 is out of reach after three attempts (``reports/way3``) and listed.
      - ``RingGatesCli`` and ``signoff run`` of both timing configurations.
    * - AC-2
      - The sg13g2 timing library timed a fanout-of-two path of its cells 8.3 to 14.4 % fast.
      - High
      - Ring pins carry C_delay ranges over the driver table's transitions. Spec rows ``path_CORNER`` judge the path.
      - ``RingPath``, ``RingDrive`` and ``signoff run``.
+   * - AC-3
+     - Way 3 loaded ring pins with C_delay, not the range top that OpenSTA takes from the timing library, so two sg13g2 rows stood out of reach.
+     - High
+     - Way 3 takes the timing library's ranges.
+     - ``RingChainWay3.TakesTheGreaterEndOfTactsRange``.

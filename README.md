@@ -36,7 +36,7 @@ Table 2. Sign-off configurations
 
 Each configuration includes its kit's locked limits file, which holds all three corners of the kit. A corner is built when a configuration gives it a `lib`, and the configuration then needs a spec row on the kit median and one on the independent check that name it. signoff 1.6c only notes a corner without `lib` when the configuration holds a `[[bench]]`, so `tact corners --kit KIT` stands in. It reads `signoff/KIT.toml` and every `signoff/KIT_*.toml`, and fails unless every locked corner is either built and so judged, or listed in `signoff/pending` under `tact:corner:KIT/CORNER` with a reason that starts with `tool:` (not built yet) or `left out:` (built, but its kit median misses the limit).
 
-The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges use case 3's acceptance with a spec row per built corner on `ring_way3_worst_pct` (`way3_CORNER`), the ring gate with one on `ring_way4_worst_pct`, the fanout-of-two path of sg13g2 with one on `path_worst_pct` (`path_CORNER`), and the tables with its arcs and reference checks. The acceptance misses at sky130 ff_n40C_1v95 and at sg13g2 typ_1p20V_25C and slow_1p08V_125C, and those three rows stand in `signoff/pending` as out of reach (Section 10).
+The timing configurations list only the timing library of a corner, never its patch library, because OpenSTA 3.1 warns (1111) on a cell read without timing groups beside the same cell with them. `tact corners` fails when a patch configuration lists a timing library, when a timing configuration lists another library, and when it lists a timing library at a corner whose patch library is not written. A timing configuration judges use case 3's acceptance with a spec row per built corner on `ring_way3_worst_pct` (`way3_CORNER`), the ring gate with one on `ring_way4_worst_pct`, the fanout-of-two path of sg13g2 with one on `path_worst_pct` (`path_CORNER`), and the tables with its arcs and reference checks. Way 3 loads each ring pin as OpenSTA's max analysis takes it from the corner's timing library, at the greatest value of its capacitance range. The acceptance holds at every sg13g2 corner and misses at sky130 ff_n40C_1v95, whose row stands in `signoff/pending` as out of reach (Section 10).
 
 A corner whose kit median misses the kit's limit (`kit_median_limit_pct` in the kit description, the specification's 10 % and 25 %) is left out of the written libraries. Its `lib` and its kit median spec row leave the configuration, and it stands in `signoff/pending` as `tact:corner:KIT/CORNER` with a reason that starts with `left out:` and gives the median. The independent check spec row stays, because its figure needs no library. Where no corner of a kit is left with a `lib`, signoff 1.6c cannot run its liberty, logic, arcs and reference checks, and each stands in `signoff/pending` as `KIT:CHECK:run` with the reason. An audit of every cell of the kit fails when a corner misses and is not so listed, and when a listed corner meets the limit. A listed corner keeps its findings, check and candidate library, and no delivered library is written. An audit of some cells (`--cell`) gives no kit median, so it does not judge the row.
 
@@ -84,7 +84,7 @@ Table 4. Gate figures
 | `slew_check_outside`, `slew_check_worst_pct` | Written pin edges whose C_slew lies outside 5 % or 0.1 fF of the reference capacitor, and the largest difference | Reported |
 | `simultaneous_switching_slew_pct` | The simultaneous switching figure taken on C_slew | Reported |
 | `ring_way3_pct_RING` (`--ring`) | Way 3 of each ring less way 1, over way 1 | Reported |
-| `ring_way3_worst_pct` (`--ring`) | Largest absolute way-3 error over every ring, use case 3's acceptance | 10 % at every built corner, unmet at three (Section 10) |
+| `ring_way3_worst_pct` (`--ring`) | Largest absolute way-3 error over every ring, use case 3's acceptance | 10 % at every built corner, unmet at sky130 ff_n40C_1v95 (Section 10) |
 | `path_VARIANT_LAUNCH_pct` (`--ring`) | The fanout-of-two path in OpenSTA on the timing library less ngspice, over ngspice, for the open and loaded variants and both launch edges | Reported |
 | `path_worst_pct` (`--ring`) | Largest absolute path error, at a kit with `[timing] path` | 10 % at every built corner |
 | `ring_way4_pct_RING` (`--ring`) | Way 4 of each ring less way 1, over way 1 | Reported |
@@ -378,7 +378,7 @@ The zero-skew step of sg13g2_nor2_2 A rising is compared with two plain ngspice 
 
 ## 10 Ring Correlation
 
-Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, four ways, attributes the error of the third way and applies the ring gate to the fourth. Use case 3's acceptance is the third way, the chain with TACT's capacitances on the shipped Liberty, within 10 % of way 1 for every ring at every built corner, and the timing configurations judge it (Section 2). The TACT Architecture (Section 3.7) judges the acceptance on way 4, whereas the specification's use case 3 names the chain with TACT's rewritten capacitances, so this project judges way 3. Way 4, on the ring cells' own tables from TACT, is an additional prediction that the ring gate holds. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. The ring cells' timing library of Section 10.1 is written with the report.
+Each kit description holds two rings under `[[ring]]`, an 11-stage ring of inv_1 and a 7-stage ring of a221oi_1 with A1 in the ring, A2 tied high and B1, B2 and C1 tied low. `tact ring` times every ring at every corner whose capacitances are measured, four ways, attributes the error of the third way and applies the ring gate to the fourth. Use case 3's acceptance is the third way, the chain with TACT's capacitances on the shipped Liberty, each ring pin loaded as OpenSTA's max analysis takes it from the ring cells' timing library of Section 10.1, within 10 % of way 1 for every ring at every built corner, and the timing configurations judge it (Section 2). The TACT Architecture (Section 3.7) judges the acceptance on way 4, whereas the specification's use case 3 names the chain with TACT's rewritten capacitances, so this project judges way 3. Way 4, on the ring cells' own tables from TACT, is an additional prediction that the ring gate holds. It needs TACT's Liberty of the corner, the written library where it holds both ring cells, else the candidate library of a corner left out by its kit median, which the report marks as candidate. A corner with neither was not audited and is an error. The ring cells' timing library of Section 10.1 is written with the report.
 
 The four ways are listed in Table 15.
 
@@ -388,14 +388,14 @@ Table 15. Ways of timing a ring
 |---|---|---|
 | 1 | The ring in ngspice with the audit's netlists and models (`decks/ring.sp`), started from alternating node levels, one thread per run | Between the 6th and 11th rising crossings of node 0 at vdd/2 |
 | 2 | The opened chain in OpenSTA with the shipped Liberty (`sta/ring_chain.tcl`), its last output loading one more instance of the ring cell as the first stage's input does | Sum of the chain's arrivals for a rising and a falling launch |
-| 3 | The same chain with TACT's capacitances, timed once per launch edge with `set_load -subtract_pin_load` on every stage output net for the edge it carries in that pass | The same sum |
+| 3 | The same chain with TACT's capacitances, the greatest value of each ring pin's range in the timing library, timed once per launch edge with `set_load -subtract_pin_load` on every stage output net for the edge it carries in that pass | The same sum |
 | 4 | The same chain on the ring cells' timing library alone, whose pins carry TACT's capacitances and whose tables come from TACT (Section 10.1) | The same sum |
 
 In way 1 each ring runs in a circuit of its own to its own stop (20 ns and 55 ns for sky130, 12 ns and 28 ns for sg13g2), which holds at least 11 rising crossings at the slow corner with about a fifth to spare. A ring that does not oscillate or crosses fewer than 11 times is an error that names the ring and corner. The middle stage of the ring gives each output edge's delay and its input's 20 to 80 % transition, averaged over the five cycles between the 6th and 11th crossings. For sky130, way 1 also runs with the kit's schematic netlist and with the kit's discrete-bin models of `libs.tech/ngspice` (both rings in one circuit, which was chosen while those models took about 34 s to load through `.lib`, and is kept so that the model-set figures stay those of the committed report). The combined and discrete-bin model files set `.option scale=1.0u` themselves, so the schematic netlist's `w=650000u` is 0.65 µm, as in the extraction.
 
 In ways 2 and 3 the input transition of the chain is set to the last stage's output transition of the same direction, which re-enters the first stage in the ring, until neither edge changes by 1 % or more, in at most 20 passes, after which the run is an error that names the ring and corner. Every run converged in 2 passes. OpenSTA 3.1 takes a pin's slew as the worst over every arc into the output, also the arcs from tied pins and the `when` arcs that case analysis rules out, and in a run of the chain with every arc enabled a sg13g2_a221oi_1 stage got a rising slew of 108.4 ps against 72.3 ps for its selected arc. The script therefore disables every arc into a stage output except the one from the ring input, fails unless exactly one remains, and prints its `when` condition.
 
-OpenSTA 3.1 on this machine sets a net's whole load to the value of `set_load -subtract_pin_load`, for both edges and both analyses, and subtracts no pin capacitance. This differs from the TACT Architecture (Section 3.7) and the review finding R3-11, which describe OpenSTA as subtracting the mean of the net's pin capacitance, so the load scripts carry TACT's capacitance of the receiving pin with no correction. Without `set_load`, a max analysis takes the top end of a pin's `rise_capacitance_range` or `fall_capacitance_range` (every sg13g2 pin ships them) in place of `rise_capacitance` or `fall_capacitance`. `RingChainWay3.LoadOfOneNetBothEdges` holds both on sg13g2 inv_1 A at typ_1p20V_25C against values read from the shipped Liberty at run time. The way-2 load of each edge must equal the top end of its range, the way-3 load must equal TACT's value, and the mean formula must give a different value. The load scripts are the OpenSTA Tcl output (`build/sta/KIT/CORNER/loads_rise.tcl` and `loads_fall.tcl`).
+OpenSTA 3.1 on this machine sets a net's whole load to the value of `set_load -subtract_pin_load`, for both edges and both analyses, and subtracts no pin capacitance. This differs from the TACT Architecture (Section 3.7) and the review finding R3-11, which describe OpenSTA as subtracting the mean of the net's pin capacitance, so the load scripts carry with no correction the load that a max analysis takes from the receiving pin in TACT's timing library. Without `set_load`, a max analysis takes the top end of a pin's `rise_capacitance_range` or `fall_capacitance_range` (every sg13g2 pin ships them, and every ring pin of TACT's timing library carries them) in place of `rise_capacitance` or `fall_capacitance`. `RingChainWay3.LoadOfOneNetBothEdges` holds both on sg13g2 inv_1 A at typ_1p20V_25C against values read at run time from the shipped Liberty and from TACT's patch library sample, whose pins have no range. The way-2 load of each edge must equal the top end of its range, the way-3 load must equal TACT's value, and the mean formula must give a different value. `RingChainWay3.TakesTheGreaterEndOfTactsRange` loads the same net from the committed timing library sample, and the way-3 load of each edge must equal the top end of TACT's range, in the script and in OpenSTA's chain. The load scripts are the OpenSTA Tcl output (`build/sta/KIT/CORNER/loads_rise.tcl` and `loads_fall.tcl`).
 
 The attribution splits the way-3 error into the parts of Table 16, each in % of way 1. Every stage switches once each way per period, so a gap of one stage edge counts once per stage.
 
@@ -412,24 +412,24 @@ Table 16. Parts of the way-3 error
 
 `tact ring --measured FILE` prints measured frequencies beside the periods. The file is a CSV with a `# source:` line, the header `kit,ring,stages,corner,frequency_mhz` and one row per ring and corner. A file without a source line, a garbled row, a kit, ring or corner that the report does not hold, or another stage count is an error that names the file and line. The report copies the source line into its first lines. `make ring` passes `tests/cases/ring/measured.csv`, whose frequencies are made up for the tests and whose source line says that they are not silicon data, so the committed report says so too.
 
-Table 17 gives the periods of the committed ring report, from `make ring JOBS=8` on the sample build (`tact ring -j 8 --measured tests/cases/ring/measured.csv`). Its ways 1 to 3 equal those of the sample run of commit a8ad1e2 to the last digit, and way 4 is timed on the timing libraries with the ring pins' capacitance ranges of Section 10.1.
+Table 17 gives the periods of the committed ring report, from `make ring JOBS=8` on the sample build of commit 5169e9a (`tact ring -j 8 --measured tests/cases/ring/measured.csv`). Ways 3 and 4 load the ring pins with the greatest values of the capacitance ranges of Section 10.1.
 
 Table 17. Ring periods and errors against way 1
 
 | Kit | Ring | Corner | Way 1 | Way 2 | Way 3 | Way 4 | Capacitances |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 637.2 ps (-23.22 %) | 775.5 ps (-6.55 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2543.2 ps (+15.32 %) | 2230.1 ps (+1.12 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1124.1 ps (-11.30 %) | 1150.9 ps (-9.19 %) | Candidate |
-| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4859.6 ps (+37.64 %) | 3547.9 ps (+0.49 %) | Candidate |
-| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 438.1 ps (-31.79 %) | 625.8 ps (-2.56 %) | Written |
-| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1304.1 ps (-17.60 %) | 1629.6 ps (+2.96 %) | Written |
-| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 516.9 ps (-11.07 %) | 568.8 ps (-2.13 %) | Written |
-| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1345.8 ps (-0.25 %) | 1428.0 ps (+5.84 %) | Written |
-| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 792.8 ps (-13.77 %) | 893.1 ps (-2.85 %) | Written |
-| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2151.4 ps (-0.31 %) | 2337.0 ps (+8.29 %) | Written |
-| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 367.2 ps (-4.54 %) | 374.0 ps (-2.80 %) | Written |
-| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 870.1 ps (-2.38 %) | 921.3 ps (+3.38 %) | Written |
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | 829.8 ps | 680.9 ps (-17.94 %) | 657.6 ps (-20.76 %) | 775.5 ps (-6.55 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | 2205.3 ps | 2595.8 ps (+17.70 %) | 2559.0 ps (+16.04 %) | 2230.1 ps (+1.12 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | 1267.4 ps | 1196.0 ps (-5.63 %) | 1156.9 ps (-8.71 %) | 1150.9 ps (-9.19 %) | Candidate |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | 3530.7 ps | 4990.4 ps (+41.34 %) | 4889.0 ps (+38.47 %) | 3547.9 ps (+0.49 %) | Candidate |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | 642.3 ps | 460.2 ps (-28.34 %) | 455.6 ps (-29.07 %) | 625.8 ps (-2.56 %) | Written |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | 1582.7 ps | 1331.3 ps (-15.88 %) | 1317.9 ps (-16.73 %) | 1629.6 ps (+2.96 %) | Written |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | 581.2 ps | 578.9 ps (-0.39 %) | 543.2 ps (-6.53 %) | 568.8 ps (-2.13 %) | Written |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | 1349.2 ps | 1433.9 ps (+6.27 %) | 1371.2 ps (+1.63 %) | 1428.0 ps (+5.84 %) | Written |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | 919.3 ps | 887.5 ps (-3.46 %) | 832.6 ps (-9.43 %) | 893.1 ps (-2.85 %) | Written |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | 2158.0 ps | 2264.2 ps (+4.92 %) | 2180.1 ps (+1.02 %) | 2337.0 ps (+8.29 %) | Written |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | 384.7 ps | 410.3 ps (+6.65 %) | 385.1 ps (+0.11 %) | 374.0 ps (-2.80 %) | Written |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | 891.3 ps | 935.0 ps (+4.91 %) | 893.6 ps (+0.27 %) | 921.3 ps (+3.38 %) | Written |
 
 Table 18 gives the attribution of the way-3 error from the same run.
 
@@ -437,22 +437,22 @@ Table 18. Attribution of the way-3 error, in % of way 1
 
 | Kit | Ring | Corner | Way 3 | Capacitance | Table gap | Waveform gap | Residue | Extraction | Model set |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | -23.22 | -5.28 | -9.20 | -4.98 | -3.77 | +29.71 | +8.53 |
-| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | +15.32 | -2.38 | +10.29 | +3.59 | +3.82 | +37.43 | +9.43 |
-| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | -11.30 | -5.67 | +1.28 | -7.14 | +0.23 | +31.07 | -18.82 |
-| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | +37.64 | -3.70 | +28.23 | +2.71 | +10.40 | +38.89 | -19.20 |
-| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | -31.79 | -3.45 | -20.02 | -2.60 | -5.72 | +28.34 | +25.23 |
-| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | -17.60 | -1.72 | -16.50 | +4.28 | -3.66 | +36.11 | +25.65 |
-| sg13g2_stdcell | inv_1 | typ_1p20V_25C | -11.07 | -10.68 | +6.39 | -11.85 | +5.06 | - | - |
-| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | -0.25 | -6.53 | +3.05 | -0.97 | +4.20 | - | - |
-| sg13g2_stdcell | inv_1 | slow_1p08V_125C | -13.77 | -10.30 | +3.56 | -12.49 | +5.46 | - | - |
-| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | -0.31 | -5.23 | +3.91 | -1.67 | +2.68 | - | - |
-| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | -4.54 | -11.20 | +11.04 | -10.93 | +6.53 | - | - |
-| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | -2.38 | -7.29 | +1.42 | -1.46 | +4.95 | - | - |
+| sky130_fd_sc_hd | inv_1 | tt_025C_1v80 | -20.76 | -2.81 | -9.69 | -4.98 | -3.27 | +29.71 | +8.52 |
+| sky130_fd_sc_hd | a221oi_1 | tt_025C_1v80 | +16.04 | -1.67 | +10.31 | +3.59 | +3.80 | +37.43 | +9.43 |
+| sky130_fd_sc_hd | inv_1 | ss_100C_1v60 | -8.71 | -3.09 | +1.14 | -7.14 | +0.37 | +31.07 | -18.82 |
+| sky130_fd_sc_hd | a221oi_1 | ss_100C_1v60 | +38.47 | -2.87 | +28.35 | +2.71 | +10.28 | +38.89 | -19.20 |
+| sky130_fd_sc_hd | inv_1 | ff_n40C_1v95 | -29.07 | -0.73 | -21.05 | -2.61 | -4.68 | +28.34 | +25.23 |
+| sky130_fd_sc_hd | a221oi_1 | ff_n40C_1v95 | -16.73 | -0.85 | -16.64 | +4.28 | -3.51 | +36.11 | +25.65 |
+| sg13g2_stdcell | inv_1 | typ_1p20V_25C | -6.53 | -6.13 | +5.57 | -11.86 | +5.90 | - | - |
+| sg13g2_stdcell | a221oi_1 | typ_1p20V_25C | +1.63 | -4.64 | +3.08 | -0.97 | +4.17 | - | - |
+| sg13g2_stdcell | inv_1 | slow_1p08V_125C | -9.43 | -5.97 | +3.19 | -12.51 | +5.85 | - | - |
+| sg13g2_stdcell | a221oi_1 | slow_1p08V_125C | +1.02 | -3.89 | +3.90 | -1.67 | +2.69 | - | - |
+| sg13g2_stdcell | inv_1 | fast_1p32V_m40C | +0.11 | -6.55 | +9.78 | -10.94 | +7.81 | - | - |
+| sg13g2_stdcell | a221oi_1 | fast_1p32V_m40C | +0.27 | -4.65 | +1.33 | -1.47 | +5.05 | - | - |
 
-The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. TACT's capacitances lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.539 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -10.3 to -11.2 % on the inv_1 ring and -5.2 to -7.3 % on the a221oi_1 ring, and way 3 of the inv_1 ring is 4.5 to 13.8 % fast. The waveform gap adds -10.9 to -12.5 % there, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.6 to +11.0 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-20.0 to +28.2 %). The capacitance change is only -1.7 to -5.7 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -5.7 and +10.4 % (sky130 a221oi_1 at ss_100C_1v60).
+The rings show two kinds of error. For sg13g2 the shipped Liberty times both rings within 7 % of ngspice at every corner. The greatest values of TACT's ranges still lie below the top ends of the shipped ranges that OpenSTA takes in way 2 (2.876 fF against 3.266 fF for sg13g2_inv_1 A rising at typ_1p20V_25C), so the capacitance change is -6.0 to -6.6 % on the inv_1 ring and -3.9 to -4.7 % on the a221oi_1 ring. The waveform gap adds -10.9 to -12.5 % on the inv_1 ring, because the ring's own edges are slower than a ramp of the same 20 to 80 % transition, and the table gap takes back +3.2 to +9.8 %. For sky130 the way-2 error is large and changes sign between the rings and corners (-28.3 to +41.3 %), and the table gap carries most of it (-21.05 to +28.35 %). The capacitance change is only -0.7 to -3.1 % there. The period of the schematic netlist's ring is 28.3 to 38.9 % shorter than way 1, and that of the discrete-bin models 8.5 to 9.4 % shorter at tt_025C_1v80, 18.8 to 19.2 % longer at ss_100C_1v60 and 25.2 to 25.7 % shorter at ff_n40C_1v95. The residue lies between -4.7 % (sky130 inv_1 at ff_n40C_1v95) and +10.3 % (sky130 a221oi_1 at ss_100C_1v60).
 
-Use case 3's acceptance is therefore unmet at three of the four built corners. Way 3 lies outside 10 % of way 1 for both sky130 rings at ff_n40C_1v95 (-31.79 and -17.60 %) and for the sg13g2 inv_1 ring at typ_1p20V_25C (-11.07 %) and slow_1p08V_125C (-13.77 %). It holds for the sg13g2 a221oi_1 ring at every corner and for the inv_1 ring at fast_1p32V_m40C (-4.54 %). The acceptance lets TACT change only the ring pins' capacitances, and no other measurement of them tried so far meets it while the written values keep the independent check, so the rows `way3_ff_n40C_1v95`, `way3_typ_1p20V_25C` and `way3_slow_1p08V_125C` stand in `signoff/pending` as out of reach, with the records of three attempts under `reports/way3/` (signoff's `out_of_reach`). A ring that misses way 3 leaves no cell out of the patch library, whose pins pass their own gates, because Yosys needs inv_1 to map the counter (R4-1 of `doc/design_review.rst`).
+Use case 3's acceptance holds at every sg13g2 corner and misses at the only built sky130 corner. Way 3 of both sg13g2 rings lies within 10 % of way 1 at every corner, from -9.43 % (inv_1 at slow_1p08V_125C) to +1.63 % (a221oi_1 at typ_1p20V_25C). The inv_1 ring at slow_1p08V_125C passes by 0.57 points. Way 3 takes the ring pins' values from TACT's timing library of the corner, whose `rise_capacitance` and `fall_capacitance` are the patch library's and whose ranges the ring report prints (Section 10.1). At sky130 ff_n40C_1v95 way 3 lies at -29.07 % (inv_1) and -16.73 % (a221oi_1), and the table gaps of -21.05 and -16.64 % alone put both rings outside 10 %. The acceptance lets TACT change only the ring pins' capacitances, so the row `way3_ff_n40C_1v95` stands in `signoff/pending` as out of reach, with the records of three attempts under `reports/way3/` (signoff's `out_of_reach`). A ring that misses way 3 leaves no cell out of the patch library, whose pins pass their own gates, because Yosys needs inv_1 to map the counter (R4-1 of `doc/design_review.rst`).
 
 Way 4, on tables that TACT simulates on the same netlists and models as way 1, lies within 10 % of way 1 for every ring at every built corner, from -2.85 % (sg13g2 inv_1 at slow_1p08V_125C) to +8.29 % (sg13g2 a221oi_1 at slow_1p08V_125C), and at the sky130 corners left out by their kit medians from -9.19 % (inv_1 at ss_100C_1v60, reported and not judged) to +1.12 %. It is a prediction beside the acceptance and does not stand for it.
 
@@ -466,7 +466,7 @@ The shipped tables and the input waveform set most of way 3's error, so the ring
 
 The input edge is a ramp for sky130. For sg13g2 it is the inv_1 ring's own edge, the mean of the rising and falling input edges of its middle stage normalised to the time between the slew thresholds, which the ring report prints for every ring and corner. With the pins at their written C_delay and no range, a ramp left way 4 of the sg13g2 inv_1 ring at -21.31, -20.88 and -20.59 % of way 1 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, the waveform gap of Table 18, and the ring's own edge gave -6.98, -7.13 and -8.45 %. The edge stands in `kits/sg13g2.toml` as `[timing] waveform` and in `signoff/sg13g2_timing.toml` as `[models] waveform`, so that signoff's arcs check drives the tables with the same edge (`RingTimingArc.TimingConfigurationDeclaresTheKitsEdge`). `tact ring` fails when the kit's edge lies more than 0.02 of the threshold time from the ring's own at the kit's first corner at any share of the swing, and prints the edge of the run. sky130 keeps the ramp, whose way 4 lies within 10 % at its built corner.
 
-Each ring input pin carries `rise_capacitance_range` and `fall_capacitance_range` over the drive of the corner's driver table. `tact ring` measures the pin as the audit does, in its sensitizing states, with the driver's input ramped in turn over every input transition of the driver cell's `cell_rise` table, each taken between the slew thresholds, scaled by the slew derate and stretched to a rail-to-rail ramp (31 ps to 4.179 ns for sg13g2). The range runs from the least to the greatest of those values and the written C_delay. A receiver draws more charge before its input's 50 % point from a slower edge, so the greatest value lies at the slowest transition on every pin edge, 2.2 to 16.5 % above the written value (sg13g2_a221oi_1 A1 falling at fast_1p32V_m40C), and the ring report prints every range. A max analysis in OpenSTA 3.1 takes the greatest value as the pin's load and a min analysis the least, so a setup path is timed on the largest load that a driver of the kit's own table meets, and `rise_capacitance` and `fall_capacitance` stay the delay-equivalent values of the patch library, which the independent check holds. The ramp replaces the harness's `tact_ramp` for the run (`HarnessSetup::ramp`, refused for a flip-flop sequence), and the stop moves out by the extra length. `PlainDeck.SlowestDriverRampChargeEqualsTheRecord` holds the greatest value of sg13g2_inv_1 A rising at typ_1p20V_25C (4.179 ns, 2.876 fF) to a plain batch deck within 0.05 %, 13 % above the charge at the template's ramp.
+Each ring input pin carries `rise_capacitance_range` and `fall_capacitance_range` over the drive of the corner's driver table. `tact ring` measures the pin as the audit does, in its sensitizing states, with the driver's input ramped in turn over every input transition of the driver cell's `cell_rise` table, each taken between the slew thresholds, scaled by the slew derate and stretched to a rail-to-rail ramp (31 ps to 4.179 ns for sg13g2). The range runs from the least to the greatest of those values and the written C_delay. A receiver draws more charge before its input's 50 % point from a slower edge, so the greatest value lies at the slowest transition on every pin edge, 2.2 to 16.5 % above the written value (sg13g2_a221oi_1 A1 falling at fast_1p32V_m40C), and the ring report prints every range. A max analysis in OpenSTA 3.1 takes the greatest value as the pin's load and a min analysis the least, so a setup path is timed on the largest load that a driver of the kit's own table meets, and `rise_capacitance` and `fall_capacitance` stay the delay-equivalent values of the patch library, which the independent check holds. Way 3 loads the ring pins with the same greatest values. The ramp replaces the harness's `tact_ramp` for the run (`HarnessSetup::ramp`, refused for a flip-flop sequence), and the stop moves out by the extra length. `PlainDeck.SlowestDriverRampChargeEqualsTheRecord` holds the greatest value of sg13g2_inv_1 A rising at typ_1p20V_25C (4.179 ns, 2.876 fF) to a plain batch deck within 0.05 %, 13 % above the charge at the template's ramp.
 
 The library is held to 10 % of ngspice over a fanout-of-two path of the ring cells at every sg13g2 corner. `kits/sg13g2.toml` names its stages under `[timing] path` (inv_1, a221oi_1, inv_1, a221oi_1, inv_1, a221oi_1, each tied as in its ring). Every stage output also drives the A input of one more inv_1, the last output drives two, and two inv_1 stages drive the first stage from a 50 ps ramp, with no wire load. In the open variant the outputs of those side stages are open, and in the loaded variant each drives one more inv_1. `tact ring` runs both variants in one ngspice circuit (`decks/path.sp`), a rising and a falling launch in one transient, on the audit's netlists and models. It then times the path in OpenSTA 3.1 on the corner's candidate timing library alone (`sta/path.tcl`, max analysis), with the 20 to 80 % transition that ngspice gives at the first stage input, and a warning of OpenSTA fails the run. The delay runs from the first stage input's 50 % crossing to the last output's. `tact gates --ring` prints the error of each variant and launch and the worst as `path_worst_pct`, which `signoff/sg13g2_timing.toml` holds to 10 % with a spec row per corner.
 
@@ -490,8 +490,8 @@ Table 19. Sign-off of the timing libraries
 
 | Configuration | Liberty | Reference median | Arcs | Way 3, use case 3's acceptance | Ring gate, way 4 | Fanout-of-two path |
 |---|---|---|---|---|---|---|
-| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 11.07 and 13.77 % out of reach, 4.54 % passes, against 10 % | 5.84, 8.29 and 3.38 % against 10 % | 8.68, 8.29 and 9.09 % against 10 % |
-| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 31.79 % out of reach, against 10 % | 2.96 % against 10 % | Not run, no `[timing] path` |
+| `signoff/sg13g2_timing.toml` | 30 of 30 | 1.72 % typ, 2.17 % slow, 1.22 % fast, against 25 % | 63 of 66, every delay and slew within 3.7 % (a221oi_1 falling, between points at slow_1p08V_125C) | 6.53, 9.43 and 0.27 % against 10 % | 5.84, 8.29 and 3.38 % against 10 % | 8.68, 8.29 and 9.09 % against 10 % |
+| `signoff/sky130hd_timing.toml` | No library | 17.49 % at ff_n40C_1v95 against 10 %, inv_1 furthest at 23.8 % | No library | 29.07 % out of reach, against 10 % | 2.96 % against 10 % | Not run, no `[timing] path` |
 
 The three arcs items that miss are the charge-over-swing capacitance of sg13g2_inv_1 A, which stand in `signoff/pending` with the `tool:` reason of the patch configurations. The sky130 tables of the extracted cells lie 17.49 % from the kit's tables in the median, past the 10 % that signoff allows an extracted netlist, as the table gap of Table 18 foretold. The corner ff_n40C_1v95 therefore writes no sky130 timing library and stands in `signoff/pending` as `sky130hd_timing:liberty:ff_n40C_1v95/present`, with the checks that then have no library. Its rings are judged from the candidate library, at -2.56 % (inv_1) and +2.96 % (a221oi_1).
 
@@ -499,4 +499,4 @@ The tests hold the ring gate just past 10 % on both sides, with a listed and an 
 
 ## 11 Open Items
 
-Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. Use case 3's acceptance stands there at three corners as out of reach (Section 10), with the records of three attempts that signoff requires of such a row. `tact pending` prints the list and fails if an accuracy gate of TACT's own values (kit median, independent check, ring gate on way 4) stands on it, or if a `tact:spec:slew_window/` row is missing, stands without a miss or disagrees with the committed reports (Section 4.1). No release is cut while the list holds a row.
+Every part of the specification that is not built yet and every miss stands on `signoff/pending`, one row each with its reason. Use case 3's acceptance stands there at sky130 ff_n40C_1v95 as out of reach (Section 10), with the records of three attempts that signoff requires of such a row. `tact pending` prints the list and fails if an accuracy gate of TACT's own values (kit median, independent check, ring gate on way 4) stands on it, or if a `tact:spec:slew_window/` row is missing, stands without a miss or disagrees with the committed reports (Section 4.1). No release is cut while the list holds a row.

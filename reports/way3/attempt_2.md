@@ -24,3 +24,22 @@ Table 1. Greatest C_delay over the drive transition and way 3
 ## 3 Verdict
 
 Unmet. The sky130_fd_sc_hd rings stay at -29.07 and -16.73 %, because the shipped tables lie 16.5 to 20.0 % of way 1 from the extracted cells there. Every sg13g2_stdcell ring comes within 10 %, but 12 of the 16 values lie more than 5 % and 0.1 fF from their reference capacitors, so writing them would fail the independent check, which holds at every pin edge now.
+
+## 4 In the Build
+
+The timing library of the ring cells now writes these values as the greatest end of `rise_capacitance_range` and `fall_capacitance_range` on the ring pins, beside the written C_delay that the independent check holds (commit 82eb453), and way 3 loads each ring pin with them as OpenSTA's max analysis does (commit 5169e9a). Table 2 compares that build, from `make ring JOBS=8` on the sample build of 2026-12-23, with Table 1.
+
+Table 2. Way 3 in the build against this attempt
+
+| Kit | Corner | Ring | Way 3 in the build | Way 3 in Table 1 |
+|---|---|---|---:|---:|
+| sky130_fd_sc_hd | ff_n40C_1v95 | inv_1 | -29.07 % | -29.07 % |
+| sky130_fd_sc_hd | ff_n40C_1v95 | a221oi_1 | -16.73 % | -16.73 % |
+| sg13g2_stdcell | typ_1p20V_25C | inv_1 | -6.53 % | -6.53 % |
+| sg13g2_stdcell | typ_1p20V_25C | a221oi_1 | +1.63 % | +1.62 % |
+| sg13g2_stdcell | slow_1p08V_125C | inv_1 | -9.43 % | -9.43 % |
+| sg13g2_stdcell | slow_1p08V_125C | a221oi_1 | +1.02 % | +1.02 % |
+| sg13g2_stdcell | fast_1p32V_m40C | inv_1 | +0.11 % | +0.11 % |
+| sg13g2_stdcell | fast_1p32V_m40C | a221oi_1 | +0.27 % | +0.22 % |
+
+The a221oi_1 rows at typ_1p20V_25C and fast_1p32V_m40C differ by 0.01 and 0.05 points. The build's greatest values lie within 0.4 % of this attempt's (3.077 against 3.065 fF for A1 falling at fast_1p32V_m40C, the furthest), and the cause of that difference was not traced. Use case 3's acceptance holds at every sg13g2 corner in the build, and sky130 ff_n40C_1v95 stays out of reach.
